@@ -1,0 +1,165 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the blocks, with its cause and the
+fix that went in. Figures are from schematic simulations in ngspice.
+
+Oscillator
+----------
+
+Coupled coil halves broke repeated runs
+   With a K element between the coil halves, every transient after the first
+   in one ngspice control block started from a wrong operating point (tank at
+   -1.4 V), so every band read the same frequency. The halves are now
+   uncoupled. Anyone adding a K element must run ``op`` before each later
+   transient.
+
+Oscillator bench over its CPU budget
+   The first bench took 5 minutes a run. A 4 mA start-up kick in place of
+   noise, 7.5 ns runs with 3 ns of settling and fewer held-gate points brought
+   it to about 3.5 minutes.
+
+Kvco collapsed at high vctrl
+   With the varactor gates at 0.85 and 1.15 V, Kvco fell to 54 MHz/V above
+   1.1 V because both groups had left their C-V slope. The gate biases moved
+   to 1.0 and 1.35 V with a larger varactor and coupling capacitor. The hot
+   corners still lose gain at the top of the window (see the pending list).
+
+Fine-unit transition too fast
+   A wide lvt switch changed its capacitance within 0.26 V of gate swing, so
+   the 10 to 90 % frequency transition was 1.3 to 1.6 us. The switch was
+   narrowed to w=1.5, which spreads the change over about 0.45 V, and the
+   slew was slowed.
+
+Fine-gate slew moved with temperature
+   Reference diodes of w=1 l=1 feeding w=0.42 l=8 units gave 0.19 V/us rising
+   and 0.05 V/us falling, and at 125 C the gate never settled within the
+   bench. The references are now built from the units' own fingers, which
+   gives 0.16 V/us both ways at -40 and 125 C.
+
+Kvco collapsed above 1.1 V when hot
+   With source and drain on the well, the pfet varactor inverts at
+   Vgb of about -0.3 V at 125 C, so the low group's capacitance rose inside
+   the window and cancelled the high group's fall (Kvco -4 to 312 MHz/V at
+   slow 125 C, band overlap 28 %). The low and mid groups now have their
+   diffusions on vss, which gives a monotonic C-V, and three gate-bias groups
+   tile the window.
+
+Three-group varactor loaded vctrl with 1.0 to 1.55 pF
+   Diffusions taken off the well add their junctions to vctrl, and tiled
+   groups leave idle area. The groups went to l=1 with the top group's
+   diffusions back on vctrl and 150 um2 of gate in all, at the cost of some
+   Kvco at the slow corner.
+
+Bands measured with stand-in loads sat 3 % high
+   The first vco bench loaded the tank with a transistor stand-in for the
+   divider and buffer inputs. In the whole loop the real buffer pair (48/0.3)
+   and dividers pulled the oscillator from 4.00 to 3.88 GHz at the preset,
+   and the trimmed vctrl ran into the window edge. The vco bench now loads the
+   tank with both CML dividers, the output buffer with its 150 fF loads and
+   the bias block, and the fixed tank capacitance was cut to re-centre the
+   bands.
+
+Dividers
+--------
+
+First CML sizing would not divide
+   With 12/8/8 um devices and 600 ohm loads the latch was fast but weak. It
+   failed at 0.2 to 0.3 V of input at 4.1 GHz and self-oscillated near 6 GHz
+   with only 0.13 V of swing. Doubling the widths and raising the loads to
+   880 ohm brought self-oscillation to 2.9 GHz and sensitivity to 60 mV.
+
+Second CML stage stuck at the slow corner
+   At 0.4 mA into 600 ohm the second stage had too little swing to
+   regenerate, and the symmetric netlist held the balanced solution in a
+   noiseless transient. The 880 ohm loads give 0.3 V of swing, and the bench
+   starts both latches resolved.
+
+CML tails 11 % low
+   The cml_bias diodes sit near 0.86 V while the tails sit at 0.34 to 0.39 V,
+   so channel-length modulation shifted the ratio. The diode widths were
+   trimmed and the tails widened to stay saturated at the slow corner.
+
+False divider failures after a resolved start
+   The resolved start charged the input coupling capacitors unevenly, and
+   their 4 ns recovery drifted the edges by up to 0.04 cycle. The bias
+   resistors are now 10 kohm and the check starts after 6 ns.
+
+Detector, pump and bias
+-----------------------
+
+Bias start-up latched at the fast corner
+   Start-up sensed the amplifier's own mirror diode, which turns off when the
+   resistor voltage overshoots, so start-up held the gate low with 1.74 V on
+   the resistor. A separate sense finger and diode now drive the start-up
+   device.
+
+Finger count changed the pump current
+   A ten-finger nfet carries 3.2 % more current per finger than a one-finger
+   device at the slow corner, so a ten-finger main branch against a
+   one-finger replica gave 2.5 to 3.7 % mismatch. Matched pump devices are now
+   repeated units of equal finger count.
+
+Narrow replica switch
+   A 0.42 um replica nfet switch dropped 0.34 V against 0.22 V in the main
+   switch, which upset the drain-voltage match. The main switches are now
+   built from the replica's own switch finger.
+
+Reference buffer bias drifted in the pump bench
+   The reference buffer's self-bias (46 ns) settled during the run, so edges
+   aligned early were 56 ps apart later. The self-bias resistor was halved and
+   the bench aligns after 28 cycles with the pump held off for the first 20.
+
+Complement skew left net pump charge
+   With 0.84 um pass gates, up_b led up by 13 ps at the fast corner, which
+   left 3.6 fC a cycle on vctrl. At 0.63 um the net charge is 2.7 fC at fast,
+   -0.35 fC at slow and 0.74 fC at typical.
+
+Ripple read high
+   Removing drift with a least-squares line took part of a sine as slope and
+   read 4.17 mV for 4.00 mV peak-to-peak. Drift is now taken from the means of
+   the first and last cycles, and a test covers it.
+
+Lock flop and window comparators
+--------------------------------
+
+Comparator pair in triode
+   The pfet_01v8 mirror diode needed 1.28 V, which left the nfet pair's drains
+   at 0.52 V below their 1.2 V gates. The loads, mirrors, gain stage and tail
+   are now pfet_01v8_lvt.
+
+Below output inverted
+   The pmos pair's inputs were on the wrong sides of the mirror, so below was
+   high with vctrl above its threshold. The pair's gates were swapped.
+
+Lock window spread too wide over corners
+   A MIM delay load moved 0.70 to 1.38 times over corners because the high R
+   and high C corners stack. An nfet gate load moves 0.82 to 1.17 times, and a
+   symmetric arbiter replaced a flop's setup time as the judge.
+
+Lock window too wide
+   A 2 um2 gate load gave a 239 ps window at typical. A w=0.5 l=2 load gives
+   146 ps.
+
+Output buffer
+-------------
+
+Buffer gain under 1 at the slow corner
+   The first two stages had a DC gain of 0.95, so lvt offsets (about 10 mV
+   sigma at 8/0.15) were a large share of small, slow swings, and one
+   mismatch sample read 52.4 %. Regular-Vt pairs, more current in the first
+   two stages and 0.45 V swings give gains of 1.9, 2.0 and 1.7.
+
+Tank swing smaller than assumed
+   At the slow corner the tank gives about 0.26 V differential peak, not 0.4 V
+   a side, so the first pair's offset dominated. The first pair is now sized
+   for matching (48/0.3, about 1.5 mV sigma), at the cost of more tank load.
+
+Load resistor mismatch
+   In w=1.41 res_high_po units the contact-head term dominated the mismatch.
+   The loads are now 2.85 um wide.
+
+Duty read from a run too short
+   A 20-cycle measure loop ran past the end of a short transient, and the
+   failed measure kept its old value, reading 52.6 % on a clean drive. The run
+   now covers every cycle, and the bench rejects crossings out of order.

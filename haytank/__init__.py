@@ -1,0 +1,1 @@
+"""haytank-clock bench and measurement code."""

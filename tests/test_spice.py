@@ -1,0 +1,149 @@
+import pytest
+
+from haytank.spice import SimulationError, corner, figures, run, signoff_inputs
+
+DIVIDER = """divider check
+vin in 0 1.8
+r1 in out 1k
+r2 out 0 2k
+{extra}
+.op
+.control
+run
+let vout = v(out)
+print vout
+{command}
+.endc
+.end
+"""
+
+LOG = """
+Note: Compatibility modes selected: hs a
+
+Circuit: divider check
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 1
+vout = 1.200000e+00
+Lock_Time = 1.5e-06
+  power_mw =  3.24
+offset_mv = -3.1
+phase_error_ps = +12.5
+tcross              =   1.74357e-09
+Error: &vmax: no such variable.
+vpeak = 
+vin#branch                       -6.00000e-04
+Total elapsed time (seconds) = 0.004
+Maximum ngspice program size =   16.805 MB.
+Note: Simulation executed from .control section
+"""
+
+
+# figures
+
+def test_figures_reads_name_value_lines_only():
+    assert figures(LOG) == {
+        "vout": 1.2,
+        "lock_time": 1.5e-6,
+        "power_mw": 3.24,
+        "offset_mv": -3.1,
+        "phase_error_ps": 12.5,
+        "tcross": 1.74357e-9,
+    }
+
+
+def test_figures_of_empty_log():
+    assert figures("") == {}
+
+
+# run
+
+def test_run_divider(tmp_path):
+    log = run(DIVIDER.format(extra="", command=""), tmp_path / "runs", "divider")
+    assert figures(log)["vout"] == pytest.approx(1.2, rel=1e-9)
+    assert (tmp_path / "runs" / "divider.log").read_text() == log
+
+
+@pytest.mark.parametrize(
+    "extra, command",
+    [
+        ("x1 out 0 nosuchcell", ""),
+        ("m1 out in 0 0 nosuchmos w=1u l=1u", ""),
+        ("q1 out in 0 nosuchbjt", ""),
+        ("", "let missing = v(nosuchnode)"),
+    ],
+    ids=["unknown subcircuit", "unknown mos model", "unknown bjt model", "unknown vector"],
+)
+def test_run_deck_with_error_fails(tmp_path, extra, command):
+    with pytest.raises(SimulationError):
+        run(DIVIDER.format(extra=extra, command=command), tmp_path, "broken")
+
+
+# signoff_inputs
+
+@pytest.fixture
+def signoff_paths(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    folder = tmp_path / "runs" / "loop"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return header, netlist, folder
+
+
+def test_signoff_inputs_makes_run_folder(signoff_paths):
+    assert signoff_inputs() == signoff_paths
+    assert signoff_paths[2].is_dir()
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_signoff_inputs_unset_variable_fails(signoff_paths, monkeypatch, name):
+    monkeypatch.delenv(name)
+    with pytest.raises(SimulationError):
+        signoff_inputs()
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_signoff_inputs_empty_variable_fails(signoff_paths, monkeypatch, name):
+    monkeypatch.setenv(name, "")
+    with pytest.raises(SimulationError):
+        signoff_inputs()
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_signoff_inputs_missing_file_fails(signoff_paths, monkeypatch, tmp_path, name):
+    monkeypatch.setenv(name, str(tmp_path / "absent.spice"))
+    with pytest.raises(SimulationError):
+        signoff_inputs()
+
+
+# corner
+
+@pytest.fixture
+def slow_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+
+
+def test_corner_reads_variables(slow_corner):
+    assert corner() == ("slow", 1.71, 125.0)
+
+
+def test_corner_garbled_supply_fails(slow_corner, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71V")
+    with pytest.raises(SimulationError):
+        corner()
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"])
+def test_corner_missing_variable_fails(slow_corner, monkeypatch, name):
+    monkeypatch.delenv(name)
+    with pytest.raises(SimulationError):
+        corner()
