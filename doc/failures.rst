@@ -120,6 +120,24 @@ Ripple read high
    read 4.17 mV for 4.00 mV peak-to-peak. Drift is now taken from the means of
    the first and last cycles, and a test covers it.
 
+Servo pair starved at the bottom of the window
+   In the reduced pump a single lvt NMOS pair feeding the up-current diode
+   lost its tail at vctrl 0.45 to 0.5 V, giving 8 % mismatch at slow and
+   30 % at fast. A mirror-load amplifier whose output adds to a fixed 13 uA
+   floor now falls back to the nominal current.
+
+Switches driven straight from the detector
+   Driving the switch gates directly from the PFD, with pump_en on series
+   devices, left 5 fC a cycle of net down charge in lock. The NAND and NOR
+   gating stayed, with shared enable devices.
+
+force_mid stuck at vdd
+   With vctrl at the rail the servo drove the up current to three times
+   nominal into the dump node, which then sat at 1.43 V, too high for the
+   NMOS clamp to turn on. The servo now reads the buffer's input select, so
+   it sees mid-supply during force_mid. A w=4 clamp left vctrl 14 mV high at
+   1 us at slow, so it was widened to w=12.
+
 Lock flop and window comparators
 --------------------------------
 
@@ -163,3 +181,21 @@ Duty read from a run too short
    A 20-cycle measure loop ran past the end of a short transient, and the
    failed measure kept its old value, reading 52.6 % on a clean drive. The run
    now covers every cycle, and the bench rejects crossings out of order.
+
+Whole loop
+----------
+
+Loop ran away above the window
+   The first transistor loop started in a band chosen with stand-in tank
+   loads. With the real loads the oscillator sat 120 MHz low, the trimmed
+   vctrl was clipped at 1.35 V, and the loop drove vctrl to 1.78 V. Above
+   about 1.5 V the old varactors reversed their gain, so the frequency fell
+   as vctrl rose, and fb slipped a cycle at 172 ns. The bands are now
+   measured with the real loads and the varactors have a monotonic C-V.
+
+Transistor loop over its CPU budget
+   The whole deck held about 620 transistor instances, and each costs about
+   8 us per Newton iteration at three iterations a 5 ps step, so 600 ns took
+   44 minutes of CPU at typical. The oscillator's fine drivers went from six
+   transistors a unit to two, the pump from 84 to 47 instances, and KLU
+   replaced the default solver (about 25 % faster on this deck).
