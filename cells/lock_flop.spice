@@ -1,60 +1,53 @@
 * Phase-window lock flop
 .subckt lock_flop ref up dn in_window vdd vss
+* ref is left unused: the first of up and dn clocks the flop every cycle.
 
-* up delayed by the window
-Xup_drive up vss vss vdd vdd up_ramp_b sky130_fd_sc_hd__inv_2
-XRup up_ramp_b up_ramp vss sky130_fd_pr__res_high_po w=0.35 l=10  $ 10.9 kOhm, 145 ps window with the gate load
-XCup vss up_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gate load, offsets the resistor's corner spread
-Xup_receive up_ramp vss vss vdd vdd up_late sky130_fd_sc_hd__inv_1
+* first edge of up or dn
+Xfirst_up_p vdd up first_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, only restores the ramp
+Xfirst_dn_p first_stack dn first_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+Xfirst_up_n first_b up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, a fifth of the window resistor
+Xfirst_dn_n first_b dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ matches Xfirst_up_n
 
-* dn delayed by the window
-Xdn_drive dn vss vss vdd vdd dn_ramp_b sky130_fd_sc_hd__inv_2
-XRdn dn_ramp_b dn_ramp vss sky130_fd_pr__res_high_po w=0.35 l=10  $ matches XRup
-XCdn vss dn_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matches XCup
-Xdn_receive dn_ramp vss vss vdd vdd dn_late sky130_fd_sc_hd__inv_1
+* window delay
+* The ramp is loaded by a gate rather than MIM. Gate capacitance holds within
+* 1% over the corners, so only the resistor spread reaches the window.
+XRwindow first_b ramp vss sky130_fd_pr__res_high_po w=0.35 l=23  $ 24 kOhm, with the gate load sets the window
+XCwindow vss ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 3.4 fF
+Xclock_p clock ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ drives four clock gates
+Xclock_n clock ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 
-* undelayed copies through the same gates
-Xup_fast1 up vss vss vdd vdd up_fast_b sky130_fd_sc_hd__inv_2
-Xup_fast2 up_fast_b vss vss vdd vdd up_early sky130_fd_sc_hd__inv_1
-Xdn_fast1 dn vss vss vdd vdd dn_fast_b sky130_fd_sc_hd__inv_2
-Xdn_fast2 dn_fast_b vss vss vdd vdd dn_early sky130_fd_sc_hd__inv_1
+* both up and dn, transparent while clock is low
+* sample falls slowly on purpose. Its delay grows faster than the ramp's at
+* the slow corner, which keeps the window from stretching there. At zero
+* skew the clock must still rise before the PFD reset (0.27 ns pulse at the
+* fast corner), and sample must reach ground within the pulse.
+Xsample_clock vdd clock sample_top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ restores the load within a cycle
+Xsample_up_p sample_top up sample vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ matches Xsample_clock
+Xsample_dn_p sample_top dn sample vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ matches Xsample_clock
+Xsample_up_n sample up sample_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, sets the data delay with the load
+Xsample_dn_n sample_stack dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ matches Xsample_up_n
+Xsample_load vss sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 fF, centres the window over the corners
 
-* arbiters
-* Each request enters pin A of its NAND, so the two sides are identical and
-* the window is set by the delay lines alone, not by a flop's setup time.
-Xlag_late up_late lag_dn_b vss vss vdd vdd lag_up_b sky130_fd_sc_hd__nand2_1
-Xlag_early dn_early lag_up_b vss vss vdd vdd lag_dn_b sky130_fd_sc_hd__nand2_1
-Xlead_late dn_late lead_up_b vss vss vdd vdd lead_dn_b sky130_fd_sc_hd__nand2_1
-Xlead_early up_early lead_dn_b vss vss vdd vdd lead_up_b sky130_fd_sc_hd__nand2_1
+* second edge too late
+Xin_time_p vdd clock in_time vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, precharge
+Xin_time_n in_time sample in_time_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ overrides the keeper
+Xin_time_clock in_time_stack clock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ matches Xin_time_n
+* The keeper holds in_time while the clock stays high, which happens when fb
+* or ref stops and up or dn sticks high.
+Xin_time_keep vdd in_window_b in_time vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, loses to the stack
 
-* dummies balance the latch loads
-Xlag_dummy lag_up_b vdd vss vss vdd vdd lag_dummy sky130_fd_sc_hd__nand2_1
-Xlead_dummy lead_dn_b vdd vss vss vdd vdd lead_dummy sky130_fd_sc_hd__nand2_1
+* verdict
+Xverdict_p in_window_b in_time vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ overrides the hold inverter
+Xverdict_n in_window_b in_time verdict_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ overrides the hold inverter
+Xverdict_clock verdict_stack clock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ matches Xverdict_n
 
-* dn no later than up plus the window
-Xlag_set lag_dn_b lag_q_b vss vss vdd vdd lag_q sky130_fd_sc_hd__nand2_1
-Xlag_clear lag_q clear_b vss vss vdd vdd lag_q_b sky130_fd_sc_hd__nand2_1
-
-* up no later than dn plus the window
-Xlead_set lead_up_b lead_q_b vss vss vdd vdd lead_q sky130_fd_sc_hd__nand2_1
-Xlead_clear lead_q clear_b vss vss vdd vdd lead_q_b sky130_fd_sc_hd__nand2_1
-
-Xboth lag_q lead_q vss vss vdd vdd both sky130_fd_sc_hd__and2_1
-
-* verdict at the falling ref edge
-Xref_invert ref vss vss vdd vdd ref_b sky130_fd_sc_hd__inv_1
-Xhold ref_b both vdd vss vss vdd vdd in_window sky130_fd_sc_hd__dfrtp_1
-
-* latch clear after the verdict
-* The clear starts two gates after the hold flop's clock, so the verdict is
-* stored before the latches move.
-Xclear_start1 ref vss vss vdd vdd clear_start1 sky130_fd_sc_hd__inv_1
-Xclear_start2 clear_start1 vss vss vdd vdd clear_start2 sky130_fd_sc_hd__buf_1
-Xclear_end ref vss vss vdd vdd clear_end sky130_fd_sc_hd__dlygate4sd3_1
-Xclear clear_start2 clear_end vss vss vdd vdd clear_b sky130_fd_sc_hd__nand2_1
+* output and static hold
+Xout_p in_window in_window_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ balanced edges into the synchroniser
+Xout_n in_window in_window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+Xhold_p in_window_b in_window vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, holds the verdict between clocks
+Xhold_n in_window_b in_window vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak
 
 * wire estimates
-Cup_ramp up_ramp vss 1f
-Cdn_ramp dn_ramp vss 1f
-Cclear clear_b vss 2f
+Cramp ramp vss 1f
+Csample sample vss 1f
 .ends lock_flop

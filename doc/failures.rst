@@ -159,6 +159,23 @@ Lock window too wide
    A 2 um2 gate load gave a 239 ps window at typical. A w=0.5 l=2 load gives
    146 ps.
 
+Lock window stretched by a MIM delay
+   A delay loaded by MIM gave windows of 319, 239 and 171 ps at slow,
+   typical and fast, because the MIM, the resistor and the gate delays all
+   stretch the same way. The reduced lock flop delays onto a transistor gate
+   (under 1 % over corners) and slows its sample node to offset the resistor
+   at slow.
+
+Lock window read zero skew as out of window
+   With 24 fF on the delay node, the flop's clock rose after the PFD reset
+   had already ended the 0.27 ns pulses at fast. The load is now 3.4 fF, so
+   the clock rises inside the pulse.
+
+Hysteresis switch too weak at the upper tap
+   A pfet switch at the 1.2 V tap was 2.3 kohm even at w=4, because of its
+   small gate drive and body effect. The upper hysteresis step moved to the
+   bottom of the ladder, where an nfet switch with full drive is 0.4 kohm.
+
 Output buffer
 -------------
 
