@@ -36,9 +36,11 @@ Benches named below are those of ``signoff/haytank.toml``, run by
        lock each pulse lasts the reset delay plus gate delays.
      - serious
      - ``lock_flop`` judges the UP XOR DN difference against 150 ps.
-     - lockflop bench with 0, 100 and 200 ps skew at every corner (rows
-       ``lockflop_in_0ps``, ``lockflop_in_100ps``, ``lockflop_out_200ps``);
-       the loop bench prints ``in_window_final``.
+     - lockflop bench with 0, 100 and 200 ps skew, fb late and early, at
+       every corner (rows ``lockflop_in_0ps``, ``lockflop_in_100ps``,
+       ``lockflop_in_lead_100ps``, ``lockflop_out_200ps``,
+       ``lockflop_out_lead_200ps``); the loop bench prints
+       ``in_window_final``, which reads 1 in lock.
    * - DR-3
      - A 5 MHz open-loop crossover gives 7.7 to 11.7 MHz closed-loop
        bandwidth, over the 8 MHz limit.
@@ -53,9 +55,11 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - serious
      - C2 is the whole capacitance on vctrl. The filter draws only the
        difference between 1.0 pF and the measured load.
-     - vco bench prints ``vctrl_cap_min_ff`` and ``vctrl_cap_max_ff``; the
-       drawn C2 in ``loop_filter`` is set from the typical figure. The
-       ``phase_margin`` row waits for the model (pending).
+     - vco bench prints ``vctrl_cap_min_ff`` and ``vctrl_cap_max_ff`` (0.42
+       to 0.90 pF over corners, temperatures and window). ``loop_filter``
+       draws 0.40 pF plus 30 fF of wire, so the whole C2 is 0.85 to 1.33 pF.
+       The ``phase_margin`` row that judges this spread waits for the model
+       (pending).
    * - DR-5
      - A slewed switch gate does not slew the frequency, because the unit's
        capacitance moves only while the switch crosses threshold.
@@ -95,14 +99,16 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - serious
      - Mismatch held to 5 % over vctrl 0.45 to 1.35 V by a servo and a
        dump-node replica.
-     - pump bench row ``pump_mismatch`` (slow corner) and printed
-       ``mismatch_pct`` at every corner; loop rows ``lock_transistors``.
+     - pump bench row ``pump_mismatch`` at every corner, and the spur row
+       ``reference_spur`` from the measured ripple and Kvco; loop rows
+       ``lock_transistors_typical`` and ``lock_transistors``.
    * - DR-11
      - Icp*R from a Vgs/R reference moves 15 to 40 % over corners.
      - moderate
      - Icp comes from a fraction of vdd across a res_high_po matched to the
        filter resistor.
-     - pump bench prints ``icp_r_v`` at every corner.
+     - pump bench prints ``icp_r_v`` at every corner (1.55, 1.61 and 1.67 V
+       at slow, typical and fast, within 1 % of 0.903 vdd).
    * - DR-12
      - Kvco of 150 MHz/V with a 105 MHz step leaves 22 % overlap.
      - moderate
@@ -113,7 +119,9 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - The loop run alone was budgeted at the whole CI time.
      - moderate
      - Loop run budgeted at 12 minutes a corner, block benches in parallel.
-     - CPU times recorded in the README.
+     - CPU times recorded in the README. The loop run is over its budget
+       (about 25 minutes a corner), which the README and the failure notes
+       say.
    * - DR-14
      - The power table did not add up.
      - moderate

@@ -216,3 +216,15 @@ Transistor loop over its CPU budget
    44 minutes of CPU at typical. The oscillator's fine drivers went from six
    transistors a unit to two, the pump from 84 to 47 instances, and KLU
    replaced the default solver (about 25 % faster on this deck).
+
+Detector started in its false state at the fast corner
+   The first loop runs put the reference 400 ps behind fb's partner edge but
+   let fb's first edge reach the PFD before any reference edge. DN was then
+   set first, and at the fast corner each fb edge arrived 0.45 ns after the
+   reference, inside the detector's reset, so DN set again at once. The PFD
+   read a 400 ps lag as a 3.6 ns lead, pumped down for 400 ns and slipped
+   cycles before it locked. The loop bench now puts fb 400 ps ahead and starts
+   the reference two periods late, so the detector's first edge is always
+   the leading one. The blind zone itself is the reset window of a two-flop
+   PFD; clearing the flops while pump_en is low would remove it at start-up
+   and is left for the logic's integration.

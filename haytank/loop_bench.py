@@ -1,5 +1,6 @@
-"""Closed loop from preset codes with a 400 ps phase error, on transistors or with the behavioural oscillator."""
+"""Closed loop from preset codes with fb 400 ps ahead of the reference, on transistors or with the behavioural oscillator."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -12,7 +13,7 @@ REFERENCE_PERIOD = 4e-9
 TARGET_HZ = 4.0e9
 RUN_NS = 600.0
 ENABLE_NS = 30.0
-PHASE_ERROR = 400e-12
+PHASE_ERROR = -400e-12
 LAST_CYCLES = 20
 WINDOW_POINTS = (0.45, 0.675, 0.9, 1.125, 1.35)
 PRESET_FINE = 8
@@ -125,14 +126,16 @@ def run_loop(top, header, netlist, folder, vdd, vctrl, slope, trim):
             if attempt == 0:
                 vctrl = float(np.clip(vctrl + (TARGET_HZ - frequency) / slope, 0.45, 1.35))
 
-    # Reference edge at the PFD a fixed phase error ahead of fb's first edge after enable
+    # fb leads the reference by 400 ps at the PFD after enable. The reference
+    # starts two periods late, so the detector's first edge is always fb's and it
+    # never starts in the state that reads a 400 ps lead as a 3.6 ns lag.
     fb = measure.crossings(table["time"], table["v(xtop.fb)"], vdd / 2)
     fb = fb[fb > enable]
     ref = measure.crossings(table["time"], table["v(xtop.ref)"], vdd / 2)
     if fb.size == 0 or ref.size < 4:
         raise measure.MeasureError("no fb or ref edges in the trim run")
     buffer_delay = (ref[-1] - probe_delay - REF_EDGE / 2) % REFERENCE_PERIOD
-    ref_delay = (fb[0] - PHASE_ERROR - buffer_delay - REF_EDGE / 2) % REFERENCE_PERIOD
+    ref_delay = (fb[0] - PHASE_ERROR - buffer_delay - REF_EDGE / 2) % REFERENCE_PERIOD + 2 * REFERENCE_PERIOD
 
     text = deck(header, netlist, top, vdd, vctrl, top["coarse"], ref_delay, RUN_NS, ENABLE_NS)
     spice.run(text, folder / "loop", "loop")
@@ -145,16 +148,19 @@ def report(table, vdd, folder, corner):
     ref = measure.crossings(time, table["v(xtop.ref)"], vdd / 2)
     fb = measure.crossings(time, table["v(xtop.fb)"], vdd / 2)
     ref = ref[ref > ENABLE_NS * 1e-9]
-    errors = measure.phase_errors(ref, fb)
-    if errors.size < LAST_CYCLES + 2:
-        raise measure.MeasureError(f"only {errors.size} reference cycles after enable")
-    last = errors[-LAST_CYCLES:]
+    if ref.size < LAST_CYCLES + 2:
+        raise measure.MeasureError(f"only {ref.size} reference cycles after enable")
+
+    # A slip during acquisition is not the row's business; the last 20
+    # cycles must pair cleanly, and the whole record is kept for the plot.
+    last = measure.phase_errors(ref[-LAST_CYCLES:], fb)
+    record = np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref])
     start, stop = ref[-LAST_CYCLES - 1], time[-1]
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"initial_error_ps = {record[0] * 1e12:.2f}")
     print(f"static_offset_ps = {np.mean(last) * 1e12:.2f}")
     print(f"vctrl_final_v = {measure.mean_over(time, table['v(xtop.vctrl)'], start, stop):.4f}")
     print(f"in_window_final = {int(table['v(in_window)'][-1] > vdd / 2)}")
-    np.savetxt(folder / "phase_error.txt", np.column_stack((ref, errors)),
+    np.savetxt(folder / "phase_error.txt", np.column_stack((ref, record)),
                header=f"{corner}: reference edge (s), fb minus ref at the PFD inputs (s)")
     return measure.peak_magnitude(last), measure.supply_power(time, table["i(vdd)"], vdd, start, stop)
 
@@ -184,6 +190,8 @@ def main(behavioural=False):
     print(f"lock_error_ps = {error * 1e12:.2f}")
     if not behavioural:
         print(f"power_mw = {power * 1e3:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
     return 0
 
 

@@ -28,11 +28,48 @@ def lock_transient(run_folder, output):
     plt.close(figure)
 
 
+def tuning_curves(run_folders, output):
+    """Frequency against vctrl for every coarse band, from the vco bench's band runs."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from haytank import vco_bench
+
+    figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for folder, style in zip(run_folders, ("-", "--")):
+        folder = Path(folder)
+        for coarse in range(8):
+            points = []
+            for index, vctrl in enumerate(vco_bench.VCTRL_POINTS):
+                table = vco_bench.read_run(folder, f"band_{coarse}_{index}")
+                points.append((vctrl, vco_bench.oscillation(table)["frequency"] / 1e9))
+            voltages, frequencies = zip(*points)
+            axis.plot(voltages, frequencies, style, color=f"C{coarse}", linewidth=1,
+                      label=f"coarse {coarse}" if style == "-" else None)
+    axis.axhspan(3.9, 4.1, color="grey", alpha=0.15)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("Typical corner, fine 8: -40 C solid, 125 C dashed", fontsize=9)
+    axis.legend(fontsize=6, ncol=2, loc="upper left")
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+USAGE = """usage: python3 -m haytank.plots lock RUN_FOLDER OUTPUT.png
+       python3 -m haytank.plots tuning RUN_FOLDER [RUN_FOLDER] OUTPUT.png"""
+
+
 def main(arguments):
-    if len(arguments) != 3 or arguments[0] != "lock":
-        print("usage: python3 -m haytank.plots lock RUN_FOLDER OUTPUT.png", file=sys.stderr)
+    if len(arguments) == 3 and arguments[0] == "lock":
+        lock_transient(arguments[1], arguments[2])
+    elif len(arguments) in (3, 4) and arguments[0] == "tuning":
+        tuning_curves(arguments[1:-1], arguments[-1])
+    else:
+        print(USAGE, file=sys.stderr)
         return 2
-    lock_transient(arguments[1], arguments[2])
     return 0
 
 

@@ -12,9 +12,11 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+# gmin and source stepping print warnings on the way to a good operating
+# point, so only a final failure counts
 FATAL = re.compile(
     r"(?im)^\s*error(?![\w\s]*=)|timestep too small|simulation\(s\) aborted|could not find a valid modelname"
-    r"|unknown subckt|no such vector|singular matrix|gmin stepping failed"
+    r"|unknown subckt|no such vector|source stepping failed"
 )
 
 

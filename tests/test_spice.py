@@ -1,5 +1,6 @@
 import pytest
 
+from haytank import spice
 from haytank.spice import SimulationError, corner, figures, run, signoff_inputs
 
 DIVIDER = """divider check
@@ -147,3 +148,14 @@ def test_corner_missing_variable_fails(slow_corner, monkeypatch, name):
     monkeypatch.delenv(name)
     with pytest.raises(SimulationError):
         corner()
+
+
+def test_stepping_warnings_on_the_way_to_a_good_point_pass():
+    log = (
+        "Warning: Dynamic gmin stepping failed\n"
+        "Note: Starting true gmin stepping\n"
+        "Warning: True gmin stepping failed\n"
+        "Note: Source stepping completed\n"
+    )
+    assert spice.FATAL.search(log) is None
+    assert spice.FATAL.search(log + "Warning: source stepping failed\n") is not None
