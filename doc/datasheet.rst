@@ -60,7 +60,65 @@ Pins
 Performance
 -----------
 
-DATASHEET_TABLE
+Figures are the worst over the typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V,
+125 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C) corners, with
+the oscillator rows also taken at -40 and 125 C at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Source
+   * - Output range
+     - 3.9 to 4.1 GHz covered
+     - 3.836 to 4.168 GHz covered at every point
+     - vco bench, schematic
+   * - Coarse band overlap
+     - at least 30 %
+     - 46.3 %
+     - vco bench, schematic
+   * - Oscillator gain
+     - 170 to 270 MHz/V (design target)
+     - 101 to 271 MHz/V, open
+     - vco bench, schematic
+   * - Coarse step, fine step
+     - at most 105 MHz; 14 to 18 MHz
+     - 66 to 101 MHz; 13.8 to 20.3 MHz, open
+     - vco bench, schematic
+   * - Reference spur
+     - at most -45 dBc
+     - -68.3 dBc (fast)
+     - pump bench ripple with the measured Kvco, schematic
+   * - Output duty cycle, untrimmed
+     - 48 to 52 %
+     - 49.35 to 50.67 % over 60 mismatch samples
+     - buffer bench, schematic
+   * - Divider sensitivity at 4.1 GHz
+     - at most 200 mV
+     - 80 mV (fast)
+     - divider bench, schematic
+   * - Lock, transistor loop from preset codes with fb 400 ps ahead
+     - at most 50 ps over the last 20 reference cycles
+     - 22.1 ps (fast), 16.1 ps at typical
+     - loop bench, schematic, 600 ns
+   * - Supply power in lock
+     - at most 36 mW at typical
+     - 22.6 mW at typical (17.2 slow, 29.8 fast)
+     - loop bench, schematic
+   * - Jitter budget
+     - at most 1.5 ps rms, 10 kHz to 100 MHz
+     - not estimated yet
+     - phase-domain model, not built
+   * - Lock from cold start, drift
+     - 20 us; no loss over the ramps, 40 ps
+     - not simulated yet
+     - phase-domain model, not built
+   * - Area
+     - none set
+     - not drawn yet
+     -
 
 Not yet characterised
 ---------------------

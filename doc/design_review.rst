@@ -120,8 +120,8 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - moderate
      - Loop run budgeted at 12 minutes a corner, block benches in parallel.
      - CPU times recorded in the README. The loop run is over its budget
-       (about 25 minutes a corner), which the README and the failure notes
-       say.
+       (27 to 30 minutes of CPU a corner), which the README and the failure
+       notes say.
    * - DR-14
      - The power table did not add up.
      - moderate

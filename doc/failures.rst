@@ -214,8 +214,10 @@ Transistor loop over its CPU budget
    The whole deck held about 620 transistor instances, and each costs about
    8 us per Newton iteration at three iterations a 5 ps step, so 600 ns took
    44 minutes of CPU at typical. The oscillator's fine drivers went from six
-   transistors a unit to two, the pump from 84 to 47 instances, and KLU
-   replaced the default solver (about 25 % faster on this deck).
+   transistors a unit to two, the pump from 84 to 47 instances, the lock flop
+   from 120 to 24 and the window comparators from 37 to 14, and KLU replaced
+   the default solver (about 25 % faster on this deck). The run now takes 27
+   to 30 minutes of CPU a corner, still over the 12 minute budget.
 
 Detector started in its false state at the fast corner
    The first loop runs put the reference 400 ps behind fb's partner edge but
