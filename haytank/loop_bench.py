@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haytank import measure, spice, vco_bench
+from haytank import measure, spice, oscillator
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_PERIOD = 4e-9
@@ -170,8 +170,8 @@ def main(behavioural=False):
     corner, vdd, _ = spice.corner()
 
     # Preset from the oscillator's own bands at this corner
-    bands, details = vco_bench.band_runs(header, netlist, folder / "bands", WINDOW_POINTS, fine=PRESET_FINE)
-    coarse, vctrl = vco_bench.preset(bands)
+    bands, details = oscillator.band_runs(header, netlist, folder / "bands", WINDOW_POINTS, fine=PRESET_FINE)
+    coarse, vctrl = oscillator.preset(bands)
     slope = slope_at(bands, coarse, vctrl)
     print(f"preset_coarse = {coarse}")
     print(f"preset_vctrl_v = {vctrl:.4f}")

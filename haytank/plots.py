@@ -34,16 +34,16 @@ def tuning_curves(run_folders, output):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from haytank import vco_bench
+    from haytank import oscillator
 
     figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     for folder, style in zip(run_folders, ("-", "--")):
         folder = Path(folder)
         for coarse in range(8):
             points = []
-            for index, vctrl in enumerate(vco_bench.VCTRL_POINTS):
-                table = vco_bench.read_run(folder, f"band_{coarse}_{index}")
-                points.append((vctrl, vco_bench.oscillation(table)["frequency"] / 1e9))
+            for index, vctrl in enumerate(oscillator.VCTRL_POINTS):
+                table = oscillator.read_run(folder, f"band_{coarse}_{index}")
+                points.append((vctrl, oscillator.oscillation(table)["frequency"] / 1e9))
             voltages, frequencies = zip(*points)
             axis.plot(voltages, frequencies, style, color=f"C{coarse}", linewidth=1,
                       label=f"coarse {coarse}" if style == "-" else None)

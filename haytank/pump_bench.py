@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from haytank import measure, spice, vco_bench
+from haytank import measure, spice, oscillator
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
@@ -328,11 +328,11 @@ def main():
         _, vdd, _ = spice.corner()
         # oscillator gain at this corner, beside the pump runs
         with ThreadPoolExecutor(max_workers=2) as pool:
-            bands = pool.submit(vco_bench.measure_bands, header, netlist, folder / "bands", vco_bench.VCTRL_POINTS)
+            bands = pool.submit(oscillator.measure_bands, header, netlist, folder / "bands", oscillator.VCTRL_POINTS)
             figures = static_figures(header, netlist, folder, vdd)
             figures.update(lock_figures(header, netlist, folder, vdd))
             table = bands.result()
-        coarse, vctrl = vco_bench.preset(table)
+        coarse, vctrl = oscillator.preset(table)
         figures["kvco_mhz_v"] = gain_at(table, coarse, vctrl) / 1e6
         figures["spur_dbc"] = reference_spur_dbc(figures["kvco_mhz_v"] * 1e6, figures["ripple_250_mv"] * 1e-3)
     except (spice.SimulationError, measure.MeasureError, BenchError) as error:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from haytank import vco_bench
+from haytank import oscillator, vco_bench
 from haytank.measure import MeasureError
 
 
@@ -26,25 +26,25 @@ def run_table(frequency=4.0e9, amplitude=0.4, current=-3e-3, ramp_current=-2e-6,
 
 
 def test_oscillation_reads_frequency_swing_current_and_load():
-    result = vco_bench.oscillation(run_table())
+    result = oscillator.oscillation(run_table())
     assert result["frequency"] == pytest.approx(4.0e9, rel=1e-4)
     assert result["amplitude"] == pytest.approx(0.4, rel=1e-3)
     assert result["current"] == pytest.approx(3e-3)
-    assert result["vctrl_cap"] == pytest.approx(2e-6 / vco_bench.SLOPE)
+    assert result["vctrl_cap"] == pytest.approx(2e-6 / oscillator.SLOPE)
 
 
 def test_oscillation_fails_without_oscillation():
     table = run_table(amplitude=0.0)
     with pytest.raises(MeasureError):
-        vco_bench.oscillation(table)
+        oscillator.oscillation(table)
 
 
 def test_ramp_capacitance_sign_and_size():
     time = np.linspace(0, 1e-8, 101)
-    assert vco_bench.ramp_capacitance(time, np.full(101, -3e-6), 3e6, 0, 1e-8) == pytest.approx(1e-12)
-    assert vco_bench.ramp_capacitance(time, np.full(101, 3e-6), 3e6, 0, 1e-8) == pytest.approx(-1e-12)
+    assert oscillator.ramp_capacitance(time, np.full(101, -3e-6), 3e6, 0, 1e-8) == pytest.approx(1e-12)
+    assert oscillator.ramp_capacitance(time, np.full(101, 3e-6), 3e6, 0, 1e-8) == pytest.approx(-1e-12)
     with pytest.raises(MeasureError):
-        vco_bench.ramp_capacitance(time, np.full(101, -3e-6), 0.0, 0, 1e-8)
+        oscillator.ramp_capacitance(time, np.full(101, -3e-6), 0.0, 0, 1e-8)
 
 
 def test_stress_takes_the_worst_terminal_pair():
@@ -58,12 +58,12 @@ def test_stress_takes_the_worst_terminal_pair():
         "v(xdut.tail_gate)": np.full(11, 0.8),
         "time": time,
     }
-    assert vco_bench.stress(table) == pytest.approx(1.7)
+    assert oscillator.stress(table) == pytest.approx(1.7)
     table["v(xdut.source_n)"] = np.full(11, 0.1)
-    assert vco_bench.stress(table) == pytest.approx(2.1)
+    assert oscillator.stress(table) == pytest.approx(2.1)
     del table["v(xdut.tail)"]
     with pytest.raises(MeasureError):
-        vco_bench.stress(table)
+        oscillator.stress(table)
 
 
 def test_band_limits_and_overlap():
@@ -107,23 +107,23 @@ def test_gains_and_coarse_steps_keep_their_sign():
 
 def test_crossing_voltage_interpolates_and_rejects_outside():
     points = [(0.45, 3.9e9), (0.9, 4.0e9), (1.35, 4.2e9)]
-    assert vco_bench.crossing_voltage(points, 4.1e9) == pytest.approx(1.125)
-    assert vco_bench.crossing_voltage(points, 3.95e9) == pytest.approx(0.675)
-    assert vco_bench.crossing_voltage(points, 4.3e9) is None
+    assert oscillator.crossing_voltage(points, 4.1e9) == pytest.approx(1.125)
+    assert oscillator.crossing_voltage(points, 3.95e9) == pytest.approx(0.675)
+    assert oscillator.crossing_voltage(points, 4.3e9) is None
 
 
 def test_preset_takes_the_crossing_nearest_the_centre():
     table = linear_table(4.0e9, 200e6, 100e6)
     # band 0 meets 4.0 GHz at 0.45 V, band 1 at 0.95 V, band 2 never
-    coarse, vctrl = vco_bench.preset(table)
+    coarse, vctrl = oscillator.preset(table)
     assert coarse == 1
     assert vctrl == pytest.approx(0.95)
-    assert vco_bench.preset(table, target_hz=4.05e9) == (0, pytest.approx(0.7))
+    assert oscillator.preset(table, target_hz=4.05e9) == (0, pytest.approx(0.7))
 
 
 def test_preset_raises_when_no_band_holds_the_target():
     with pytest.raises(MeasureError):
-        vco_bench.preset(linear_table(4.5e9, 200e6, 50e6))
+        oscillator.preset(linear_table(4.5e9, 200e6, 50e6))
 
 
 def test_transition_time_both_ways():
