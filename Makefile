@@ -1,4 +1,5 @@
 # haytank-clock
+SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -7,7 +8,7 @@ SIM := signoff sim signoff/haytank.toml
 LOOP_RUN := build/signoff/haytank.sim.loop/spec/loop/typical
 VCO_RUN := build/signoff/haytank.sim.vco/spec/vco
 
-.PHONY: test unit signoff lock behavioural vco clean
+.PHONY: test unit signoff lock behavioural settle vco rtl clean
 
 # Python packages that the benches and tests import
 $(VENV)/installed: requirements.txt
@@ -21,10 +22,21 @@ test: unit signoff
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# Configurations side by side, each logged, then printed in turn
 signoff: $(VENV)/installed
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( TIMEFORMAT="$$name: %R s wall, %U s user, %S s sys"; \
+	    { time signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } 2> build/logs/$$name.time ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; cat build/logs/$$name.time; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # Transistor loop at the typical corner, with its lock transient
 lock: $(VENV)/installed
@@ -35,10 +47,19 @@ lock: $(VENV)/installed
 behavioural: $(VENV)/installed
 	signoff sim benches/behavioural.toml behavioural --corner typical
 
+# Transistor loop at the slow corner from vctrl 0.2 V below its lock point
+settle: $(VENV)/installed
+	signoff sim benches/settle.toml settle --corner slow
+
 # Oscillator bench at the typical corner, both temperature ends, with its tuning curves
 vco: $(VENV)/installed
 	$(SIM) vco --corner typical --at temp=-40,125
 	$(PYTHON) -m haytank.plots tuning $(VCO_RUN)/typical_temp_-40.0 $(VCO_RUN)/typical_temp_125.0 doc/tuning_curves.png
+
+# Lint and generic synthesis of the control logic
+rtl:
+	verilator --lint-only -Wall --top-module pll_logic rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; check -assert"
 
 clean:
 	rm -rf build

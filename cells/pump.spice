@@ -57,22 +57,25 @@ Xrep_source rep_up vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.7
 Xrep_up_switch replica vss rep_up vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
 Xrep_dn_switch replica vdd rep_dn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
 Xrep_sink rep_dn ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-* 2 pF, dominant pole of the servo loop
-XCreplica1 replica vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCreplica2 replica vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 0.25 pF, dominant pole of the servo loop. The replica slews with vctrl on
+* the servo's bounded current, so a larger plate costs mismatch during a
+* move (1 pF gave 40 % at the slow corner).
+XCreplica replica vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * mismatch servo
 * The amplifier's output current adds to a fixed floor in the vp diode, so
 * if its pair runs out of headroom at the bottom of the window the sources
-* fall back to their nominal current instead of turning off. The servo reads
-* vctrl through the buffer's input select, so while force_mid pulls vctrl
-* in from a rail it sees mid and keeps the up current nominal.
+* fall back to their nominal current instead of turning off. Its tail is
+* about half the floor, which keeps the up current within about 0.5 to 1.5
+* times nominal however far vctrl moves. The servo reads vctrl through the
+* buffer's input select, so while force_mid pulls vctrl in from a rail it
+* sees mid and keeps the up current nominal.
 * one source finger, 13 uA at balance
 Xvp_diode vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 13 uA floor
 Xvp_floor vp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 26 uA tail
-Xservo_tail servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* about 6 uA tail, the servo's range
+Xservo_tail servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide for a low gate voltage at the bottom of the window
 Xservo_vctrl vp buf_in servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xservo_replica servo_load replica servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -92,25 +95,35 @@ Xfm_p fm_b force_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 Xsel_vctrl_n buf_in fm_b vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsel_vctrl_p buf_in force_mid vctrl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsel_mid buf_in force_mid mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* vctrl to the buffer output, within 2 mV of mid 1 us after a rail at ss
+* vctrl to the buffer output, within 3 mV of mid 1 us after a rail at ss
 Xclamp vctrl force_mid dump vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * dump buffer, unity gain from buf_in to dump
-* 13 uA tail
-Xbuf_tail buf_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 26 uA tail, for the slew on first
+Xbuf_tail buf_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * wide for a low gate voltage at the bottom of the window
 Xbuf_in first buf_in buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xbuf_fb buf_load dump buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * current density of the output device, so first sits at its gate voltage
-Xbuf_load_diode buf_load buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=0.5 ad=0.783 as=0.783 pd=5.98 ps=5.98
-Xbuf_load_out first buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=0.5 ad=0.783 as=0.783 pd=5.98 ps=5.98
-* low threshold keeps first above the input pair's source at the top of the window
-Xout_drive dump first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-* 143 uA class A sink covers a whole pump current
-Xout_sink dump ibias vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=0.5 nf=11 ad=2.61 as=2.61 pd=21.48 ps=21.48
+Xbuf_load_diode buf_load buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.2 l=0.5 ad=2.378 as=2.378 pd=16.98 ps=16.98
+Xbuf_load_out first buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.2 l=0.5 ad=2.378 as=2.378 pd=16.98 ps=16.98
+* low threshold and width keep first above the input pair's source at the top of the window
+Xout_drive dump first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64
+* 143 uA sink covers a whole pump current
+Xout_sink dump sink_gate vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=0.5 nf=11 ad=2.61 as=2.61 pd=21.48 ps=21.48
+* The sink's gate follows first through 0.5 pF, so a step of pump current
+* into dump is taken by both output devices at once. The 300 kohm returns it
+* to the ibias level within about 150 ns.
+XCab first sink_gate sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XRab ibias sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=300
 * Miller compensation, 0.5 pF and about 1 kohm
 XCmiller first miller sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 XRmiller miller dump vss sky130_fd_pr__res_high_po w=1.41 l=3
+
+* 0.25 pF to vdd holds vp against the switch edges
+XCvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* 1 pF holds dump while a switch steers a whole pump current onto it
+XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * wire estimates
 * vp across both sources

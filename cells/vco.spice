@@ -6,18 +6,18 @@ C_wire_p tank_p vss 20f  $ wire estimate
 C_wire_n tank_n vss 20f  $ wire estimate
 
 * cross-coupled pair
-XM1 tank_p tank_n source_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ wide for gm margin at the slow corner
-XM2 tank_n tank_p source_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ matches XM1
+XM1 tank_p tank_n source_p vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ loop gain about 1.6 on the slowest band at slow 125 C
+XM2 tank_n tank_p source_n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ matches XM1
 
 * source degeneration, bypassed at the carrier
 XR1 source_p tail vss sky130_fd_pr__res_high_po w=10 l=2.3  $ about 120 ohm, linearises the pair at low frequency
 XR2 source_n tail vss sky130_fd_pr__res_high_po w=10 l=2.3  $ matches XR1
-XC1 source_p tail sky130_fd_pr__cap_mim_m3_1 w=29 l=29  $ 1.7 pF, bypass corner near 0.8 GHz
-XC2 source_n tail sky130_fd_pr__cap_mim_m3_1 w=29 l=29  $ matches XC1
+XC1 source_p tail sky130_fd_pr__cap_mim_m3_1 w=41 l=41  $ 3.4 pF, 13 ohm at the carrier keeps most of the pair's gm
+XC2 source_n tail sky130_fd_pr__cap_mim_m3_1 w=41 l=41  $ matches XC1
 
-* tail mirror, 50 uA in, 3.0 mA out
+* tail mirror, 50 uA in, 4.5 mA out
 XM3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference unit, long for matching
-XM4 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98  $ 60 reference units
+XM4 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=360 l=1 nf=90 ad=52.2 as=53.36 pd=386.1 ps=394.68  $ 90 reference units, 3.5 mA at slow 125 C for 0.4 V of swing
 XR3 ibias tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=100  $ reference noise filter, 2 MHz corner with XC3
 XC3 tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF
 
@@ -54,8 +54,8 @@ XR_var_n_top var_n_top vdd vss sky130_fd_pr__res_high_po w=0.35 l=300  $ 300 koh
 XM_var_n_top vctrl var_n_top vctrl vctrl sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ long, for little diffusion on vctrl
 
 * fixed tank capacitance
-XC6 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=20.55 l=20.55  $ centres the bands on 4.0 GHz
-XC7 tank_n vss sky130_fd_pr__cap_mim_m3_1 w=20.55 l=20.55  $ matches XC6
+XC6 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4  $ centres the bands on 4.0 GHz
+XC7 tank_n vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4  $ matches XC6
 
 * coarse bank, binary in repeated units
 XC_coarse0_0_p tank_p coarse0_0_p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9  $ 66 to 101 MHz step over the bands

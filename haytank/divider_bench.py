@@ -1,10 +1,13 @@
-"""CML divider pair: sensitivity, band edges, self-oscillation and supply currents."""
+"""CML divider pair: sensitivity, band edges, self-oscillation, supply currents and margin on the tank's swing."""
 
+import argparse
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from haytank import measure, spice
+from haytank import measure, oscillator, spice
 
 SOURCE_OHMS = 200
 SETTLE = 6e-9
@@ -14,8 +17,18 @@ PHASE_TOLERANCE = 0.03
 
 SENSITIVITY_HZ = 4.1e9
 BAND_EDGES_HZ = (3.5e9, 4.6e9)
-GRID_MV = list(range(10, 201, 10)) + [250, 300, 400, 600, 800, 1000]
-TANK_SWING_MV = 800
+FREQUENCIES_HZ = (SENSITIVITY_HZ,) + BAND_EDGES_HZ
+CURRENT_MV = 800
+
+# Amplitudes in two passes over one grid: a coarse subset, then the grid
+# points from the highest failure up to the next coarse point. A failing gap
+# narrower than one coarse step above that failure would go unseen.
+GRID_MV = tuple(range(10, 201, 10)) + (250, 300, 400, 600, 800, 1000)
+COARSE_MV = (10, 40, 80, 160, 300, 600, 800, 1000)
+
+# swing that the search can present: every code at both window ends, preset fine code
+SWING_VCTRL = oscillator.WINDOW
+SWING_FINE = 8
 
 SUPPLIES = {
     "first_stage_ma": "vfirst",
@@ -64,20 +77,28 @@ cload converted vss 5f
 VECTORS = "v(clk_p) v(clk_n) v(first_p) v(first_n) v(second_p) v(second_n)"
 
 
-def runs():
-    """Frequency and source amplitude of every sweep point, in run order."""
-    return [
-        (frequency, millivolts / 1000)
-        for frequency in (SENSITIVITY_HZ,) + BAND_EDGES_HZ
-        for millivolts in GRID_MV
-    ]
+def coarse_points():
+    """(frequency, amplitude) of the first pass, in run order."""
+    return [(frequency, millivolts / 1000) for frequency in FREQUENCIES_HZ for millivolts in COARSE_MV]
+
+
+def fill_points(frequency, amplitudes, verdicts):
+    """Second-pass points between the highest failing coarse amplitude and the next one up."""
+    failing = [round(amplitude * 1000) for amplitude, verdict in zip(amplitudes, verdicts) if not verdict]
+    if not failing:
+        return []
+    low = max(failing)
+    above = [millivolts for millivolts in COARSE_MV if millivolts > low]
+    if not above:
+        return []
+    return [(frequency, millivolts / 1000) for millivolts in GRID_MV if low < millivolts < above[0]]
 
 
 def stop_time(frequency):
     return SETTLE + OUTPUT_CYCLES * 4 / frequency
 
 
-def deck(header, netlist, points):
+def deck(header, netlist, points, names, free_running=True):
     lines = [
         "divider bench",
         f".include {header}",
@@ -86,26 +107,28 @@ def deck(header, netlist, points):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "",
-        "* free-running first stage",
-        "alterparam amplitude=0",
-        "alterparam kick=0.3",
-        "reset",
-        "tran 5p 14n 0 5p",
-        "wrdata selfosc v(first_p) v(first_n)",
-        "alterparam kick=0",
-        "",
-        "* amplitude sweeps",
     ]
+    if free_running:
+        lines += [
+            "",
+            "* free-running first stage",
+            "alterparam amplitude=0",
+            "alterparam kick=0.3",
+            "reset",
+            "tran 5p 14n 0 5p",
+            "wrdata selfosc v(first_p) v(first_n)",
+            "alterparam kick=0",
+        ]
+    lines += ["", "* amplitude sweeps"]
     supplies = " ".join(f"i({source})" for source in SUPPLIES.values())
-    for index, (frequency, amplitude) in enumerate(points):
+    for name, (frequency, amplitude) in zip(names, points):
         step = min(5e-12, 1 / (50 * frequency))
         lines += [
             f"alterparam frequency={frequency:g}",
             f"alterparam amplitude={amplitude:g}",
             "reset",
             f"tran {step:.4g} {stop_time(frequency):.4g} 0 {step:.4g}",
-            f"wrdata sweep{index} {VECTORS} {supplies}",
+            f"wrdata {name} {VECTORS} {supplies}",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -150,9 +173,9 @@ def least_amplitude(amplitudes, verdicts):
     return float(amplitudes[failing[-1] + 1] if failing.size else amplitudes[0])
 
 
-def sweep_point(folder, index, frequency):
+def sweep_point(folder, name, frequency):
     names = ["time"] + VECTORS.split() + [f"i({source})" for source in SUPPLIES.values()]
-    table = measure.read_table(folder / f"sweep{index}", names)
+    table = measure.read_table(folder / name, names)
     time = table["time"]
     first = table["v(first_p)"] - table["v(first_n)"]
     second = table["v(second_p)"] - table["v(second_n)"]
@@ -162,34 +185,82 @@ def sweep_point(folder, index, frequency):
     return verdict, pin, table
 
 
-def main():
+def sweep(header, netlist, folder, points, label, free_running=False):
+    """Run the points in one ngspice process; {(frequency, amplitude): (verdict, pin, table)}."""
+    names = [f"{label}{index}" for index in range(len(points))]
+    spice.run(deck(header, netlist, points, names, free_running), folder, f"divider_{label}")
+    return {point: sweep_point(folder, name, point[0]) for name, point in zip(names, points)}
+
+
+def least_swing(details, expected):
+    """Least settled differential peak of {(coarse, vctrl): figures}, with its (coarse, vctrl)."""
+    if len(details) != expected:
+        raise measure.MeasureError(f"swing runs cover {len(details)} points, not {expected}")
+    amplitudes = {point: figures["amplitude"] for point, figures in details.items()}
+    if not all(np.isfinite(value) and value >= 0 for value in amplitudes.values()):
+        raise measure.MeasureError("a swing is negative or not finite")
+    point = min(sorted(amplitudes), key=amplitudes.get)
+    return amplitudes[point], point
+
+
+def band_margin(swing, least):
+    """Tank swing over the largest input that the divider needs at any of its frequencies."""
+    if not least or swing < 0 or min(least.values()) <= 0:
+        raise measure.MeasureError("margin needs a swing and positive least inputs")
+    return swing / max(least.values())
+
+
+def tank_swing(header, netlist, folder):
+    _, details = oscillator.band_runs(header, netlist, folder, SWING_VCTRL, fine=SWING_FINE)
+    return least_swing(details, 8 * len(SWING_VCTRL))
+
+
+def cpu_minutes():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
+def main(with_oscillator=False):
     header, netlist, folder = spice.signoff_inputs()
-    points = runs()
-    spice.run(deck(header, netlist, points), folder, "divider")
+
+    # Coarse pass, and the oscillator's swing beside it
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        swing = pool.submit(tank_swing, header, netlist, folder / "swing") if with_oscillator else None
+        results = sweep(header, netlist, folder, coarse_points(), "coarse", free_running=True)
+
+        # Fill pass above each highest failure
+        filling = []
+        for frequency in FREQUENCIES_HZ:
+            rows = [(amplitude, verdict) for (point_hz, amplitude), (verdict, _, _) in results.items()
+                    if point_hz == frequency]
+            filling += fill_points(frequency, *zip(*rows))
+        if filling:
+            results.update(sweep(header, netlist, folder, filling, "fill"))
+        swing = swing.result() if swing else None
 
     selfosc = measure.read_table(folder / "selfosc", ["time", "v(first_p)", "v(first_n)"])
     self_frequency = measure.frequency(
         selfosc["time"], selfosc["v(first_p)"] - selfosc["v(first_n)"], 0.0, start=SETTLE, least_cycles=8
     )
 
-    results = {}
-    currents = None
-    for index, (frequency, amplitude) in enumerate(points):
-        verdict, pin, table = sweep_point(folder, index, frequency)
-        results.setdefault(frequency, []).append((amplitude, verdict, pin))
-        if frequency == SENSITIVITY_HZ and round(amplitude * 1000) == TANK_SWING_MV:
-            time = table["time"]
-            currents = {
-                name: -1e3 * measure.mean_over(time, table[f"i({source})"], SETTLE, time[-1])
-                for name, source in SUPPLIES.items()
-            }
-
-    if currents is None:
-        raise measure.MeasureError(f"no sweep point at {TANK_SWING_MV} mV for the supply currents")
+    key = (SENSITIVITY_HZ, CURRENT_MV / 1000)
+    if key not in results:
+        raise measure.MeasureError(f"no sweep point at {CURRENT_MV} mV for the supply currents")
+    table = results[key][2]
+    time = table["time"]
+    currents = {
+        name: -1e3 * measure.mean_over(time, table[f"i({source})"], SETTLE, time[-1])
+        for name, source in SUPPLIES.items()
+    }
 
     least = {}
     pins = {}
-    for frequency, rows in results.items():
+    for frequency in FREQUENCIES_HZ:
+        rows = sorted((amplitude, verdict, pin) for (point_hz, amplitude), (verdict, pin, _) in results.items()
+                      if point_hz == frequency)
         amplitudes, verdicts, measured = zip(*rows)
         least[frequency] = least_amplitude(amplitudes, verdicts)
         pins[frequency] = measured[amplitudes.index(least[frequency])]
@@ -202,13 +273,29 @@ def main():
         label = f"{frequency / 1e9:.1f}".replace(".", "p")
         print(f"least_{label}_ghz_mv = {least[frequency] * 1000:.0f}")
         print(f"divides_{label}_ghz = {int(least[frequency] <= 2 * sensitivity)}")
-    print(f"band_margin = {TANK_SWING_MV / 1000 / max(least.values()):.1f}")
+    if swing:
+        amplitude, (coarse, vctrl) = swing
+        print(f"tank_swing_mv = {amplitude * 1000:.0f}")
+        print(f"tank_swing_coarse = {coarse}")
+        print(f"tank_swing_vctrl_v = {vctrl:.2f}")
+        print(f"band_margin = {band_margin(amplitude, least):.2f}")
     for name, value in currents.items():
         print(f"{name} = {value:.3f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
+    return 0
 
-if __name__ == "__main__":
+
+def entry(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m haytank.divider_bench")
+    parser.add_argument("--with-oscillator", action="store_true",
+                        help="also run the oscillator at this corner and print band_margin on its least swing")
+    options = parser.parse_args(arguments)
     try:
-        main()
+        return main(options.with_oscillator)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(entry(sys.argv[1:]))

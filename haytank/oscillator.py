@@ -1,4 +1,4 @@
-"""Oscillator runs shared by the benches: bands over codes and vctrl, and the preset band."""
+"""Oscillator runs shared by the benches: bands over codes and vctrl, start-up, and the preset band."""
 
 import numpy as np
 
@@ -13,6 +13,22 @@ FINE_UNIT = 8
 SETTLE = 3e-9
 STOP = 7.5e-9
 STEP = 5e-12
+KICK = 4e-3
+
+# The large kick leaves ten cycles or more of ring even in a band that never
+# starts, so we also judge the envelope. The peak over the last nanosecond of
+# the window may sit at most 1 % under the peak over the first. A sustained
+# band still rises by about 1 % across the window, and the dying ring of a
+# band that does not start falls by about 6 %. The kick rings the tank to
+# about 0.4 V, under every settled swing, so a healthy band rises to it.
+ENVELOPE_SPAN = 1e-9
+ENVELOPE_FALL = 0.01
+
+# start-up from a small kick on the slowest band at the bottom of the window
+START_KICK = 50e-6
+START_STOP = 16e-9
+START_CODES = (7, 8)
+START_GROWTH = 10
 
 # vctrl ramp across the measurement window, for its capacitance
 RAMP = 0.02
@@ -23,16 +39,18 @@ SAVED = (
 )
 
 
-def circuit(header, netlist, vdd, driven=()):
+def circuit(header, netlist, vdd, driven=(), ramp=True):
     """Oscillator with its coil, the bias block, code sources and its next stages.
 
     The code source of each pin in driven sits on top of a node PIN_drive.
+    Without ramp, vctrl holds still.
     """
     fines = " ".join(f"fine{index}" for index in range(16))
 
     def source(name, pin):
         return f"{name} {pin} {pin + '_drive' if pin in driven else 0} dc 0"
 
+    ramp_text = f"pwl(0 {-RAMP / 2} {SETTLE} {-RAMP / 2} {STOP} {RAMP / 2})" if ramp else "dc 0"
     codes_text = "\n".join(
         [source(f"Vcoarse{bit}", f"coarse{bit}") for bit in range(3)]
         + [source(f"Vfine{index}", f"fine{index}") for index in range(16)]
@@ -50,7 +68,7 @@ XRpump_load ibias_pump 0 0 sky130_fd_pr__res_high_po w=0.35 l=20
 
 * control voltage with a slow ramp over the measurement window
 Vctrl vctrl_base 0 dc 0.9
-Vramp vctrl vctrl_base pwl(0 {-RAMP / 2} {SETTLE} {-RAMP / 2} {STOP} {RAMP / 2})
+Vramp vctrl vctrl_base {ramp_text}
 
 * codes
 {codes_text}
@@ -79,11 +97,21 @@ def codes(vdd, coarse, fine):
     return lines
 
 
-def oscillator_deck(header, netlist, vdd, runs, hold=False):
+def temperature(temp):
+    """Card that sets the device temperature, or nothing to keep the corner's.
+
+    It must follow the header, whose own .temp it overrides. An .options
+    temp= card there leaves the header's temperature in force.
+    """
+    return [] if temp is None else ["* temperature", f".temp {temp:g}"]
+
+
+def oscillator_deck(header, netlist, vdd, runs, hold=False, temp=None):
     """One deck running every (name, coarse, fine, vctrl, gate) in runs, each written to name.txt."""
     lines = ["* vco runs", circuit(header, netlist, vdd)]
+    lines += temperature(temp)
     lines.append("* start-up kick")
-    lines.append("Ikick tank_n tank_p pulse(0 4m 0 20p 20p 100p 1)")
+    lines.append(f"Ikick tank_n tank_p pulse(0 {KICK:g} 0 20p 20p 100p 1)")
     if hold:
         # the unit's gate is held from here through Rhold; 1 Tohm leaves it free
         lines.append("Vhold hold 0 dc 0")
@@ -102,22 +130,105 @@ def oscillator_deck(header, netlist, vdd, runs, hold=False):
     return "\n".join(lines)
 
 
+def startup_deck(header, netlist, vdd, temp=None, kick=START_KICK, stop=START_STOP):
+    """Start-up of the slowest band at the bottom of the window from a small kick, written to startup.txt."""
+    coarse, fine = START_CODES
+    lines = ["* vco start-up", circuit(header, netlist, vdd, ramp=False)]
+    lines += temperature(temp)
+    lines.append("* start-up kick")
+    lines.append(f"Ikick tank_n tank_p pulse(0 {kick:g} 0 20p 20p 100p 1)")
+    lines += [".options method=trap", f".save {SAVED}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += codes(vdd, coarse, fine)
+    lines.append(f"alter vctrl dc = {WINDOW[0]}")
+    lines.append(f"tran {STEP} {stop} 0 {STEP}")
+    lines.append(f"wrdata startup.txt {SAVED}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def read_run(folder, name):
     return measure.read_table(folder / f"{name}.txt", ["time", "v(tank_p)", "v(tank_n)", "i(vdd_source)", "i(vramp)"])
 
 
+def envelope(time, swing):
+    """Differential peak of every whole cycle, (max - min) / 2 between rising zero crossings, at the cycle's centre."""
+    time, swing = measure.waveform(time, swing)
+    edges = measure.crossings(time, swing, 0.0, "rise")
+    if edges.size < 2:
+        raise MeasureError(f"only {edges.size} rising edges; no whole cycle")
+    slot = np.searchsorted(edges, time, side="right")
+    centres, peaks = [], []
+    for index, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
+        inside = slot == index + 1
+        if not inside.any():
+            continue
+        centres.append((start + stop) / 2)
+        peaks.append((swing[inside].max() - swing[inside].min()) / 2)
+    return np.array(centres), np.array(peaks)
+
+
+def peak_between(centres, peaks, start, stop):
+    """Largest cycle peak whose centre lies in [start, stop]."""
+    inside = (centres >= start) & (centres <= stop)
+    if not inside.any():
+        raise MeasureError(f"no whole cycle between {start:.4g} and {stop:.4g} s")
+    return float(peaks[inside].max())
+
+
+def settled_swing(time, swing, span=ENVELOPE_SPAN, fall=ENVELOPE_FALL):
+    """(first, last): envelope peak over the first and last span of a run.
+
+    A run whose envelope falls by more than the share fall is still dying
+    away, or never started, and fails.
+    """
+    centres, peaks = envelope(time, swing)
+    begin, end = time[0], time[-1]
+    if end - begin < 2 * span:
+        raise MeasureError(f"run of {end - begin:.3g} s is shorter than two spans")
+    first = peak_between(centres, peaks, begin, begin + span)
+    last = peak_between(centres, peaks, end - span, end)
+    if last < (1 - fall) * first:
+        raise MeasureError(
+            f"envelope falls from {first:.4g} to {last:.4g} V across the window; the oscillator is not sustained"
+        )
+    return first, last
+
+
+def startup(time, swing, span=ENVELOPE_SPAN, growth=START_GROWTH, tolerance=ENVELOPE_FALL):
+    """Kicked and settled envelope of a start-up run, which must grow and then hold.
+
+    The kick's ring is the peak over the first span. The settled swing is the
+    peak over the last span, which must be growth times the kick's and within
+    tolerance of the span before it.
+    """
+    time, swing = measure.waveform(time, swing)
+    centres, peaks = envelope(time, swing)
+    begin, end = time[0], time[-1]
+    if end - begin < 3 * span:
+        raise MeasureError(f"start-up run of {end - begin:.3g} s is shorter than three spans")
+    kicked = peak_between(centres, peaks, begin, begin + span)
+    before = peak_between(centres, peaks, end - 2 * span, end - span)
+    settled = peak_between(centres, peaks, end - span, end)
+    if settled < growth * kicked:
+        raise MeasureError(f"envelope goes from {kicked:.4g} to {settled:.4g} V; the oscillator does not start")
+    if abs(settled - before) > tolerance * before:
+        raise MeasureError(f"envelope still moves from {before:.4g} to {settled:.4g} V at the end of the run")
+    return {"kicked": kicked, "settled": settled}
+
+
 def oscillation(table):
-    """Frequency, differential peak, supply current and vctrl capacitance of one run."""
+    """Frequency, settled differential peak, supply current and vctrl capacitance of one run."""
     time = table["time"]
     swing = table["v(tank_p)"] - table["v(tank_n)"]
     edges = measure.crossings(time, swing, 0.0, "rise")
     if edges.size < 10:
         raise MeasureError(f"only {edges.size} rising edges; the oscillator did not start")
+    first_swing, settled = settled_swing(time, swing)
     first, last = edges[0], edges[-1]
-    inside = (time >= first) & (time <= last)
     return {
         "frequency": (edges.size - 1) / (last - first),
-        "amplitude": (swing[inside].max() - swing[inside].min()) / 2,
+        "amplitude": settled,
+        "growth": settled / first_swing,
         "current": -measure.mean_over(time, table["i(vdd_source)"], first, last),
         "vctrl_cap": ramp_capacitance(time, table["i(vramp)"], SLOPE, first, last),
     }
@@ -174,18 +285,19 @@ def preset(table, target_hz=4.0e9, centre=0.9):
     return best
 
 
-def measure_bands(header, netlist, folder, vctrl_points, fine=8, coarses=range(8)):
+def measure_bands(header, netlist, folder, vctrl_points, fine=8, coarses=range(8), temp=None):
     """{(coarse, vctrl): frequency} over the given codes, in one ngspice process."""
-    return band_runs(header, netlist, folder, vctrl_points, fine, coarses)[0]
+    return band_runs(header, netlist, folder, vctrl_points, fine, coarses, temp)[0]
 
 
-def band_runs(header, netlist, folder, vctrl_points, fine=8, coarses=range(8)):
+def band_runs(header, netlist, folder, vctrl_points, fine=8, coarses=range(8), temp=None):
+    """Frequency table and each run's figures, at the corner's temperature unless temp is given."""
     vdd = spice.corner()[1]
     runs = []
     for coarse in coarses:
         for index, vctrl in enumerate(vctrl_points):
             runs.append((f"band_{coarse}_{index}", coarse, fine, vctrl, None))
-    spice.run(oscillator_deck(header, netlist, vdd, runs), folder, "vco_bands")
+    spice.run(oscillator_deck(header, netlist, vdd, runs, temp=temp), folder, "vco_bands")
     table, details = {}, {}
     for name, coarse, _, vctrl, _ in runs:
         run = read_run(folder, name)

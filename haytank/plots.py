@@ -7,21 +7,25 @@ import numpy as np
 
 
 def lock_transient(run_folder, output):
-    """Phase error at the PFD inputs against time, from the loop bench's phase_error.txt."""
+    """Phase error at the PFD inputs against time, transistors and model, from the loop bench's phase_error.txt."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    data = np.loadtxt(Path(run_folder) / "phase_error.txt", ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 2:
-        raise ValueError(f"{run_folder}/phase_error.txt holds no phase-error record")
+    path = Path(run_folder) / "phase_error.txt"
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds no transistor and model records")
+    corner = path.read_text().split(":", 1)[0].lstrip("# ").strip()
     figure, axis = plt.subplots(figsize=(5.0, 3.0), dpi=100)
-    axis.plot(data[:, 0] * 1e9, data[:, 1] * 1e12, marker=".", linewidth=1)
+    axis.plot(data[:, 0] * 1e9, data[:, 1] * 1e12, marker=".", linewidth=1, label="transistors (schematic)")
+    axis.plot(data[:, 0] * 1e9, data[:, 2] * 1e12, linewidth=1, label="model")
     axis.axhline(50, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(-50, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("fb - ref at PFD (ps)")
-    axis.set_title("Transistor loop, typical corner (schematic)")
+    axis.set_title(f"Loop from a 400 ps step, {corner} corner")
+    axis.legend(fontsize=7, loc="lower right")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output)

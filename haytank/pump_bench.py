@@ -14,14 +14,31 @@ PERIOD = 1 / REFERENCE_HZ
 WINDOW_LOW = 0.45
 WINDOW_HIGH = 1.35
 WINDOW_STEP = 0.05
+COMPLIANCE_STEP = 0.05
 MID_WINDOW = 0.9
+TARGET_HZ = 4.0e9
 SETTLE_CYCLES = 30
-RIPPLE_CYCLES = 50
+RIPPLE_CYCLES = 30
 ALIGN_CYCLES = 30
 ENABLE_CYCLES = 20
 REFERENCE_DELAY = 2e-9
 MAX_STEP = 10e-12
 RESISTOR_PROBE_HZ = 100e6
+
+# vctrl moves across the window with the detector running, counted in reference cycles.
+# Odd hold and span counts start each judged span on an even cycle, which
+# falls between two UP and DN pairs whichever cycles carry the UP pulses.
+MOVE_ENABLE_CYCLES = 5
+MOVE_HOLD_CYCLES = 11
+MOVE_RAMP_CYCLES = 25
+MOVE_SETTLE_CYCLES = 50
+MOVE_SPAN_CYCLES = 11
+MOVE_SKEW = 1e-9
+# fb is high for 1.2 ns only, since its edges come 2 ns apart after a late cycle
+FB_HIGH = 1.2e-9
+EDGE = 100e-12
+# 100 steps a cycle; at 80 ps the mismatch read 0.5 points higher
+MOVE_STEP = 40e-12
 
 # Stand-in for the oscillator's varactor load on vctrl. Together with the
 # drawn C2 it makes up the 1.0 pF on vctrl, so it moves with the C2 line of
@@ -65,6 +82,138 @@ def pulse_widths(time, value, level, start=0.0):
     if not widths:
         raise measure.MeasureError(f"no whole pulse after {start:g} s")
     return np.array(widths)
+
+
+def pulses(time, value, level):
+    """(rise, fall) of every whole high pulse."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            found.append((rise, later[0]))
+    if not found:
+        raise measure.MeasureError("no whole pulse")
+    return np.array(found)
+
+
+def lone_spans(edges, other_edges, least):
+    """(start, end) over which each pulse is high alone, up to the other output's next rise.
+
+    The detector raises both outputs every cycle, so the leading one is alone
+    only until the lagging one rises. Spans shorter than least are dropped.
+    """
+    other_rises = np.sort(np.asarray(other_edges, dtype=float).reshape(-1, 2)[:, 0])
+    spans = []
+    for rise, fall in np.asarray(edges, dtype=float).reshape(-1, 2):
+        later = other_rises[(other_rises > rise) & (other_rises < fall)]
+        end = later[0] if later.size else fall
+        if end - rise >= least:
+            spans.append((rise, end))
+    return np.array(spans).reshape(-1, 2)
+
+
+def pulse_currents(time, current, edges, quiet=0.5e-9, guard=0.25e-9, window=(0.5, 0.9)):
+    """Mean current over a window of each pulse, less its mean over a quiet span just before the pulse.
+
+    The default window is the second half of the pulse less its last tenth,
+    after the switch has settled and before the other output rises.
+    """
+    time, current = measure.waveform(time, current)
+    values = []
+    for rise, fall in np.asarray(edges, dtype=float).reshape(-1, 2):
+        width = fall - rise
+        if width <= 0:
+            raise measure.MeasureError(f"pulse at {rise:.4g} s has no width")
+        inside = measure.mean_over(time, current, rise + window[0] * width, rise + window[1] * width)
+        before = measure.mean_over(time, current, rise - guard - quiet, rise - guard)
+        values.append(inside - before)
+    return np.array(values)
+
+
+def pair_mismatch_pct(up_edges, up_currents, down_edges, down_currents):
+    """Mismatch of each UP pulse with the nearest DN pulse, as (time, percent) rows.
+
+    up_currents are positive into vctrl and down_currents negative, as the
+    vctrl source reads them. An UP pulse with no DN pulse within one
+    reference period gives no row.
+    """
+    up_edges = np.asarray(up_edges, dtype=float).reshape(-1, 2)
+    down_edges = np.asarray(down_edges, dtype=float).reshape(-1, 2)
+    up_currents = np.asarray(up_currents, dtype=float)
+    down_currents = np.asarray(down_currents, dtype=float)
+    if up_edges.shape[0] != up_currents.size or down_edges.shape[0] != down_currents.size:
+        raise measure.MeasureError("each pulse needs one current")
+    if up_currents.size == 0 or down_currents.size == 0:
+        raise measure.MeasureError("no UP or no DN pulse")
+    rows = []
+    for (rise, _), up in zip(up_edges, up_currents):
+        nearest = int(np.argmin(np.abs(down_edges[:, 0] - rise)))
+        if abs(down_edges[nearest, 0] - rise) > PERIOD:
+            continue
+        rows.append((rise, mismatch_pct([up], [-down_currents[nearest]])))
+    return np.array(rows).reshape(-1, 2)
+
+
+def worst_in_span(rows, start, stop, least=1):
+    """Largest value of the (time, value) rows that fall within [start, stop]."""
+    rows = np.asarray(rows, dtype=float).reshape(-1, 2)
+    inside = rows[(rows[:, 0] >= start) & (rows[:, 0] <= stop)]
+    if inside.shape[0] < least:
+        raise measure.MeasureError(f"{inside.shape[0]} values between {start:.4g} and {stop:.4g} s, {least} needed")
+    return float(inside[:, 1].max())
+
+
+def quiet_offset(time, node, reference, edges, start, stop, guard=0.5e-9):
+    """Largest |node - reference| within [start, stop] outside every pulse and guard after it."""
+    time, node = measure.waveform(time, node)
+    _, reference = measure.waveform(time, reference)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise measure.MeasureError(f"span {start:g} to {stop:g} s lies outside the run")
+    keep = (time >= start) & (time <= stop)
+    for rise, fall in np.asarray(edges, dtype=float).reshape(-1, 2):
+        keep &= (time < rise) | (time > fall + guard)
+    if np.count_nonzero(keep) < 10:
+        raise measure.MeasureError("too few samples between pulses")
+    return float(np.max(np.abs(node[keep] - reference[keep])))
+
+
+def compliance(vctrl, up, down, centre=MID_WINDOW, tolerance=0.1):
+    """(low, high) vctrl over which up and down currents stay within tolerance of their values at centre.
+
+    Both currents are magnitudes, positive where the pump works. The edges
+    are interpolated between sweep points, and a side that holds to the end
+    of the sweep returns the sweep's end.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if vctrl.ndim != 1 or vctrl.size < 3 or up.shape != vctrl.shape or down.shape != vctrl.shape:
+        raise measure.MeasureError("vctrl, up and down must be equal arrays of three or more points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise measure.MeasureError("sweep holds a non-finite value")
+    if np.any(np.diff(vctrl) <= 0):
+        raise measure.MeasureError("vctrl must rise through the sweep")
+    if not vctrl[0] <= centre <= vctrl[-1]:
+        raise measure.MeasureError(f"sweep does not reach {centre} V")
+    nominal_up = np.interp(centre, vctrl, up)
+    nominal_down = np.interp(centre, vctrl, down)
+    if nominal_up <= 0 or nominal_down <= 0:
+        raise measure.MeasureError(f"no pump current at {centre} V")
+    error = np.maximum(np.abs(up / nominal_up - 1), np.abs(down / nominal_down - 1)) - tolerance
+
+    def edge(indices):
+        voltage, margin = centre, -tolerance
+        for index in indices:
+            if error[index] > 0:
+                fraction = -margin / (error[index] - margin)
+                return float(voltage + fraction * (vctrl[index] - voltage))
+            voltage, margin = vctrl[index], error[index]
+        return float(voltage)
+
+    middle = int(np.searchsorted(vctrl, centre))
+    return edge(range(middle - 1, -1, -1)), edge(range(middle, vctrl.size))
 
 
 def uniform(time, value, start, stop, points):
@@ -141,6 +290,9 @@ set wr_vecnames
 dc Vctrl {WINDOW_LOW} {WINDOW_HIGH} {WINDOW_STEP}
 let current = i(Vctrl)
 wrdata {folder}/up.txt v(vctrl) current
+dc Vctrl {COMPLIANCE_STEP} {vdd - COMPLIANCE_STEP:.4g} {COMPLIANCE_STEP}
+let current = i(Vctrl)
+wrdata {folder}/up_wide.txt v(vctrl) current
 alter Vup dc = 0
 alter Vup_b dc = {vdd}
 alter Vdn dc = {vdd}
@@ -148,6 +300,9 @@ alter Vdn_b dc = 0
 dc Vctrl {WINDOW_LOW} {WINDOW_HIGH} {WINDOW_STEP}
 let current = i(Vctrl)
 wrdata {folder}/down.txt v(vctrl) current
+dc Vctrl {COMPLIANCE_STEP} {vdd - COMPLIANCE_STEP:.4g} {COMPLIANCE_STEP}
+let current = i(Vctrl)
+wrdata {folder}/down_wide.txt v(vctrl) current
 ac lin 1 {RESISTOR_PROBE_HZ:g} {RESISTOR_PROBE_HZ:g}
 let conductance = real(-i(Vprobe))
 print conductance
@@ -156,8 +311,10 @@ print conductance
 """
 
 
-def clock_sources(vdd, fb_delay):
+def clock_sources(vdd, fb_delay, fb_wave=None):
     half = PERIOD / 2 - 100e-12
+    if fb_wave is None:
+        fb_wave = f"pulse({vdd} 0 {fb_delay:.6g} 100p 100p {half:g} {PERIOD:g})"
     return f"""
 * reference through 50 ohm with 100 ps edges
 Vref ref_source 0 pulse(0 {vdd} {REFERENCE_DELAY:g} 100p 100p {half:g} {PERIOD:g})
@@ -168,7 +325,7 @@ Xref_load_n ref_load ref 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 Xref_load_p ref_load ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * fb from the TSPC output inverter, driven through 500 ohm
-Vfb fb_source 0 pulse({vdd} 0 {fb_delay:.6g} 100p 100p {half:g} {PERIOD:g})
+Vfb fb_source 0 {fb_wave}
 Rfb fb_source fb_gate 500
 Xfb_n fb fb_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xfb_p fb fb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
@@ -261,15 +418,24 @@ def static_figures(header, netlist, folder, vdd):
     if found["conductance"] <= 0:
         raise BenchError("filter probe gave no real current")
     resistance = 1 / found["conductance"]
+
+    up_wide = measure.read_table(folder / "up_wide.txt", ["v(vctrl)", "current"])
+    down_wide = measure.read_table(folder / "down_wide.txt", ["v(vctrl)", "current"])
+    if up_wide["v(vctrl)"].shape != down_wide["v(vctrl)"].shape:
+        raise BenchError("compliance sweeps differ in length")
+    low, high = compliance(up_wide["v(vctrl)"], up_wide["current"], -down_wide["current"])
     return {
         "mismatch_pct": mismatch_pct(up_current, down_current),
         "icp_ua": icp * 1e6,
         "filter_r_kohm": resistance / 1e3,
         "icp_r_v": icp * resistance,
+        "compliance_low_v": low,
+        "compliance_high_v": high,
     }
 
 
-def lock_figures(header, netlist, folder, vdd):
+def aligned_fb_delay(header, netlist, folder, vdd):
+    """Delay of the fb source that brings fb to the detector with the reference."""
     log = spice.run(align_deck(header, netlist, vdd), folder, "pump_align")
     found = spice.figures(log)
     if "ref_edge" not in found or "fb_edge" not in found:
@@ -277,7 +443,10 @@ def lock_figures(header, netlist, folder, vdd):
     fb_delay = REFERENCE_DELAY + found["ref_edge"] - found["fb_edge"]
     while fb_delay < 0.5e-9:
         fb_delay += PERIOD
+    return fb_delay
 
+
+def lock_figures(header, netlist, folder, vdd, fb_delay):
     spice.run(lock_deck(header, netlist, folder, vdd, fb_delay), folder, "pump_lock")
     names = ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)"]
     supplies = ["i_refbuf", "i_pfd", "i_pump", "i_bias"]
@@ -312,6 +481,98 @@ def lock_figures(header, netlist, folder, vdd):
     return figures
 
 
+def move_schedule():
+    """Start and end of the rising and the falling move, in seconds."""
+    rise_start = REFERENCE_DELAY + MOVE_HOLD_CYCLES * PERIOD
+    rise_end = rise_start + MOVE_RAMP_CYCLES * PERIOD
+    fall_start = rise_end + (MOVE_SETTLE_CYCLES + MOVE_SPAN_CYCLES) * PERIOD
+    fall_end = fall_start + MOVE_RAMP_CYCLES * PERIOD
+    stop = fall_end + (MOVE_SETTLE_CYCLES + MOVE_SPAN_CYCLES + 2) * PERIOD
+    return rise_start, rise_end, fall_start, fall_end, stop
+
+
+def skewed_fb(vdd, fb_delay, cycles):
+    """PWL of the fb driver: fb lags the reference on even cycles and leads it on odd ones."""
+    points = [(0.0, vdd)]
+    for cycle in range(cycles):
+        edge = fb_delay + cycle * PERIOD + (MOVE_SKEW if cycle % 2 == 0 else -MOVE_SKEW)
+        points += [(edge, vdd), (edge + EDGE, 0.0), (edge + EDGE + FB_HIGH, 0.0), (edge + 2 * EDGE + FB_HIGH, vdd)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
+
+
+def move_deck(header, netlist, folder, vdd, fb_delay):
+    rise_start, rise_end, fall_start, fall_end, stop = move_schedule()
+    cycles = int(round((stop - REFERENCE_DELAY) / PERIOD))
+    ramp = (
+        f"pwl(0 {WINDOW_LOW} {rise_start:.6g} {WINDOW_LOW} {rise_end:.6g} {WINDOW_HIGH} "
+        f"{fall_start:.6g} {WINDOW_HIGH} {fall_end:.6g} {WINDOW_LOW})"
+    )
+    return preamble(header, netlist, "pump bench: vctrl moves across the window") + f"""
+Vdd vdd 0 {vdd}
+Vdd_refbuf vdd_refbuf 0 {vdd}
+Vdd_pfd vdd_pfd 0 {vdd}
+Xbias ibias_vco ibias_cml ibias_pump ibias_buf vdd 0 bias
+{LOADS}
+{clock_sources(vdd, fb_delay, skewed_fb(vdd, fb_delay, cycles))}
+Vforce force_mid 0 0
+Venable pump_en 0 pwl(0 0 {MOVE_ENABLE_CYCLES * PERIOD:g} 0 {MOVE_ENABLE_CYCLES * PERIOD + 100e-12:g} {vdd})
+Xpump up up_b dn dn_b vctrl ibias_pump force_mid pump_en vdd 0 pump
+* The source holds vctrl in place of the filter, so its current is the pump's.
+Vctrl vctrl 0 {ramp}
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:g} 0 {MOVE_STEP:g}
+let current = i(Vctrl)
+wrdata {folder}/move.txt v(up) v(dn) v(vctrl) v(xpump.dump) current
+.endc
+.end
+"""
+
+
+def move_results(table, vdd):
+    """Mismatch and dump offset over the judged span after each move, and from each move's start to that span."""
+    time = table["time"]
+    up_edges = pulses(time, table["v(up)"], vdd / 2)
+    down_edges = pulses(time, table["v(dn)"], vdd / 2)
+    up_edges = up_edges[up_edges[:, 0] > MOVE_ENABLE_CYCLES * PERIOD]
+    down_edges = down_edges[down_edges[:, 0] > MOVE_ENABLE_CYCLES * PERIOD]
+    up_spans = lone_spans(up_edges, down_edges, MOVE_SKEW / 2)
+    down_spans = lone_spans(down_edges, up_edges, MOVE_SKEW / 2)
+    up_currents = pulse_currents(time, table["current"], up_spans)
+    down_currents = pulse_currents(time, table["current"], down_spans)
+    rows = pair_mismatch_pct(up_spans, up_currents, down_spans, down_currents)
+    all_pulses = np.vstack([up_edges, down_edges])
+    dump = table["v(xpump.dump)"]
+    vctrl = table["v(vctrl)"]
+
+    rise_start, rise_end, fall_start, fall_end, _ = move_schedule()
+    settle = MOVE_SETTLE_CYCLES * PERIOD
+    span = MOVE_SPAN_CYCLES * PERIOD
+    pairs = MOVE_SPAN_CYCLES // 2
+    after, during, dump_after, dump_during = [], [], [], []
+    for start, end in ((rise_start, rise_end), (fall_start, fall_end)):
+        judged = end + settle
+        after.append(worst_in_span(rows, judged, judged + span, pairs))
+        during.append(worst_in_span(rows, start, judged, pairs))
+        dump_after.append(quiet_offset(time, dump, vctrl, all_pulses, judged, judged + span))
+        dump_during.append(quiet_offset(time, dump, vctrl, all_pulses, start, judged))
+    return {
+        "move_mismatch_pct": max(after),
+        "move_dump_mv": max(dump_after) * 1e3,
+        "move_mismatch_during_pct": max(during),
+        "move_dump_during_mv": max(dump_during) * 1e3,
+    }
+
+
+def move_figures(header, netlist, folder, vdd, fb_delay):
+    spice.run(move_deck(header, netlist, folder, vdd, fb_delay), folder, "pump_move")
+    names = ["time", "v(up)", "v(dn)", "v(vctrl)", "v(xpump.dump)", "current"]
+    return move_results(measure.read_table(folder / "move.txt", names), vdd)
+
+
 def gain_at(table, coarse, vctrl):
     """Slope of one band's frequency against vctrl, interpolated at vctrl."""
     points = sorted((voltage, frequency) for (code, voltage), frequency in table.items() if code == coarse)
@@ -322,24 +583,34 @@ def gain_at(table, coarse, vctrl):
     return float(np.interp(vctrl, voltages, np.gradient(frequencies, voltages)))
 
 
+def oscillator_gain(header, netlist, folder):
+    """Kvco of the preset band at its preset vctrl, from every band at mid-window and then that band alone."""
+    middle = oscillator.measure_bands(header, netlist, folder / "bands", (MID_WINDOW,))
+    nearest = min(middle, key=lambda key: abs(middle[key] - TARGET_HZ))[0]
+    others = [vctrl for vctrl in oscillator.VCTRL_POINTS if vctrl != MID_WINDOW]
+    table = oscillator.measure_bands(header, netlist, folder / "gain", others, coarses=[nearest])
+    table[(nearest, MID_WINDOW)] = middle[(nearest, MID_WINDOW)]
+    coarse, vctrl = oscillator.preset(table, TARGET_HZ)
+    return gain_at(table, coarse, vctrl)
+
+
 def main():
     try:
         header, netlist, folder = spice.signoff_inputs()
         _, vdd, _ = spice.corner()
-        # oscillator gain at this corner, beside the pump runs
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            bands = pool.submit(oscillator.measure_bands, header, netlist, folder / "bands", oscillator.VCTRL_POINTS)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            gain = pool.submit(oscillator_gain, header, netlist, folder)
             figures = static_figures(header, netlist, folder, vdd)
-            figures.update(lock_figures(header, netlist, folder, vdd))
-            table = bands.result()
-        coarse, vctrl = oscillator.preset(table)
-        figures["kvco_mhz_v"] = gain_at(table, coarse, vctrl) / 1e6
+            fb_delay = aligned_fb_delay(header, netlist, folder, vdd)
+            figures.update(lock_figures(header, netlist, folder, vdd, fb_delay))
+            figures.update(move_figures(header, netlist, folder, vdd, fb_delay))
+            figures["kvco_mhz_v"] = gain.result() / 1e6
         figures["spur_dbc"] = reference_spur_dbc(figures["kvco_mhz_v"] * 1e6, figures["ripple_250_mv"] * 1e-3)
     except (spice.SimulationError, measure.MeasureError, BenchError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"pump bench failed: {name} is not finite", file=sys.stderr)

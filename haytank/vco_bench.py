@@ -1,5 +1,6 @@
-"""Oscillator bench: bands, gain, bank steps, fine-unit transition and load on vctrl."""
+"""Oscillator bench: start-up, bands, swing, gain, bank steps, fine-unit transition and load on vctrl."""
 
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,6 +10,7 @@ from haytank import measure, spice
 from haytank.measure import MeasureError
 from haytank.oscillator import (
     FINE_UNIT, VCTRL_POINTS, WINDOW, band_runs, circuit, codes, oscillation, oscillator_deck, preset, read_run,
+    startup, startup_deck,
 )
 
 GATE_POINTS = (0.0, 0.35, 0.45, 0.55, 0.65, 0.75, 0.9, 1.1, 1.4)
@@ -85,11 +87,15 @@ def transition_time(time, value):
 def fine_runs(header, netlist, folder, coarse, vctrl, vdd):
     """Fine codes 7, 8 and 9 through the pins, then the unit's gate held at each gate point."""
     runs = [(f"fine_{fine}", coarse, fine, vctrl, None) for fine in (7, 8, 9)]
-    gates = [gate for gate in GATE_POINTS if gate < vdd] + [vdd]
-    runs += [(f"gate_{index}", coarse, FINE_UNIT, vctrl, gate) for index, gate in enumerate(gates)]
+    inner = [gate for gate in GATE_POINTS if 0 < gate < vdd]
+    runs += [(f"gate_{index}", coarse, FINE_UNIT, vctrl, gate) for index, gate in enumerate(inner)]
     spice.run(oscillator_deck(header, netlist, vdd, runs, hold=True), folder, "vco_fine")
     pins = {fine: oscillation(read_run(folder, f"fine_{fine}")) for fine in (7, 8, 9)}
-    curve = [oscillation(read_run(folder, f"gate_{index}"))["frequency"] for index in range(len(gates))]
+
+    # the unit's gate at 0 V and at vdd are the runs of codes 8 and 9, so those two are not run again
+    curve = [oscillation(read_run(folder, f"gate_{index}"))["frequency"] for index in range(len(inner))]
+    gates = [0.0] + inner + [vdd]
+    curve = [pins[FINE_UNIT]["frequency"]] + curve + [pins[FINE_UNIT + 1]["frequency"]]
     return pins, np.array(gates), np.array(curve)
 
 
@@ -147,16 +153,31 @@ def unit_transitions(folder, gates, curve, vdd):
     return times
 
 
+def least_swing(details):
+    """Least settled differential peak over every band run."""
+    if not details:
+        raise MeasureError("no band runs")
+    return min(result["amplitude"] for result in details.values())
+
+
+def startup_swing(folder):
+    """Settled swing of the start-up run, which must grow from the kick and hold."""
+    table = measure.read_table(folder / "startup.txt", ["time", "v(tank_p)", "v(tank_n)"])
+    return startup(table["time"], table["v(tank_p)"] - table["v(tank_n)"])["settled"]
+
+
 def main():
     header, netlist, folder = spice.signoff_inputs()
     vdd = spice.corner()[1]
 
-    # bands and the slew path in parallel, two ngspice processes
+    # bands, slew path and start-up, two ngspice processes at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         bands = pool.submit(band_runs, header, netlist, folder, VCTRL_POINTS)
         slew = pool.submit(spice.run, slew_deck(header, netlist, vdd), folder, "vco_slew")
+        start = pool.submit(spice.run, startup_deck(header, netlist, vdd), folder, "vco_startup")
         table, details = bands.result()
         slew.result()
+        start.result()
 
     limits = band_limits(table)
     slopes = gains(table)
@@ -181,11 +202,15 @@ def main():
         "vctrl_cap_min_ff": min(capacitances) * 1e15,
         "vctrl_cap_max_ff": max(capacitances) * 1e15,
         "amplitude_v": pins[8]["amplitude"],
+        "swing_min_v": least_swing(details),
+        "startup_swing_v": startup_swing(folder),
         "stress_v": max(result["stress"] for result in details.values()),
         "current_ma": pins[8]["current"] * 1e3,
         "preset_coarse": coarse,
         "preset_vctrl_v": vctrl,
     }
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

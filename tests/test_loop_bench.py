@@ -1,15 +1,33 @@
+import numpy as np
 import pytest
 
-from haytank import loop_bench
+from haytank import loop_bench, plant
+from haytank.measure import MeasureError
+
+POINTS = (0.45, 0.675, 0.9, 1.125, 1.35)
+PERIOD = loop_bench.REFERENCE_PERIOD
 
 
 def bands(slope, curvature=0.0):
     return {
         (coarse, voltage): 4.0e9 - 90e6 * coarse + slope * (voltage - 0.9) + curvature * (voltage - 0.9) ** 2
         for coarse in (2, 3)
-        for voltage in loop_bench.WINDOW_POINTS
+        for voltage in POINTS
     }
 
+
+def parameters(**changes):
+    values = {"icp_a": 130e-6, "r_ohm": 12.5e3, "c1_f": 15e-12, "c2_f": 1.0e-12, "kvco_hz_v": 220e6,
+              "vctrl_load_f": 0.55e-12, "frequency_hz": 4.0e9}
+    values.update(changes)
+    return values
+
+
+def middle_points():
+    return {(code, 0.9): 4.4e9 - 100e6 * code for code in range(8)}
+
+
+# Preset band
 
 def test_slope_reads_the_preset_band():
     table = bands(220e6)
@@ -17,6 +35,11 @@ def test_slope_reads_the_preset_band():
     assert loop_bench.slope_at(table, 3, 0.8) == pytest.approx(220e6)
     assert loop_bench.slope_at(table, 2, 0.6) == pytest.approx(220e6)
     assert loop_bench.slope_at(table, 2, 1.3) > 300e6
+
+
+def test_slope_needs_a_measured_band():
+    with pytest.raises(MeasureError):
+        loop_bench.slope_at({(3, 0.9): 4.0e9}, 3, 0.9)
 
 
 def test_fit_recovers_centre_slope_and_curvature():
@@ -27,9 +50,138 @@ def test_fit_recovers_centre_slope_and_curvature():
     assert fit["cvctrl"] == 0.65e-12
 
 
+def test_nearest_band_either_side_and_ties():
+    assert loop_bench.nearest_band({(3, 0.9): 4.03e9, (4, 0.9): 3.95e9}, 4.0e9) == 3
+    assert loop_bench.nearest_band({(4, 0.9): 3.95e9, (3, 0.9): 4.06e9}, 4.0e9) == 4
+    assert loop_bench.nearest_band({(5, 0.9): 3.95e9, (4, 0.9): 4.05e9}, 4.0e9) == 4
+    with pytest.raises(MeasureError):
+        loop_bench.nearest_band({}, 4.0e9)
+
+
 def test_preset_levels_follow_the_codes():
     levels = loop_bench.preset_levels(5, 1.8)
     assert [levels[f"coarse{bit}"] for bit in range(3)] == [1.8, 0.0, 1.8]
     assert sum(levels[f"fine{index}"] > 0 for index in range(16)) == loop_bench.PRESET_FINE
     assert levels["fine0"] == 1.8 and levels["fine15"] == 0.0
     assert levels["force_mid"] == 0.0
+
+
+# Edge timing
+
+def test_frequency_between_reads_only_its_window():
+    time = np.arange(0, 20e-9, 1e-12)
+    value = np.where(time < 10e-9, np.sin(2 * np.pi * 4.0e9 * time), np.sin(2 * np.pi * 2.0e9 * time))
+    assert loop_bench.frequency_between(time, value, 1e-9, 9.9e-9) == pytest.approx(4.0e9, rel=1e-4)
+    assert loop_bench.frequency_between(time, value, 10.1e-9, 20e-9) == pytest.approx(2.0e9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        loop_bench.frequency_between(time, value, 1e-9, 1.5e-9)
+
+
+def test_phase_origin_from_counted_edges():
+    # three ring edges of a faster start-up, then a settled 4 GHz
+    settled = 0.3e-9 + np.arange(3, 60) / 4.0e9
+    edges = np.concatenate(([0.05e-9, 0.3e-9, 0.5e-9], settled))
+    origin, frequency = loop_bench.phase_origin(edges, 2e-9)
+    assert origin == pytest.approx(0.3e-9, abs=1e-15)
+    assert frequency == pytest.approx(4.0e9)
+    with pytest.raises(MeasureError):
+        loop_bench.phase_origin(edges[:5], 2e-9)
+    with pytest.raises(MeasureError):
+        loop_bench.phase_origin(edges[::-1], 0.0)
+
+
+def test_moved_edge_scales_from_the_origin():
+    assert loop_bench.moved_edge(30.5e-9, 0.5e-9, 4.0e9, 4.04e9) == pytest.approx(0.5e-9 + 30e-9 / 1.01)
+    assert loop_bench.moved_edge(30.5e-9, 0.5e-9, 4.04e9, 4.0e9) == pytest.approx(0.5e-9 + 30.3e-9)
+    with pytest.raises(MeasureError):
+        loop_bench.moved_edge(30e-9, 0.0, 0.0, 4.0e9)
+
+
+def test_reference_lags_fb_by_the_step():
+    fb_edge, buffer_delay = 31.0e-9, 0.3e-9
+    delay = loop_bench.reference_delay(fb_edge, buffer_delay)
+    assert 2 * PERIOD <= delay < 3 * PERIOD
+    arrival = delay + buffer_delay + loop_bench.REF_EDGE / 2
+    assert (arrival - fb_edge) % PERIOD == pytest.approx(-loop_bench.PHASE_ERROR)
+
+
+# Phase error records
+
+def test_phase_record_pairs_nearest_and_keeps_a_slip():
+    ref = 30e-9 + PERIOD * np.arange(5)
+    fb = ref + np.array([-400e-12, -200e-12, 50e-12, 1.9e-9, 10e-12])
+    assert loop_bench.phase_record(ref, fb) == pytest.approx([-400e-12, -200e-12, 50e-12, 1.9e-9, 10e-12])
+    with pytest.raises(MeasureError):
+        loop_bench.phase_record(ref, [])
+
+
+def test_error_trend_in_both_orders():
+    decaying = np.concatenate((np.full(20, 35e-12), np.full(20, -12e-12)))
+    assert loop_bench.error_trend(decaying) == pytest.approx((12e-12, 35e-12))
+    growing = decaying[::-1]
+    assert loop_bench.error_trend(growing) == pytest.approx((35e-12, 12e-12))
+    with pytest.raises(MeasureError):
+        loop_bench.error_trend(decaying[:39])
+    garbled = decaying.copy()
+    garbled[-3] = np.nan
+    with pytest.raises(MeasureError):
+        loop_bench.error_trend(garbled)
+
+
+def test_error_drift_keeps_its_sign():
+    falling = np.concatenate((np.full(20, 30e-12), np.full(20, 10e-12)))
+    assert loop_bench.error_drift(falling) == pytest.approx(-20e-12)
+    assert loop_bench.error_drift(falling[::-1]) == pytest.approx(20e-12)
+    assert loop_bench.error_drift(np.full(50, -13e-12)) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        loop_bench.error_drift(falling[:30])
+    falling[5] = np.inf
+    with pytest.raises(MeasureError):
+        loop_bench.error_drift(falling)
+
+
+def test_model_error_takes_the_largest_difference():
+    transistors = np.array([-400e-12, -200e-12, 30e-12, 10e-12])
+    model = np.array([-400e-12, -150e-12, 0.0, 20e-12])
+    assert loop_bench.model_error_pct(model, transistors) == pytest.approx(12.5)
+    assert loop_bench.model_error_pct(transistors, model) == pytest.approx(12.5)
+    assert loop_bench.model_error_pct(model[::-1], transistors[::-1]) == pytest.approx(12.5)
+    with pytest.raises(MeasureError):
+        loop_bench.model_error_pct(model[:3], transistors)
+    with pytest.raises(MeasureError):
+        loop_bench.model_error_pct(np.array([np.nan] * 4), transistors)
+
+
+def test_loop_spur_from_a_known_tone():
+    time = np.arange(0, 200e-9, 2e-12)
+    vctrl = 0.9 + 1e-6 * time / 200e-9 + 2e-3 * np.sin(2 * np.pi * loop_bench.REFERENCE_HZ * time + 0.4)
+    tone, spur = loop_bench.loop_spur(time, vctrl, 200e6)
+    assert tone == pytest.approx(2e-3, rel=1e-3)
+    # 200 MHz/V times 2 mV over twice 250 MHz
+    assert spur == pytest.approx(20 * np.log10(0.8e-3), abs=0.01)
+    with pytest.raises(MeasureError):
+        loop_bench.loop_spur(time[:5000], vctrl[:5000], 200e6)
+
+
+# Model plant
+
+def test_model_plant_starts_at_the_given_frequency():
+    data = loop_bench.model_plant(parameters(), middle_points(), 4, 0.95, 4.01e9, "typical", 1.8, 27.0)
+    tuning = plant.Tuning(plant.load(data))
+    assert tuning.band(4, 0.95) == pytest.approx(4.01e9)
+    assert tuning.gain(4, 0.95) == pytest.approx(220e6, rel=1e-6)
+    assert tuning.band(2, 0.9) == pytest.approx(4.2e9)
+    assert data["filter"]["c2_f"] + data["vctrl_load_f"] == pytest.approx(1.0e-12)
+
+
+def test_model_plant_rejects_a_negative_gain():
+    with pytest.raises(MeasureError):
+        loop_bench.model_plant(parameters(kvco_hz_v=-220e6), middle_points(), 4, 0.95, 4.0e9, "typical", 1.8, 27.0)
+
+
+def test_model_step_overshoots_and_decays():
+    data = loop_bench.model_plant(parameters(), middle_points(), 4, 0.95, 4.0e9, "typical", 1.8, 27.0)
+    record = plant.phase_step(data, 4, 8, 0.95, 27.0, -400e-12, 150)
+    assert record[0] == pytest.approx(-400e-12)
+    assert 0 < record.max() < 100e-12
+    assert abs(record[-1]) < 5e-12

@@ -75,3 +75,170 @@ def test_gain_at_reads_the_band_slope():
 def test_gain_at_needs_two_points():
     with pytest.raises(pump_bench.BenchError):
         pump_bench.gain_at({(1, 0.9): 4e9}, 1, 0.9)
+
+
+def test_lone_spans_end_where_the_other_output_rises():
+    up = np.array([[0.0, 1.4e-9], [4e-9, 4.4e-9], [8e-9, 9e-9]])
+    down = np.array([[1.0e-9, 1.4e-9], [3e-9, 4.4e-9]])
+    spans = pump_bench.lone_spans(up, down, 0.5e-9)
+    assert spans == pytest.approx(np.array([[0.0, 1.0e-9], [8e-9, 9e-9]]))
+    assert pump_bench.lone_spans(down, up, 0.5e-9) == pytest.approx(np.array([[3e-9, 4e-9]]))
+
+
+def test_pulse_currents_skip_the_switch_edge_and_baseline():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.full_like(time, 2e-6)
+    inside = (time >= 4e-9) & (time < 5e-9)
+    current[inside] += 130e-6
+    current[(time >= 4e-9) & (time < 4.2e-9)] += 300e-6
+    values = pump_bench.pulse_currents(time, current, [[4e-9, 5e-9]])
+    assert values == pytest.approx([130e-6], rel=1e-3)
+
+
+def test_pulse_currents_need_a_baseline_inside_the_run():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        pump_bench.pulse_currents(time, np.zeros_like(time), [[0.3e-9, 1.3e-9]])
+    with pytest.raises(MeasureError):
+        pump_bench.pulse_currents(time, np.zeros_like(time), [[5e-9, 5e-9]])
+
+
+def test_pair_mismatch_either_way():
+    up_edges = [[0.0, 1e-9], [8e-9, 9e-9]]
+    down_edges = [[3e-9, 4e-9], [11e-9, 12e-9]]
+    rows = pump_bench.pair_mismatch_pct(up_edges, [130e-6, 125e-6], down_edges, [-125e-6, -130e-6])
+    expected = 5 / 127.5 * 100
+    assert rows[:, 0] == pytest.approx([0.0, 8e-9])
+    assert rows[:, 1] == pytest.approx([expected, expected])
+
+
+def test_pair_mismatch_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        pump_bench.pair_mismatch_pct([[0.0, 1e-9]], [130e-6, 1e-6], [[3e-9, 4e-9]], [-130e-6])
+    with pytest.raises(MeasureError):
+        pump_bench.pair_mismatch_pct([[0.0, 1e-9]], [130e-6], np.empty((0, 2)), [])
+
+
+def test_worst_in_span_either_order_and_count():
+    rows = np.array([[1.0, 2.0], [2.0, 6.0], [3.0, 1.0], [9.0, 50.0]])
+    assert pump_bench.worst_in_span(rows, 0.5, 3.5) == 6.0
+    assert pump_bench.worst_in_span(rows[::-1], 0.5, 3.5) == 6.0
+    with pytest.raises(MeasureError):
+        pump_bench.worst_in_span(rows, 0.5, 3.5, least=4)
+
+
+def test_quiet_offset_ignores_pulses_and_their_tails():
+    time = np.linspace(0, 20e-9, 20001)
+    vctrl = np.full_like(time, 0.9)
+    dump = vctrl + np.where(time < 10e-9, 0.03, -0.04)
+    pulse = (time > 5e-9) & (time < 6.4e-9)
+    dump[pulse] += 0.2
+    edges = [[5e-9, 6e-9]]
+    assert pump_bench.quiet_offset(time, dump, vctrl, edges, 0.0, 9.9e-9) == pytest.approx(0.03)
+    assert pump_bench.quiet_offset(time, dump, vctrl, edges, 0.0, 20e-9) == pytest.approx(0.04)
+    assert pump_bench.quiet_offset(time, dump, vctrl, [], 0.0, 9.9e-9) == pytest.approx(0.23)
+    with pytest.raises(MeasureError):
+        pump_bench.quiet_offset(time, dump, vctrl, edges, 15e-9, 25e-9)
+
+
+def test_compliance_edges():
+    vctrl = np.arange(0.1, 1.71, 0.1)
+    up = np.where(vctrl > 1.4, 130e-6 * (1 - (vctrl - 1.4)), 130e-6)
+    down = np.where(vctrl < 0.3, 130e-6 * (1 - (0.3 - vctrl) * 0.8), 130e-6)
+    low, high = pump_bench.compliance(vctrl, up, down)
+    assert low == pytest.approx(0.175)
+    assert high == pytest.approx(1.5)
+    assert pump_bench.compliance(vctrl, down, up) == pytest.approx((0.175, 1.5))
+    flat = np.full_like(vctrl, 130e-6)
+    assert pump_bench.compliance(vctrl, flat, flat) == pytest.approx((0.1, 1.7))
+
+
+def test_compliance_counts_a_reversed_current_as_lost():
+    vctrl = np.array([0.5, 0.9, 1.3, 1.7])
+    up = np.array([130e-6, 130e-6, 125e-6, -20e-6])
+    low, high = pump_bench.compliance(vctrl, up, np.full(4, 130e-6))
+    assert low == pytest.approx(0.5)
+    assert 1.3 < high < 1.35
+
+
+def test_compliance_rejects_bad_sweeps():
+    vctrl = np.array([0.5, 0.9, 1.3])
+    good = np.full(3, 130e-6)
+    with pytest.raises(MeasureError):
+        pump_bench.compliance(vctrl, good[:2], good)
+    with pytest.raises(MeasureError):
+        pump_bench.compliance(np.array([1.0, 1.2, 1.3]), good, good)
+    with pytest.raises(MeasureError):
+        pump_bench.compliance(vctrl[::-1], good, good)
+    with pytest.raises(MeasureError):
+        pump_bench.compliance(vctrl, np.array([130e-6, math.nan, 130e-6]), good)
+
+
+def synthetic_move(rise_currents, fall_currents, rise_dump, fall_dump, vdd=1.8, up_parity=0):
+    """Move-run table with the given (up, down) currents and dump offsets in the span after each move."""
+    rise_start, rise_end, fall_start, fall_end, stop = pump_bench.move_schedule()
+    settle = pump_bench.MOVE_SETTLE_CYCLES * pump_bench.PERIOD
+    time = np.arange(0, stop, 5e-12)
+    up = np.zeros_like(time)
+    down = np.zeros_like(time)
+    current = np.zeros_like(time)
+    offset = np.full_like(time, 0.02)
+    offset[(time > rise_end + settle) & (time < fall_start)] = rise_dump
+    offset[time > fall_end + settle] = fall_dump
+    up_current = np.full_like(time, 130e-6)
+    down_current = np.full_like(time, 130e-6)
+    for currents, begin, end in ((rise_currents, rise_end + settle, fall_start), (fall_currents, fall_end + settle, stop)):
+        # the currents change between two UP and DN pairs
+        inside = (time > begin + 2e-9 * up_parity) & (time < end)
+        up_current[inside], down_current[inside] = currents
+
+    skew, reset = pump_bench.MOVE_SKEW, 0.4e-9
+    cycles = int(stop / pump_bench.PERIOD)
+    for cycle in range(cycles):
+        edge = pump_bench.REFERENCE_DELAY + cycle * pump_bench.PERIOD + 0.5e-9
+        if cycle % 2 == up_parity:
+            up_on, down_on, off = edge, edge + skew, edge + skew + reset
+        else:
+            up_on, down_on, off = edge, edge - skew, edge + reset
+        up_high = (time >= up_on) & (time < off)
+        down_high = (time >= down_on) & (time < off)
+        up[up_high] = vdd
+        down[down_high] = vdd
+        current += np.where(up_high, up_current, 0.0) - np.where(down_high, down_current, 0.0)
+        offset[(time >= min(up_on, down_on)) & (time < off + 0.3e-9)] += 0.3
+    vctrl = np.interp(
+        time, [0, rise_start, rise_end, fall_start, fall_end, stop], [0.45, 0.45, 1.35, 1.35, 0.45, 0.45]
+    )
+    return {
+        "time": time, "v(up)": up, "v(dn)": down, "v(vctrl)": vctrl,
+        "v(xpump.dump)": vctrl + offset, "current": current,
+    }
+
+
+def test_move_results_take_the_worse_move():
+    table = synthetic_move((130e-6, 126e-6), (120e-6, 130e-6), 0.010, -0.030)
+    results = pump_bench.move_results(table, 1.8)
+    assert results["move_mismatch_pct"] == pytest.approx(10 / 125 * 100, rel=1e-3)
+    assert results["move_dump_mv"] == pytest.approx(30, rel=1e-3)
+    assert results["move_mismatch_during_pct"] == pytest.approx(0, abs=0.01)
+    assert results["move_dump_during_mv"] == pytest.approx(20, rel=1e-3)
+
+    swapped = pump_bench.move_results(synthetic_move((120e-6, 130e-6), (130e-6, 126e-6), -0.030, 0.010), 1.8)
+    assert swapped["move_mismatch_pct"] == pytest.approx(results["move_mismatch_pct"])
+    assert swapped["move_dump_mv"] == pytest.approx(30, rel=1e-3)
+
+
+def test_move_results_hold_with_up_pulses_on_odd_cycles():
+    table = synthetic_move((130e-6, 126e-6), (120e-6, 130e-6), 0.010, -0.030, up_parity=1)
+    results = pump_bench.move_results(table, 1.8)
+    assert results["move_mismatch_pct"] == pytest.approx(10 / 125 * 100, rel=1e-3)
+    assert results["move_mismatch_during_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_move_results_fail_without_pulses_after_a_move():
+    table = synthetic_move((130e-6, 126e-6), (120e-6, 130e-6), 0.010, -0.030)
+    _, _, fall_start, _, _ = pump_bench.move_schedule()
+    late = table["time"] > fall_start
+    table["v(dn)"][late] = 0.0
+    with pytest.raises(MeasureError):
+        pump_bench.move_results(table, 1.8)

@@ -1,0 +1,5 @@
+// Reset test input that must not compile.
+
+module reset_tb;
+  logic value
+endmodule

@@ -1,0 +1,300 @@
+import math
+
+import numpy as np
+import pytest
+
+from haytank import noise, spice
+from haytank.measure import MeasureError
+
+CARRIER = 4e9
+LOOP = dict(noise.NOMINAL_LOOP)
+
+
+# Integration
+
+def test_flat_phase_noise_gives_closed_form_jitter():
+    frequency = noise.frequency_grid()
+    level = np.full(frequency.size, -100.0)
+    expected = math.sqrt(2e-10 * (1e8 - 1e4)) / (2 * math.pi * CARRIER)
+    assert noise.integrated_jitter(frequency, level, CARRIER) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(5.627e-12, rel=1e-3)
+
+
+def test_one_over_f_squared_is_exact_on_a_coarse_grid():
+    frequency = np.logspace(4, 8, 5)
+    level = -90 - 20 * np.log10(frequency / 1e6)
+    expected = math.sqrt(2e-9 * 1e12 * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * CARRIER)
+    assert noise.integrated_jitter(frequency, level, CARRIER) == pytest.approx(expected, rel=1e-6)
+
+
+def test_band_edges_are_interpolated():
+    frequency = np.logspace(3, 9, 61)
+    level = np.full(frequency.size, -110.0)
+    expected = math.sqrt(2e-11 * (1e8 - 1e4)) / (2 * math.pi * CARRIER)
+    assert noise.integrated_jitter(frequency, level, CARRIER) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "falling", "negative"])
+def test_garbled_spectrum_fails(bad):
+    frequency = noise.frequency_grid()
+    spectrum = np.full(frequency.size, 1e-10)
+    if bad == "nan":
+        spectrum[3] = np.nan
+    elif bad == "short":
+        frequency, spectrum = frequency[5:], spectrum[5:]
+    elif bad == "falling":
+        frequency = frequency[::-1]
+    else:
+        spectrum[2] = -1e-12
+    with pytest.raises(MeasureError):
+        noise.rms_jitter(frequency, spectrum, CARRIER)
+
+
+# Loop shapes
+
+def test_loop_shapes_at_known_points():
+    icp, kvco, divide = LOOP["icp_a"], LOOP["kvco_hz_v"], LOOP["divide"]
+    c1, c2 = LOOP["c1_f"], LOOP["c2_f"]
+
+    # far below the zero the filter is C1 + C2, so the gain falls as 1/f^2
+    low = 1e3
+    gain = icp * kvco / (divide * (2 * math.pi * low) ** 2 * (c1 + c2))
+    assert abs(noise.high_pass(low, LOOP)) == pytest.approx(1 / gain, rel=0.01)
+    assert abs(noise.low_pass(low, LOOP)) == pytest.approx(1, abs=1e-4)
+
+    # far above the pole only C2 is left
+    high = 2e9
+    gain = icp * kvco / (divide * (2 * math.pi * high) ** 2 * c2)
+    assert abs(noise.low_pass(high, LOOP)) == pytest.approx(gain, rel=0.01)
+    assert abs(noise.high_pass(high, LOOP)) == pytest.approx(1, abs=1e-3)
+
+
+def test_loop_bandwidth_lies_in_the_planned_range():
+    frequency = np.logspace(5, 8, 3001)
+    response = np.abs(noise.low_pass(frequency, LOOP))
+    corner = frequency[np.nonzero(response < 1 / math.sqrt(2))[0][0]]
+    assert 3.9e6 < corner < 7.0e6
+
+
+def test_loop_with_a_missing_value_fails():
+    loop = dict(LOOP)
+    del loop["c2_f"]
+    with pytest.raises(MeasureError):
+        noise.open_loop(1e6, loop)
+    with pytest.raises(MeasureError):
+        noise.open_loop(1e6, dict(LOOP, icp_a=float("nan")))
+
+
+# Impulse sensitivity
+
+PERIOD = 250e-12
+
+
+def record(shifts, stop):
+    """Differential tank record with phase steps (rad, advance positive) spread over each kick's width."""
+    time = np.arange(0, stop, 1.25e-12)
+    phase = np.zeros_like(time)
+    for moment, step in shifts:
+        phase += step * np.clip((time - moment) / noise.KICK_WIDTH + 0.5, 0, 1)
+    difference = 0.6 * np.sin(2 * math.pi * time / PERIOD + phase)
+    return {"time": time, "v(tank_p)": 1.8 + difference / 2, "v(tank_n)": 1.8 - difference / 2}
+
+
+def sensitivity(phase):
+    return 4e11 * (0.25 + np.cos(phase) + 0.3 * np.sin(2 * phase))
+
+
+def kicked_record(reference, kicks, law=lambda charge: charge, sign=1):
+    shifts = []
+    for kick in kicks:
+        phase = 2 * math.pi * (kick.time % PERIOD) / PERIOD
+        shifts.append((kick.time, sign * sensitivity(phase) * law(kick.charge)))
+    return record(shifts, reference["time"][-1] + 1e-12)
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return record([], 30e-9)
+
+
+def test_isf_reader_recovers_a_known_sinusoidal_isf(reference):
+    kicks = noise.kick_schedule(reference)
+    assert len(kicks) == noise.FULL_PHASES + noise.HALF_PHASES == 20
+
+    # 2 ps late puts the kicks at 180 degrees just after a falling crossing, inside their own pulse
+    kicks = [noise.Kick(kick.time + 2e-12, kick.charge) for kick in kicks]
+    found = noise.impulse_sensitivity(reference, kicked_record(reference, kicks), kicks)
+    phases = np.linspace(0, 2 * math.pi, 13)
+    assert noise.fourier_value(found["coefficients"], phases) == pytest.approx(sensitivity(phases), abs=0.01 * 4e11)
+    assert found["linearity"] == pytest.approx(1, abs=0.01)
+    assert found["period"] == pytest.approx(PERIOD, rel=1e-6)
+
+
+def test_isf_reader_keeps_the_sign(reference):
+    kicks = noise.kick_schedule(reference)
+    found = noise.impulse_sensitivity(reference, kicked_record(reference, kicks, sign=-1), kicks)
+    phases = np.linspace(0, 2 * math.pi, 13)
+    assert noise.fourier_value(found["coefficients"], phases) == pytest.approx(-sensitivity(phases), abs=0.01 * 4e11)
+
+
+def test_kicks_that_do_not_scale_fail_the_linearity_check(reference):
+    kicks = noise.kick_schedule(reference)
+    kicked = kicked_record(reference, kicks, law=lambda charge: noise.KICK_CHARGE)
+    with pytest.raises(MeasureError, match="halving"):
+        noise.impulse_sensitivity(reference, kicked, kicks)
+
+
+def test_isf_reader_fails_on_missing_or_short_records(reference):
+    kicks = noise.kick_schedule(reference)
+    with pytest.raises(MeasureError):
+        noise.impulse_sensitivity({"time": reference["time"], "v(tank_p)": reference["v(tank_p)"]}, reference, kicks)
+    with pytest.raises(MeasureError):
+        noise.impulse_sensitivity(reference, kicked_record(reference, kicks), kicks[:10])
+    short = {name: values[: values.size // 2] for name, values in reference.items()}
+    with pytest.raises(MeasureError):
+        noise.kick_schedule(short)
+
+
+# Linear time-variant combination and edges
+
+def test_white_noise_through_constant_and_sinusoidal_isf():
+    frequency = np.array([1e5, 1e6])
+    phases = 2 * math.pi * np.arange(12) / 12
+    density = 2e-12
+    low = np.full((12, 2), density)
+    carrier = np.full(12, density)
+    constant = noise.oscillator_spectrum(frequency, np.full(12, 1e12), np.ones(12), low, carrier)
+    assert constant == pytest.approx((1e12 * density) ** 2 / (2 * math.pi * frequency) ** 2)
+    cosine = noise.oscillator_spectrum(frequency, 1e12 * np.cos(phases), np.ones(12), low, carrier)
+    assert cosine == pytest.approx((1e12 * density) ** 2 / 2 / (2 * math.pi * frequency) ** 2)
+
+
+def test_commutated_source_converts_through_its_sign():
+    frequency = np.array([1e5])
+    phases = 2 * math.pi * (np.arange(12) + 0.5) / 12
+    isf = 1e12 * np.cos(phases)
+    low = np.full((12, 1), 1e-12) * np.abs(np.cos(phases))[:, None]
+    carrier = np.zeros(12)
+    unsigned = noise.oscillator_spectrum(frequency, isf, np.ones(12), low, carrier)
+    signed = noise.oscillator_spectrum(frequency, isf, np.sign(np.cos(phases)), low, carrier)
+    assert unsigned[0] == pytest.approx(0, abs=1e-30)
+    assert signed[0] == pytest.approx((1e12 * 1e-12 * np.mean(np.cos(phases) ** 2)) ** 2 / (2 * math.pi * 1e5) ** 2)
+
+
+def test_held_edge_white_noise_gives_charge_integration_variance():
+    white, tau, current, rate = 3e-12, 20e-12, 100e-6, 250e6
+    frequency = np.linspace(1, rate / 2, 1001)
+    spectrum = noise.held_edge_spectrum(np.full(frequency.size, white), white, current, tau, rate)
+    variance = np.trapezoid(spectrum, frequency)
+    assert variance == pytest.approx(white ** 2 * tau / (2 * current ** 2), rel=1e-3)
+
+
+def test_held_edge_flicker_moves_every_edge_alike():
+    spectrum = noise.held_edge_spectrum(np.array([5e-12]), 3e-12, 100e-6, 20e-12, 250e6)
+    flicker = (20e-12 / 100e-6) ** 2 * (25e-24 - 9e-24)
+    assert spectrum[0] == pytest.approx(flicker + 9e-24 * 20e-12 / (1e-8 * 250e6))
+
+
+def test_input_edge_folds_noise_above_half_the_rate():
+    frequency = np.logspace(4, 10, 61)
+    spectrum = noise.input_edge_spectrum(frequency, np.full(61, 1e-8), 1e9, 250e6)
+    folded = 1e-16 * (1e10 - 125e6) * 2 / 250e6
+    assert spectrum[0] == pytest.approx((1e-16 + folded) / 1e18, rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", [(0, 1e-12, 1e6), (1e-4, 0, 1e6), (1e-4, 1e-12, 0)])
+def test_edge_without_current_time_or_rate_fails(bad):
+    with pytest.raises(MeasureError):
+        noise.held_edge_spectrum(np.ones(3), 1.0, *bad)
+
+
+# Files
+
+def test_device_noise_file_must_add_up(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(
+        " frequency frequency onoise_spectrum onoise.m.xa.m1 onoise.m.xa.m1.id onoise_r.xb.r1.rbody\n"
+        " 1e4 1e4 5e-12 3e-12 3e-12 4e-12\n 1e5 1e5 5e-12 3e-12 3e-12 4e-12\n")
+    frequency, devices = noise.device_densities(path)
+    assert sorted(devices) == ["m.xa.m1", "r.xb.r1.rbody"]
+    path.write_text(path.read_text().replace("4e-12\n 1e5", "9e-12\n 1e5"))
+    with pytest.raises(MeasureError):
+        noise.device_densities(path)
+    path.write_text(" frequency onoise_spectrum\n 1e4 garbled\n 1e5 1e-12\n")
+    with pytest.raises(MeasureError):
+        noise.device_densities(path)
+
+
+def test_flicker_corner_of_a_known_shape():
+    frequency = noise.frequency_grid()
+    spectrum = 1e-6 / frequency ** 2 * (1 + 3e5 / frequency)
+    assert noise.flicker_corner(frequency, spectrum) == pytest.approx(3e5, rel=0.02)
+    assert noise.flicker_corner(frequency, 1e-6 / frequency ** 2) is None
+
+
+def test_plot_from_a_missing_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.plot(tmp_path, tmp_path / "phase_noise.png")
+
+
+def test_plot_draws_a_written_run(tmp_path):
+    grid = noise.frequency_grid()
+    names = ["frequency", *noise.LABELS]
+    rows = [" ".join(names)] + [" ".join(f"{value:.4e}" for value in [frequency] + [-120.0] * (len(names) - 1)) for frequency in grid]
+    (tmp_path / "phase_noise.txt").write_text("\n".join(rows) + "\n")
+    noise.plot(tmp_path, tmp_path / "phase_noise.png")
+    assert (tmp_path / "phase_noise.png").stat().st_size > 1000
+
+
+# Edges in a transient
+
+def test_edge_points_follow_a_chain_upstream():
+    time = np.arange(0, 10e-9, 1e-12)
+    vdd = 1.8
+
+    def ramp(start, rise_time, rising=True):
+        value = np.clip((time - start) / rise_time, 0, 1) * vdd
+        return value if rising else vdd - value
+
+    table = {"time": time, "v(a)": ramp(2e-9, 100e-12), "v(b)": ramp(2.05e-9, 50e-12, rising=False),
+             "v(c)": ramp(2.1e-9, 200e-12)}
+    chain = [noise.Stage("last", "pump_pfd", "", ("c",), {"c": "{tag}_c", "b": "{tag}_b"}),
+             noise.Stage("first", "pump_pfd", "", ("b",), {"b": "{tag}_b", "a": "{tag}_a"})]
+    last, first = noise.edge_points(table, chain, vdd, 1e-9)
+    assert last["time"] == pytest.approx(2.2e-9, abs=1e-12)
+    assert last["slew"] == pytest.approx(vdd / 200e-12, rel=0.01)
+    assert last["tau"] == pytest.approx(100e-12, rel=0.02)
+    assert last["holds"]["{tag}_b"] == pytest.approx(0, abs=1e-6)
+    assert first["time"] == pytest.approx(2.075e-9, abs=1e-12)
+    assert first["edge"] == "fall"
+    assert first["holds"]["{tag}_a"] == pytest.approx(vdd * 0.75, rel=0.01)
+    with pytest.raises(MeasureError):
+        noise.edge_points(table, chain, vdd, 3e-9)
+
+
+def test_pulse_share_of_a_known_pulse_train():
+    time = np.arange(0, 9e-9, 1e-12)
+    up = np.where((time % 4e-9 > 1e-9) & (time % 4e-9 < 1.3e-9), 1.8, 0.0)
+    down = np.where((time % 4e-9 > 1e-9) & (time % 4e-9 < 1.5e-9), 1.8, 0.0)
+    for first, second in ((up, down), (down, up)):
+        share = noise.pulse_share({"time": time, "v(up)": first, "v(dn)": second}, 1.8, 4e-9)
+        assert share == pytest.approx(0.4e-9 / 4e-9, rel=0.01)
+    with pytest.raises(MeasureError):
+        noise.pulse_share({"time": time, "v(up)": up}, 1.8, 4e-9)
+
+
+def test_stage_node_outside_its_instance_fails():
+    with pytest.raises(MeasureError):
+        noise.stage("bad", "divider_refbuf", noise.TSPC_CELL, "xdiv8", {}, ["xdiv16.state_b"])
+
+
+# ngspice runs
+
+def test_runner_counts_cpu_and_fails_on_an_ngspice_error(tmp_path):
+    run = noise.Runner()
+    log = run("* divider\nR1 a b 1k\nR2 b 0 3k\nV1 a 0 1\n.control\nop\nlet share = v(b)\nprint share\n.endc\n.end\n",
+              tmp_path, "good")
+    assert spice.figures(log)["share"] == pytest.approx(0.75)
+    assert run.seconds > 0
+    with pytest.raises(spice.SimulationError):
+        run("* missing cell\nX1 a 0 nokit_cell\nV1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path, "bad")

@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+from haytank import oscillator, vco_bench
+from haytank.measure import MeasureError
+
+FREQUENCY = 4.0e9
+
+
+def swing_of(envelope, length=7.5e-9, step=5e-12):
+    time = np.arange(0, length + step / 2, step)
+    return time, envelope(time) * np.sin(2 * np.pi * FREQUENCY * time + 0.3)
+
+
+def band_table(envelope, start=3e-9, stop=7.5e-9, step=5e-12):
+    time = np.arange(start, stop + step / 2, step)
+    swing = envelope(time) * np.sin(2 * np.pi * FREQUENCY * time + 0.3)
+    return {
+        "time": time,
+        "v(tank_p)": 1.8 + swing / 2,
+        "v(tank_n)": 1.8 - swing / 2,
+        "i(vdd_source)": np.full_like(time, -4e-3),
+        "i(vramp)": np.full_like(time, -2e-6),
+    }
+
+
+def ramp(start, stop, low, high):
+    return lambda time: low + (high - low) * np.clip((time - start) / (stop - start), 0, 1)
+
+
+def logistic(start, settled, rate, middle):
+    return lambda time: start + (settled - start) / (1 + np.exp(-(time - middle) * rate))
+
+
+def test_envelope_reads_each_cycle():
+    time, swing = swing_of(lambda time: np.full_like(time, 0.3), length=5e-9)
+    centres, peaks = oscillator.envelope(time, swing)
+    assert centres.size == 19
+    assert peaks == pytest.approx(np.full(19, 0.3), rel=2e-3)
+    assert np.diff(centres) == pytest.approx(np.full(18, 0.25e-9), rel=1e-3)
+
+
+def test_envelope_takes_half_the_peak_to_peak():
+    time, swing = swing_of(lambda time: np.full_like(time, 0.3), length=5e-9)
+    _, peaks = oscillator.envelope(time, swing + 0.1)
+    assert peaks == pytest.approx(np.full(peaks.size, 0.3), rel=2e-3)
+
+
+def test_envelope_fails_without_cycles():
+    time = np.linspace(0, 5e-9, 1001)
+    with pytest.raises(MeasureError):
+        oscillator.envelope(time, np.zeros_like(time))
+    with pytest.raises(MeasureError):
+        oscillator.envelope(time, np.full_like(time, np.nan))
+    with pytest.raises(MeasureError):
+        oscillator.envelope(time[:-1], np.sin(2 * np.pi * FREQUENCY * time))
+
+
+def test_settled_swing_steady_and_growing():
+    time, swing = swing_of(lambda time: np.full_like(time, 0.5))
+    assert oscillator.settled_swing(time, swing) == (pytest.approx(0.5, rel=2e-3), pytest.approx(0.5, rel=2e-3))
+    time, swing = swing_of(ramp(2e-9, 5.5e-9, 0.4, 0.5))
+    first, last = oscillator.settled_swing(time, swing)
+    assert first == pytest.approx(0.4, rel=2e-3)
+    assert last == pytest.approx(0.5, rel=2e-3)
+
+
+def test_settled_swing_fails_a_decaying_ring():
+    # LR-1: a 53 ns decay falls by about 6 % across the window
+    time, swing = swing_of(lambda time: 0.4 * np.exp(-time / 53e-9))
+    with pytest.raises(MeasureError, match="falls"):
+        oscillator.settled_swing(time, swing)
+    # within tolerance: a 0.5 % fall still passes
+    time, swing = swing_of(lambda time: 0.4 * (1 - 0.005 * time / 7.5e-9))
+    first, last = oscillator.settled_swing(time, swing)
+    assert last < first
+
+
+def test_settled_swing_fails_a_short_run():
+    time, swing = swing_of(lambda time: np.full_like(time, 0.5), length=1.5e-9)
+    with pytest.raises(MeasureError):
+        oscillator.settled_swing(time, swing)
+
+
+def test_oscillation_returns_the_settled_swing():
+    result = oscillator.oscillation(band_table(ramp(4.5e-9, 6e-9, 0.3, 0.5)))
+    assert result["frequency"] == pytest.approx(FREQUENCY, rel=1e-4)
+    assert result["amplitude"] == pytest.approx(0.5, rel=2e-3)
+    assert result["growth"] == pytest.approx(0.5 / 0.3, rel=4e-3)
+    assert result["current"] == pytest.approx(4e-3)
+
+
+def test_oscillation_fails_a_falling_envelope():
+    with pytest.raises(MeasureError, match="falls"):
+        oscillator.oscillation(band_table(ramp(4.5e-9, 6e-9, 0.5, 0.45)))
+
+
+def test_startup_grows_and_settles():
+    time, swing = swing_of(logistic(0.005, 0.5, 1e9, 6e-9), length=25e-9)
+    result = oscillator.startup(time, swing)
+    assert result["settled"] == pytest.approx(0.5, rel=2e-3)
+    assert result["kicked"] == pytest.approx(logistic(0.005, 0.5, 1e9, 6e-9)(1e-9), rel=0.1)
+
+
+def test_startup_fails_a_decaying_kick():
+    time, swing = swing_of(lambda time: 0.004 * np.exp(-time / 53e-9), length=25e-9)
+    with pytest.raises(MeasureError, match="does not start"):
+        oscillator.startup(time, swing)
+
+
+def test_startup_fails_a_large_kick_that_only_holds():
+    time, swing = swing_of(lambda time: np.full_like(time, 0.5), length=25e-9)
+    with pytest.raises(MeasureError, match="does not start"):
+        oscillator.startup(time, swing)
+
+
+def test_startup_fails_while_still_growing_or_falling():
+    time, swing = swing_of(logistic(0.005, 0.5, 0.5e9, 20e-9), length=25e-9)
+    with pytest.raises(MeasureError, match="still moves"):
+        oscillator.startup(time, swing)
+    # grown past its final swing and still falling back
+    time, swing = swing_of(ramp(5e-9, 25e-9, 0.7, 0.5), length=25e-9)
+    swing[time < 1e-9] *= 0.01
+    with pytest.raises(MeasureError, match="still moves"):
+        oscillator.startup(time, swing)
+
+
+def test_startup_fails_a_short_run():
+    time, swing = swing_of(logistic(0.005, 0.5, 1e9, 0.5e-9), length=2.5e-9)
+    with pytest.raises(MeasureError):
+        oscillator.startup(time, swing)
+
+
+def write_startup(folder, time, swing):
+    rows = ["time v(tank_p) v(tank_n)"] + [f"{t:.6e} {1.8 + s / 2:.6e} {1.8 - s / 2:.6e}" for t, s in zip(time, swing)]
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_startup_swing_reads_the_run(tmp_path):
+    time, swing = swing_of(logistic(0.005, 0.5, 1e9, 6e-9), length=25e-9)
+    write_startup(tmp_path, time, swing)
+    assert vco_bench.startup_swing(tmp_path) == pytest.approx(0.5, rel=2e-3)
+
+
+def test_startup_swing_fails_on_missing_or_garbled_runs(tmp_path):
+    with pytest.raises(MeasureError):
+        vco_bench.startup_swing(tmp_path)
+    time, swing = swing_of(logistic(0.005, 0.5, 1e9, 6e-9), length=25e-9)
+    write_startup(tmp_path, time, swing)
+    text = (tmp_path / "startup.txt").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "startup.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError):
+        vco_bench.startup_swing(tmp_path)
+    (tmp_path / "startup.txt").write_text("time v(tank_p)\n0 1.8\n1e-12 1.8\n2e-12 1.8\n")
+    with pytest.raises(MeasureError):
+        vco_bench.startup_swing(tmp_path)
+
+
+def test_least_swing_in_either_order():
+    low_first = {(7, 0.45): {"amplitude": 0.42}, (0, 1.35): {"amplitude": 0.85}}
+    low_last = {(0, 1.35): {"amplitude": 0.85}, (7, 0.45): {"amplitude": 0.42}}
+    assert vco_bench.least_swing(low_first) == pytest.approx(0.42)
+    assert vco_bench.least_swing(low_last) == pytest.approx(0.42)
+    with pytest.raises(MeasureError):
+        vco_bench.least_swing({})
+
+
+def test_decks_place_the_temperature_after_the_header():
+    runs = [("band_0_0", 0, 8, 0.45, None)]
+    plain = oscillator.oscillator_deck("header.spice", "cells.spice", 1.8, runs)
+    assert ".temp" not in plain
+    for deck in (oscillator.oscillator_deck("header.spice", "cells.spice", 1.8, runs, temp=-40),
+                 oscillator.startup_deck("header.spice", "cells.spice", 1.8, temp=-40)):
+        lines = deck.splitlines()
+        assert lines.count(".temp -40") == 1
+        assert lines.index('.include "header.spice"') < lines.index(".temp -40") < lines.index(".control")
+
+
+def test_startup_deck_kicks_the_slowest_band_gently():
+    deck = oscillator.startup_deck("header.spice", "cells.spice", 1.71)
+    assert "Ikick tank_n tank_p pulse(0 5e-05 0 20p 20p 100p 1)" in deck
+    assert "Vramp vctrl vctrl_base dc 0" in deck
+    assert "alter vctrl dc = 0.45" in deck
+    for bit in range(3):
+        assert f"alter vcoarse{bit} dc = 1.71" in deck
+    assert "alter vfine7 dc = 1.71" in deck and "alter vfine8 dc = 0" in deck
+    assert "tran 5e-12 1.6e-08 0 5e-12" in deck
