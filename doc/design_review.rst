@@ -5,9 +5,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification and the plan. They worked concrete cases by hand and
 reported the faults they could show. A second reading of the plan added three
 cases (SR-1 to SR-3) on the interplay of the oscillator, the logic and the
-model. Every finding is listed here with the run that covers it. Where the part
-that would cover it is not built yet, the row says so and the part stands in
-``signoff/pending``.
+model. The first transistor loop was then read against its netlists, benches
+and run logs (LR-1 to LR-8), and the plan for the logic, model, layout and flow
+was read against the specification and the sign-off command's documentation
+(PR-1 to PR-5). Every finding is listed here with the run that covers it. Where
+the part that would cover it is not built yet, the row says so and the part
+stands in ``signoff/pending``.
 
 Benches named below are those of ``signoff/haytank.toml``, run by
 ``signoff run`` at the typical, slow and fast corners.
@@ -47,8 +50,8 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - serious
      - Icp 130 uA, R 12.5 kohm, C1 15 pF, C2 1.0 pF, Kvco 170 to 270 MHz/V.
      - The loop is built with these values (``pump``, ``loop_filter``); the
-       pump bench prints ``icp_ua``. The bandwidth and margin rows need the
-       phase-domain model, which is not built yet (pending).
+       pump bench prints ``icp_ua``; model rows ``loop_bandwidth_min``,
+       ``loop_bandwidth_max`` and ``phase_margin`` at every operating point.
    * - DR-4
      - The varactor branches load vctrl with 0.4 to 1.2 pF beyond C2 and cost
        up to 17 degrees of phase margin.
@@ -58,8 +61,8 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - vco bench prints ``vctrl_cap_min_ff`` and ``vctrl_cap_max_ff`` (0.42
        to 0.90 pF over corners, temperatures and window). ``loop_filter``
        draws 0.40 pF plus 30 fF of wire, so the whole C2 is 0.85 to 1.33 pF.
-       The ``phase_margin`` row that judges this spread waits for the model
-       (pending).
+       The model adds the measured load to C2 at every operating point
+       (row ``phase_margin``).
    * - DR-5
      - A slewed switch gate does not slew the frequency, because the unit's
        capacitance moves only while the switch crosses threshold.
@@ -68,31 +71,36 @@ Benches named below are those of ``signoff/haytank.toml``, run by
        (10 to 90 %) both ways.
      - vco bench rows ``fine_transition_on`` and ``fine_transition_off``
        (quasi-static: gate ramp from a transient, frequency against gate
-       voltage from held-gate runs). ``drift_phase`` waits for the model.
+       voltage from held-gate runs); model row ``drift_phase`` uses the
+       measured transition.
    * - DR-6
      - A 10 to 12 MHz fine unit cannot reach the drift after a search that
        leaves the band up to 76 MHz off.
      - serious
      - Fine unit 16 MHz (14 to 18), one coarse correction after the first
        lock, ties to the lower code.
-     - vco bench row ``fine_step`` (signed, -18 to -14 MHz). The logic and
-       the model's ``drift_lock_losses`` row are not built yet (pending).
+     - vco bench row ``fine_step`` (signed, -18 to -14 MHz, open); model row
+       ``drift_lock_losses`` with calibration at either end; logic bench case
+       with the search a band off.
    * - DR-7
      - A stopped reference freezes the logic with lock asserted.
      - serious
      - Watchdog on clk_count clears lock and pump_en.
-     - Logic bench case, not built yet (pending).
+     - Logic bench case with the reference stopped after lock (row
+       ``logic_bench``).
    * - DR-8
      - A target beyond band 7 never locks and acquire has no time-out.
      - serious
      - Acquire times out after 512 cycles and sets cal_fail.
-     - Logic bench case, not built yet (pending).
+     - Logic bench cases for acquire time-out and for targets above band 0
+       and below band 7 (row ``logic_bench``).
    * - DR-9
      - Setting force_codes while tracking jumps the fine code by several
        units.
      - moderate
      - Forced codes load from the live ones and move one unit per interval.
-     - Logic bench case, not built yet (pending).
+     - Logic bench case writing force_codes and fine_force while tracking
+       (row ``logic_bench``).
    * - DR-10
      - A 20 % up/down mismatch over the whole PFD pulse gives -41 to -45 dBc of
        spur and over 50 ps of static offset.
@@ -119,9 +127,7 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - The loop run alone was budgeted at the whole CI time.
      - moderate
      - Loop run budgeted at 12 minutes a corner, block benches in parallel.
-     - CPU times recorded in the README. The loop run is over its budget
-       (27 to 30 minutes of CPU a corner), which the README and the failure
-       notes say.
+     - CPU times recorded in the README for every bench at every corner.
    * - DR-14
      - The power table did not add up.
      - moderate
@@ -135,9 +141,9 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - force_mid also bypasses the fine-gate slewing, so the preset settles
        within 1 us. The model's cold start begins with every fine gate at
        0 V, and a restart from fine 0 and 16.
-     - vco bench row ``fine_forced`` (at most 1 us with force_mid high). The
-       model's cold start is not built yet (pending, with the rule in its
-       row).
+     - vco bench row ``fine_forced`` (at most 1 us with force_mid high);
+       model row ``lock_time`` from cold starts with every fine gate at 0 V,
+       and from fine 16.
    * - SR-2
      - The sign of a bank step was left open. A tracker that raises the fine
        code when vctrl is high lowers the frequency further and runs away.
@@ -145,9 +151,10 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - A higher coarse or fine code adds capacitance and lowers the
        frequency. The tracker steps fine down when above and up when below.
        The model takes signed steps measured through the code pins.
-     - vco bench rows ``fine_step`` and ``coarse_step`` hold the sign. The
-       tracker and the model are not built yet (pending, with the rule in
-       their rows).
+     - vco bench rows ``fine_step`` and ``coarse_step`` hold the sign; logic
+       bench case on the tracker's direction; the plant takes signed steps.
+       The planted fault ``fault_logic`` swaps the direction and fails
+       ``logic_bench``.
    * - SR-3
      - Lock is asserted after 64 in-window cycles, before the one coarse
        correction that then breaks it, so lost_lock is set on a normal start.
@@ -155,5 +162,101 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - The 64 cycles are an internal condition. Lock is asserted once the
        window check passes, or once the coarse correction is made and the
        loop has reacquired. Lock time is measured to that assertion.
-     - Logic bench and model lock time, not built yet (pending, with the
-       rule in their rows).
+     - Logic bench case on lock with the window clear; model row
+       ``lock_time`` measured to the final assertion.
+
+   * - LR-1
+     - At slow 125 C, coarse 7, fine 8 and vctrl 0.45 V the oscillator does
+       not start from a 50 uA kick, and the band runs read the ring of their
+       4 mA kick as a band.
+     - serious
+     - Pair w=60, bypass MIM 3.4 pF, tail mirror 90 units (3.5 mA at slow
+       125 C). Band runs fail when the envelope still falls.
+     - vco bench at every corner and both temperature ends: rows
+       ``oscillator_swing`` (least settled swing over bands and window, at
+       least 0.4 V) and ``oscillator_startup`` (coarse 7 at 0.45 V from a
+       50 uA kick, grown tenfold and settled).
+   * - LR-2
+     - Judged over all bands, Kvco of 101 to 271 MHz/V would put the
+       bandwidth under 3 MHz at the slow corner's slowest band.
+     - serious
+     - Bandwidth and margin are judged at every operating point that holds
+       3.9 to 4.1 GHz, at -40, 27 and 125 C.
+     - model bench prints ``bandwidth_mhz`` and ``phase_margin_deg`` for each
+       point (67 to 106 points a corner), judged by ``loop_bandwidth_min``,
+       ``loop_bandwidth_max`` and ``phase_margin``.
+   * - LR-3
+     - The search can end about 80 MHz off, so the coarse correction runs
+       and sets the lock time, which the trimmed loop bench never shows.
+     - serious
+     - The model's cold start runs at the worst target, found by cold starts
+       through the RTL around every band change.
+     - model row ``lock_time``; logic bench case with the search a band off.
+   * - LR-4
+     - The divider bench's margin divided a fixed 800 mV by the sensitivity.
+     - moderate
+     - The swing comes from the oscillator at the same corner, least over
+       the eight bands at the window ends.
+     - divider bench in ``signoff/haytank.toml`` prints ``band_margin``.
+   * - LR-5
+     - Half the planned swing costs about 6 dB of oscillator phase noise.
+     - moderate
+     - LR-1's swing, and jitter by source at every corner.
+     - model row ``jitter`` at every corner, with the budget by source in the
+       datasheet.
+   * - LR-6
+     - CI near the 120 minute cut on a 2-core machine.
+     - moderate
+     - Whole CI within 200 CPU-minutes, configurations side by side in
+       ``make signoff``.
+     - CPU time of every bench at every corner in the README.
+   * - LR-7
+     - The spur came only from an ideal fb aligned to the reference.
+     - minor
+     - The loop bench also prints the spur from its own vctrl in lock.
+     - loop bench prints ``spur_loop_dbc``; the datasheet gives both.
+   * - LR-8
+     - At slow, a loop started 0.2 V below its lock point still rang after
+       600 ns, because the pump's servo left its range as vctrl moved.
+     - serious
+     - Bounded servo (6 uA tail, 0.25 pF replica plate), faster dump buffer.
+     - pump rows ``pump_move_mismatch`` and ``pump_move_dump`` at every
+       corner; ``make settle`` reruns the transistor loop from 0.2 V below
+       its lock point at the slow corner, recorded in the datasheet.
+   * - PR-1
+     - The benches, loop, model, faults and flow came to about 232
+       CPU-minutes against 200.
+     - serious
+     - Loop 16 and model 8 CPU-minutes a corner, configurations run side by
+       side.
+     - CPU times in the README, with each bench that misses its share named.
+   * - PR-2
+     - A coarse correction that waited for lock never ran, because a band
+       the loop cannot reach never gives 64 in-window cycles.
+     - serious
+     - The correction acts during acquire, from its 32nd cycle. The plant
+       clamps vctrl at the pump's measured compliance.
+     - logic bench case with the search a band off; model row ``lock_time``.
+   * - PR-3
+     - drift_lock_losses counted only deassertions, so a loop that never
+       locked passed.
+     - serious
+     - A loss also counts where lock with cal_done and no cal_fail is absent
+       at a ramp's start, turn or end. lock_time prints the run's length when
+       lock never asserts.
+     - known-answer tests in ``tests/test_closed_loop.py``; model rows
+       ``drift_lock_losses`` and ``drift_phase``.
+   * - PR-4
+     - The drawn latch symmetry was not judged, and a layout fault could not
+       plant because the copy keeps its GDS.
+     - serious
+     - An own row on the extracted output-pair capacitances, and the layout
+       script run before sign-off and in the fault's build.
+     - The layout is not drawn yet; ``divider:spec:divider_sensitivity`` and
+       the ``layout`` and ``fault_layout`` rows stand in ``signoff/pending``.
+   * - PR-5
+     - A half-rate output hung on the first CML stage after sign-off,
+       unreviewed.
+     - serious
+     - It stays later work, reviewed before it is built.
+     - ``second_output`` in ``signoff/pending``.

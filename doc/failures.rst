@@ -60,6 +60,31 @@ Bands measured with stand-in loads sat 3 % high
    the bias block, and the fixed tank capacitance was cut to re-centre the
    bands.
 
+Slowest band did not start when slow and hot
+   At ss, 1.71 V and 125 C the tail fell with the bias reference to 2.35 mA,
+   and the 120 ohm degeneration, bypassed by only 1.7 pF, left the pair about
+   8.7 mS. Band 7 at vctrl 0.45 V had a net tank conductance of -0.06 mS and a
+   50 uA kick died away. The pair went to w=60, the bypass to 3.4 pF and the
+   tail mirror to 90 units (3.5 mA at slow 125 C), which gives -2.5 mS,
+   start-up within about 11 ns and at least 0.50 V of settled swing.
+
+Band runs read a dying ring as a band
+   The 4 mA kick rang the tank for more than ten cycles, so a band that never
+   started still reported 3.479 GHz. Each band run now fails when its
+   last-nanosecond envelope peak is more than 1 % under its first, and a
+   separate run from a 50 uA kick must grow tenfold and settle.
+
+Temperature option ignored after the header
+   ``.options temp=125`` placed after the header's ``.temp 27`` left the
+   devices at 27 C. A second ``.temp`` card gives exactly what a header
+   written at that temperature gives, so the oscillator decks use it.
+
+Larger swing shrank the fine step at the fast corner
+   With 1.1 to 1.26 V of swing at the fast corner the fine step fell from
+   -14.9 to -13.9 MHz, just outside its design target. Amplitude control or a
+   tail that does not rise at the fast corner would bring it back. The row is
+   listed as open.
+
 Dividers
 --------
 
@@ -137,6 +162,48 @@ force_mid stuck at vdd
    NMOS clamp to turn on. The servo now reads the buffer's input select, so
    it sees mid-supply during force_mid. A w=4 clamp left vctrl 14 mV high at
    1 us at slow, so it was widened to w=12.
+
+Pump servo left its range while vctrl moved
+   The servo's 26 uA tail on a 13 uA floor let the up current swing from
+   nearly off to three times nominal, and the 2 pF replica node had to slew
+   with vctrl on that current, so the servo railed on every large move and
+   the loop rang at the slow corner. The tail is now a 6 uA long device, which
+   bounds the up current to 0.5 to 1.5 times nominal, and the replica plate
+   is 0.25 pF.
+
+Replica plate tied to dump
+   Referring the replica capacitor to dump carried dump's 100 to 150 mV steps
+   during lone pulses into the servo input, and mismatch after a move read
+   6.8 % at slow. The plate went back to vss at a quarter of its size.
+
+Servo fed from the replica side alone
+   Feeding the vp diode with the floor less twice the replica-side current
+   freed headroom at the top of the window but starved the tail at the bottom,
+   so static mismatch at 0.45 V reached 4.3 to 5.0 % at fast. The mirror-load
+   amplifier, which falls back to the nominal current, was kept.
+
+Dump buffer too slow for lone pulses
+   With a 13 uA first stage and a class-A sink, dump rose about 120 mV while a
+   lone DN pulse steered the up current onto it, which gave 62 mV between
+   pulses and 5.9 % mismatch at fast. The buffer now has a 26 uA first stage,
+   a wider output device, a sink whose gate follows the first stage through
+   0.5 pF, and 1 pF on dump. Its load mirror was widened with the output
+   device to keep the offset at 0.6 mV.
+
+Servo poles too close
+   1 pF on vp with 0.5 pF on the replica made the up current overshoot by
+   1.4 % and ring for about 80 ns after each move. With 0.25 pF on each the
+   servo settles within about 50 ns.
+
+Move-run mismatch read from overlapping pulses
+   The detector raises both outputs every cycle, so the first move run
+   averaged the short reset pulses with the lone ones. Each output is now
+   measured only before the other rises, over the second half of that span.
+
+Pump bench over its CPU budget
+   With the move run added the fast corner took 5.5 CPU-minutes. The
+   oscillator now takes 12 runs instead of 40 (every band at 0.9 V, then the
+   chosen band at four more points) and the ripple window is 30 cycles.
 
 Lock flop and window comparators
 --------------------------------
@@ -230,3 +297,91 @@ Detector started in its false state at the fast corner
    the leading one. The blind zone itself is the reset window of a two-flop
    PFD; clearing the flops while pump_en is low would remove it at start-up
    and is left for the logic's integration.
+
+Control logic
+-------------
+
+Reset test blind to a missing reset
+   The first reset testbench ran three clock edges before asserting reset, so
+   the sequencer's idle path loaded known codes and a fine register left out
+   of reset still read as known. reset_n now starts unknown and is asserted
+   before the first edge, and outputs are also sampled with reset held. The
+   same missing reset now shows 16 unknown bits.
+
+cal_fail stuck after a good retry
+   After an acquire time-out, a retry that locked on a good count left
+   cal_fail set, which the drift count would read as a failed calibration.
+   Lock in acquire now sets cal_fail from the final search's distance to 128.
+
+Register writes lost after reset
+   The logic leaves reset three clk_logic cycles after reset_n rises, so the
+   bench's first writes were ignored. The cases now wait three cycles.
+
+Model
+-----
+
+Worst target missed by counting
+   Ideal counts kept band 3 at 3928 MHz, but the RTL picked band 4, because
+   the clock phase decides a window's extra count. The worst target is now
+   found by running cold starts through the RTL at targets 8 MHz apart around
+   every band change.
+
+Forced fine move unlocked the loop
+   Turning a unit on at vctrl 1.32 V pushed vctrl past the pump's compliance
+   and gave 4.1 ns of phase error. The forced move now goes the way the
+   tracker would move, which gives 25 ps.
+
+Sweep and single cold start disagreed
+   Clock phases carried over between targets, so a sweep and a lone run at
+   slow and 4002 MHz gave 12.39 and 11.83 us. The harness restarts both
+   clocks at every run.
+
+Pump DC sweeps were very slow
+   A rail-to-rail 1 mV sweep of the pump cost 66 CPU-seconds a temperature,
+   because every point fell back to gmin stepping. The sweeps now use 50 mV
+   steps, which take about 6 s.
+
+Window hysteresis invisible to a DC sweep
+   Rising and falling DC sweeps both read the upper threshold at 1.192 V. A
+   45 mV/us triangle transient on window_cmp gives 0.591 and 1.208 V with
+   16.1 mV of hysteresis at typical.
+
+Filter fit broke above 20 MHz
+   Fitting R, C1 and C2 up to 300 MHz missed by 3.6 % because the resistor's
+   spread capacitance bends the response. Fitting up to 20 MHz stays within
+   2 %.
+
+Gain of the outer fine codes off by 6 %
+   A cube law for fine 0 and 16 moved the frequency correctly but gave 222
+   against 216 MHz/V measured. The gain is now scaled by the ratio measured on
+   the reference band, and the curvature at -40 and 125 C comes from the
+   reference band at that temperature.
+
+Model bench over its CPU budget
+   The model bench takes 8.1 to 10.5 CPU-minutes a corner against 8. Three
+   attempts cut the oscillator runs from 92 to 69 (fewer gate points, two-point
+   curves at the outer temperatures), which brought its measurements to 4.2
+   to 5.5 CPU-minutes. Shorter oscillator runs or fewer outer-temperature
+   points are what is left.
+
+Noise estimate
+--------------
+
+Kick on a zero crossing
+   The first sensitivity read about 30 % low at 180 degrees, and half-charge
+   kicks gave 0.47 of the full kick's shift. A crossing already inside the
+   kick's 10 ps pulse was taken as the settled phase before the kick.
+   Crossings within one kick width before a kick are now skipped.
+
+One noise deck for every edge stage
+   Every .noise analysis evaluates every device of every copy, and one pump
+   copy sent each analysis through gmin stepping, so the deck took 8
+   CPU-minutes. The stages now run in one deck for each cell, about 13 s in
+   all.
+
+Floating ports in the stage copies
+   The output buffer copies had floating inputs and the TSPC copies a
+   floating clock, so the operating point was singular and ngspice ran on past
+   failed source stepping. Every port a stage does not hold now gets a DC
+   source.
+

@@ -26,9 +26,9 @@ FILTER_ZERO_NODE = "xtop.xfilter.c1_top"
 # Only these are kept. The whole deck's 2500 vectors over a run would take 1.5 GB.
 SAVED = "v(xtop.ref) v(xtop.fb) v(xtop.vctrl) i(vdd) v(tank_p) v(tank_n) v(in_window)"
 
-# Cycles after enable. A 400 ps step has passed its overshoot and is falling
-# toward its static offset by about 65 cycles, and the row judges 20 more.
-SETTLE_CYCLES = 65
+# Cycles after enable. A 400 ps step overshoots near cycle 45 and its tail
+# has mostly gone by cycle 85, and the row judges 20 more.
+SETTLE_CYCLES = 85
 RUN_CYCLES = SETTLE_CYCLES + LAST_CYCLES
 BEHAVIOURAL_CYCLES = 142
 

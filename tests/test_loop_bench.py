@@ -185,3 +185,49 @@ def test_model_step_overshoots_and_decays():
     assert record[0] == pytest.approx(-400e-12)
     assert 0 < record.max() < 100e-12
     assert abs(record[-1]) < 5e-12
+
+
+# Whole-run figures
+
+def square(time, edges, width=1.9e-9):
+    high = np.zeros_like(time)
+    for edge in edges:
+        high[(time >= edge) & (time < edge + width)] = 1.8
+    return high
+
+
+def synthetic_run(errors):
+    enable = loop_bench.ENABLE_NS * 1e-9
+    cycles = len(errors)
+    time = np.arange(0, enable + (cycles + 1) * PERIOD, 1e-12)
+    ref_edges = enable + 0.5e-9 + PERIOD * np.arange(-2, cycles)
+    fb_edges = ref_edges + np.concatenate(([-400e-12, -400e-12], errors))
+    return {
+        "time": time,
+        "v(xtop.ref)": square(time, ref_edges),
+        "v(xtop.fb)": square(time, fb_edges),
+        "v(xtop.vctrl)": np.full_like(time, 0.95),
+        "v(in_window)": np.full_like(time, 1.8),
+        "i(vdd)": np.full_like(time, -14e-3),
+    }
+
+
+def test_lock_figures_of_a_known_record():
+    errors = np.concatenate((np.linspace(-400e-12, 30e-12, 20), np.full(20, 30e-12), np.full(20, -12e-12)))
+    figures, ref, record = loop_bench.lock_figures(synthetic_run(errors), 1.8, 60)
+    assert record.size == 60 and ref.size == 60
+    assert record == pytest.approx(errors, abs=1.5e-12)
+    assert figures["lock_error_ps"] == pytest.approx(12, abs=1)
+    assert figures["lock_error_before_ps"] == pytest.approx(30, abs=1)
+    assert figures["static_offset_ps"] == pytest.approx(-12, abs=1)
+    assert figures["power_mw"] == pytest.approx(25.2, rel=1e-6)
+
+
+def test_lock_figures_fail_on_a_short_or_garbled_run():
+    errors = np.full(45, -12e-12)
+    with pytest.raises(MeasureError):
+        loop_bench.lock_figures(synthetic_run(errors), 1.8, 60)
+    table = synthetic_run(errors)
+    table["v(xtop.fb)"][-3000:] = np.nan
+    with pytest.raises(MeasureError):
+        loop_bench.lock_figures(table, 1.8, 40)
