@@ -17,7 +17,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # What CI runs
-test: unit signoff
+test: unit rtl signoff
 
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

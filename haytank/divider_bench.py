@@ -1,7 +1,6 @@
 """CML divider pair: sensitivity, band edges, self-oscillation, supply currents and margin on the tank's swing."""
 
 import argparse
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -215,14 +214,6 @@ def tank_swing(header, netlist, folder):
     return least_swing(details, 8 * len(SWING_VCTRL))
 
 
-def cpu_minutes():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
-
-
 def main(with_oscillator=False):
     header, netlist, folder = spice.signoff_inputs()
 
@@ -281,7 +272,7 @@ def main(with_oscillator=False):
         print(f"band_margin = {band_margin(amplitude, least):.2f}")
     for name, value in currents.items():
         print(f"{name} = {value:.3f}")
-    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 
 

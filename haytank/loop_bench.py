@@ -1,7 +1,6 @@
 """Closed loop from preset codes with fb 400 ps ahead of the reference, on transistors or behavioural."""
 
 import argparse
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -378,14 +377,6 @@ def loop_run(header, netlist, folder, top, vdd, vctrl, ref_delay, cycles):
     return measure.read_table(folder / "loop.txt", ["time", "v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "i(vdd)"])
 
 
-def cpu_minutes():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
-
-
 def model_parameters(header, netlist, folder, coarse, vctrl):
     from haytank import model
 
@@ -424,7 +415,7 @@ def main(vctrl_offset=0.0, cycles=RUN_CYCLES, behavioural=False):
         fb_edge = moved_edge(fb_edge, found["origin"], found["frequency"], expected)
     figures["start_vctrl_v"] = vctrl
     ref_delay = reference_delay(fb_edge, found["buffer_delay"])
-    figures["cpu_setup_min"] = cpu_minutes()
+    figures["cpu_setup_min"] = spice.cpu_minutes()
 
     # Whole run, with the model's parameters measured beside it
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -453,7 +444,7 @@ def main(vctrl_offset=0.0, cycles=RUN_CYCLES, behavioural=False):
         header_line += ", model (s)"
     np.savetxt(folder / "phase_error.txt", np.column_stack(columns), header=header_line)
 
-    figures["cpu_min"] = cpu_minutes()
+    figures["cpu_min"] = spice.cpu_minutes()
     for name, value in figures.items():
         if not np.isfinite(value):
             raise measure.MeasureError(f"{name} is not finite")

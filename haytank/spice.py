@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -75,3 +76,12 @@ def figures(log):
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     return found
+
+
+def cpu_minutes():
+    """CPU time of this process and its finished children, in minutes."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
