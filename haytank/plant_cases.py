@@ -1,7 +1,8 @@
 """Plant files of the logic bench, tests/cases/plant_{slow,typical,fast}.json.
 
-python3 -m haytank.plant_cases runs FOLDER...   copies the plant.json of model-bench runs
-python3 -m haytank.plant_cases provisional      builds them from the figures typed in below
+python3 -m haytank.plant_cases runs FOLDER...   copies the plant.json of model-bench runs (the logic bench's plants)
+python3 -m haytank.plant_cases provisional      builds plant_provisional_*.json from the figures typed in below,
+                                                the fixed plants of the unit tests
 """
 
 import json
@@ -76,7 +77,7 @@ def provisional(corner):
         "source": (
             f"provisional, python3 -m haytank.plant_cases provisional at {commit()}: typical bands from the loop"
             f" bench's band runs at 27 C scaled to the {corner} corner's range and Kvco from the vco bench, drift at"
-            " the 100 MHz budget, Icp*R and the PFD pulse from the pump bench (schematic); remake from model-bench runs"
+            " the 100 MHz budget, Icp*R and the PFD pulse from the pump bench (schematic); a fixed plant for the unit tests"
         ),
         "corner": corner,
         "vdd": vdd,
@@ -113,9 +114,9 @@ def from_run(folder):
     return data
 
 
-def write(data):
+def write(data, kind=""):
     plant.load(data)
-    path = CASES / f"plant_{data['corner']}.json"
+    path = CASES / f"plant_{kind}{data['corner']}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [f" {json.dumps(key)}: {json.dumps(value)}" for key, value in data.items()]
     path.write_text("{\n" + ",\n".join(lines) + "\n}\n")
@@ -124,7 +125,7 @@ def write(data):
 
 def main(argv):
     if argv[:1] == ["provisional"] and len(argv) == 1:
-        paths = [write(provisional(corner)) for corner in CORNERS]
+        paths = [write(provisional(corner), "provisional_") for corner in CORNERS]
     elif argv[:1] == ["runs"] and len(argv) > 1:
         paths = [write(from_run(folder)) for folder in argv[1:]]
     else:

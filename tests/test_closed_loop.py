@@ -5,7 +5,7 @@ import pytest
 
 from haytank import closed_loop, plant
 
-CASE = "tests/cases/plant_typical.json"
+CASE = "tests/cases/plant_provisional_typical.json"
 
 
 @pytest.fixture(scope="module")

@@ -8,7 +8,7 @@ from scipy.linalg import expm
 
 from haytank import plant
 
-CASE = "tests/cases/plant_typical.json"
+CASE = "tests/cases/plant_provisional_typical.json"
 
 
 def data(**changes):
@@ -218,7 +218,7 @@ def test_plant_cases_regenerate_and_reject_bad_runs(tmp_path):
 
     for corner in plant_cases.CORNERS:
         made = plant_cases.provisional(corner)
-        committed = plant.load(f"tests/cases/plant_{corner}.json")
+        committed = plant.load(f"tests/cases/plant_provisional_{corner}.json")
         assert made["bands"] == committed["bands"]
         assert made["source"].startswith("provisional")
     with pytest.raises(plant.PlantError):

@@ -54,16 +54,36 @@ async def ramp_moves(dut, checks, begin, finish):
 
 @case
 async def tracker_direction(dut, checks):
-    """A warming oscillator slows, vctrl rises past the window and fine steps down, and up when cooling (SR-2)."""
-    for begin, finish, bit, sign, name in ((-40, 125, 0b100, -1, "warming"), (125, -40, 0b010, 1, "cooling")):
-        harness, start, fine, moves = await ramp_moves(dut, checks, begin, finish)
-        flagged = [at for at, bits in harness.input_history if bits & bit and at > start]
+    """Fine steps down while above is held and up while below is held, and follows the window over ramps (SR-2)."""
+    harness = await locked_harness(dut, checks)
+    for bits, sign, name in ((ABOVE, -1, "above"), (BELOW, 1, "below")):
+        start = harness.sync
+        fine = value_at(harness, "fine", start)
+        held_from(harness, bits)
+        await harness.run(harness.cycles(40e-6))
+        harness.override = None
+        moves = fine_moves(harness, start)
         codes = [fine] + [code for _, code in moves]
-        checks.check(f"fine moved while {name}", moves, "no move")
-        checks.check(f"{name} moves follow the comparator", moves and flagged and moves[0][0] > flagged[0],
-                     f"moves {moves}, comparator from {flagged[:1]}")
+        checks.check(f"fine moved with {name} held", moves, "no move")
         checks.check(f"{name} steps fine {'down' if sign < 0 else 'up'}",
                      moves and all(b - a == sign for a, b in zip(codes[:-1], codes[1:])), f"from {fine}: {moves}")
+        checks.check(f"at most one step every 1024 cycles with {name} held", spaced(moves), moves)
+
+    # The measured oscillator may drift either way with temperature, and may
+    # stay inside the window, so each move is judged against the comparator
+    # that the plant raised before it.
+    for begin, finish, name in ((-40, 125, "warming"), (125, -40, "cooling")):
+        harness, start, fine, moves = await ramp_moves(dut, checks, begin, finish)
+        above = [at for at, bits in harness.input_history if bits & 0b100 and at > start]
+        below = [at for at, bits in harness.input_history if bits & 0b010 and at > start]
+        codes = [fine] + [code for _, code in moves]
+        wrong = []
+        for (at, code), previous in zip(moves, codes[:-1]):
+            asked = above if code < previous else below
+            if abs(code - previous) != 1 or not any(flag < at for flag in asked):
+                wrong.append((at, previous, code))
+        checks.check(f"{name} moves follow the comparator", not wrong,
+                     f"moves {moves}, above from {above[:1]}, below from {below[:1]}")
         checks.check(f"at most one step every 1024 cycles when {name}", spaced(moves), moves)
         checks.equal(f"lock held while {name}", [value for _, value in harness.lock_events], [1])
 

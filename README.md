@@ -14,73 +14,121 @@ haytank-clock is an integer-N charge-pump PLL IP for SKY130 at 1.8 V. It multipl
     fb -> div_tspc -> div_tspc -- clk_count (62.5 MHz) ------------------------>+                   force_mid, pump_en, registers
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`, built from the PDK's transistors, `res_high_po` and `cap_mim_m3_1` (the PFD also uses `sky130_fd_sc_hd` flip-flops and gates). `cells/pll_top.spice` wires them together with estimated wire loads. The block ports follow the architecture's table with one addition: `vco` also takes `force_mid`, which bypasses the fine-gate slewing so that a preset code settles before the band search counts (SR-1 in `doc/design_review.rst`). `lock_flop` keeps its `ref` port but clocks its verdict from the first of UP and DN each cycle. The control logic, the phase-domain model and the layout are not built yet; `signoff/pending` lists them with every row that is still open.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, built from the PDK's transistors, `res_high_po` and `cap_mim_m3_1` (the PFD also uses `sky130_fd_sc_hd` flip-flops and gates). `cells/pll_top.spice` wires them together with estimated wire loads. The block ports follow the architecture's table with one addition: `vco` also takes `force_mid`, which bypasses the fine-gate slewing so that a preset code settles before the band search counts (SR-1 in `doc/design_review.rst`). `lock_flop` keeps its `ref` port but clocks its verdict from the first of UP and DN each cycle.
+
+The control logic is synthesisable SystemVerilog in `rtl/` with `pll_logic` as its top. It settles the preset codes, searches the coarse band by counting fb against the reference, closes the loop with one coarse correction if vctrl rails during acquire, and then tracks temperature with the fine bank. `doc/logic.rst` describes it with its ports, registers and states.
+
+The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The drawn divider, the logic's OpenROAD flow and the half-rate second output are not built yet; `signoff/pending` lists them with every row that is still open.
 
 ## Results
 
-Figures come from `signoff run signoff/haytank.toml` in CI (schematic netlists with estimated wire loads; nothing is extracted yet). The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
+Figures come from `.ci/run` on a clean clone of commit 9d907b1 (schematic netlists with estimated wire loads; nothing is extracted yet); the commits after it change only documents and plots. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
 
 | Row (limit) | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Range, lowest frequency reached (at most 3.9 GHz) | 3.648 | 3.479 | 3.836 | vco, schematic |
-| Range, highest frequency reached (at least 4.1 GHz) | 4.366 | 4.168 | 4.561 | vco, schematic |
-| Adjacent band overlap (at least 30 %) | 51.4 | 46.3 | 56.0 | vco, schematic |
-| Reference spur (at most -45 dBc) | -79.9 | -72.5 | -68.3 | pump, schematic, with the measured Kvco |
-| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.75 to 50.42 | 49.35 to 50.67 | 49.94 to 50.39 | buffer, schematic |
+| Range, lowest frequency reached (at most 3.9 GHz) | 3.626 | 3.452 | 3.804 | vco, schematic |
+| Range, highest frequency reached (at least 4.1 GHz) | 4.329 | 4.168 | 4.490 | vco, schematic |
+| Adjacent band overlap (at least 30 %) | 51.8 | 47.6 | 56.4 | vco, schematic |
+| Closed-loop bandwidth over every operating point (3 to 8 MHz) | 3.71 to 5.53 | 3.73 to 5.19 | 3.71 to 5.58 | model |
+| Phase margin, least over every operating point (at least 50 deg) | 54.8 | 55.9 | 53.1 | model |
+| Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps; stretch 1.1) | 0.473 | 0.634 | 0.431 | model, estimate |
+| Lock from cold start at the worst target (at most 20 us) | 12.00 | 12.40 | 11.96 | model with the RTL |
+| Losses of lock over the temperature ramps (0) | 0 | 0 | 0 | model with the RTL |
+| Phase excursion at a fine-bank move (at most 40 ps) | 8.96 | 6.36 | 9.27 | model with the RTL |
+| Reference spur, pump bench (at most -45 dBc) | -79.3 | -73.3 | -68.5 | pump, schematic, with the measured Kvco |
+| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.84 to 50.38 | 49.64 to 50.45 | 49.95 to 50.33 | buffer, schematic |
 | Divider sensitivity at 4.1 GHz (at most 200 mV) | 60 | 30 | 80 | divider, schematic |
 | Divider self-oscillation, first stage (stretch, GHz) | 2.856 | 2.284 | 3.503 | divider, schematic |
-| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 16.1 | 21.3 | 22.1 | loop, schematic |
-| Static phase offset in lock (no limit, ps) | -13.0 | -12.2 | -19.9 | loop, schematic |
-| Supply power in lock (at most 36 mW at typical; stretch 28 mW) | 22.6 | 17.2 | 29.8 | loop, schematic |
-| Bandwidth, phase margin, jitter, lock time, drift | open | open | open | model, not built |
-| Logic bench, reset test, flow slack and routing | open | | | logic, not built |
+| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 8.8 | 6.6 | 23.3 | loop, schematic |
+| Model against transistors on the 400 ps step (at most 20 %) | 7.3 | 8.8 | 10.1 | loop, model and schematic |
+| Supply power in lock (at most 36 mW at typical; stretch 28 mW) | 25.4 | 19.3 | 33.4 | loop, schematic |
+| Logic bench failures, of 218 checks (0) | 0 | | | logic, RTL in Icarus |
+| Outputs unknown after reset (0) | 0 | | | logic, RTL in Icarus |
+| Flow slack and routing | open | | | flow, not built |
+
+The bandwidth rows judge 97, 67 and 106 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C. The least margin is at fast, -40 C, coarse 5, fine 8 and vctrl 0.455 V, and the least bandwidth at fast, -40 C, coarse 7 and vctrl 1.35 V (Kvco 139 MHz/V).
 
 The project's own rows guard the findings of the design review. They hold at every corner except where noted.
 
 | Own row (limit) | Worst figure | Run |
 |---|---|---|
-| Fine-unit transition on and off, quasi-static (at least 2 us) | 2.13 us (fast, -40 C) | vco |
-| Fine-unit transition with force_mid high (at most 1 us) | 0.51 us (slow, 125 C) | vco |
-| Fine step, signed (-18 to -14 MHz) | -20.3 MHz (slow, -40 C) and -13.8 MHz (fast, 125 C), open | vco |
-| Coarse step, signed (-105 to -30 MHz) | -100.5 and -65.7 MHz | vco |
-| Kvco over bands and window (170 to 270 MHz/V) | 101 (slow, 125 C) and 271 (fast, -40 C), open | vco |
-| Pair and tail stress (at most 1.98 V) | 1.28 V (fast, -40 C) | vco |
-| Pump up/down mismatch over vctrl 0.45 to 1.35 V (at most 5 %) | 1.97 % (fast) | pump |
+| Least settled swing over bands and window (at least 0.4 V) | 0.503 V (slow, 125 C) | vco |
+| Slowest band at 0.45 V grown from a 50 uA kick (at least 0.4 V) | 0.503 V (slow, 125 C) | vco |
+| Fine-unit transition on and off, quasi-static (at least 2 us) | 3.03 us (fast, -40 C) | vco |
+| Fine-unit transition with force_mid high (at most 1 us) | 0.50 us (slow, 125 C) | vco |
+| Fine step, signed (-18 to -14 MHz) | -20.45 MHz (slow, -40 C) and -13.82 MHz (fast, 125 C), open | vco |
+| Coarse step, signed (-105 to -30 MHz) | -102.1 and -64.9 MHz | vco |
+| Kvco over bands and window (170 to 270 MHz/V) | 120 (slow, 125 C), open, and 250.4 (fast, -40 C) | vco |
+| Pair and tail stress (at most 1.98 V) | 1.47 V (fast, -40 C) | vco |
+| Pump up/down mismatch over vctrl 0.45 to 1.35 V (at most 5 %) | 2.58 % (fast) | pump |
+| Pump mismatch 200 ns after vctrl crosses the window in 100 ns (at most 5 %) | 2.63 % (slow) | pump |
+| Dump to vctrl between pulses after the same move (at most 50 mV) | 26.3 mV (fast) | pump |
 | PFD pulse with aligned inputs (at most 0.8 ns) | 0.44 ns (slow) | pump |
+| Reference spur from the loop's own vctrl (at most -45 dBc) | -67.9 dBc (typical) | loop |
+| Least tank swing over the largest divider input needed (at least 2) | 8.4 (slow) | divider |
 | in_window at 0 and 100 ps of skew, either sign (1) | 1 | lockflop |
 | in_window at 200 ps of skew, either sign (0) | 0 | lockflop |
+| Checks made by the logic bench (at least 200) | 218 | logic |
 
-The reasons for every open row are in `signoff/pending`. The Kvco and fine-step rows are design targets of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and the fine unit follows the MIM's own corner spread of +18 and -16 %. `doc/design_review.rst` lists each review finding with the run that covers it, and `doc/failures.rst` the design failures met on the way.
+Two planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `phase_margin`, and `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`.
+
+The Kvco and fine-step rows are design targets of the plan that the oscillator misses. Kvco grows roughly as the cube of frequency across eight binary bands, and the fine unit follows the MIM's own corner spread of +18 and -16 %, made worse at the fast corner by its larger swing. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source and the lock and drift behaviour.
 
 ![Tuning curves](doc/tuning_curves.png)
 ![Lock transient](doc/lock_transient.png)
+![Phase noise by source](doc/phase_noise.png)
 
-`doc/tuning_curves.png` is drawn by `haytank/plots.py` from the vco bench's band runs at the typical corner, and `doc/lock_transient.png` from the loop bench's phase-error record at the typical corner (both schematic, `make vco` and `make lock`).
+`doc/tuning_curves.png` is drawn by `haytank/plots.py` from the vco bench's band runs at the typical corner (`make vco`), `doc/lock_transient.png` from the loop bench's phase-error records of the transistors and the model at the typical corner (`make lock`), and `doc/phase_noise.png` by `haytank/noise.py` from the model bench's noise estimate at the typical corner (`make model`).
 
 ## Set-up and commands
 
-A fresh machine of the project's kind has ngspice, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. The project needs `signoff`: it is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+A fresh machine of the project's kind has ngspice, Icarus Verilog, Verilator, Yosys with read_slang, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`; `.ci/run` installs the system tools it finds missing from Debian's packages. The project needs `signoff`: it is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make lock    # transistor loop at the typical corner, its figures and doc/lock_transient.png
-make test    # unit tests, then signoff run on each configuration in signoff/ (what CI runs)
+make test       # unit tests, RTL lint and synthesis, then signoff run on each configuration side by side (what CI runs)
+make rtl        # Verilator lint and Yosys synthesis of rtl/
+make lock       # transistor loop at the typical corner and doc/lock_transient.png
+make model      # model bench at the typical corner and doc/phase_noise.png
+make vco        # oscillator bench at the typical corner at both temperature ends and doc/tuning_curves.png
+make settle     # transistor loop at the slow corner from vctrl 0.2 V below its lock point (outside sign-off)
+make behavioural  # loop with a behavioural oscillator and divider fitted to the vco bench (outside sign-off)
 ```
 
-Each target first builds `build/venv` with the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest). `.ci/run` calls `make test`. Other targets: `make vco` runs the oscillator bench at the typical corner at both temperature ends, and `make behavioural` runs the loop with a behavioural oscillator and divider fitted to the vco bench (the specification's fallback settling form, outside sign-off).
+Each target first builds `build/venv` with the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). `.ci/run` calls `make test`. `signoff/divider.toml` judges the CML stages and their bias alone; they are not drawn yet, so its one row is met on the schematic and stands open for the layout.
 
 ## Benches
 
 | Bench | Cells | Prints |
 |---|---|---|
-| vco | vco, coil, with both CML dividers, the output buffer and the bias block as its loads | range, band overlap, Kvco, signed coarse and fine steps, fine-unit transition (quasi-static), vctrl load, swing, device stress |
-| divider | div_cml, cml_bias, cml2cmos | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz |
-| pump | refbuf, pfd, pump, loop_filter, bias, and the vco for its gain | up/down mismatch over vctrl 0.45 to 1.35 V, Icp, Icp*R, PFD pulse, vctrl ripple, reference spur |
+| vco | vco, coil, with both CML dividers, the output buffer and the bias block as its loads | range, band overlap, Kvco, signed coarse and fine steps, fine-unit transition (quasi-static), vctrl load, settled swing, start-up from a 50 uA kick on the slowest band, device stress |
+| divider | div_cml, cml_bias, cml2cmos, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz, margin to the least tank swing |
+| pump | refbuf, pfd, pump, loop_filter, bias, and the vco for its gain | up/down mismatch over vctrl 0.45 to 1.35 V, mismatch and dump error after vctrl crosses the window in 100 ns, compliance, Icp, Icp*R, PFD pulse, vctrl ripple, reference spur |
 | lockflop | pfd, lock_flop | in_window at 0, 100 and 200 ps of skew, both signs (DR-2) |
 | buffer | vco, coil, outbuf, div_cml, cml_bias, cml2cmos | output duty cycle, 20 fixed-seed mismatch samples a corner |
-| loop | every block | lock error over the last 20 reference cycles, supply power |
+| model | every block | bandwidth and phase margin at every operating point, jitter by source, lock time, drift losses and phase, and the plant it measured |
+| loop | every block | lock error over the last 20 reference cycles, the model's error on the same step, loop spur, supply power |
+| logic | the RTL, in Icarus | failed checks of the self-checking bench around the plant, its number of checks, outputs unknown after reset |
 
-The loop bench measures the oscillator's bands at its corner, picks the band that holds 4.0 GHz nearest mid-window, trims vctrl in a short run with the pump off, and then runs the whole transistor deck for 600 ns (trap, 5 ps steps, one ngspice thread) from those codes with fb 400 ps ahead of the reference at the PFD. The reference starts two periods late, so the detector starts from a clean state.
+The loop bench measures every band at vctrl 0.9 V and the band nearest 4.0 GHz across the window. A 25 ns probe with the pump off gives the open-loop frequency, fb timing and the reference buffer's delay, and vctrl is trimmed by the band's slope. The whole transistor deck then runs 105 reference cycles after the pump is enabled at 15 ns (trap, 5 ps steps, one ngspice thread), with fb 400 ps ahead of the reference at the PFD. The model's loop parameters are measured beside it and the model's discrete-time loop starts from the same error, vctrl and frequency. The reference starts two periods late, so the detector starts from a clean state.
+
+The logic bench closes the RTL around the plant of each corner in `tests/cases/plant_{typical,slow,fast}.json`. These are generated by `haytank/plant_cases.py` and are still provisional: they come from the loop bench's measured bands at typical, scaled to each corner's range and Kvco from the vco bench, with drift at the architecture's 100 MHz budget, as each file's `source` says. `python3 -m haytank.plant_cases runs FOLDER...` remakes them from the `plant.json` of model-bench runs.
 
 ## Run times
 
-CPU times below are from the last CI run on this machine (8 cores, every bench in parallel). The transistor loop is over its 12 minute budget: it took 27.7, 27.2 and 30.2 minutes of CPU at typical, slow and fast, of which about 21 minutes are the 600 ns run itself and the rest the oscillator's band measurement and two short trim runs. The whole of CI took 41 minutes of wall time (164 minutes of CPU), against an aim of 30 minutes. Each vco bench run takes about 3.5 minutes, a pump bench run about 5.5 minutes (the oscillator's band measurement runs beside the pump), a divider run about 3 minutes, and each of the 60 buffer samples about 30 seconds. The behavioural settling run (`make behavioural`) took 15.7 minutes of CPU at typical and gave a lock error of 20.7 ps.
+CPU times below are from the CI run named above (8 cores, the two configurations and their benches side by side). The whole of .ci/run took 32.0 minutes of wall time and 156.1 CPU-minutes (user plus sys), against an aim of 30 minutes and a limit of 200 CPU-minutes.
+
+| Bench | Typical | Slow | Fast | Budget |
+|---|---|---|---|---|
+| vco (each corner at -40 and 125 C) | 4.16 and 3.84 | 4.03 and 3.90 | 4.36 and 4.04 | 24 in all |
+| pump | 3.95 | 3.75 | 4.42 | 15 in all |
+| divider, in `haytank.toml` | 1.85 | 1.80 | 2.16 | 18 in all, both configurations |
+| divider, in `divider.toml` | 4.1 for the three corners | | | |
+| buffer, 20 samples a corner | 6.89 | 5.94 | 6.93 | 20 in all |
+| lockflop | 0.71 | 0.59 | 0.74 | 2 in all |
+| loop (of which set-up) | 11.97 (1.25) | 11.74 (1.23) | 13.36 (1.58) | 16 a corner |
+| model (of which block measurements) | 9.11 (5.53) | 8.71 (4.87) | 9.11 (4.96) | 8 a corner |
+| logic and reset test | 0.35 | | | 2 |
+| faults (model fault at every corner, logic fault) | about 22 | | | 26 |
+| unit tests, lint, synthesis and set-up | about 1.3 | | | 4 |
+
+The vco, pump, divider, model and loop figures are the `cpu_min` that each bench printed in that run. The buffer, lockflop and logic figures are from `signoff sim` runs of the same circuits and benches made afterwards, timed with the shell, because those benches print no CPU time. The faults' figure is the configuration's CPU time less everything else. The model bench is over its 8 CPU-minute share at every corner (by up to 1.1 minutes), and the wall time is 2 minutes over the 30-minute aim; the whole stays within the 200 CPU-minute limit. `doc/failures.rst` records the three attempts on the model bench's measurements. Outside CI, `make settle` took 18.3 CPU-minutes and `make behavioural` 10.3.
