@@ -12,7 +12,7 @@ transistor netlists in ``cells/`` with estimated wire loads; nothing here is
 from an extracted layout yet. "Model" means the phase-domain model of
 ``haytank/model.py``, fed by block runs at the same corner and at -40, 27 and
 125 C. Unless a row says otherwise, figures come from ``.ci/run`` on a clean
-clone of commit 9d907b1. Rows marked open are listed in ``signoff/pending``.
+clone of commit fb55a47. Rows marked open are listed in ``signoff/pending``.
 
 Pins
 ----
@@ -235,7 +235,7 @@ Settling from a vctrl offset
 ``make settle`` runs the transistor loop at the slow corner from vctrl 0.2 V
 below its lock point (coarse 1, started at 0.695 V with the lock point near
 0.907 V, 41 MHz slow). The run was made on the working tree that became
-commit 9d907b1, with the pump of that commit. The phase error peaks at
+commit 9d907b1, whose pump and loop bench are those of commit fb55a47. The phase error peaks at
 +489 ps at cycle 31 and falls smoothly with no ringing. It stays under 50 ps
 from cycle 121 (about 500 ns). Over the last 20 of its 170 cycles the peak
 error is 7.9 ps, with in_window high, a loop spur of -68.1 dBc and 19.2 mW.

@@ -313,6 +313,15 @@ cal_fail stuck after a good retry
    cal_fail set, which the drift count would read as a failed calibration.
    Lock in acquire now sets cal_fail from the final search's distance to 128.
 
+Tracker case assumed the oscillator slows when hot
+   The first tracker case ramped the provisional plant, whose drift was set
+   to fall with temperature, and expected above and a fine step down on the
+   way up. The plants measured by the model bench rise by about 26 MHz from
+   -40 to 125 C and stay inside the window, so warming gave below and two
+   steps up, and cooling gave no move. The case now holds above and then
+   below through the comparator inputs and checks the step's sign, and on the
+   ramps it judges each move against the comparator raised before it.
+
 Register writes lost after reset
    The logic leaves reset three clk_logic cycles after reset_n rises, so the
    bench's first writes were ignored. The cases now wait three cycles.
