@@ -4,11 +4,12 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
 SIM := signoff sim signoff/haytank.toml
 LOOP_RUN := build/signoff/haytank.sim.loop/spec/loop/typical
 VCO_RUN := build/signoff/haytank.sim.vco/spec/vco
 
-.PHONY: test unit signoff lock behavioural settle vco model rtl clean
+.PHONY: test unit signoff gds layout-plot lock behavioural settle vco model rtl clean
 
 # Python packages that the benches and tests import
 $(VENV)/installed: requirements.txt
@@ -22,8 +23,16 @@ test: unit rtl signoff
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# Drawn divider cells; a clean clone has no GDS
+gds: $(VENV)/installed
+	$(PYTHON) layout/divider.py build/gds
+
+# Plot of the drawn cells, through the klayout module of the kit's Python
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py build/gds doc/divider_layout.png
+
 # Configurations side by side, each logged, then printed in turn
-signoff: $(VENV)/installed
+signoff: gds
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build/logs

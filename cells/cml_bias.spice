@@ -25,9 +25,4 @@ XD2 nbias2 nbias2 vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.899 as=0.899 
 XC2 nbias2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * holds nbias2 against tail kickback
 
-* wire estimates
-CWN1 nbias1 vss 10f
-* wire estimate, run to the first stage
-CWN2 nbias2 vss 10f
-* wire estimate, run to the second stage
 .ends cml_bias

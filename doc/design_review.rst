@@ -252,8 +252,10 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - serious
      - An own row on the extracted output-pair capacitances, and the layout
        script run before sign-off and in the fault's build.
-     - The layout is not drawn yet; ``divider:spec:divider_sensitivity`` and
-       the ``layout`` and ``fault_layout`` rows stand in ``signoff/pending``.
+     - row ``latch_cap_mismatch_pct`` of the symmetry bench in
+       ``signoff/divider.toml``; fault ``fault_layout``, which detours out_p
+       and is redrawn by ``python3 layout/divider.py`` in its copy;
+       ``make signoff`` draws the GDS first.
    * - PR-5
      - A half-rate output hung on the first CML stage after sign-off,
        unreviewed.

@@ -110,6 +110,60 @@ False divider failures after a resolved start
    their 4 ns recovery drifted the edges by up to 0.04 cycle. The bias
    resistors are now 10 kohm and the check starts after 6 ns.
 
+Drawn divider
+-------------
+
+The entries below come from Magic and KLayout DRC, netgen LVS and Magic's
+capacitance extraction of ``layout/divider.py`` as ``signoff run`` runs them.
+
+Clock gates shorted on the axis
+   The helper that draws a device's met2 gate line took the lesser of zero
+   and the device's left edge, so a device right of the axis ran its gate line
+   to the axis and clock_p merged with clock_n. The line now spans the device's
+   own edges unless a wider span is asked for.
+
+All four latch nets shorted
+   LVS reported out_p and out_n shorted. A sign slip mirrored the left outer
+   gate line across the whole row. Extracting a copy with the crossings taken
+   out showed which nets stayed merged, and the mirrored edge was fixed.
+
+Coupling MIMs too close
+   The two 10 um coupling capacitors sat 0.8 um apart against the 0.84 um of
+   capm.2a, and each capm came within 1.34 um of the other plate's met3
+   (capm.11). Both now start 0.8 um from the axis.
+
+Notches beside via pads
+   0.5 um via2 and via3 pads on 0.3 um met3 lines left notches under 0.3 um
+   (met3.2). The stubs and the clock lines are 0.5 um wide now.
+
+Resistor heads and KLayout-only rules
+   The first res_high_po heads put mcons past the met1 edge (met1.4), and
+   KLayout's deck, which is stricter than Magic's here, found resistor
+   implants 0.73 um apart (rpm.2) and an mcon at the end of a tap's li (ct.4).
+   The heads follow the kit's own res_high_po geometry now, and the legs and
+   li were moved.
+
+Gate contact too close to p+ diffusion
+   The cml_bias pfets had their gate contacts 0.22 um from the p+ diffusion
+   against 0.235 um (licon.9). The gate bar moved out by 0.02 um.
+
+Every finger a transistor in the extraction
+   Magic writes each finger as its own device, so the first drawn div_cml
+   extracted to 82 transistors and resistors against 36 instances. Every bench
+   that loads the tank with the two stages slowed down by 1.6 to 3 times, and
+   the transistor loop took 19.3 CPU-minutes at slow against 13.2 (run of
+   ``signoff sim signoff/haytank.toml loop --corner slow``). The tails now have
+   four 12 um fingers, the track and hold devices two 8 um fingers, each half
+   of a clock device one 12 um finger with its gate contacted at both ends,
+   and the bias divider fewer, longer segments, which gives 46 devices.
+
+Tap distance on the taller rows
+   With 12 um fingers the middle of the clock rows was about 18 um from the
+   nearest substrate tap, and Magic flagged LU.2. Vertical taps now run under
+   the side vss lines, so no device is more than about 7 um from a tap. Where
+   they meet the middle tap, implant notches (psdm.1), a short li gap (li.3)
+   and a contact past its bus (met1.4) had to be closed.
+
 Detector, pump and bias
 -----------------------
 

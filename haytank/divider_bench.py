@@ -1,8 +1,11 @@
-"""CML divider pair: sensitivity, band edges, self-oscillation, supply currents and margin on the tank's swing."""
+"""CML divider pair: sensitivity, band edges, self-oscillation, supply currents, margin on the tank's swing
+and the drawn cells against their schematic."""
 
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -28,6 +31,10 @@ COARSE_MV = (10, 40, 80, 160, 300, 600, 800, 1000)
 # swing that the search can present: every code at both window ends, preset fine code
 SWING_VCTRL = oscillator.WINDOW
 SWING_FINE = 8
+
+# bare schematic side of the comparison
+SCHEMATIC_CELLS = {"div_cml": "cells/div_cml.spice", "cml_bias": "cells/cml_bias.spice"}
+COMPARE_CORNER = "slow"
 
 SUPPLIES = {
     "first_stage_ma": "vfirst",
@@ -76,9 +83,9 @@ cload converted vss 5f
 VECTORS = "v(clk_p) v(clk_n) v(first_p) v(first_n) v(second_p) v(second_n)"
 
 
-def coarse_points():
+def coarse_points(frequencies=FREQUENCIES_HZ):
     """(frequency, amplitude) of the first pass, in run order."""
-    return [(frequency, millivolts / 1000) for frequency in FREQUENCIES_HZ for millivolts in COARSE_MV]
+    return [(frequency, millivolts / 1000) for frequency in frequencies for millivolts in COARSE_MV]
 
 
 def fill_points(frequency, amplitudes, verdicts):
@@ -191,6 +198,82 @@ def sweep(header, netlist, folder, points, label, free_running=False):
     return {point: sweep_point(folder, name, point[0]) for name, point in zip(names, points)}
 
 
+def search(header, netlist, folder, frequencies=FREQUENCIES_HZ):
+    """Coarse pass with the free-running run, then the fill above each highest failure."""
+    results = sweep(header, netlist, folder, coarse_points(frequencies), "coarse", free_running=True)
+    filling = []
+    for frequency in frequencies:
+        rows = [(amplitude, verdict) for (point_hz, amplitude), (verdict, _, _) in results.items()
+                if point_hz == frequency]
+        filling += fill_points(frequency, *zip(*rows))
+    if filling:
+        results.update(sweep(header, netlist, folder, filling, "fill"))
+    return results
+
+
+def self_oscillation(folder):
+    selfosc = measure.read_table(folder / "selfosc", ["time", "v(first_p)", "v(first_n)"])
+    return measure.frequency(
+        selfosc["time"], selfosc["v(first_p)"] - selfosc["v(first_n)"], 0.0, start=SETTLE, least_cycles=8
+    )
+
+
+def least_amplitudes(results, frequencies=FREQUENCIES_HZ):
+    """{frequency: least dividing amplitude} and {frequency: input peak at that amplitude}."""
+    least = {}
+    pins = {}
+    for frequency in frequencies:
+        rows = sorted((amplitude, verdict, pin) for (point_hz, amplitude), (verdict, pin, _) in results.items()
+                      if point_hz == frequency)
+        if not rows:
+            raise measure.MeasureError(f"no sweep point at {frequency / 1e9:g} GHz")
+        amplitudes, verdicts, measured = zip(*rows)
+        least[frequency] = least_amplitude(amplitudes, verdicts)
+        pins[frequency] = measured[amplitudes.index(least[frequency])]
+    return least, pins
+
+
+def subcircuit_span(lines, name, source):
+    """First and past-last line index of the one subcircuit called name."""
+    starts = []
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if len(words) > 1 and words[0] == ".subckt" and words[1] == name.lower():
+            starts.append(index)
+    if len(starts) != 1:
+        raise measure.MeasureError(f"subcircuit {name} found {len(starts)} times in {source}, not once")
+    for index in range(starts[0] + 1, len(lines)):
+        words = lines[index].lower().split()
+        if words[:1] == [".ends"]:
+            return starts[0], index + 1
+        if words[:1] == [".subckt"]:
+            break
+    raise measure.MeasureError(f"subcircuit {name} in {source} has no .ends")
+
+
+def replace_subcircuits(text, cells, source="the netlist"):
+    """text with each subcircuit of {name: cell file text} put in place of its own."""
+    lines = text.splitlines()
+    for name, cell in cells.items():
+        start, end = subcircuit_span(lines, name, source)
+        cell_lines = cell.splitlines()
+        cell_start, cell_end = subcircuit_span(cell_lines, name, f"the {name} schematic")
+        lines[start:end] = cell_lines[cell_start:cell_end]
+    return "\n".join(lines) + "\n"
+
+
+def schematic_netlist(netlist, folder):
+    """Copy of the netlist with the bare schematic cells in place of the extracted ones."""
+    cells = {}
+    for name, path in SCHEMATIC_CELLS.items():
+        if not Path(path).is_file():
+            raise measure.MeasureError(f"{path} is missing")
+        cells[name] = Path(path).read_text()
+    path = folder.resolve() / "schematic.spice"
+    path.write_text(replace_subcircuits(netlist.read_text(), cells, netlist))
+    return path
+
+
 def least_swing(details, expected):
     """Least settled differential peak of {(coarse, vctrl): figures}, with its (coarse, vctrl)."""
     if len(details) != expected:
@@ -214,28 +297,27 @@ def tank_swing(header, netlist, folder):
     return least_swing(details, 8 * len(SWING_VCTRL))
 
 
-def main(with_oscillator=False):
+def compares_schematic(requested):
+    return requested and os.environ.get("SIGNOFF_CORNER") == COMPARE_CORNER
+
+
+def main(with_oscillator=False, compare_schematic=False):
     header, netlist, folder = spice.signoff_inputs()
+    schematic = schematic_netlist(netlist, folder) if compares_schematic(compare_schematic) else None
 
-    # Coarse pass, and the oscillator's swing beside it
+    # Searches and the oscillator's swing, two ngspice runs at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
+        searched = pool.submit(search, header, netlist, folder)
+        if schematic:
+            schematic_searched = pool.submit(search, header, schematic, folder / "schematic", (SENSITIVITY_HZ,))
         swing = pool.submit(tank_swing, header, netlist, folder / "swing") if with_oscillator else None
-        results = sweep(header, netlist, folder, coarse_points(), "coarse", free_running=True)
-
-        # Fill pass above each highest failure
-        filling = []
-        for frequency in FREQUENCIES_HZ:
-            rows = [(amplitude, verdict) for (point_hz, amplitude), (verdict, _, _) in results.items()
-                    if point_hz == frequency]
-            filling += fill_points(frequency, *zip(*rows))
-        if filling:
-            results.update(sweep(header, netlist, folder, filling, "fill"))
+        results = searched.result()
         swing = swing.result() if swing else None
+        if schematic:
+            schematic_least, _ = least_amplitudes(schematic_searched.result(), (SENSITIVITY_HZ,))
+            schematic_frequency = self_oscillation(folder / "schematic")
 
-    selfosc = measure.read_table(folder / "selfosc", ["time", "v(first_p)", "v(first_n)"])
-    self_frequency = measure.frequency(
-        selfosc["time"], selfosc["v(first_p)"] - selfosc["v(first_n)"], 0.0, start=SETTLE, least_cycles=8
-    )
+    self_frequency = self_oscillation(folder)
 
     key = (SENSITIVITY_HZ, CURRENT_MV / 1000)
     if key not in results:
@@ -247,14 +329,7 @@ def main(with_oscillator=False):
         for name, source in SUPPLIES.items()
     }
 
-    least = {}
-    pins = {}
-    for frequency in FREQUENCIES_HZ:
-        rows = sorted((amplitude, verdict, pin) for (point_hz, amplitude), (verdict, pin, _) in results.items()
-                      if point_hz == frequency)
-        amplitudes, verdicts, measured = zip(*rows)
-        least[frequency] = least_amplitude(amplitudes, verdicts)
-        pins[frequency] = measured[amplitudes.index(least[frequency])]
+    least, pins = least_amplitudes(results)
     sensitivity = least[SENSITIVITY_HZ]
 
     print(f"sensitivity_mv = {sensitivity * 1000:.0f}")
@@ -270,6 +345,12 @@ def main(with_oscillator=False):
         print(f"tank_swing_coarse = {coarse}")
         print(f"tank_swing_vctrl_v = {vctrl:.2f}")
         print(f"band_margin = {band_margin(amplitude, least):.2f}")
+    if schematic:
+        schematic_sensitivity = schematic_least[SENSITIVITY_HZ]
+        print(f"schematic_sensitivity_mv = {schematic_sensitivity * 1000:.0f}")
+        print(f"schematic_self_osc_ghz = {schematic_frequency / 1e9:.3f}")
+        print(f"sensitivity_change_mv = {(sensitivity - schematic_sensitivity) * 1000:.0f}")
+        print(f"self_osc_change_pct = {100 * (self_frequency / schematic_frequency - 1):.2f}")
     for name, value in currents.items():
         print(f"{name} = {value:.3f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
@@ -280,9 +361,11 @@ def entry(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m haytank.divider_bench")
     parser.add_argument("--with-oscillator", action="store_true",
                         help="also run the oscillator at this corner and print band_margin on its least swing")
+    parser.add_argument("--compare-schematic", action="store_true",
+                        help=f"at the {COMPARE_CORNER} corner, also run the bare schematic cells and print the change")
     options = parser.parse_args(arguments)
     try:
-        return main(options.with_oscillator)
+        return main(options.with_oscillator, options.compare_schematic)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from haytank.divider_bench import (
     COARSE_MV, GRID_MV, SETTLE, band_margin, divides, fill_points, least_amplitude, least_swing,
+    compares_schematic, replace_subcircuits, schematic_netlist,
 )
 from haytank.measure import MeasureError
 
@@ -107,3 +110,88 @@ def test_band_margin_uses_the_hardest_frequency():
         band_margin(0.5, {})
     with pytest.raises(MeasureError):
         band_margin(0.5, {4.1e9: 0.0})
+
+
+EXTRACTED = """\
+* The cells of bench divider
+* div_cml
+.subckt div_cml clk_p clk_n out_p out_n nbias vdd vss
+X0 out_n out_p slave_hold vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+C0 out_p vss 7.1f
+.ends
+
+* cml_bias
+.SUBCKT cml_bias ibias nbias1 nbias2 vdd vss
+C0 nbias1 vss 3.2f
+.ends cml_bias
+
+* cml2cmos
+.subckt cml2cmos in_p in_n out vdd vss
+CWO out vss 3f
+.ends cml2cmos
+"""
+
+DIVIDER_SCHEMATIC = """\
+* CML master-slave divide-by-2
+.subckt div_cml clk_p clk_n out_p out_n nbias vdd vss
+* schematic body
+XSHN out_p out_n slave_hold vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+.ends div_cml
+"""
+
+BIAS_SCHEMATIC = """\
+.subckt cml_bias ibias nbias1 nbias2 vdd vss
+XD1 nbias1 nbias1 vss vss sky130_fd_pr__nfet_01v8 w=3.05 l=0.5
+.ends cml_bias
+"""
+
+
+def test_schematic_cells_replace_the_extracted_ones():
+    text = replace_subcircuits(EXTRACTED, {"div_cml": DIVIDER_SCHEMATIC, "cml_bias": BIAS_SCHEMATIC})
+    assert text == (
+        "* The cells of bench divider\n* div_cml\n"
+        + DIVIDER_SCHEMATIC.split("\n", 1)[1]
+        + "\n* cml_bias\n"
+        + BIAS_SCHEMATIC
+        + "\n* cml2cmos\n.subckt cml2cmos in_p in_n out vdd vss\nCWO out vss 3f\n.ends cml2cmos\n"
+    )
+    # the other way round gives the same netlist
+    swapped = replace_subcircuits(EXTRACTED, {"cml_bias": BIAS_SCHEMATIC, "div_cml": DIVIDER_SCHEMATIC})
+    assert swapped == text
+    assert "7.1f" not in text and "3.2f" not in text
+
+
+def test_missing_or_doubled_subcircuit_fails():
+    without_bias = EXTRACTED.replace(".SUBCKT cml_bias", ".subckt other_bias")
+    with pytest.raises(MeasureError):
+        replace_subcircuits(without_bias, {"div_cml": DIVIDER_SCHEMATIC, "cml_bias": BIAS_SCHEMATIC})
+    with pytest.raises(MeasureError):
+        replace_subcircuits(EXTRACTED + EXTRACTED, {"div_cml": DIVIDER_SCHEMATIC})
+    with pytest.raises(MeasureError):
+        replace_subcircuits(EXTRACTED, {"div_cml": BIAS_SCHEMATIC})
+    with pytest.raises(MeasureError):
+        replace_subcircuits(EXTRACTED.replace(".ends\n", "", 1), {"div_cml": DIVIDER_SCHEMATIC})
+
+
+def test_schematic_netlist_uses_the_cell_files(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    path = schematic_netlist(netlist, tmp_path)
+    text = path.read_text()
+    assert path == tmp_path.resolve() / "schematic.spice"
+    assert "7.1f" not in text and "3.2f" not in text
+    for name in ("div_cml", "cml_bias"):
+        cell = Path(f"cells/{name}.spice").read_text()
+        body = cell[cell.index(f".subckt {name}"):cell.index(f".ends {name}")]
+        assert text.count(body) == 1
+
+
+def test_comparison_runs_at_the_slow_corner_only(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    assert compares_schematic(True)
+    assert not compares_schematic(False)
+    for corner in ("typical", "fast"):
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+        assert not compares_schematic(True)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert not compares_schematic(True)
