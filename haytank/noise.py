@@ -505,6 +505,11 @@ def held_deck(header, netlist, vdd, coarse, vctrl, points, currents=None):
     inner = "I" if noise else "V"
     lines = [f"* oscillator held at {count} points of its cycle",
              oscillator_circuit(header, netlist, vdd, coarse, vctrl, coil=False),
+             "* With the tank held, the divider latches sit balanced at DC, and at the slow corner",
+             "* the operating point of the extracted stages fails gmin and source stepping and",
+             "* falls back to a transient op that can run for many minutes. A 1 Tohm shunt on",
+             "* every node settles it at once; its noise is many decades below the devices'.",
+             ".options rshunt=1e12",
              "* holds",
              f"Vh_p tank_p 0 dc 0{' ac 1' if noise else ''}",
              "Vh_n tank_n 0 dc 0",

@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, built from th
 
 The control logic is synthesisable SystemVerilog in `rtl/` with `pll_logic` as its top. It settles the preset codes, searches the coarse band by counting fb against the reference, closes the loop with one coarse correction if vctrl rails during acquire, and then tracks temperature with the fine bank. `doc/logic.rst` describes it with its ports, registers and states.
 
-The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The drawn divider, the logic's OpenROAD flow and the half-rate second output are not built yet; `signoff/pending` lists them with every row that is still open.
+The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The logic's OpenROAD flow and the half-rate second output are not built yet; `signoff/pending` lists them with every row that is still open.
 
 ## Results
 
@@ -92,26 +92,37 @@ make model      # model bench at the typical corner and doc/phase_noise.png
 make vco        # oscillator bench at the typical corner at both temperature ends and doc/tuning_curves.png
 make settle     # transistor loop at the slow corner from vctrl 0.2 V below its lock point (outside sign-off)
 make behavioural  # loop with a behavioural oscillator and divider fitted to the vco bench (outside sign-off)
+make gds        # draws build/gds/div_cml.gds and build/gds/cml_bias.gds (make signoff does this first)
+make layout-plot  # doc/divider_layout.png from the GDS, with the klayout module of $PYTHON_EXE
 ```
 
-Each target first builds `build/venv` with the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). `.ci/run` calls `make test`. `signoff/divider.toml` judges the CML stages and their bias alone; they are not drawn yet, so its one row is met on the schematic and stands open for the layout.
+Each target first builds `build/venv` with the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb, gdstk). `.ci/run` calls `make test`. `signoff/divider.toml` judges the drawn CML stages and their bias alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the divider bench on the extracted netlist at every corner and the latch symmetry row.
 
 ## Benches
 
 | Bench | Cells | Prints |
 |---|---|---|
 | vco | vco, coil, with both CML dividers, the output buffer and the bias block as its loads | range, band overlap, Kvco, signed coarse and fine steps, fine-unit transition (quasi-static), vctrl load, settled swing, start-up from a 50 uA kick on the slowest band, device stress |
-| divider | div_cml, cml_bias, cml2cmos, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz, margin to the least tank swing |
+| divider | div_cml and cml_bias (extracted), cml2cmos as their load, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz, margin to the least tank swing, and in `divider.toml` at slow the same sensitivity and self-oscillation of the bare schematic |
 | pump | refbuf, pfd, pump, loop_filter, bias, and the vco for its gain | up/down mismatch over vctrl 0.45 to 1.35 V, mismatch and dump error after vctrl crosses the window in 100 ns, compliance, Icp, Icp*R, PFD pulse, vctrl ripple, reference spur |
 | lockflop | pfd, lock_flop | in_window at 0, 100 and 200 ps of skew, both signs (DR-2) |
 | buffer | vco, coil, outbuf, div_cml, cml_bias, cml2cmos | output duty cycle, 20 fixed-seed mismatch samples a corner |
 | model | every block | bandwidth and phase margin at every operating point, jitter by source, lock time, drift losses and phase, and the plant it measured |
 | loop | every block | lock error over the last 20 reference cycles, the model's error on the same step, loop spur, supply power |
+| symmetry | div_cml, extracted (`divider.toml`) | wiring capacitance of master_p, master_n, out_p and out_n from the extracted netlist, and the mismatch of each pair |
 | logic | the RTL, in Icarus | failed checks of the self-checking bench around the plant, its number of checks, outputs unknown after reset |
 
 The loop bench measures every band at vctrl 0.9 V and the band nearest 4.0 GHz across the window. A 25 ns probe with the pump off gives the open-loop frequency, fb timing and the reference buffer's delay, and vctrl is trimmed by the band's slope. The whole transistor deck then runs 105 reference cycles after the pump is enabled at 15 ns (trap, 5 ps steps, one ngspice thread), with fb 400 ps ahead of the reference at the PFD. The model's loop parameters are measured beside it and the model's discrete-time loop starts from the same error, vctrl and frequency. The reference starts two periods late, so the detector starts from a clean state.
 
 The logic bench closes the RTL around the plant of each corner in `tests/cases/plant_{typical,slow,fast}.json`. These were made by `python3 -m haytank.plant_cases runs` from the `plant.json` that the model bench wrote at each corner in `.ci/run` on commit 9d907b1 (schematic), as each file's `source` says. `tests/cases/plant_provisional_*.json` are fixed plants for the unit tests, made by `python3 -m haytank.plant_cases provisional` from figures typed into the generator.
+
+## Layout
+
+`layout/divider.py` draws `div_cml` (33.2 by 102.8 um, 3416 um2, one cell used for both stages) and `cml_bias` (22.0 by 23.4 um, 516 um2) with gdstk into `build/gds/`, which is never committed. The master latch sits above a middle substrate tap and the slave below it as its mirror. Each latch is mirror-symmetric about the vertical axis, with its tail and clock pair on the axis (each clock device as two 12 um fingers, one either side, gates fed from both ends), its track and hold pairs either side, and its loads above. The input coupling capacitors sit at the top, and the clock-bias divider runs in the side columns. Each output pair crosses once, at its hold pair, through a jog at the axis with the left net on met3 and the right on met1; every other piece of the four latch nets has its mirror image. Magic writes every finger as its own transistor, so the fingers were made few and wide to keep the extracted netlist small (46 devices against 82 at first), which every bench that loads the tank pays for.
+
+![Divider layout](doc/divider_layout.png)
+
+`doc/divider_layout.png` is drawn by `layout/plot.py` from the GDS (`make layout-plot`). The areas are signoff's `div_cml.area_um2` and `cml_bias.area_um2`.
 
 ## Run times
 
