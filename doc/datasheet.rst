@@ -8,11 +8,15 @@ degeneration, pfet varactors, a 3-bit coarse MIM bank and a 16-unit fine bank.
 The coil sits outside the IP as a centre-tapped pi model.
 
 Every figure below names its source. "Schematic" means an ngspice run of the
-transistor netlists in ``cells/`` with estimated wire loads; nothing here is
-from an extracted layout yet. "Model" means the phase-domain model of
+transistor netlists in ``cells/`` with estimated wire loads, in which the two
+CML divider stages and their bias are the netlist extracted from their layout
+(capacitance only). That holds for every bench whose deck contains the
+dividers: vco, pump (its oscillator gain runs), divider, buffer, model and
+loop. "Extracted" marks a figure of the divider configuration, which
+simulates the drawn cells alone. "Model" means the phase-domain model of
 ``haytank/model.py``, fed by block runs at the same corner and at -40, 27 and
 125 C. Unless a row says otherwise, figures come from ``.ci/run`` on a clean
-clone of commit fb55a47. Rows marked open are listed in ``signoff/pending``.
+clone of commit b481a24. Rows marked open are listed in ``signoff/pending``.
 
 Pins
 ----
@@ -75,7 +79,7 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - Source
    * - Output range
      - 3.9 to 4.1 GHz covered
-     - 3.804 to 4.168 GHz covered at every point
+     - 3.791 to 4.149 GHz covered at every point
      - vco bench, schematic
    * - Coarse band overlap
      - at least 30 %
@@ -83,65 +87,66 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - vco bench, schematic
    * - Settled tank swing, least over bands and window
      - at least 0.4 V differential peak
-     - 0.503 V (slow, 125 C)
+     - 0.501 V (slow, 125 C)
      - vco bench, schematic
    * - Oscillator gain
      - 170 to 270 MHz/V (design target)
-     - 120 to 250 MHz/V, open
+     - 118.7 to 247.1 MHz/V, open
      - vco bench, schematic
    * - Coarse step, fine step
      - at most 105 MHz; 14 to 18 MHz
-     - 65 to 102 MHz; 13.8 to 20.5 MHz, open
+     - 64 to 101 MHz; 13.8 to 20.6 MHz, open
      - vco bench, schematic
    * - Closed-loop bandwidth
      - 3 to 8 MHz at every operating point
-     - 3.71 to 5.58 MHz over 270 points
+     - 3.67 to 5.55 MHz over 271 points
      - model
    * - Phase margin
      - at least 50 degrees
-     - 53.1 degrees (fast, -40 C, coarse 5, fine 8, vctrl 0.455 V)
+     - 53.1 degrees (fast, -40 C, coarse 3, fine 16, vctrl 0.45 V)
      - model
    * - Integrated jitter, 10 kHz to 100 MHz
      - at most 1.5 ps rms (stretch 1.1 ps)
-     - 0.634 ps rms (slow)
+     - 0.638 ps rms (slow)
      - model, estimate from .noise and impulse sensitivity
    * - Reference spur
      - at most -45 dBc
-     - -68.5 dBc (fast) from the pump bench, -67.9 dBc (typical) from the
+     - -68.8 dBc (fast) from the pump bench, -67.9 dBc (typical) from the
        loop's own vctrl
      - pump and loop benches with the measured Kvco, schematic
    * - Lock from cold start, band search included
      - at most 20 us
-     - 12.40 us (slow)
+     - 12.13 us (slow)
      - model with the RTL in Icarus
    * - Temperature ramps, -40 to 125 C and back in 2 ms each way
      - no loss of lock; at most 40 ps at a fine move
-     - no loss; 9.27 ps (fast)
+     - no loss; 9.17 ps (fast)
      - model with the RTL in Icarus
    * - Output duty cycle, untrimmed
      - 48 to 52 %
-     - 49.64 to 50.45 % over 60 mismatch samples
+     - 49.65 to 50.45 % over 60 mismatch samples
      - buffer bench, schematic
    * - Divider sensitivity at 4.1 GHz
      - at most 200 mV
-     - 80 mV (fast)
-     - divider bench, schematic
+     - 70 mV (fast)
+     - divider bench, extracted
    * - Lock, transistor loop from preset codes with fb 400 ps ahead
      - at most 50 ps over the last 20 reference cycles
-     - 23.3 ps (fast), 8.8 ps at typical
+     - 22.5 ps (fast), 6.0 ps at typical
      - loop bench, schematic, 105 cycles
    * - Model against transistors on that step
      - at most 20 % of 400 ps
-     - 10.1 % (fast)
+     - 10.8 % (fast)
      - loop bench, model and schematic
    * - Supply power in lock
      - at most 36 mW at typical (stretch 28 mW)
-     - 25.4 mW at typical (19.3 slow, 33.4 fast)
+     - 25.5 mW at typical (19.3 slow, 33.6 fast)
      - loop bench, schematic
    * - Area
      - none set
-     - not drawn yet
-     -
+     - 3416 um2 for each of the two div_cml stages and 516 um2 for cml_bias;
+       the rest is not drawn
+     - LVS of the drawn cells (``div_cml.area_um2``, ``cml_bias.area_um2``)
 
 Jitter budget
 -------------
@@ -165,24 +170,24 @@ own temperature (model bench in the run named above).
      - Fast
    * - Oscillator, after the loop's high-pass
      - 0.5
-     - 0.088
-     - 0.092
-     - 0.145
+     - 0.090
+     - 0.091
+     - 0.151
    * - Pump and PFD
      - 0.4
-     - 0.409
-     - 0.556
-     - 0.347
+     - 0.406
+     - 0.552
+     - 0.343
    * - Dividers and reference buffer
      - 0.3
-     - 0.193
-     - 0.261
-     - 0.179
+     - 0.203
+     - 0.280
+     - 0.158
    * - Filter resistor
      - 0.2
      - 0.079
-     - 0.106
-     - 0.060
+     - 0.105
+     - 0.058
    * - Output buffer
      - 0.2
      - 0.019
@@ -190,23 +195,24 @@ own temperature (model bench in the run named above).
      - 0.014
    * - Bias and comparators
      - 0.1
-     - 0.071
+     - 0.072
      - 0.064
-     - 0.094
+     - 0.097
    * - Total
      - 0.77
-     - 0.473
-     - 0.634
-     - 0.431
+     - 0.475
+     - 0.638
+     - 0.423
 
-The pump and PFD line is over its share of the budget at typical and slow.
-Most of it is the pump's current noise (0.52 ps of the 0.56 ps at slow). At
-typical about 0.38 ps of that is flicker of the pump's replica sink, which
-reaches the up current through the mismatch servo. A larger replica sink or
+The pump and PFD line is over its share of the budget at typical and slow
+(0.41 and 0.55 ps against 0.4). Most of it is the pump's current noise. In the
+run of commit fb55a47, with the same pump, about 0.38 ps of it at typical was
+flicker of the pump's replica sink, which reaches the up current through the
+mismatch servo. A larger replica sink or
 filtering on the servo's output would cut it. The total still meets
 both the limit and the stretch goal at every corner. The oscillator's
-free-running phase noise is -110.0 dBc/Hz at 1 MHz at typical (flicker corner
-near 2.3 MHz, mostly the tail's), and the loop removes most of it.
+free-running phase noise is -109.7 dBc/Hz at 1 MHz at typical (flicker corner
+near 2.4 MHz, mostly the tail's), and the loop removes most of it.
 
 Lock and drift
 --------------
@@ -215,17 +221,17 @@ After reset the logic settles the preset codes for 1 us, searches the coarse
 band in four count windows (9.2 us), closes the loop and acquires. The model
 runs this cold start with the RTL in Icarus, from every fine gate at 0 V and
 again from fine 16, at the worst target within 3.9 to 4.1 GHz. That target is
-found by cold starts around every place where the kept band changes (3932,
-4029 and 3913 MHz at typical, slow and fast). Lock asserts after 12.00, 12.40
-and 11.96 us, searches and any coarse correction included.
+found by cold starts around every place where the kept band changes (3974,
+3927 and 3922 MHz at typical, slow and fast). Lock asserts after 11.85, 12.13
+and 12.02 us, searches and any coarse correction included.
 
 After calibration at -40 C the die is ramped to 125 C in 2 ms and back, and
-the same is done from 125 C. Lock never drops at any corner. The drift of the
-oscillator over the whole range stays within the comparator window at slow
-and fast, so the tracker makes no fine move there, and at typical it makes two
-on the way up from -40 C. Where a ramp makes no move, a forced one-unit move
-at the corner's lowest bandwidth gives the phase figure. The largest output
-phase excursion is 8.96, 6.36 and 9.27 ps at typical, slow and fast, well
+the same is done from 125 C. Lock never drops at any corner. On the way up
+from -40 C the tracker makes one fine move at typical and slow and two at
+fast, and none on the way down from 125 C, where the drift stays within the
+comparator window. Where a ramp makes no move, a forced one-unit move at the
+corner's lowest bandwidth gives the phase figure. The largest output
+phase excursion is 8.51, 6.38 and 9.17 ps at typical, slow and fast, well
 inside 40 ps, because each unit's frequency moves over 3 to 10 us (10 to
 90 %).
 
@@ -248,11 +254,49 @@ running. 200 ns after each move the up/down mismatch is back within 2.63 %
 and dump within 26.3 mV of vctrl at every corner. During the move and its
 first 200 ns they reach 16.6 % and 72.7 mV at slow.
 
+Drawn divider
+-------------
+
+The two CML stages share one drawn cell, ``div_cml`` (33.2 by 102.8 um,
+3416 um2), and their tail bias is ``cml_bias`` (22.0 by 23.4 um, 516 um2).
+Both pass Magic and KLayout DRC, netgen LVS and capacitance extraction in
+``signoff run signoff/divider.toml``, which ends SIGNOFF PASS in the run
+named above. The extraction adds 230 fF of wiring to ``div_cml``. The latch
+outputs carry 19.06 and 19.11 fF (master_p, master_n) and 19.44 and 19.46 fF
+(out_p, out_n) of it, a mismatch of 0.27 % against the 2 % allowed.
+
+The divider bench of the same configuration runs both stages at 4.1 GHz on
+the extracted netlist at every corner, and at the slow corner also on the
+bare schematic, which carries no wire loads once the cells are drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slow corner (ss, 1.71 V, 125 C)
+     - Bare schematic
+     - Extracted
+     - Difference
+   * - First-stage self-oscillation
+     - 2.580 GHz
+     - 1.913 GHz
+     - -25.9 %
+   * - Sensitivity at 4.1 GHz, differential peak
+     - 50 mV
+     - 20 mV
+     - -30 mV
+
+The wiring lowers the self-oscillation by a quarter, which brings half the
+input frequency (2.05 GHz) close to it, so the extracted stage divides from a
+smaller input. At typical and fast the extracted sensitivity is 40 and 70 mV
+and the self-oscillation 2.457 and 3.082 GHz. At 4.6 GHz, above the tank's
+range, the slow corner needs 70 mV, and the least tank swing over the bands
+(0.501 V) is 7.2 times the largest input the divider needs anywhere in 3.5 to
+4.6 GHz (``divider_band_margin``, divider bench of ``haytank.toml``).
+
 Not yet characterised
 ---------------------
 
-The CML divider stages and their bias are not drawn yet, so no figure is
-extracted and no area is given. The control logic has not been through the
+The control logic has not been through the
 OpenROAD flow yet. The crossings of the corners (slow and cold, fast and hot at
 low supply, passives against transistors), mismatch of the pump, window and
 lock flop, and the closed-loop range at 3.9 and 4.1 GHz are not run yet.

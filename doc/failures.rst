@@ -442,6 +442,14 @@ One noise deck for every edge stage
    CPU-minutes. The stages now run in one deck for each cell, about 13 s in
    all.
 
+Held tank left the extracted dividers without an operating point
+   With the tank held at DC, the two divider stages sit balanced, and at the
+   slow corner the extracted stages made every .op of the held-point noise
+   deck fail gmin and source stepping and fall back to a transient op. The
+   deck ran for over 20 minutes and the model bench hit its 30-minute limit
+   in CI. A 1 Tohm shunt on every node (``rshunt``) now settles each point in
+   seconds, and at typical it moves the total output noise by under 1e-6.
+
 Floating ports in the stage copies
    The output buffer copies had floating inputs and the TSPC copies a
    floating clock, so the operating point was singular and ngspice ran on past

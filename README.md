@@ -22,55 +22,56 @@ The phase-domain model (`haytank/model.py`) measures the blocks at the corner an
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit fb55a47 (schematic netlists with estimated wire loads; nothing is extracted yet); the commits after it change only documents. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
+Figures come from `.ci/run` on a clean clone of commit b481a24; the commits after it change only documents and the wording of `signoff/pending`. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
 
 | Row (limit) | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Range, lowest frequency reached (at most 3.9 GHz) | 3.626 | 3.452 | 3.804 | vco, schematic |
-| Range, highest frequency reached (at least 4.1 GHz) | 4.329 | 4.168 | 4.490 | vco, schematic |
-| Adjacent band overlap (at least 30 %) | 51.8 | 47.6 | 56.4 | vco, schematic |
-| Closed-loop bandwidth over every operating point (3 to 8 MHz) | 3.71 to 5.53 | 3.73 to 5.19 | 3.71 to 5.58 | model |
-| Phase margin, least over every operating point (at least 50 deg) | 54.8 | 55.9 | 53.1 | model |
-| Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps; stretch 1.1) | 0.473 | 0.634 | 0.431 | model, estimate |
-| Lock from cold start at the worst target (at most 20 us) | 12.00 | 12.40 | 11.96 | model with the RTL |
+| Range, lowest frequency reached (at most 3.9 GHz) | 3.614 | 3.442 | 3.791 | vco, schematic, extracted divider |
+| Range, highest frequency reached (at least 4.1 GHz) | 4.309 | 4.149 | 4.469 | vco, schematic, extracted divider |
+| Adjacent band overlap (at least 30 %) | 51.8 | 47.6 | 56.4 | vco, schematic, extracted divider |
+| Closed-loop bandwidth over every operating point (3 to 8 MHz) | 3.67 to 5.50 | 3.71 to 5.10 | 3.68 to 5.55 | model, blocks with extracted divider |
+| Phase margin, least over every operating point (at least 50 deg) | 54.8 | 55.9 | 53.1 | model, blocks with extracted divider |
+| Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps; stretch 1.1) | 0.475 | 0.638 | 0.423 | model, estimate, extracted divider |
+| Lock from cold start at the worst target (at most 20 us) | 11.85 | 12.13 | 12.02 | model with the RTL |
 | Losses of lock over the temperature ramps (0) | 0 | 0 | 0 | model with the RTL |
-| Phase excursion at a fine-bank move (at most 40 ps) | 8.96 | 6.36 | 9.27 | model with the RTL |
-| Reference spur, pump bench (at most -45 dBc) | -79.3 | -73.3 | -68.5 | pump, schematic, with the measured Kvco |
-| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.84 to 50.38 | 49.64 to 50.45 | 49.95 to 50.33 | buffer, schematic |
-| Divider sensitivity at 4.1 GHz (at most 200 mV) | 60 | 30 | 80 | divider, schematic |
-| Divider self-oscillation, first stage (stretch, GHz) | 2.856 | 2.284 | 3.503 | divider, schematic |
-| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 8.8 | 6.6 | 23.3 | loop, schematic |
-| Model against transistors on the 400 ps step (at most 20 %) | 7.3 | 8.8 | 10.1 | loop, model and schematic |
-| Supply power in lock (at most 36 mW at typical; stretch 28 mW) | 25.4 | 19.3 | 33.4 | loop, schematic |
+| Phase excursion at a fine-bank move (at most 40 ps) | 8.51 | 6.38 | 9.17 | model with the RTL |
+| Reference spur, pump bench (at most -45 dBc) | -79.4 | -73.4 | -68.8 | pump, schematic, with the measured Kvco (extracted divider) |
+| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.85 to 50.38 | 49.65 to 50.45 | 49.96 to 50.33 | buffer, schematic, extracted divider |
+| Divider sensitivity at 4.1 GHz (at most 200 mV) | 40 | 20 | 70 | divider, extracted (both configurations) |
+| Divider self-oscillation, first stage (stretch, GHz) | 2.457 | 1.913 | 3.082 | divider, extracted |
+| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 6.0 | 7.6 | 22.5 | loop, schematic, extracted divider |
+| Model against transistors on the 400 ps step (at most 20 %) | 7.8 | 8.0 | 10.8 | loop, model and schematic, extracted divider |
+| Supply power in lock (at most 36 mW at typical; stretch 28 mW) | 25.5 | 19.3 | 33.6 | loop, schematic, extracted divider |
 | Logic bench failures, of 221 checks (0) | 0 | | | logic, RTL in Icarus |
 | Outputs unknown after reset (0) | 0 | | | logic, RTL in Icarus |
 | Flow slack and routing | open | | | flow, not built |
 
-The bandwidth rows judge 97, 67 and 106 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C. The least margin is at fast, -40 C, coarse 5, fine 8 and vctrl 0.455 V, and the least bandwidth at fast, -40 C, coarse 7 and vctrl 1.35 V (Kvco 139 MHz/V).
+The bandwidth rows judge 97, 64 and 110 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C. The least margin is at fast, -40 C, coarse 3, fine 16 and vctrl 0.45 V, and the least bandwidth at typical, -40 C, coarse 6, fine 0 and vctrl 1.35 V (Kvco 152 MHz/V).
 
 The project's own rows guard the findings of the design review. They hold at every corner except where noted.
 
 | Own row (limit) | Worst figure | Run |
 |---|---|---|
-| Least settled swing over bands and window (at least 0.4 V) | 0.503 V (slow, 125 C) | vco |
-| Slowest band at 0.45 V grown from a 50 uA kick (at least 0.4 V) | 0.503 V (slow, 125 C) | vco |
-| Fine-unit transition on and off, quasi-static (at least 2 us) | 3.03 us (fast, -40 C) | vco |
+| Least settled swing over bands and window (at least 0.4 V) | 0.501 V (slow, 125 C) | vco |
+| Slowest band at 0.45 V grown from a 50 uA kick (at least 0.4 V) | 0.501 V (slow, 125 C) | vco |
+| Fine-unit transition on and off, quasi-static (at least 2 us) | 2.99 us (fast) | vco |
 | Fine-unit transition with force_mid high (at most 1 us) | 0.50 us (slow, 125 C) | vco |
-| Fine step, signed (-18 to -14 MHz) | -20.45 MHz (slow, -40 C) and -13.82 MHz (fast, 125 C), open | vco |
-| Coarse step, signed (-105 to -30 MHz) | -102.1 and -64.9 MHz | vco |
-| Kvco over bands and window (170 to 270 MHz/V) | 120 (slow, 125 C), open, and 250.4 (fast, -40 C) | vco |
+| Fine step, signed (-18 to -14 MHz) | -20.56 MHz (slow, -40 C) and -13.78 MHz (fast), open | vco |
+| Coarse step, signed (-105 to -30 MHz) | -100.8 and -64.2 MHz | vco |
+| Kvco over bands and window (170 to 270 MHz/V) | 118.7 (slow, 125 C), open, and 247.1 (fast) | vco |
 | Pair and tail stress (at most 1.98 V) | 1.47 V (fast, -40 C) | vco |
 | Pump up/down mismatch over vctrl 0.45 to 1.35 V (at most 5 %) | 2.58 % (fast) | pump |
 | Pump mismatch 200 ns after vctrl crosses the window in 100 ns (at most 5 %) | 2.63 % (slow) | pump |
 | Dump to vctrl between pulses after the same move (at most 50 mV) | 26.3 mV (fast) | pump |
 | PFD pulse with aligned inputs (at most 0.8 ns) | 0.44 ns (slow) | pump |
 | Reference spur from the loop's own vctrl (at most -45 dBc) | -67.9 dBc (typical) | loop |
-| Least tank swing over the largest divider input needed (at least 2) | 8.4 (slow) | divider |
+| Least tank swing over the largest divider input needed (at least 2) | 7.16 (slow) | divider, extracted divider |
 | in_window at 0 and 100 ps of skew, either sign (1) | 1 | lockflop |
 | in_window at 200 ps of skew, either sign (0) | 0 | lockflop |
 | Checks made by the logic bench (at least 200) | 221 | logic |
+| Latch output capacitance, master_p against master_n and out_p against out_n (at most 2 %) | 0.27 % | symmetry, extracted |
 
-Two planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `phase_margin`, and `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`.
+Three planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `phase_margin`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct` (7.86 % in the fault run of that CI run).
 
 The Kvco and fine-step rows are design targets of the plan that the oscillator misses. Kvco grows roughly as the cube of frequency across eight binary bands, and the fine unit follows the MIM's own corner spread of +18 and -16 %, made worse at the fast corner by its larger swing. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source and the lock and drift behaviour.
 
@@ -126,20 +127,21 @@ The logic bench closes the RTL around the plant of each corner in `tests/cases/p
 
 ## Run times
 
-CPU times below are from the CI run named above (8 cores, the two configurations and their benches side by side). The whole of .ci/run took 33.3 minutes of wall time and 165.5 CPU-minutes (user plus sys), against an aim of 30 minutes and a limit of 200 CPU-minutes.
+CPU times below are from the CI run named above (8 cores, the two configurations and their benches side by side). The whole of .ci/run took 36.4 minutes of wall time and 184.6 CPU-minutes (user plus sys), against an aim of 30 minutes and a limit of 200 CPU-minutes. `signoff/haytank.toml` took 35.5 minutes and 177.1 CPU-minutes, `signoff/divider.toml` 3.6 minutes and 6.4 CPU-minutes.
 
 | Bench | Typical | Slow | Fast | Budget |
 |---|---|---|---|---|
-| vco (each corner at -40 and 125 C) | 4.40 and 3.93 | 4.46 and 4.02 | 4.86 and 4.32 | 24 in all |
-| pump | 4.43 | 4.01 | 4.83 | 15 in all |
-| divider, in `haytank.toml` | 2.29 | 2.19 | 2.63 | 18 in all, both configurations |
-| divider, in `divider.toml` | 1.35 | 1.23 | 1.49 | |
-| buffer, 20 samples a corner | 6.89 | 5.94 | 6.93 | 20 in all |
-| lockflop | 0.71 | 0.59 | 0.74 | 2 in all |
-| loop (of which set-up) | 13.94 (1.55) | 13.19 (1.42) | 14.83 (1.67) | 16 a corner |
-| model (of which block measurements) | 9.74 (5.70) | 9.08 (4.74) | 10.40 (5.84) | 8 a corner |
-| logic and reset test | 0.35 | | | 2 |
-| faults (model fault at every corner, logic fault) | about 20 | | | 26 |
-| unit tests, lint, synthesis and set-up | about 1.4 | | | 4 |
+| vco (each corner at -40 and 125 C) | 4.49 and 4.06 | 4.51 and 3.94 | 4.91 and 4.28 | 24 in all |
+| pump | 3.66 | 3.62 | 4.46 | 15 in all |
+| divider, in `haytank.toml` | 3.03 | 3.11 | 3.80 | 18 in all, both configurations |
+| divider, in `divider.toml` (slow with the bare schematic) | 1.86 | 2.14 | 2.11 | |
+| buffer, 20 samples a corner | 9.2 | | | 20 in all |
+| loop (of which set-up) | 14.38 (1.72) | 13.89 (1.76) | 16.19 (2.02) | 16 a corner |
+| model (of which block measurements) | 9.65 (5.86) | 8.89 (4.97) | 10.40 (6.11) | 8 a corner |
+| model fault, model bench at every corner | 10.3 | 9.51 | 10.9 | 26 in all faults |
+| drawn checks and layout fault (`divider.toml`) | about 0.5 | | | 7 |
+| unit tests, lint, synthesis, layout script and set-up | about 1.0 | | | 4 |
 
-The vco, pump, divider, model and loop figures are the `cpu_min` that each bench printed in that run. The buffer, lockflop and logic figures are from `signoff sim` runs of the same circuits and benches made afterwards, timed with the shell, because those benches print no CPU time. The faults' figure is the configuration's CPU time less everything else. The model bench is over its 8 CPU-minute share at every corner (by up to 2.4 minutes), the vco bench over its 24 in all (26.0), and the wall time is 3.3 minutes over the 30-minute aim; the whole stays within the 200 CPU-minute limit. For the first 9 minutes of that run a `make behavioural` run shared the machine, and an earlier clean-clone run of commit 9d907b1, which shared the machine with a `make vco` run, took 32.0 minutes and 156.1 CPU-minutes (model 8.7 to 9.1 a corner, vco 24.3 in all), so these figures move by several percent with load. `doc/failures.rst` records the three attempts on the model bench's measurements. Outside CI, `make settle` took 18.3 CPU-minutes, and `make behavioural` took 9.2 with a lock error of 19.1 ps at typical (behavioural oscillator and divider).
+The vco, pump, divider, model, loop and model-fault figures are the `cpu_min` that each bench printed in that run. The buffer figure is from a `signoff sim` run of the same commit at typical made afterwards on an idle machine, timed with the shell; the buffer's slow and fast runs, the lockflop (about 0.7 a corner before the layout), the logic bench and its fault are the 23.6 CPU-minutes of `haytank.toml` that no bench printed. The drawn checks took 16 s (DRC), 1 s (LVS) and 1 s (extraction) of wall time, and the layout fault 4.5 s.
+
+Drawing the divider moved several benches. Magic writes every finger as its own transistor, and every bench whose deck holds the two CML stages pays for the extra devices: the buffer went from 6.9 to 9.2 CPU-minutes at typical, the loop at fast from 14.8 to 16.2, and the divider bench from 2.3 to 3.0 at typical. With the first layout (82 extracted devices in `div_cml`) the loop took 19.3 at slow; the redrawn one has 46. The budget lines still missed are the model bench (by up to 2.4 a corner), the vco bench (26.2 against 24), the buffer (about 27 against 20), the loop at fast (by 0.19) and the wall time (6.4 minutes over the 30-minute aim); the whole stays within the 200 CPU-minute limit. CPU times move by several percent with the machine's load. `doc/failures.rst` records the three attempts on the model bench's measurements. Outside CI, `make settle` took 18.3 CPU-minutes, and `make behavioural` took 9.2 with a lock error of 19.1 ps at typical (behavioural oscillator and divider), both before the divider was drawn.
