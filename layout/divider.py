@@ -63,20 +63,19 @@ class Canvas:
         self.cell.add(gdstk.Label(text, (snap(x), snap(self.y(y))), layer=layer, texttype=texttype))
 
     # via stacks, pads sized for the kit's end-of-line enclosures
+    def stack(self, x, y, cut, size, lower, lower_pad, upper, upper_pad):
+        self.box(cut, x, y, size, size)
+        self.box(lower, x, y, lower_pad, lower_pad)
+        self.box(upper, x, y, upper_pad, upper_pad)
+
     def via1(self, x, y):
-        self.box(VIA1, x, y, 0.15, 0.15)
-        self.box(MET1, x, y, 0.32, 0.32)
-        self.box(MET2, x, y, 0.32, 0.32)
+        self.stack(x, y, VIA1, 0.15, MET1, 0.32, MET2, 0.32)
 
     def via2(self, x, y):
-        self.box(VIA2, x, y, 0.2, 0.2)
-        self.box(MET2, x, y, 0.37, 0.37)
-        self.box(MET3, x, y, 0.5, 0.5)
+        self.stack(x, y, VIA2, 0.2, MET2, 0.37, MET3, 0.5)
 
     def via3(self, x, y):
-        self.box(VIA3, x, y, 0.2, 0.2)
-        self.box(MET3, x, y, 0.5, 0.5)
-        self.box(MET4, x, y, 0.5, 0.5)
+        self.stack(x, y, VIA3, 0.2, MET3, 0.5, MET4, 0.5)
 
     def mcon(self, x, y):
         self.box(MCON, x, y, 0.17, 0.17)
