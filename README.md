@@ -144,4 +144,4 @@ CPU times below are from the CI run named above (8 cores, the two configurations
 
 The vco, pump, divider, model, loop and model-fault figures are the `cpu_min` that each bench printed in that run. The buffer figure is from a `signoff sim` run of the same commit at typical made afterwards on an idle machine, timed with the shell; the buffer's slow and fast runs, the lockflop (about 0.7 a corner before the layout), the logic bench and its fault are the 23.6 CPU-minutes of `haytank.toml` that no bench printed. The drawn checks took 16 s (DRC), 1 s (LVS) and 1 s (extraction) of wall time, and the layout fault 4.5 s.
 
-Drawing the divider moved several benches. Magic writes every finger as its own transistor, and every bench whose deck holds the two CML stages pays for the extra devices: the buffer went from 6.9 to 9.2 CPU-minutes at typical, the loop at fast from 14.8 to 16.2, and the divider bench from 2.3 to 3.0 at typical. With the first layout (82 extracted devices in `div_cml`) the loop took 19.3 at slow; the redrawn one has 46. The budget lines still missed are the model bench (by up to 2.4 a corner), the vco bench (26.2 against 24), the buffer (about 27 against 20), the loop at fast (by 0.19) and the wall time (6.4 minutes over the 30-minute aim); the whole stays within the 200 CPU-minute limit. CPU times move with the machine's load. A second clean-clone run, of commit d22ca64 (the same netlists and benches; only the layout script's via helpers were refactored, and every polygon is unchanged), took 41.0 minutes and 213.1 CPU-minutes with nothing else running on the machine, which is over the 200 CPU-minute limit. Every bench's printed CPU time rose by 15 to 25 % in that run (loop 16.0, 15.3 and 17.7 a corner, model 12.0, 11.0 and 12.9, vco 31.0 in all) while every row figure stayed the same. The margin under 200 CPU-minutes is therefore not held, and the CPU time must come down before the flow's budget is added. `doc/failures.rst` records the three attempts on the model bench's measurements. Outside CI, `make settle` took 18.3 CPU-minutes, and `make behavioural` took 9.2 with a lock error of 19.1 ps at typical (behavioural oscillator and divider), both before the divider was drawn.
+Drawing the divider moved several benches. Magic writes every finger as its own transistor, and every bench whose deck holds the two CML stages pays for the extra devices: the buffer went from 6.9 to 9.2 CPU-minutes at typical, the loop at fast from 14.8 to 16.2, and the divider bench from 2.3 to 3.0 at typical. With the first layout (82 extracted devices in `div_cml`) the loop took 19.3 at slow; the redrawn one has 46. The budget lines still missed are the model bench (by up to 2.4 a corner), the vco bench (26.2 against 24), the buffer (about 27 against 20), the loop at fast (by 0.19) and the wall time (6.4 minutes over the 30-minute aim); the whole stays within the 200 CPU-minute limit. CPU times move with the machine's load. A second clean-clone run, of commit d22ca64 (the same netlists and benches; only the layout script's via helpers were refactored, and every polygon is unchanged), took 41.0 minutes and 213.1 CPU-minutes with nothing else running on the machine, which is over the 200 CPU-minute limit. Every bench's printed CPU time rose by 15 to 25 % in that run (loop 16.0, 15.3 and 17.7 a corner, model 12.0, 11.0 and 12.9, vco 31.0 in all) while every row figure stayed the same. A third run, of commit e83a895 (which changes only this README), took 36.4 minutes and 187.9 CPU-minutes. The margin under 200 CPU-minutes is therefore not held from run to run, and the CPU time must come down before the flow's budget is added. `doc/failures.rst` records the three attempts on the model bench's measurements. Outside CI, `make settle` took 18.3 CPU-minutes, and `make behavioural` took 9.2 with a lock error of 19.1 ps at typical (behavioural oscillator and divider), both before the divider was drawn.
