@@ -9,7 +9,7 @@ SIM := signoff sim signoff/haytank.toml
 LOOP_RUN := build/signoff/haytank.sim.loop/spec/loop/typical
 VCO_RUN := build/signoff/haytank.sim.vco/spec/vco
 
-.PHONY: test unit signoff gds layout-plot lock behavioural settle vco model rtl clean
+.PHONY: test unit signoff gds layout-plot area logic-layout pushing lock behavioural settle vco model rtl clean
 
 # Python packages that the benches and tests import
 $(VENV)/installed: requirements.txt
@@ -30,6 +30,15 @@ gds: $(VENV)/installed
 # Plot of the drawn cells, through the klayout module of the kit's Python
 layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py build/gds doc/divider_layout.png
+
+# Control logic through the stock OpenROAD flow on sky130hd, then doc/logic_layout.png from its GDS
+logic-layout: $(VENV)/installed
+	$(PYTHON) -m haytank.flow_bench
+	$(PYTHON_EXE) flow/plot.py build/flow/results/sky130hd/pll_logic/base/6_final.gds doc/logic_layout.png
+
+# Block areas, the drawn divider from its GDS and the rest estimated from their devices
+area: gds
+	$(PYTHON) -m haytank.area
 
 # Configurations side by side, each logged, then printed in turn
 signoff: gds
@@ -70,6 +79,10 @@ model: $(VENV)/installed
 vco: $(VENV)/installed
 	-$(SIM) vco --corner typical --at temp=-40,125
 	$(PYTHON) -m haytank.plots tuning $(VCO_RUN)/typical_temp_-40.0 $(VCO_RUN)/typical_temp_125.0 doc/tuning_curves.png
+
+# Oscillator supply pushing at the operating band, vdd 5 % low and high
+pushing: $(VENV)/installed
+	for corner in typical slow fast; do signoff sim benches/pushing.toml pushing --corner $$corner || exit 1; done
 
 # Lint and generic synthesis of the control logic
 rtl:

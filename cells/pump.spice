@@ -38,25 +38,30 @@ Xdon_n dn_on dn_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 Xdon_en dn_on en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * up branch, 130 uA
-* lvt keeps vp above the servo pair's source at the top of the window
-Xup_source up_node vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+* lvt keeps vp above the servo pair's source at the top of the window. L = 1
+* matches it to the replica source, since at L = 0.5 this pair alone spread
+* the up/down mismatch by 2.6 % sigma.
+Xup_source up_node vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
 * 0.11 V drop at ss
 Xup_switch vctrl up_on_b up_node vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 nf=10 ad=2.436 as=2.923 pd=19.7 ps=23.64
 Xup_dump dump up_dump_b up_node vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 nf=10 ad=2.436 as=2.923 pd=19.7 ps=23.64
 
 * down branch, 130 uA
-* five times the input diode
-Xdn_sink dn_node ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10 ad=2.175 as=2.61 pd=17.9 ps=21.48
+* five times the replica sink. L = 2 matches the two, since at L = 0.5 they
+* spread the up/down mismatch by 4.4 % sigma. The input diode stays at
+* L = 0.5 for the pump's other mirrors, so the width sets the current.
+Xdn_sink dn_node ibias vss vss sky130_fd_pr__nfet_01v8 w=33 l=2 nf=10 ad=4.785 as=5.742 pd=35.9 ps=43.08
 * 0.15 V drop at ss
 Xdn_switch vctrl dn_on dn_node vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=10 ad=1.218 as=1.462 pd=11.3 ps=13.56
 Xdn_dump dump dn_dump dn_node vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=10 ad=1.218 as=1.462 pd=11.3 ps=13.56
 
 * replica at one fifth, switches held on
-Xrep_source rep_up vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+Xrep_source rep_up vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * one fifth of each switch
 Xrep_up_switch replica vss rep_up vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
 Xrep_dn_switch replica vdd rep_dn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
-Xrep_sink rep_dn ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* 26 uA at the input diode's gate voltage
+Xrep_sink rep_dn ibias vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36
 * 0.25 pF, dominant pole of the servo loop. The replica slews with vctrl on
 * the servo's bounded current, so a larger plate costs mismatch during a
 * move (1 pF gave 40 % at the slow corner).
@@ -70,8 +75,8 @@ XCreplica replica vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * times nominal however far vctrl moves. The servo reads vctrl through the
 * buffer's input select, so while force_mid pulls vctrl in from a rail it
 * sees mid and keeps the up current nominal.
-* one source finger, 13 uA at balance
-Xvp_diode vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* a tenth of the up source, 13 uA at balance
+Xvp_diode vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 13 uA floor
 Xvp_floor vp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * about 6 uA tail, the servo's range
@@ -80,8 +85,8 @@ Xservo_tail servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.2 ad=0.58 a
 Xservo_vctrl vp buf_in servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xservo_replica servo_load replica servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * source current density, so both input drains sit at vp
-Xservo_load_diode servo_load servo_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xservo_load_out vp servo_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xservo_load_diode servo_load servo_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xservo_load_out vp servo_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * mid-supply divider, 9 uA
 XRmid1 vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=100

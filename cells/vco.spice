@@ -23,10 +23,12 @@ XC3 tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF
 
 * varactor gate bias ladder, 10 uA
 XR4 vdd bias_mid vss sky130_fd_pr__res_high_po w=0.35 l=68.6  $ mid group at 0.63 vdd
-XR5 bias_mid bias_low vss sky130_fd_pr__res_high_po w=0.35 l=72  $ low group at 0.24 vdd
+XR5 bias_mid bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=60.2  $ with XR5b, keeps the low and mid taps
+XR5b bias_fine bias_low vss sky130_fd_pr__res_high_po w=0.35 l=10  $ fine-unit diffusions at 0.30 vdd, same ladder total
 XR6 bias_low vss vss sky130_fd_pr__res_high_po w=0.35 l=43.4  $ ladder foot, 180 kohm in all
 XC4 bias_mid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ladder decoupling
 XC5 bias_low vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ladder decoupling
+XC5b bias_fine vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ladder decoupling
 
 * varactors, well on vctrl
 * Three groups per side have their gates biased at 0.24 vdd, 0.63 vdd and vdd,
@@ -54,8 +56,8 @@ XR_var_n_top var_n_top vdd vss sky130_fd_pr__res_high_po w=0.35 l=300  $ 300 koh
 XM_var_n_top vctrl var_n_top vctrl vctrl sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ long, for little diffusion on vctrl
 
 * fixed tank capacitance
-XC6 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4  $ centres the bands on 4.0 GHz
-XC7 tank_n vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4  $ matches XC6
+XC6 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=19.55 l=19.55  $ centres the bands on 4.0 GHz
+XC7 tank_n vss sky130_fd_pr__cap_mim_m3_1 w=19.55 l=19.55  $ matches XC6
 
 * coarse bank, binary in repeated units
 XC_coarse0_0_p tank_p coarse0_0_p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9  $ 66 to 101 MHz step over the bands
@@ -107,8 +109,10 @@ XM13 force_mid_b force_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 XM14 force_mid_b force_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
 
 * fine bank, thermometer units with slewed gates
-* The unit switches are kept narrow, with an on-state Q near 15, so that the
-* capacitance moves over about 0.45 V of gate swing rather than 0.25 V.
+* Each side of a unit is an lvt gate capacitor whose diffusions sit at 0.30 vdd
+* behind a large coupling MIM. The step is set by the oxide, not the MIM, so it
+* holds within a few percent over the cap corners, and the channel forms over
+* about 1 V of gate swing.
 * Each gate is driven from its own code pin through two starved devices whose
 * sources sit on the pin: the pfet charges the gate while the pin is high, the
 * nfet discharges it while the pin is low, each at one unit finger's current.
@@ -116,145 +120,161 @@ XM14 force_mid_b force_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad
 XM_fine0_up fine0_gate slew_p fine0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine0_down fine0_gate slew_n fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine0_slew fine0_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine0_p tank_p fine0_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine0_n tank_n fine0_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine0 fine0_p fine0_gate fine0_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine0_p fine0_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine0_n fine0_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine0_p tank_p fine0_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine0_n tank_n fine0_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine0_p fine0_p fine0_gate fine0_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine0_n fine0_n fine0_gate fine0_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine0_p fine0_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine0_n fine0_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine1_up fine1_gate slew_p fine1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine1_down fine1_gate slew_n fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine1_slew fine1_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine1_p tank_p fine1_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine1_n tank_n fine1_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine1 fine1_p fine1_gate fine1_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine1_p fine1_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine1_n fine1_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine1_p tank_p fine1_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine1_n tank_n fine1_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine1_p fine1_p fine1_gate fine1_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine1_n fine1_n fine1_gate fine1_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine1_p fine1_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine1_n fine1_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine2_up fine2_gate slew_p fine2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine2_down fine2_gate slew_n fine2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine2_slew fine2_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine2_p tank_p fine2_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine2_n tank_n fine2_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine2 fine2_p fine2_gate fine2_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine2_p fine2_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine2_n fine2_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine2_p tank_p fine2_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine2_n tank_n fine2_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine2_p fine2_p fine2_gate fine2_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine2_n fine2_n fine2_gate fine2_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine2_p fine2_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine2_n fine2_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine3_up fine3_gate slew_p fine3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine3_down fine3_gate slew_n fine3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine3_slew fine3_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine3_p tank_p fine3_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine3_n tank_n fine3_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine3 fine3_p fine3_gate fine3_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine3_p fine3_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine3_n fine3_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine3_p tank_p fine3_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine3_n tank_n fine3_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine3_p fine3_p fine3_gate fine3_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine3_n fine3_n fine3_gate fine3_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine3_p fine3_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine3_n fine3_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine4_up fine4_gate slew_p fine4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine4_down fine4_gate slew_n fine4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine4_slew fine4_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine4_p tank_p fine4_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine4_n tank_n fine4_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine4 fine4_p fine4_gate fine4_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine4_p fine4_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine4_n fine4_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine4_p tank_p fine4_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine4_n tank_n fine4_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine4_p fine4_p fine4_gate fine4_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine4_n fine4_n fine4_gate fine4_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine4_p fine4_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine4_n fine4_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine5_up fine5_gate slew_p fine5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine5_down fine5_gate slew_n fine5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine5_slew fine5_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine5_p tank_p fine5_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine5_n tank_n fine5_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine5 fine5_p fine5_gate fine5_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine5_p fine5_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine5_n fine5_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine5_p tank_p fine5_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine5_n tank_n fine5_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine5_p fine5_p fine5_gate fine5_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine5_n fine5_n fine5_gate fine5_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine5_p fine5_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine5_n fine5_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine6_up fine6_gate slew_p fine6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine6_down fine6_gate slew_n fine6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine6_slew fine6_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine6_p tank_p fine6_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine6_n tank_n fine6_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine6 fine6_p fine6_gate fine6_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine6_p fine6_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine6_n fine6_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine6_p tank_p fine6_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine6_n tank_n fine6_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine6_p fine6_p fine6_gate fine6_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine6_n fine6_n fine6_gate fine6_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine6_p fine6_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine6_n fine6_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine7_up fine7_gate slew_p fine7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine7_down fine7_gate slew_n fine7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine7_slew fine7_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine7_p tank_p fine7_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine7_n tank_n fine7_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine7 fine7_p fine7_gate fine7_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine7_p fine7_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine7_n fine7_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine7_p tank_p fine7_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine7_n tank_n fine7_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine7_p fine7_p fine7_gate fine7_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine7_n fine7_n fine7_gate fine7_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine7_p fine7_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine7_n fine7_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine8_up fine8_gate slew_p fine8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine8_down fine8_gate slew_n fine8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine8_slew fine8_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine8_p tank_p fine8_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine8_n tank_n fine8_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine8 fine8_p fine8_gate fine8_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine8_p fine8_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine8_n fine8_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine8_p tank_p fine8_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine8_n tank_n fine8_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine8_p fine8_p fine8_gate fine8_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine8_n fine8_n fine8_gate fine8_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine8_p fine8_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine8_n fine8_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine9_up fine9_gate slew_p fine9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine9_down fine9_gate slew_n fine9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine9_slew fine9_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine9_p tank_p fine9_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine9_n tank_n fine9_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine9 fine9_p fine9_gate fine9_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine9_p fine9_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine9_n fine9_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine9_p tank_p fine9_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine9_n tank_n fine9_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine9_p fine9_p fine9_gate fine9_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine9_n fine9_n fine9_gate fine9_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine9_p fine9_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine9_n fine9_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine10_up fine10_gate slew_p fine10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine10_down fine10_gate slew_n fine10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine10_slew fine10_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine10_p tank_p fine10_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine10_n tank_n fine10_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine10 fine10_p fine10_gate fine10_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine10_p fine10_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine10_n fine10_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine10_p tank_p fine10_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine10_n tank_n fine10_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine10_p fine10_p fine10_gate fine10_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine10_n fine10_n fine10_gate fine10_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine10_p fine10_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine10_n fine10_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine11_up fine11_gate slew_p fine11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine11_down fine11_gate slew_n fine11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine11_slew fine11_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine11_p tank_p fine11_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine11_n tank_n fine11_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine11 fine11_p fine11_gate fine11_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine11_p fine11_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine11_n fine11_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine11_p tank_p fine11_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine11_n tank_n fine11_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine11_p fine11_p fine11_gate fine11_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine11_n fine11_n fine11_gate fine11_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine11_p fine11_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine11_n fine11_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine12_up fine12_gate slew_p fine12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine12_down fine12_gate slew_n fine12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine12_slew fine12_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine12_p tank_p fine12_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine12_n tank_n fine12_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine12 fine12_p fine12_gate fine12_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine12_p fine12_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine12_n fine12_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine12_p tank_p fine12_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine12_n tank_n fine12_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine12_p fine12_p fine12_gate fine12_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine12_n fine12_n fine12_gate fine12_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine12_p fine12_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine12_n fine12_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine13_up fine13_gate slew_p fine13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine13_down fine13_gate slew_n fine13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine13_slew fine13_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine13_p tank_p fine13_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine13_n tank_n fine13_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine13 fine13_p fine13_gate fine13_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine13_p fine13_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine13_n fine13_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine13_p tank_p fine13_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine13_n tank_n fine13_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine13_p fine13_p fine13_gate fine13_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine13_n fine13_n fine13_gate fine13_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine13_p fine13_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine13_n fine13_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine14_up fine14_gate slew_p fine14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine14_down fine14_gate slew_n fine14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine14_slew fine14_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine14_p tank_p fine14_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine14_n tank_n fine14_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine14 fine14_p fine14_gate fine14_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine14_p fine14_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine14_n fine14_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine14_p tank_p fine14_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine14_n tank_n fine14_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine14_p fine14_p fine14_gate fine14_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine14_n fine14_n fine14_gate fine14_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine14_p fine14_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine14_n fine14_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 XM_fine15_up fine15_gate slew_p fine15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XM_fine15_down fine15_gate slew_n fine15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one unit finger, about 80 nA
 XC_fine15_slew fine15_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.74 pF, sets the gate slew
-XC_fine15_p tank_p fine15_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ 16 MHz per unit
-XC_fine15_n tank_n fine15_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ matches the p side
-XM_fine15 fine15_p fine15_gate fine15_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, see above
-XR_fine15_p fine15_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ grounds the switch, little loss
-XR_fine15_n fine15_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
+XC_fine15_p tank_p fine15_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF coupling, 8 times the unit
+XC_fine15_n tank_n fine15_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ matches the p side
+XM_fine15_p fine15_p fine15_gate fine15_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 MHz per unit
+XM_fine15_n fine15_n fine15_gate fine15_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.65 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the p side
+XR_fine15_p fine15_p bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ diffusion bias, little loss
+XR_fine15_n fine15_n bias_fine vss sky130_fd_pr__res_high_po w=0.35 l=200  $ matches the p side
 
 .ends vco

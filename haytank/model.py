@@ -38,9 +38,18 @@ WORKERS = 2
 GUARD_HZ = 15e6
 MISSED_GUARD_HZ = 10e6
 
-# Fine-unit gate points: the vco bench's, less the two next to the rails,
-# which lie outside the 10 to 90 % levels
-GATE_POINTS = tuple(gate for gate in vco_bench.GATE_POINTS if 0.4 < gate < 1.2)
+# Fine-unit gate points: the vco bench's, less the two at 0 and 0.35 V, where
+# the unit has not begun to move. The MOS unit still moves about a tenth of its
+# step above 1.4 V, so that point stays.
+GATE_POINTS = tuple(gate for gate in vco_bench.GATE_POINTS if 0.4 < gate < 1.5)
+
+# Oscillator runs of the block measurements stop at 5.1 ns, not at the vco
+# bench's 7.5 ns, which saves 30 % of their CPU time. The window from 3 ns
+# still holds two 1 ns envelope spans. Frequencies move by under 0.25 MHz
+# against the full window, and by much the same at every point of a corner,
+# so the gains move far less. Starting the window at 2.5 ns moved the least
+# phase margin by 0.2 degrees and the load on vctrl by 2.6 %.
+RUN_STOP = 5.1e-9
 
 # Pump sweeps. Each DC point of the pump takes about 0.1 s, so the steps are
 # coarse, and only the corner's own temperature is swept out to the rails for
@@ -214,11 +223,13 @@ def shifted_frequency(frequency_8, share, reference_8):
 
 # Decks
 
-def oscillator_runs(header, netlist, folder, vdd, temp, runs, name):
+def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop=oscillator.STOP):
     """Run (name, coarse, fine, vctrl, gate) oscillator runs in one process; {name: oscillation figures}."""
     hold = any(gate is not None for *_, gate in runs)
-    spice.run(oscillator.oscillator_deck(header, netlist, vdd, runs, hold=hold, temp=temp), folder, name)
-    return {run[0]: oscillator.oscillation(oscillator.read_run(folder, run[0])) for run in runs}
+    deck = oscillator.oscillator_deck(header, netlist, vdd, runs, hold=hold, temp=temp, stop=stop)
+    spice.run(deck, folder, name)
+    options = oscillator.window_options(stop - oscillator.SETTLE)
+    return {run[0]: oscillator.oscillation(oscillator.read_run(folder, run[0]), **options) for run in runs}
 
 
 def run_name(coarse, fine, vctrl):
@@ -601,7 +612,7 @@ class Bench:
 
     def run(self, temp, runs, stage):
         folder = self.folder / f"{stage}_{temp:g}"
-        results = oscillator_runs(self.header, self.netlist, folder, self.vdd, temp, runs, stage)
+        results = oscillator_runs(self.header, self.netlist, folder, self.vdd, temp, runs, stage, RUN_STOP)
         for name, coarse, fine, vctrl, gate in runs:
             if gate is None:
                 self.tunings[temp].add(coarse, fine, vctrl, results[name])

@@ -1,5 +1,7 @@
 """Oscillator runs shared by the benches: bands over codes and vctrl, start-up, and the preset band."""
 
+import math
+
 import numpy as np
 
 from haytank import measure, spice
@@ -23,6 +25,7 @@ KICK = 4e-3
 # about 0.4 V, under every settled swing, so a healthy band rises to it.
 ENVELOPE_SPAN = 1e-9
 ENVELOPE_FALL = 0.01
+LEAST_EDGES = 10
 
 # start-up from a small kick on the slowest band at the bottom of the window
 START_KICK = 50e-6
@@ -39,18 +42,19 @@ SAVED = (
 )
 
 
-def circuit(header, netlist, vdd, driven=(), ramp=True):
+def circuit(header, netlist, vdd, driven=(), ramp=True, settle=SETTLE, stop=STOP):
     """Oscillator with its coil, the bias block, code sources and its next stages.
 
     The code source of each pin in driven sits on top of a node PIN_drive.
-    Without ramp, vctrl holds still.
+    Without ramp, vctrl holds still. With it, vctrl ramps by RAMP from settle
+    to stop.
     """
     fines = " ".join(f"fine{index}" for index in range(16))
 
     def source(name, pin):
         return f"{name} {pin} {pin + '_drive' if pin in driven else 0} dc 0"
 
-    ramp_text = f"pwl(0 {-RAMP / 2} {SETTLE} {-RAMP / 2} {STOP} {RAMP / 2})" if ramp else "dc 0"
+    ramp_text = f"pwl(0 {-RAMP / 2} {settle} {-RAMP / 2} {stop} {RAMP / 2})" if ramp else "dc 0"
     codes_text = "\n".join(
         [source(f"Vcoarse{bit}", f"coarse{bit}") for bit in range(3)]
         + [source(f"Vfine{index}", f"fine{index}") for index in range(16)]
@@ -106,9 +110,9 @@ def temperature(temp):
     return [] if temp is None else ["* temperature", f".temp {temp:g}"]
 
 
-def oscillator_deck(header, netlist, vdd, runs, hold=False, temp=None):
-    """One deck running every (name, coarse, fine, vctrl, gate) in runs, each written to name.txt."""
-    lines = ["* vco runs", circuit(header, netlist, vdd)]
+def oscillator_deck(header, netlist, vdd, runs, hold=False, temp=None, settle=SETTLE, stop=STOP):
+    """One deck running every (name, coarse, fine, vctrl, gate) in runs, each written to name.txt from settle."""
+    lines = ["* vco runs", circuit(header, netlist, vdd, settle=settle, stop=stop)]
     lines += temperature(temp)
     lines.append("* start-up kick")
     lines.append(f"Ikick tank_n tank_p pulse(0 {KICK:g} 0 20p 20p 100p 1)")
@@ -123,7 +127,7 @@ def oscillator_deck(header, netlist, vdd, runs, hold=False, temp=None):
         if hold:
             lines.append(f"alter rhold resistance = {1e12 if gate is None else 1}")
             lines.append(f"alter vhold dc = {0 if gate is None else gate}")
-        lines.append(f"tran {STEP} {STOP} {SETTLE} {STEP}")
+        lines.append(f"tran {STEP} {stop} {settle} {STEP}")
         lines.append(f"wrdata {name}.txt {SAVED}")
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
@@ -216,21 +220,41 @@ def startup(time, swing, span=ENVELOPE_SPAN, growth=START_GROWTH, tolerance=ENVE
     return {"kicked": kicked, "settled": settled}
 
 
-def oscillation(table):
-    """Frequency, settled differential peak, supply current and vctrl capacitance of one run."""
+def window_options(window, span=ENVELOPE_SPAN):
+    """oscillation() options for a measurement window shorter than SETTLE to STOP.
+
+    The envelope fall and the least count of rising edges shrink with the
+    window, so a run fails at the same decay rate and the same least frequency.
+    """
+    full = STOP - SETTLE
+    if not span < window <= full:
+        raise MeasureError(f"a window of {window:.3g} s holds no two envelope spans or exceeds the full window")
+    return {
+        "slope": RAMP / window,
+        "fall": ENVELOPE_FALL * (window - span) / (full - span),
+        "least_edges": math.ceil(LEAST_EDGES * window / full),
+    }
+
+
+def oscillation(table, slope=SLOPE, fall=ENVELOPE_FALL, least_edges=LEAST_EDGES):
+    """Frequency, settled differential peak, supply current and vctrl capacitance of one run.
+
+    slope is the vctrl ramp over the window, and fall the envelope fall that
+    the run may show across it.
+    """
     time = table["time"]
     swing = table["v(tank_p)"] - table["v(tank_n)"]
     edges = measure.crossings(time, swing, 0.0, "rise")
-    if edges.size < 10:
+    if edges.size < least_edges:
         raise MeasureError(f"only {edges.size} rising edges; the oscillator did not start")
-    first_swing, settled = settled_swing(time, swing)
+    first_swing, settled = settled_swing(time, swing, fall=fall)
     first, last = edges[0], edges[-1]
     return {
         "frequency": (edges.size - 1) / (last - first),
         "amplitude": settled,
         "growth": settled / first_swing,
         "current": -measure.mean_over(time, table["i(vdd_source)"], first, last),
-        "vctrl_cap": ramp_capacitance(time, table["i(vramp)"], SLOPE, first, last),
+        "vctrl_cap": ramp_capacitance(time, table["i(vramp)"], slope, first, last),
     }
 
 

@@ -337,3 +337,45 @@ def test_loop_hands_over_to_the_loop_bench(monkeypatch):
 
     monkeypatch.setattr(loop_bench, "main", failing)
     assert model.entry(["loop"]) == 1
+
+
+def write_band_run(folder, name, stop, frequency=4.0e9, ramp_current=-2e-6):
+    time = np.arange(3e-9, stop + 2.5e-12, 5e-12)
+    swing = 0.8 * np.sin(2 * np.pi * frequency * time + 0.3)
+    rows = ["time v(tank_p) v(tank_n) i(vdd_source) i(vramp)"]
+    rows += [f"{t:.9e} {1.8 + s / 2:.9e} {1.8 - s / 2:.9e} -4e-3 {ramp_current:.3e}" for t, s in zip(time, swing)]
+    (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_block_runs_read_their_short_window(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        write_band_run(tmp_path, "c3_f8_v900", model.RUN_STOP)
+
+    monkeypatch.setattr(model.spice, "run", run)
+    runs = [("c3_f8_v900", 3, 8, 0.9, None)]
+    found = model.oscillator_runs("h.spice", "n.spice", tmp_path, 1.8, 27, runs, "scan", model.RUN_STOP)
+    assert "tran 5e-12 5.1e-09 3e-09 5e-12" in decks[0]
+    assert found["c3_f8_v900"]["frequency"] == pytest.approx(4.0e9, rel=1e-4)
+    assert found["c3_f8_v900"]["vctrl_cap"] == pytest.approx(2e-6 * 2.1e-9 / 0.02)
+
+    # the same short record read with the full window's checks has too few edges
+    with pytest.raises(MeasureError, match="rising edges"):
+        model.oscillator_runs("h.spice", "n.spice", tmp_path, 1.8, 27, runs, "scan")
+    assert "tran 5e-12 7.5e-09 3e-09 5e-12" in decks[1]
+
+
+def test_bench_runs_stop_early(monkeypatch, tmp_path):
+    stops = []
+
+    def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop):
+        stops.append(stop)
+        return {run[0]: {"frequency": 4.0e9, "vctrl_cap": 0.6e-12} for run in runs}
+
+    monkeypatch.setattr(model, "oscillator_runs", oscillator_runs)
+    bench = model.Bench("h.spice", "n.spice", tmp_path, 1.8, 27)
+    bench.run(27, [("c3_f8_v900", 3, 8, 0.9, None)], "scan")
+    assert stops == [model.RUN_STOP]
+    assert bench.tunings[27].frequency(3, 8, 0.9) == 4.0e9

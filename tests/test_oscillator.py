@@ -186,3 +186,61 @@ def test_startup_deck_kicks_the_slowest_band_gently():
         assert f"alter vcoarse{bit} dc = 1.71" in deck
     assert "alter vfine7 dc = 1.71" in deck and "alter vfine8 dc = 0" in deck
     assert "tran 5e-12 1.6e-08 0 5e-12" in deck
+
+
+def test_window_options_keep_the_full_window_checks():
+    full = oscillator.STOP - oscillator.SETTLE
+    assert oscillator.window_options(full) == {
+        "slope": pytest.approx(oscillator.SLOPE), "fall": pytest.approx(oscillator.ENVELOPE_FALL), "least_edges": 10,
+    }
+    short = oscillator.window_options(2.1e-9)
+    assert short["slope"] == pytest.approx(oscillator.RAMP / 2.1e-9)
+    assert short["fall"] == pytest.approx(0.01 * 1.1 / 3.5)
+    assert short["least_edges"] == 5
+    for window in (1e-9, 0.5e-9, full + 1e-9):
+        with pytest.raises(MeasureError):
+            oscillator.window_options(window)
+
+
+def test_short_window_reads_frequency_and_capacitance():
+    table = band_table(lambda time: np.full_like(time, 0.5), stop=5.1e-9)
+    result = oscillator.oscillation(table, **oscillator.window_options(2.1e-9))
+    assert result["frequency"] == pytest.approx(FREQUENCY, rel=1e-4)
+    assert result["vctrl_cap"] == pytest.approx(2e-6 * 2.1e-9 / oscillator.RAMP)
+    full = oscillator.oscillation(band_table(lambda time: np.full_like(time, 0.5)))
+    assert full["vctrl_cap"] == pytest.approx(result["vctrl_cap"] * 4.5 / 2.1)
+    with pytest.raises(MeasureError, match="rising edges"):
+        oscillator.oscillation(table)
+
+
+def test_short_window_fails_the_decay_that_fails_the_full_window():
+    # a 200 ns decay falls by 1.7 % across the full window and by 0.55 % across 2.1 ns
+    def decay(time):
+        return 0.4 * np.exp(-time / 200e-9)
+
+    with pytest.raises(MeasureError, match="falls"):
+        oscillator.oscillation(band_table(decay))
+    table = band_table(decay, stop=5.1e-9)
+    options = oscillator.window_options(2.1e-9)
+    oscillator.oscillation(table, **{**options, "fall": oscillator.ENVELOPE_FALL})
+    with pytest.raises(MeasureError, match="falls"):
+        oscillator.oscillation(table, **options)
+
+
+def test_short_window_fails_a_stopped_oscillator():
+    table = band_table(lambda time: np.full_like(time, 0.5), stop=5.1e-9)
+    slow = table["time"] < 4.2e-9
+    table["v(tank_p)"][~slow] = 1.8
+    table["v(tank_n)"][~slow] = 1.8
+    with pytest.raises(MeasureError):
+        oscillator.oscillation(table, **oscillator.window_options(2.1e-9))
+
+
+def test_deck_ramps_and_records_over_its_window():
+    runs = [("band_0_0", 0, 8, 0.45, None)]
+    deck = oscillator.oscillator_deck("header.spice", "cells.spice", 1.8, runs, stop=5.1e-9)
+    assert "Vramp vctrl vctrl_base pwl(0 -0.01 3e-09 -0.01 5.1e-09 0.01)" in deck
+    assert "tran 5e-12 5.1e-09 3e-09 5e-12" in deck
+    plain = oscillator.oscillator_deck("header.spice", "cells.spice", 1.8, runs)
+    assert "Vramp vctrl vctrl_base pwl(0 -0.01 3e-09 -0.01 7.5e-09 0.01)" in plain
+    assert "tran 5e-12 7.5e-09 3e-09 5e-12" in plain

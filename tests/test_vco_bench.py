@@ -140,3 +140,63 @@ def test_transition_time_fails_on_flat_or_short_input():
         vco_bench.transition_time(np.linspace(0, 1, 10), np.full(10, 4e9))
     with pytest.raises(MeasureError):
         vco_bench.transition_time([0.0, 1.0], [1.0, 2.0])
+
+
+def test_supply_pushing_keeps_size_and_sign():
+    assert vco_bench.supply_pushing((1.71, 4.000e9), (1.89, 4.018e9)) == pytest.approx(100e6)
+    assert vco_bench.supply_pushing((1.71, 4.018e9), (1.89, 4.000e9)) == pytest.approx(-100e6)
+    assert vco_bench.supply_pushing((1.62, 3.99e9), (1.98, 4.026e9)) == pytest.approx(100e6)
+
+
+def test_supply_pushing_fails_on_swapped_missing_or_garbled_points():
+    with pytest.raises(MeasureError):
+        vco_bench.supply_pushing((1.89, 4.018e9), (1.71, 4.000e9))
+    with pytest.raises(MeasureError):
+        vco_bench.supply_pushing((1.71, 4.0e9), (1.71, 4.1e9))
+    with pytest.raises(MeasureError):
+        vco_bench.supply_pushing((1.71, None), (1.89, 4.0e9))
+    with pytest.raises(MeasureError):
+        vco_bench.supply_pushing((1.71, float("nan")), (1.89, 4.0e9))
+    with pytest.raises(MeasureError):
+        vco_bench.supply_pushing((1.71, "4 GHz"), (1.89, 4.0e9))
+    with pytest.raises(MeasureError):
+        vco_bench.supply_pushing((1.71,), (1.89, 4.0e9))
+
+
+
+def test_short_deck_measures_three_nanoseconds_after_settling():
+    runs = [("band_1_2", 1, 8, 0.9, None), ("band_1_3", 1, 8, 1.125, None)]
+    deck = vco_bench.short_deck("header.spice", "cells.spice", 1.8, runs)
+    assert deck.count(f"tran {oscillator.STEP} 6e-09 3e-09 {oscillator.STEP}") == 2
+    assert "pwl(0 -0.01 3e-09 -0.01 6e-09 0.01)" in deck
+    assert f"{oscillator.STOP}" not in deck
+
+
+def test_short_oscillation_reads_load_and_frequency_over_three_nanoseconds():
+    result = vco_bench.short_oscillation(run_table(length=3e-9))
+    assert result["vctrl_cap"] == pytest.approx(2e-6 * 3e-9 / oscillator.RAMP)
+    assert result["vctrl_cap"] == pytest.approx(0.3e-12)
+    assert result["frequency"] == pytest.approx(4.0e9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        vco_bench.short_oscillation(run_table(frequency=1.5e9, length=3e-9))
+    with pytest.raises(MeasureError):
+        vco_bench.short_oscillation(run_table(amplitude=0.0, length=3e-9))
+
+
+def test_band_plan_keeps_one_full_run_a_band_at_the_bottom_of_vctrl():
+    full, short = vco_bench.band_plan()
+    assert sorted(coarse for _, coarse, _, _, _ in full) == list(range(8))
+    assert {vctrl for _, _, _, vctrl, _ in full} == {0.45}
+    assert len(short) == 32 and 0.45 not in {vctrl for _, _, _, vctrl, _ in short}
+    names = [name for name, _, _, _, _ in full + short]
+    assert len(set(names)) == 40
+
+
+def test_klu_goes_ahead_of_the_one_control_block():
+    deck = "* title\nR1 a 0 1k\n.options method=trap\n.control\ntran 1n 2n\n.endc\n.end\n"
+    lines = vco_bench.klu(deck).splitlines()
+    assert lines.index(".options klu") == lines.index(".control") - 1
+    with pytest.raises(MeasureError):
+        vco_bench.klu("* title\nR1 a 0 1k\n.end\n")
+    with pytest.raises(MeasureError):
+        vco_bench.klu(deck + deck)

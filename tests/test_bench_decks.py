@@ -1,0 +1,219 @@
+"""Control scripts of the mismatch decks, run on stand-in sources with known answers."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from haytank.spice import figures, run
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+VDD = 1.8
+
+
+def control(name):
+    text = (BENCHES / name).read_text()
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def statement(name, start):
+    """A deck line that begins with start, with its continuation lines."""
+    lines = (BENCHES / name).read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith(start):
+            found = [line]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                found.append(following)
+            return "\n".join(found)
+    raise AssertionError(f"{name} has no line starting {start!r}")
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
+
+
+def step_wave(start_level, edges, edge=1e-9):
+    """PWL that starts at start_level and toggles between 0 and VDD at each edge time."""
+    level = start_level
+    points = [(0.0, level)]
+    for time in edges:
+        points.append((time, level))
+        level = VDD - level
+        points.append((time + edge, level))
+    return pwl(points)
+
+
+# pump_dc
+
+PUMP = """pump_dc control on a behavioural pump
+.param vdd={vdd}
+Vsupply vdd 0 {{vdd}}
+Vup up 0 {{vdd}}
+Vup_b up_b 0 0
+Vdn dn 0 0
+Vdn_b dn_b 0 {{vdd}}
+Vctrl vctrl 0 0.9
+Bpump 0 vctrl I = v(up) / {vdd} * ({up}) - v(dn) / {vdd} * ({down})
+{control}
+.end
+"""
+
+
+def pump_figures(tmp_path, up, down):
+    deck = PUMP.format(vdd=VDD, up=up, down=down, control=control("pump_dc.sp"))
+    return figures(run(deck, tmp_path, "pump_dc"))
+
+
+def test_pump_known_mismatch(tmp_path):
+    found = pump_figures(tmp_path, "130u", "125u")
+    assert found["mismatch_pct"] == pytest.approx(100 * 5 / 127.5, rel=1e-4)
+    assert found["icp_ua"] == pytest.approx(127.5, rel=1e-4)
+
+
+@pytest.mark.parametrize(
+    "up, down, worst",
+    [
+        ("130u * (1 + 0.1 * (v(vctrl) - 0.9))", "130u", 100 * 0.045 / 0.9775),
+        ("130u", "130u * (1 + 0.1 * (v(vctrl) - 0.9))", 100 * 0.045 / 0.9775),
+        ("130u * (1 - 0.05 * (v(vctrl) - 0.9))", "130u", 100 * 0.0225 / 0.98875),
+    ],
+    ids=["worst at the bottom", "down varying", "worst at the top"],
+)
+def test_pump_worst_over_window(tmp_path, up, down, worst):
+    assert pump_figures(tmp_path, up, down)["mismatch_pct"] == pytest.approx(worst, rel=1e-4)
+
+
+@pytest.mark.parametrize("up, down", [("0", "130u"), ("130u", "0"), ("-130u", "-130u")])
+def test_pump_that_is_off_prints_no_figure(tmp_path, up, down):
+    found = pump_figures(tmp_path, up, down)
+    assert "mismatch_pct" not in found
+    assert "icp_ua" not in found
+
+
+# window
+
+WINDOW = """window control on stand-in comparators
+.param vdd={vdd}
+Vsupply vdd 0 {{vdd}}
+{vctrl}
+Vabove above 0 {above}
+Vbelow below 0 {below}
+{tran}
+{control}
+.end
+"""
+
+# thresholds: above rises at 1.21 V and falls at 1.19 V, below falls at 0.61 V and rises at 0.595 V
+ABOVE = (1.21, 1.19)
+BELOW = (0.61, 0.595)
+
+
+def ramp_points():
+    text = statement("window.sp", "Vctrl").replace("\n+", " ")
+    values = text[text.index("pwl(") + 4:text.rindex(")")].split()
+    points = []
+    for time, value in zip(values[0::2], values[1::2]):
+        factors = value.strip("{}").replace("vdd", str(VDD)).split("*")
+        points.append((float(time.replace("u", "e-6")), float(np.prod([float(factor) for factor in factors]))))
+    return np.array(points)
+
+
+def crossing_time(level, rising):
+    """First time the ramp crosses level in the given direction."""
+    points = ramp_points()
+    for (time_a, value_a), (time_b, value_b) in zip(points[:-1], points[1:]):
+        if (rising and value_a < level <= value_b) or (not rising and value_a > level >= value_b):
+            return time_a + (level - value_a) / (value_b - value_a) * (time_b - time_a)
+    raise AssertionError(f"ramp never crosses {level} V")
+
+
+def window_figures(tmp_path, above, below):
+    deck = WINDOW.format(
+        vdd=VDD,
+        vctrl=statement("window.sp", "Vctrl"),
+        above=above,
+        below=below,
+        tran=statement("window.sp", ".tran"),
+        control=control("window.sp"),
+    )
+    return figures(run(deck, tmp_path, "window"))
+
+
+def known_outputs():
+    above = step_wave(0, [crossing_time(ABOVE[0], True), crossing_time(ABOVE[1], False)])
+    below = step_wave(VDD, [crossing_time(BELOW[0], True), crossing_time(BELOW[1], False)])
+    return above, below
+
+
+def test_window_known_thresholds(tmp_path):
+    found = window_figures(tmp_path, *known_outputs())
+
+    # the stand-in edges take 1 ns, about 0.02 mV of ramp
+    assert found["above_rising_v"] == pytest.approx(ABOVE[0], abs=2e-4)
+    assert found["above_falling_v"] == pytest.approx(ABOVE[1], abs=2e-4)
+    assert found["below_rising_v"] == pytest.approx(BELOW[0], abs=2e-4)
+    assert found["below_falling_v"] == pytest.approx(BELOW[1], abs=2e-4)
+    assert found["above_hysteresis_mv"] == pytest.approx(20, abs=0.3)
+    assert found["below_hysteresis_mv"] == pytest.approx(15, abs=0.3)
+
+
+def test_window_chatter_prints_no_figure(tmp_path):
+    above, below = known_outputs()
+    release = crossing_time(BELOW[0], True)
+    below = step_wave(VDD, [release, release + 10e-9, release + 20e-9, crossing_time(BELOW[1], False)])
+    found = window_figures(tmp_path, above, below)
+    assert not any(name.startswith(("above_", "below_")) for name in found)
+
+
+def test_window_output_that_never_switches_prints_no_figure(tmp_path):
+    _, below = known_outputs()
+    found = window_figures(tmp_path, "0", below)
+    assert not any(name.startswith(("above_", "below_")) for name in found)
+
+
+def test_window_inverted_output_prints_no_figure(tmp_path):
+    above, _ = known_outputs()
+    below = step_wave(0, [crossing_time(BELOW[0], True), crossing_time(BELOW[1], False)])
+    found = window_figures(tmp_path, above, below)
+    assert not any(name.startswith(("above_", "below_")) for name in found)
+
+
+# lockwindow
+
+LOCK = """lockwindow control on a stand-in verdict
+.param vdd={vdd}
+Vsupply vdd 0 {{vdd}}
+Vverdict in_window 0 {verdict}
+{tran}
+{control}
+.end
+"""
+
+JUDGED = [9e-9, 17e-9, 25e-9, 33e-9]
+NAMES = ["in_window_100ps", "in_window_200ps", "in_window_lead_100ps", "in_window_lead_200ps"]
+
+
+def lock_figures(tmp_path, verdict):
+    deck = LOCK.format(vdd=VDD, verdict=verdict, tran=statement("lockwindow.sp", ".tran"), control=control("lockwindow.sp"))
+    return figures(run(deck, tmp_path, "lockwindow"))
+
+
+@pytest.mark.parametrize("levels", [(1, 0, 1, 0), (0, 1, 0, 1), (1, 1, 0, 0)])
+def test_lockwindow_known_verdicts(tmp_path, levels):
+    # each verdict is set 1 ns before its judged cycle
+    edges, level = [], 0
+    for start, wanted in zip(JUDGED, levels):
+        if wanted != level:
+            edges.append(start - 1e-9)
+            level = wanted
+    found = lock_figures(tmp_path, step_wave(0, edges, edge=50e-12))
+    assert [found[name] for name in NAMES] == list(levels)
+
+
+def test_lockwindow_glitch_is_neither_in_nor_out(tmp_path):
+    # in_window drops for 1 ns inside the first judged cycle
+    found = lock_figures(tmp_path, step_wave(VDD, [10e-9, 11e-9], edge=50e-12))
+    assert 0 < found["in_window_100ps"] < 1
+    assert found["in_window_200ps"] == 1
