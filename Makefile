@@ -9,7 +9,7 @@ SIM := signoff sim signoff/haytank.toml
 LOOP_RUN := build/signoff/haytank.sim.loop/spec/loop/typical
 VCO_RUN := build/signoff/haytank.sim.vco/spec/vco
 
-.PHONY: test unit signoff gds layout-plot area logic-layout pushing lock behavioural settle vco model rtl clean
+.PHONY: test unit signoff gds layout-plot area logic-layout pushing crossings range-loop power lock behavioural settle vco model rtl clean
 
 # Python packages that the benches and tests import
 $(VENV)/installed: requirements.txt
@@ -83,6 +83,51 @@ vco: $(VENV)/installed
 # Oscillator supply pushing at the operating band, vdd 5 % low and high
 pushing: $(VENV)/installed
 	for corner in typical slow fast; do signoff sim benches/pushing.toml pushing --corner $$corner || exit 1; done
+
+# Transistor loop at 3.9 and 4.1 GHz, slow and fast corners, from the model's calibration codes
+# Every run goes ahead when one fails, so its failure is recorded too
+range-loop: $(VENV)/installed
+	-signoff sim benches/range.toml range_low --corner slow --out build/range/range_low_slow
+	-signoff sim benches/range.toml range_high --corner slow --out build/range/range_high_slow
+	-signoff sim benches/range.toml range_low --corner fast --out build/range/range_low_fast
+	-signoff sim benches/range.toml range_high --corner fast --out build/range/range_high_fast
+
+# Supply power of every block of the transistor loop at the three corners
+power: $(VENV)/installed
+	signoff sim benches/power.toml power --corner typical --out build/power/typical
+	signoff sim benches/power.toml power --corner slow --out build/power/slow
+	signoff sim benches/power.toml power --corner fast --out build/power/fast
+
+# Corner crossings, each with the temperature its benches run at
+CROSSINGS := ss_cold:-40 ff_hot:125 tt_rc_high:27 tt_rc_low:27
+CROSSINGS_DIR := build/crossings
+# Every command bench runs two ngspice processes, so these go one at a time
+CROSSING_COMMANDS := vco divider pump
+# Single decks, two side by side
+CROSSING_DECKS := buffer lockflop pump_dc window lockwindow
+crossing_run = /usr/bin/time -f "%U %S" -o $(CROSSINGS_DIR)/$$bench.$$corner.time \
+  signoff sim benches/crossings.toml $$bench --corner $$corner --at temp=$$temp --samples 0 -j 1 \
+  --out $(CROSSINGS_DIR)/$$bench.$$corner > $(CROSSINGS_DIR)/$$bench.$$corner.log 2>&1; \
+  echo $$? > $(CROSSINGS_DIR)/$$bench.$$corner.status
+
+# Each block's shortest bench once at every crossing, outside sign-off, with one summary table
+# The summary is written even when a row is missed, and the target then exits non-zero
+crossings: gds
+	rm -rf $(CROSSINGS_DIR)
+	mkdir -p $(CROSSINGS_DIR)
+	@for pair in $(CROSSINGS); do \
+	  corner=$${pair%:*}; temp=$${pair#*:}; \
+	  for bench in $(CROSSING_COMMANDS); do \
+	    echo "$$bench at $$corner, $$temp C"; $(crossing_run); \
+	  done; \
+	  count=0; for bench in $(CROSSING_DECKS); do \
+	    echo "$$bench at $$corner, $$temp C"; ( $(crossing_run) ) & \
+	    count=$$((count + 1)); if [ $$((count % 2)) = 0 ]; then wait; fi; \
+	  done; wait; \
+	done
+	$(PYTHON) -m haytank.crossings benches/crossings.toml $(CROSSINGS_DIR) \
+	  --corners $(foreach pair,$(CROSSINGS),$(firstword $(subst :, ,$(pair)))) \
+	  --benches $(CROSSING_COMMANDS) $(CROSSING_DECKS) --pending signoff/pending --output $(CROSSINGS_DIR)/summary.md
 
 # Lint and generic synthesis of the control logic
 rtl:

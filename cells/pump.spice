@@ -77,8 +77,9 @@ XCreplica replica vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * sees mid and keeps the up current nominal.
 * a tenth of the up source, 13 uA at balance
 Xvp_diode vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 13 uA floor
-Xvp_floor vp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 13 uA floor, half the replica sink, so the nominal up current follows the
+* long-channel sinks over corners and the servo is left a small correction
+Xvp_floor vp ibias vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=2 ad=0.957 as=0.957 pd=7.18 ps=7.18
 * about 6 uA tail, the servo's range
 Xservo_tail servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide for a low gate voltage at the bottom of the window

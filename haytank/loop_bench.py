@@ -1,6 +1,7 @@
 """Closed loop from preset codes with fb 400 ps ahead of the reference, on transistors or behavioural."""
 
 import argparse
+import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +13,7 @@ from haytank import measure, oscillator, pump_bench, spice
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
+DIVIDE = 16
 TARGET_HZ = 4.0e9
 ENABLE_NS = 15.0
 PHASE_ERROR = -400e-12
@@ -46,9 +48,9 @@ LOCK_WINDOW_S = 150e-12
 FINE_TRANSITION_S = 2e-6
 
 
-def preset_levels(coarse, vdd):
+def preset_levels(coarse, vdd, fine=PRESET_FINE):
     levels = {f"coarse{bit}": (coarse >> bit) & 1 for bit in range(3)}
-    levels.update({f"fine{index}": int(index < PRESET_FINE) for index in range(16)})
+    levels.update({f"fine{index}": int(index < fine) for index in range(16)})
     levels["force_mid"] = 0
     return {name: vdd * bit for name, bit in levels.items()}
 
@@ -56,6 +58,8 @@ def preset_levels(coarse, vdd):
 def deck(header, netlist, top, vdd, vctrl, coarse, ref_delay, stop_ns, enable_ns):
     """The corner's whole deck around pll_top (transistor) or pll_behavioural."""
     fine = " ".join(f"fine{index}" for index in range(16))
+    period = top.get("period", REFERENCE_PERIOD)
+    width = period / 2 - REF_EDGE
     if top["name"] == "pll_top":
         parts = [f".include {ROOT / 'cells' / 'pll_top.spice'}"]
         instance_tail = "pll_top"
@@ -77,12 +81,13 @@ def deck(header, netlist, top, vdd, vctrl, coarse, ref_delay, stop_ns, enable_ns
         "vlogic logic_vdd 0 {vdd}",
         "",
         "* reference through a 50 ohm source with 100 ps edges",
-        f"vref ref_source 0 pulse(0 {{vdd}} {ref_delay * 1e9:.6f}n {REF_EDGE * 1e12:.0f}p {REF_EDGE * 1e12:.0f}p 1.9n 4n)",
+        f"vref ref_source 0 pulse(0 {{vdd}} {ref_delay * 1e9:.6f}n {REF_EDGE * 1e12:.0f}p {REF_EDGE * 1e12:.0f}p "
+        f"{width * 1e9:.9g}n {period * 1e9:.9g}n)",
         f"rref ref_source ref_in {SOURCE_OHMS}",
         "",
         "* logic outputs held at the preset codes, through a driver's resistance",
     ]
-    for name, level in preset_levels(coarse, vdd).items():
+    for name, level in preset_levels(coarse, vdd, top.get("fine", PRESET_FINE)).items():
         lines.append(f"v{name} {name}_set 0 {level:.3f}")
         lines.append(f"r{name} {name}_set {name} 2k")
     lines += [
@@ -104,7 +109,7 @@ def deck(header, netlist, top, vdd, vctrl, coarse, ref_delay, stop_ns, enable_ns
     lines += [
         "",
         f".ic v(xtop.vctrl)={vctrl:.5f} v({FILTER_ZERO_NODE})={vctrl:.5f}" + theta,
-        ".options method=trap reltol=1e-3 klu",
+        ".options method=trap reltol=1e-3" + ("" if top.get("solver") == "sparse" else " klu"),
         f".save {SAVED}",
         f".tran 1p {stop_ns:.3f}n 0 5p",
         ".control",
@@ -147,14 +152,49 @@ def behavioural_fit(bands, coarse, vctrl, load_farad):
             "cvctrl": load_farad, "theta0": 0.5}
 
 
-def preset_band(header, netlist, folder):
+def preset_band(header, netlist, folder, target_hz=TARGET_HZ):
     """Every code at mid-window picks the band, which is then measured across the window."""
     middle, middle_details = oscillator.band_runs(header, netlist, folder / "middle", (MIDDLE,), fine=PRESET_FINE)
-    coarse = nearest_band(middle, TARGET_HZ)
+    coarse = nearest_band(middle, target_hz)
     side, side_details = oscillator.band_runs(
         header, netlist, folder / "sides", SIDE_POINTS, fine=PRESET_FINE, coarses=(coarse,)
     )
     return {**middle, **side}, {**middle_details, **side_details}
+
+
+def given_band(header, netlist, folder, coarse, fine):
+    """One band at the given codes across the window."""
+    return oscillator.band_runs(header, netlist, folder, oscillator.VCTRL_POINTS, fine=fine, coarses=(coarse,))
+
+
+def model_calibration(header, netlist, folder, target_hz):
+    """Codes on which the model's cold start locks, run on the plant that the model bench fits at this corner.
+
+    The fine gates start at 0 V, as at power-up. The search alone with ideal
+    counts is printed beside it, so a coarse correction in acquire shows.
+    """
+    from haytank import closed_loop, model, plant, vco_bench
+
+    corner, vdd, temp = spice.corner()
+    bench = model.Bench(header, netlist, folder, vdd, temp)
+    bench.measure()
+    gates, curve = bench.gates
+    transitions = vco_bench.unit_transitions(folder / "slew", gates, curve, vdd)
+    data = model.plant_data(bench, corner, transitions)
+    plant_file = folder / "plant.json"
+    plant_file.write_text(json.dumps(data, indent=1) + "\n")
+
+    tuning = plant.Tuning(plant.load(plant_file))
+    search_coarse = closed_loop.search(closed_loop.search_counts(tuning, target_hz, data["force_mid_v"]))
+    result = closed_loop.cold_start(plant_file, folder / "cold_start", temp, target_hz)
+    return {
+        "search_coarse": search_coarse,
+        "calibration_coarse": result["coarse"],
+        "calibration_fine": result["fine"],
+        "calibration_locked": int(bool(result["locked"])),
+        "calibration_fail": int(bool(result["cal_fail"])),
+        "calibration_lock_us": result["lock_time_s"] * 1e6,
+    }
 
 
 # Edge timing
@@ -194,6 +234,7 @@ def moved_edge(edge, origin, frequency, new_frequency):
 
 def probe(header, netlist, folder, top, vdd, vctrl):
     """Short run with the pump off: fb timing, reference buffer delay and the open-loop frequency."""
+    period = top.get("period", REFERENCE_PERIOD)
     enable = ENABLE_NS * 1e-9
     probe_delay = 1.0e-9
     stop_ns = ENABLE_NS + PROBE_TAIL_NS
@@ -206,7 +247,7 @@ def probe(header, netlist, folder, top, vdd, vctrl):
     ref = measure.crossings(time, table["v(xtop.ref)"], vdd / 2)
     if fb.size == 0 or ref.size < 4:
         raise measure.MeasureError("no fb or ref edges in the probe run")
-    result = {"fb": fb[0], "buffer_delay": (ref[-1] - probe_delay - REF_EDGE / 2) % REFERENCE_PERIOD}
+    result = {"fb": fb[0], "buffer_delay": (ref[-1] - probe_delay - REF_EDGE / 2) % period}
     if top["name"] == "pll_top":
         tank = table["v(tank_p)"] - table["v(tank_n)"]
         edges = measure.crossings(time, tank, 0.0, "rise")
@@ -214,14 +255,14 @@ def probe(header, netlist, folder, top, vdd, vctrl):
     return result
 
 
-def reference_delay(fb_edge, buffer_delay):
-    """Source delay that puts the reference PHASE_ERROR behind fb at the PFD, two periods late.
+def reference_delay(fb_edge, buffer_delay, period=REFERENCE_PERIOD, phase_error=PHASE_ERROR):
+    """Source delay that puts the reference phase_error behind fb at the PFD, two periods late.
 
     The reference starts two periods late so the detector's first edge is
     always fb's. It never starts in the state that reads a 400 ps lead as a
     3.6 ns lag.
     """
-    return (fb_edge - PHASE_ERROR - buffer_delay - REF_EDGE / 2) % REFERENCE_PERIOD + 2 * REFERENCE_PERIOD
+    return (fb_edge - phase_error - buffer_delay - REF_EDGE / 2) % period + 2 * period
 
 
 # Phase error and its figures
@@ -252,11 +293,11 @@ def error_drift(record, cycles=LAST_CYCLES):
     return float(np.mean(record[-cycles:]) - np.mean(record[-2 * cycles:-cycles]))
 
 
-def loop_spur(time, vctrl, kvco, cycles=LAST_CYCLES):
+def loop_spur(time, vctrl, kvco, cycles=LAST_CYCLES, reference_hz=REFERENCE_HZ):
     """Reference tone on vctrl over the last whole cycles and its sideband, by pump_bench's narrowband FM rule."""
-    start = time[-1] - (cycles + 0.5) * REFERENCE_PERIOD
-    amplitude = pump_bench.tone_amplitude(time, vctrl, REFERENCE_HZ, start, cycles)
-    return amplitude, pump_bench.reference_spur_dbc(kvco, amplitude, REFERENCE_HZ)
+    start = time[-1] - (cycles + 0.5) / reference_hz
+    amplitude = pump_bench.tone_amplitude(time, vctrl, reference_hz, start, cycles)
+    return amplitude, pump_bench.reference_spur_dbc(kvco, amplitude, reference_hz)
 
 
 def model_error_pct(model, transistors, step=PHASE_ERROR):
@@ -308,14 +349,14 @@ def model_plant(parameters, bands, coarse, vctrl, frequency, corner, vdd, temp):
 
 # Runs
 
-def lock_figures(table, vdd, cycles):
+def lock_figures(table, vdd, cycles, period=REFERENCE_PERIOD):
     """Phase-error figures of a whole run, with the ref edges after enable and their record."""
     time = table["time"]
     enable = ENABLE_NS * 1e-9
     ref = measure.crossings(time, table["v(xtop.ref)"], vdd / 2)
     fb = measure.crossings(time, table["v(xtop.fb)"], vdd / 2)
     # A last ref edge whose fb partner falls after the run's end would pair a period off
-    ref = ref[(ref > enable) & (ref < time[-1] - REFERENCE_PERIOD / 2)]
+    ref = ref[(ref > enable) & (ref < time[-1] - period / 2)]
     if ref.size < cycles:
         raise measure.MeasureError(f"only {ref.size} reference cycles after enable, not {cycles}")
     record = phase_record(ref, fb)
@@ -334,13 +375,13 @@ def lock_figures(table, vdd, cycles):
     return figures, ref, record
 
 
-def transistor_figures(table, bands, coarse, vctrl_final):
+def transistor_figures(table, bands, coarse, vctrl_final, reference_hz=REFERENCE_HZ):
     """Open-loop frequency ahead of enable, and the spur from vctrl's tone with the band's slope in lock."""
     time = table["time"]
     enable = ENABLE_NS * 1e-9
     tank = table["v(tank_p)"] - table["v(tank_n)"]
     kvco = slope_at(bands, coarse, vctrl_final)
-    tone, spur = loop_spur(time, table["v(xtop.vctrl)"], kvco)
+    tone, spur = loop_spur(time, table["v(xtop.vctrl)"], kvco, reference_hz=reference_hz)
     return {
         "open_loop_ghz": frequency_between(time, tank, enable - FREQUENCY_SPAN_NS * 1e-9, enable) / 1e9,
         "kvco_mhz_v": kvco / 1e6,
@@ -372,7 +413,7 @@ def model_comparison(parameters, bands, coarse, table, record, conditions):
 
 
 def loop_run(header, netlist, folder, top, vdd, vctrl, ref_delay, cycles):
-    stop_ns = ENABLE_NS + (cycles + 1) * REFERENCE_PERIOD * 1e9
+    stop_ns = ENABLE_NS + (cycles + 1) * top.get("period", REFERENCE_PERIOD) * 1e9
     spice.run(deck(header, netlist, top, vdd, vctrl, top["coarse"], ref_delay, stop_ns, ENABLE_NS), folder, "loop")
     return measure.read_table(folder / "loop.txt", ["time", "v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "i(vdd)"])
 
@@ -383,14 +424,38 @@ def model_parameters(header, netlist, folder, coarse, vctrl):
     return model.loop_parameters(header, netlist, folder, coarse, vctrl, fine=PRESET_FINE)
 
 
-def main(vctrl_offset=0.0, cycles=RUN_CYCLES, behavioural=False):
+def main(vctrl_offset=0.0, cycles=RUN_CYCLES, behavioural=False, reference_hz=REFERENCE_HZ, codes=None):
+    """codes is None for the preset band, "model" for the model's calibration at this corner, or (coarse, fine)."""
     header, netlist, folder = spice.signoff_inputs()
     corner, vdd, temp = spice.corner()
+    target = DIVIDE * reference_hz
+    period = 1 / reference_hz
+    ranged = codes is not None or reference_hz != REFERENCE_HZ
     figures = {}
 
+    # Codes from the model's calibration, printed at once so a failed one is on record
+    if codes == "model":
+        calibration = model_calibration(header, netlist, folder / "calibration", target)
+        for name, value in calibration.items():
+            print(f"{name} = {value:.6g}", flush=True)
+        if not calibration["calibration_locked"] or calibration["calibration_fail"]:
+            raise measure.MeasureError(
+                f"the model's calibration gives no code for {target / 1e9:g} GHz at the {corner} corner"
+            )
+        codes = (calibration["calibration_coarse"], calibration["calibration_fine"])
+
     # Preset band at this corner
-    bands, details = preset_band(header, netlist, folder / "bands")
-    coarse, vctrl = oscillator.preset(bands)
+    if codes is None:
+        bands, details = preset_band(header, netlist, folder / "bands", target)
+        coarse, vctrl = oscillator.preset(bands, target)
+        fine = PRESET_FINE
+    else:
+        coarse, fine = codes
+        bands, details = given_band(header, netlist, folder / "bands", coarse, fine)
+        vctrl = oscillator.preset(bands, target)[1]
+    if ranged:
+        figures["reference_mhz"] = reference_hz / 1e6
+        figures["preset_fine"] = fine
     figures["preset_coarse"] = coarse
     figures["preset_vctrl_v"] = vctrl
 
@@ -398,41 +463,49 @@ def main(vctrl_offset=0.0, cycles=RUN_CYCLES, behavioural=False):
         points = sorted((voltage, result["vctrl_cap"]) for (code, voltage), result in details.items() if code == coarse)
         load = float(np.interp(vctrl, [voltage for voltage, _ in points], [cap for _, cap in points]))
         figures["vctrl_load_ff"] = load * 1e15
-        top = {"name": "pll_behavioural", "coarse": coarse, "params": behavioural_fit(bands, coarse, vctrl, load)}
+        top = {"name": "pll_behavioural", "coarse": coarse, "fine": fine, "period": period,
+               "params": behavioural_fit(bands, coarse, vctrl, load)}
         cycles = BEHAVIOURAL_CYCLES
     else:
-        top = {"name": "pll_top", "coarse": coarse}
+        top = {"name": "pll_top", "coarse": coarse, "fine": fine, "period": period}
+    if ranged:
+        # At the fast corner with coarse 3 and 0.833 V the whole deck's operating
+        # point fails every stepping method under KLU, and ngspice's transient
+        # op fallback ran 28 CPU-minutes without ending. The sparse solver finds
+        # it by source stepping, so runs away from the signoff preset use it.
+        top["solver"] = "sparse"
 
     # Probe with the pump off, then trim vctrl and move fb's edge to match
     found = probe(header, netlist, folder / "probe", top, vdd, vctrl)
     fb_edge = found["fb"]
     if not behavioural:
         figures["probe_ghz"] = found["frequency"] / 1e9
-        trim = (TARGET_HZ - found["frequency"]) / slope_at(bands, coarse, vctrl)
+        trim = (target - found["frequency"]) / slope_at(bands, coarse, vctrl)
         lock_vctrl = float(np.clip(vctrl + trim, *oscillator.WINDOW))
         vctrl = lock_vctrl + vctrl_offset
-        expected = TARGET_HZ + slope_at(bands, coarse, lock_vctrl) * vctrl_offset
+        expected = target + slope_at(bands, coarse, lock_vctrl) * vctrl_offset
         fb_edge = moved_edge(fb_edge, found["origin"], found["frequency"], expected)
     figures["start_vctrl_v"] = vctrl
-    ref_delay = reference_delay(fb_edge, found["buffer_delay"])
+    ref_delay = reference_delay(fb_edge, found["buffer_delay"], period)
     figures["cpu_setup_min"] = spice.cpu_minutes()
 
-    # Whole run, with the model's parameters measured beside it
+    # Whole run, with the model's parameters measured beside it at the signoff preset only
     with ThreadPoolExecutor(max_workers=1) as pool:
-        job = None if behavioural else pool.submit(
+        job = None if behavioural or ranged else pool.submit(
             model_parameters, header, netlist, folder / "parameters", coarse, lock_vctrl
         )
         table = loop_run(header, netlist, folder / "loop", top, vdd, vctrl, ref_delay, cycles)
         parameters = job.result() if job else None
 
-    lock, ref, record = lock_figures(table, vdd, cycles)
+    lock, ref, record = lock_figures(table, vdd, cycles, period)
     if behavioural:
         # the behavioural oscillator and divider draw no supply current
         del lock["power_mw"]
     figures.update(lock)
     columns = [ref, record]
     if not behavioural:
-        figures.update(transistor_figures(table, bands, coarse, lock["vctrl_final_v"]))
+        figures.update(transistor_figures(table, bands, coarse, lock["vctrl_final_v"], reference_hz))
+    if parameters is not None:
         comparison, model = model_comparison(parameters, bands, coarse, table, record, (corner, vdd, temp))
         figures.update(comparison)
         if vctrl_offset == 0:
@@ -452,16 +525,39 @@ def main(vctrl_offset=0.0, cycles=RUN_CYCLES, behavioural=False):
     return 0
 
 
-def entry(arguments=(), behavioural=False):
+def options(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m haytank.loop_bench")
     parser.add_argument("--vctrl-offset", type=float, default=0.0, help="start vctrl this far from the lock point (V)")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles after the pump is enabled")
-    options = parser.parse_args(list(arguments))
-    if options.cycles < 2 * LAST_CYCLES:
+    parser.add_argument("--reference-mhz", type=float, default=REFERENCE_HZ / 1e6,
+                        help="reference frequency; the oscillator's target is 16 times it")
+    parser.add_argument("--codes-from-model", action="store_true",
+                        help="start from the codes of the model's calibration at this corner")
+    parser.add_argument("--coarse", type=int, help="coarse code to start from, with --fine")
+    parser.add_argument("--fine", type=int, help="fine units on to start from, with --coarse")
+    parsed = parser.parse_args(list(arguments))
+    if parsed.cycles < 2 * LAST_CYCLES:
         parser.error(f"--cycles must be at least {2 * LAST_CYCLES}")
+    if not parsed.reference_mhz > 0:
+        parser.error("--reference-mhz must be positive")
+    if (parsed.coarse is None) != (parsed.fine is None):
+        parser.error("--coarse and --fine go together")
+    if parsed.coarse is not None and parsed.codes_from_model:
+        parser.error("--codes-from-model and --coarse/--fine exclude each other")
+    if parsed.coarse is not None and not (0 <= parsed.coarse < 8 and 0 <= parsed.fine <= 16):
+        parser.error("--coarse must be 0 to 7 and --fine 0 to 16")
+    codes = "model" if parsed.codes_from_model else None
+    if parsed.coarse is not None:
+        codes = (parsed.coarse, parsed.fine)
+    return {"vctrl_offset": parsed.vctrl_offset, "cycles": parsed.cycles,
+            "reference_hz": parsed.reference_mhz * 1e6, "codes": codes}
+
+
+def entry(arguments=(), behavioural=False):
+    chosen = options(arguments)
     try:
-        sys.exit(main(options.vctrl_offset, options.cycles, behavioural))
-    except (spice.SimulationError, measure.MeasureError, ValueError, KeyError, ImportError) as error:
+        sys.exit(main(behavioural=behavioural, **chosen))
+    except (RuntimeError, OSError, ValueError, KeyError, ImportError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 

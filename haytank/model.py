@@ -313,7 +313,7 @@ wrdata window.txt v(vctrl) v(above) v(below)
 # Pump, filter and window from the passives run
 
 def filter_fit(frequency, admittance):
-    """R, C1 and C2 of the admittance j w C2 + j w C1 / (1 + j w R C1); fails on a poor fit."""
+    """R, C1, C2 and the high-frequency term K of j w C2 + j w C1 / (1 + j w R C1) + w^2 K; fails on a poor fit."""
     frequency = np.asarray(frequency, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     if frequency.size < 6 or admittance.shape != frequency.shape:
@@ -321,10 +321,17 @@ def filter_fit(frequency, admittance):
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))) or np.any(frequency <= 0):
         raise MeasureError("filter admittance holds a non-finite or non-positive point")
     omega = 2 * np.pi * frequency
+    scale = abs(admittance[-1]) / omega[-1] ** 2
 
+    # The filter resistor's own capacitance makes it a short RC line, whose
+    # conductance falls as w^2 (by R Cp^2 / 45) near the top of the sweep, and
+    # lossy strays on vctrl add a little. K holds both, of either sign: at slow
+    # 125 C it is 2 % of the admittance at 20 MHz. The loop gain leaves it out,
+    # since at the crossover it is well under 1 % of C2's admittance.
     def model(values):
-        r, c1, c2 = np.exp(values)
-        return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+        r, c1, c2 = np.exp(values[:3])
+        loss = values[3] * scale
+        return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1) + omega**2 * loss
 
     # start from the low-frequency capacitance and the high-frequency resistance
     total = admittance.imag[0] / omega[0]
@@ -332,7 +339,7 @@ def filter_fit(frequency, admittance):
     c2_start = admittance.imag[-1] / omega[-1]
     if total <= 0 or r_start <= 0 or not 0 < c2_start < total:
         raise MeasureError("filter admittance is not that of a series RC beside a capacitor")
-    start = np.log([r_start, total - c2_start, c2_start])
+    start = np.append(np.log([r_start, total - c2_start, c2_start]), 0.0)
 
     def residual(values):
         error = (model(values) - admittance) / np.abs(admittance)
@@ -342,8 +349,8 @@ def filter_fit(frequency, admittance):
     worst = float(np.max(np.abs(residual(result.x))))
     if not result.success or worst > FIT_TOLERANCE:
         raise MeasureError(f"filter admittance misses the R, C1, C2 form by {100 * worst:.1f} %")
-    r, c1, c2 = np.exp(result.x)
-    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
+    r, c1, c2 = np.exp(result.x[:3])
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2), "loss_s_s2": float(result.x[3] * scale)}
 
 
 def threshold(vctrl, level, vdd, edge):

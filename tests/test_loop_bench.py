@@ -231,3 +231,90 @@ def test_lock_figures_fail_on_a_short_or_garbled_run():
     table["v(xtop.fb)"][-3000:] = np.nan
     with pytest.raises(MeasureError):
         loop_bench.lock_figures(table, 1.8, 40)
+
+
+# Range options
+
+def test_options_default_to_the_signoff_run():
+    assert loop_bench.options([]) == {"vctrl_offset": 0.0, "cycles": loop_bench.RUN_CYCLES,
+                                      "reference_hz": loop_bench.REFERENCE_HZ, "codes": None}
+
+
+def test_options_pick_the_codes():
+    chosen = loop_bench.options(["--reference-mhz", "243.75", "--codes-from-model"])
+    assert chosen["reference_hz"] == pytest.approx(243.75e6) and chosen["codes"] == "model"
+    assert loop_bench.options(["--coarse", "6", "--fine", "9"])["codes"] == (6, 9)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--coarse", "2"],
+    ["--fine", "8"],
+    ["--coarse", "8", "--fine", "8"],
+    ["--coarse", "2", "--fine", "17"],
+    ["--coarse", "2", "--fine", "8", "--codes-from-model"],
+    ["--reference-mhz", "0"],
+    ["--reference-mhz", "fast"],
+    ["--cycles", "39"],
+])
+def test_options_refuse_a_garbled_line(arguments):
+    with pytest.raises(SystemExit):
+        loop_bench.options(arguments)
+
+
+def test_deck_runs_the_given_reference_and_fine_code():
+    top = {"name": "pll_top", "coarse": 2}
+    default = loop_bench.deck("h.spice", "n.spice", top, 1.8, 1.0, 2, 9e-9, 400.0, 15.0)
+    assert "100p 100p 1.9n 4n)" in default
+    ranged = loop_bench.deck("h.spice", "n.spice", {**top, "fine": 10, "period": 1 / 243.75e6},
+                             1.8, 1.0, 2, 9e-9, 400.0, 15.0)
+    assert "100p 100p 1.95128205n 4.1025641n)" in ranged
+    assert "vfine9 fine9_set 0 1.800" in ranged and "vfine10 fine10_set 0 0.000" in ranged
+    assert "vfine8 fine8_set 0 0.000" in default
+
+
+def test_reference_lags_fb_by_the_step_at_another_period():
+    period = 1 / 256.25e6
+    delay = loop_bench.reference_delay(31.0e-9, 0.3e-9, period)
+    assert 2 * period <= delay < 3 * period
+    arrival = delay + 0.3e-9 + loop_bench.REF_EDGE / 2
+    assert (arrival - 31.0e-9) % period == pytest.approx(-loop_bench.PHASE_ERROR)
+    aligned = loop_bench.reference_delay(31.0e-9, 0.3e-9, period, phase_error=0.0)
+    assert (aligned + 0.3e-9 + loop_bench.REF_EDGE / 2 - 31.0e-9) % period == pytest.approx(0.0, abs=1e-15)
+
+
+def test_lock_figures_at_another_period():
+    period = 1 / 256.25e6
+    enable = loop_bench.ENABLE_NS * 1e-9
+    errors = np.concatenate((np.full(20, 25e-12), np.full(20, -8e-12)))
+    time = np.arange(0, enable + 41 * period, 1e-12)
+    ref_edges = enable + 0.5e-9 + period * np.arange(-2, 40)
+    fb_edges = ref_edges + np.concatenate(([-400e-12, -400e-12], errors))
+    table = {
+        "time": time,
+        "v(xtop.ref)": square(time, ref_edges),
+        "v(xtop.fb)": square(time, fb_edges),
+        "v(xtop.vctrl)": np.full_like(time, 1.0),
+        "v(in_window)": np.full_like(time, 1.8),
+        "i(vdd)": np.full_like(time, -14e-3),
+    }
+    figures, _, record = loop_bench.lock_figures(table, 1.8, 40, period)
+    assert record == pytest.approx(errors, abs=1.5e-12)
+    assert figures["lock_error_ps"] == pytest.approx(8, abs=1)
+    assert figures["lock_error_before_ps"] == pytest.approx(25, abs=1)
+
+
+def test_loop_spur_at_another_reference():
+    reference = 243.75e6
+    time = np.arange(0, 200e-9, 2e-12)
+    vctrl = 0.9 + 2e-3 * np.sin(2 * np.pi * reference * time)
+    tone, spur = loop_bench.loop_spur(time, vctrl, 200e6, reference_hz=reference)
+    assert tone == pytest.approx(2e-3, rel=1e-3)
+    assert spur == pytest.approx(20 * np.log10(200e6 * 2e-3 / (2 * reference)), abs=0.01)
+
+
+def test_sparse_solver_only_when_asked():
+    top = {"name": "pll_top", "coarse": 3}
+    default = loop_bench.deck("h.spice", "n.spice", top, 1.8, 1.0, 3, 9e-9, 400.0, 15.0)
+    sparse = loop_bench.deck("h.spice", "n.spice", {**top, "solver": "sparse"}, 1.8, 1.0, 3, 9e-9, 400.0, 15.0)
+    assert ".options method=trap reltol=1e-3 klu\n" in default
+    assert ".options method=trap reltol=1e-3\n" in sparse

@@ -87,6 +87,16 @@ def test_filter_fit_recovers_the_elements():
     assert found["c2_f"] == pytest.approx(0.52e-12, rel=1e-4)
 
 
+def test_filter_fit_takes_the_high_frequency_term_of_either_sign():
+    frequency = np.geomspace(10e3, 20e6, 34)
+    omega = 2 * np.pi * frequency
+    for loss in (-1.3e-22, 1.3e-22):
+        found = model.filter_fit(frequency, admittance(frequency, R, C1, 0.52e-12) + omega**2 * loss)
+        assert found["loss_s_s2"] == pytest.approx(loss, rel=1e-3)
+        assert found["r_ohm"] == pytest.approx(R, rel=1e-4)
+        assert found["c2_f"] == pytest.approx(0.52e-12, rel=1e-4)
+
+
 def test_filter_fit_fails_on_other_networks():
     frequency = np.geomspace(10e3, 20e6, 34)
     with pytest.raises(MeasureError):
