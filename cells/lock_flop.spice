@@ -11,7 +11,7 @@ Xfirst_dn_n first_b dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 * window delay
 * The ramp is loaded only by the clock inverter's gate, which is wide so
 * that its threshold matches to about 4 mV where the ramp is slow.
-XRwindow first_b ramp vss sky130_fd_pr__res_high_po w=0.35 l=24.4  $ 25.2 kOhm, with the inverter gate sets the window
+XRwindow first_b ramp vss sky130_fd_pr__res_high_po w=0.35 l=24.7  $ 25.5 kOhm, with the inverter gate sets the window
 Xclock_p clock ramp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ threshold matching and the ramp load
 Xclock_n clock ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ threshold matching and the ramp load
 
