@@ -9,6 +9,8 @@ from pathlib import Path
 import gdstk
 import numpy
 
+from haytank import spice
+
 TOP = "pll_top"
 DRAWN = ("div_cml", "cml_bias")
 STANDARD_CELL_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -51,45 +53,13 @@ class AreaError(ValueError):
     pass
 
 
-def logical_lines(text, source):
-    """Lines with continuations joined and comments dropped, each with its first line number."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise AreaError(f"{source} line {number}: continuation with nothing to continue")
-            lines[-1][1] += " " + line[1:].strip()
-            continue
-        lines.append([number, line])
-    return [(number, re.sub(r"\s*=\s*", "=", line)) for number, line in lines]
-
-
 def subcircuit(text, name, source):
-    """Logical lines between .subckt NAME and its .ends."""
-    found = []
-    body = None
-    for number, line in logical_lines(text, source):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if body is not None:
-                raise AreaError(f"{source} line {number}: .subckt inside a subcircuit")
-            if len(words) > 1 and words[1].lower() == name.lower():
-                body = []
-        elif keyword == ".ends":
-            if body is not None:
-                found.append(body)
-                body = None
-        elif body is not None:
-            body.append((number, line))
-    if body is not None:
-        raise AreaError(f"{source}: subcircuit {name} has no .ends")
-    if len(found) != 1:
-        raise AreaError(f"{source}: subcircuit {name} found {len(found)} times, not once")
-    return found[0]
+    """Logical lines of subcircuit NAME with the spaces around each = dropped."""
+    try:
+        body = spice.subcircuit(text, name, source)
+    except spice.NetlistError as error:
+        raise AreaError(str(error)) from error
+    return [(number, re.sub(r"\s*=\s*", "=", line)) for number, line in body]
 
 
 def size(word, where):

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from haytank import spice
+
 CELL = "div_cml"
 PAIRS = {
     "master": ("master_p", "master_n"),
@@ -26,22 +28,6 @@ class ExtractedError(ValueError):
     pass
 
 
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped, each with its first line number."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ExtractedError(f"line {number}: continuation with nothing to continue")
-            lines[-1][1] += " " + line[1:].strip()
-            continue
-        lines.append([number, line])
-    return [(number, line) for number, line in lines]
-
-
 def value_farads(word):
     match = VALUE.match(word)
     if not match:
@@ -54,28 +40,10 @@ def value_farads(word):
 
 
 def subcircuit(text, name=CELL):
-    """Logical lines between .subckt NAME and its .ends."""
-    found = []
-    body = None
-    for number, line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if body is not None:
-                raise ExtractedError(f"line {number}: .subckt inside a subcircuit")
-            if len(words) > 1 and words[1].lower() == name.lower():
-                body = []
-        elif keyword == ".ends":
-            if body is not None:
-                found.append(body)
-                body = None
-        elif body is not None:
-            body.append((number, line))
-    if body is not None:
-        raise ExtractedError(f"subcircuit {name} has no .ends")
-    if len(found) != 1:
-        raise ExtractedError(f"subcircuit {name} found {len(found)} times, not once")
-    return found[0]
+    try:
+        return spice.subcircuit(text, name)
+    except spice.NetlistError as error:
+        raise ExtractedError(str(error)) from error
 
 
 def capacitors(lines):

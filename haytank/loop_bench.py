@@ -517,11 +517,7 @@ def main(vctrl_offset=0.0, cycles=RUN_CYCLES, behavioural=False, reference_hz=RE
         header_line += ", model (s)"
     np.savetxt(folder / "phase_error.txt", np.column_stack(columns), header=header_line)
 
-    figures["cpu_min"] = spice.cpu_minutes()
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise measure.MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 

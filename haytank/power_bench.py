@@ -212,11 +212,7 @@ def main():
     figures["power_sum_mw"] = added * 1e3
     figures["power_mw"] = total * 1e3
     figures["power_difference_pct"] = 100 * (added - total) / total
-    figures["cpu_min"] = spice.cpu_minutes()
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise measure.MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 

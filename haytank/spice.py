@@ -1,10 +1,14 @@
-"""ngspice runs for the command benches."""
+"""ngspice runs, figures and netlist reading for the command benches."""
 
 import os
 import re
 import resource
 import subprocess
 from pathlib import Path
+
+import numpy as np
+
+from haytank import measure
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -22,6 +26,10 @@ FATAL = re.compile(
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class NetlistError(ValueError):
     pass
 
 
@@ -85,3 +93,61 @@ def cpu_minutes():
         usage = resource.getrusage(who)
         total += usage.ru_utime + usage.ru_stime
     return total / 60
+
+
+def print_figures(figures):
+    """Add the CPU time so far and print every figure as a `name = value` line."""
+    figures["cpu_min"] = cpu_minutes()
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+# Netlist reading
+
+def logical_lines(text, source=None):
+    """Lines with continuations joined and comments dropped, each with its first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{_line(source, number)}: continuation with nothing to continue")
+            lines[-1][1] += " " + line[1:].strip()
+            continue
+        lines.append([number, line])
+    return [(number, line) for number, line in lines]
+
+
+def subcircuit(text, name, source=None):
+    """Logical lines between .subckt NAME and its .ends, which must appear exactly once."""
+    found = []
+    body = None
+    for number, line in logical_lines(text, source):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if body is not None:
+                raise NetlistError(f"{_line(source, number)}: .subckt inside a subcircuit")
+            if len(words) > 1 and words[1].lower() == name.lower():
+                body = []
+        elif keyword == ".ends":
+            if body is not None:
+                found.append(body)
+                body = None
+        elif body is not None:
+            body.append((number, line))
+
+    prefix = f"{source}: " if source else ""
+    if body is not None:
+        raise NetlistError(f"{prefix}subcircuit {name} has no .ends")
+    if len(found) != 1:
+        raise NetlistError(f"{prefix}subcircuit {name} found {len(found)} times, not once")
+    return found[0]
+
+
+def _line(source, number):
+    return f"{source} line {number}" if source else f"line {number}"

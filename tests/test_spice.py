@@ -159,3 +159,52 @@ def test_stepping_warnings_on_the_way_to_a_good_point_pass():
     )
     assert spice.FATAL.search(log) is None
     assert spice.FATAL.search(log + "Warning: source stepping failed\n") is not None
+
+
+NETLIST = """* two cells
+.subckt first a b
+r1 a b 1k ; wire
+.ends
+.subckt SECOND a b w=1
+c1 a
++ b 2f $ plate
+x1 a b first
+.ends second
+"""
+
+
+def test_subcircuit_joins_continuations_and_keeps_line_numbers():
+    assert spice.subcircuit(NETLIST, "second") == [(6, "c1 a b 2f"), (8, "x1 a b first")]
+    assert spice.subcircuit(NETLIST, "first") == [(3, "r1 a b 1k")]
+
+
+@pytest.mark.parametrize("text, name", [
+    (NETLIST.replace(".subckt first", ".subckt third"), "first"),
+    (NETLIST + NETLIST, "first"),
+    (NETLIST.replace(".ends second", ""), "second"),
+    (NETLIST.replace(".ends\n", "", 1), "first"),
+    ("+ leading continuation\n" + NETLIST, "first"),
+])
+def test_subcircuit_missing_twice_or_garbled_fails(text, name):
+    with pytest.raises(spice.NetlistError):
+        spice.subcircuit(text, name)
+
+
+def test_subcircuit_errors_name_the_source():
+    with pytest.raises(spice.NetlistError, match=r"^cells/x\.spice line 1: continuation"):
+        spice.subcircuit("+ a\n", "first", "cells/x.spice")
+    with pytest.raises(spice.NetlistError, match=r"^subcircuit first found 0 times"):
+        spice.subcircuit("", "first")
+
+
+def test_print_figures_adds_cpu_time(capsys):
+    spice.print_figures({"gain_db": 12.5, "offset_mv": -0.25})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["gain_db = 12.5", "offset_mv = -0.25"]
+    assert lines[2].startswith("cpu_min = ")
+
+
+def test_print_figures_refuses_non_finite():
+    for value in (float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            spice.print_figures({"gain_db": value})
