@@ -42,8 +42,11 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - lockflop bench with 0, 100 and 200 ps skew, fb late and early, at
        every corner (rows ``lockflop_in_0ps``, ``lockflop_in_100ps``,
        ``lockflop_in_lead_100ps``, ``lockflop_out_200ps``,
-       ``lockflop_out_lead_200ps``); the loop bench prints
-       ``in_window_final``, which reads 1 in lock.
+       ``lockflop_out_lead_200ps``), the same at the slow corner at -40 C
+       and the fast corner at 125 C and 1.71 V (rows ending ``_cold`` and
+       ``_hot``), and the lockwindow bench's 20 mismatch samples at typical,
+       with the skew stepped so every verdict must change; the loop bench
+       prints ``in_window_final``, which reads 1 in lock.
    * - DR-3
      - A 5 MHz open-loop crossover gives 7.7 to 11.7 MHz closed-loop
        bandwidth, over the 8 MHz limit.
@@ -79,7 +82,8 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - serious
      - Fine unit 16 MHz (14 to 18), one coarse correction after the first
        lock, ties to the lower code.
-     - vco bench row ``fine_step`` (signed, -18 to -14 MHz, open); model row
+     - vco bench row ``fine_step`` (signed, -18 to -14 MHz, held by the MOS
+       fine unit at every corner and crossing); model row
        ``drift_lock_losses`` with calibration at either end; logic bench case
        with the search a band off.
    * - DR-7
@@ -107,7 +111,9 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - serious
      - Mismatch held to 5 % over vctrl 0.45 to 1.35 V by a servo and a
        dump-node replica.
-     - pump bench row ``pump_mismatch`` at every corner, and the spur row
+     - pump bench row ``pump_mismatch`` at every corner, the pump_dc bench's
+       row ``pump_mismatch_samples`` over 20 mismatch samples at every corner
+       and ``pump_mismatch_cold`` at the slow corner at -40 C, and the spur row
        ``reference_spur`` from the measured ripple and Kvco; loop rows
        ``lock_transistors_typical`` and ``lock_transistors``.
    * - DR-11
@@ -229,7 +235,8 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - serious
      - Loop 16 and model 8 CPU-minutes a corner, configurations run side by
        side.
-     - CPU times in the README, with each bench that misses its share named.
+     - CPU times in the README, with each bench that misses its share named;
+       the flow bench prints its own CPU time.
    * - PR-2
      - A coarse correction that waited for lock never ran, because a band
        the loop cannot reach never gives 64 in-window cycles.

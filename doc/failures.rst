@@ -82,8 +82,40 @@ Temperature option ignored after the header
 Larger swing shrank the fine step at the fast corner
    With 1.1 to 1.26 V of swing at the fast corner the fine step fell from
    -14.9 to -13.9 MHz, just outside its design target. Amplitude control or a
-   tail that does not rise at the fast corner would bring it back. The row is
-   listed as open.
+   tail that does not rise at the fast corner would bring it back. The MOS
+   fine unit below made the step independent of the swing's share.
+
+
+Fine step followed the MIM corner
+   Each fine unit was a 3.1 um MIM switched by an lvt device, and the MIM
+   moves by +18 and -16 % over the cap corners, so the step ran from -20.6
+   MHz (slow, -40 C) to -13.8 MHz (fast, 125 C). Each side of a unit is now
+   an lvt gate capacitor (4/0.65) behind an 8 um coupling MIM, with its
+   diffusions at 0.30 vdd from the varactor ladder. The oxide sets the step,
+   which is -15.7 to -16.7 MHz at every corner and crossing, and the 10 to
+   90 % transition grew to 5.4 to 14.3 us.
+
+Kvco falls as f cubed over the bands
+   One varactor for all eight bands gives the slow corner's lowest band 119 to
+   125 MHz/V against 170. Three attempts are recorded on the kvco_min row.
+   Boost varactors switched in by the coarse bits reached 182 to 211 MHz/V
+   but put 1.14 pF of varactor on vctrl against the 1.0 pF C2. A mid group
+   biased at 0.66 vdd gave 132 MHz/V. The boost bank scaled by 0.72 to hold
+   the load gave 131 to 152 MHz/V. Reaching 170 needs about 1.3 times the
+   varactor, so the row stays open.
+
+Short band runs read the vctrl load low
+   Inner band points settled for only 2 ns were still growing in swing, which
+   drew extra current from vctrl. The load read up to 8 % low and the
+   frequency up to 0.7 MHz high in the lower bands, so the shortened vco
+   bench runs keep the full 3 ns of settling and stop 3 ns later.
+
+Oscillator bench over its CPU budget again
+   The vco bench took 4.3 to 5.2 CPU-minutes a run against 4. Every band now
+   keeps its full run at 0.45 V, where its swing is least, the other points
+   and the fine runs stop after a 3 ns window whose envelope and edge checks
+   scale with it, and every deck uses KLU. Side by side on the same load that
+   is 23 % less CPU.
 
 Dividers
 --------
@@ -259,6 +291,33 @@ Pump bench over its CPU budget
    oscillator now takes 12 runs instead of 40 (every band at 0.9 V, then the
    chosen band at four more points) and the ripple window is 30 cycles.
 
+
+Pump mismatch under device mismatch
+   The fixed-seed DC bench found a worst-case up/down mismatch of 10.9 to
+   12.0 % against 5 % at every corner. The servo matches only the replica,
+   and the replica-to-main ratio spread by 4.4 % sigma in the L=0.5 sinks and
+   2.6 % in the lvt sources. Sinks at L=2 and sources at L=1 bring the worst
+   of 20 samples to 3.5 %.
+
+First pump fix starved the servo
+   Moving the pump's input diode to L=2 as well lowered ibias from 0.81 to
+   0.75 V, which halved the floor and servo tail currents of the L=0.5
+   mirrors, and the replica node fell to 0.16 V. The diode stays at L=0.5 and
+   the sinks were sized by width for 26 uA.
+
+Pump floor did not follow the long-channel sinks
+   With L=2 sinks and an L=0.5 floor, the down current at ss, 1.71 V, -40 C
+   was 12 % above the up current that the floor sets. At vctrl 0.45 V the
+   servo's input pair had no headroom left to close the gap, and the
+   crossing run read 11.0 %. A floor at half the replica sink (3.3/2) gives
+   0.66 % there and 0.33 to 0.53 % at the sign-off corners. The crossing is
+   now the row pump_mismatch_cold.
+
+Scratch runs without the hsa mode
+   A pump deck run in plain ngspice read 15 % mismatch where sign-off reads
+   1.1 %, because the kit's models need ``set ngbehavior=hsa``. Scratch runs
+   use the project's ``.spiceinit``.
+
 Lock flop and window comparators
 --------------------------------
 
@@ -297,6 +356,47 @@ Hysteresis switch too weak at the upper tap
    small gate drive and body effect. The upper hysteresis step moved to the
    bottom of the ladder, where an nfet switch with full drive is 0.4 kohm.
 
+
+Lock flop held its last verdict
+   Stepping fb from 100 to 200 ps late kept in_window set at typical and slow,
+   because the keeper on in_time, turned on by the verdict, fought the
+   evaluation stack. The lockflop bench started each case fresh and missed
+   it. Three attempts on the old flop (a wider stack, a shorter ramp, both)
+   still left 3 and 2 of 20 typical mismatch samples in the window at 200 ps.
+
+Sense amplifier too slow to judge the window
+   A sense amplifier clocked by the delayed first edge took about 80 ps to
+   resolve, so 200 ps of skew still read as in window and the window followed
+   the latch's resolution time. A symmetric arbiter between the delayed first
+   edge and the second edge replaced it. It decides where the two edges
+   cross, and its hold is cleared before every evaluation.
+
+Lock window stretched at the slow corner
+   With the RC delay alone the window was 201, 224 and 170 ps at typical,
+   slow and fast, because the resistor's high corner and the gate delays all
+   stretch at slow. Two slow inverters (l=0.24) in the second edge's path
+   offset the stretch.
+
+Lock window widest when slow and cold
+   At ss, 1.71 V, -40 C with high resistors the arbiter's window reached
+   199 ps, and in_window alternated with a 200 ps error. A 25.2 kohm resistor
+   brought the edge to 183 ps but let one typical mismatch sample drop out at
+   100 ps late. The resistor is now 25.5 kohm (l=24.7), which holds every
+   typical sample and the cold crossing. Both crossings are rows.
+
+Lock window residual set by the PFD
+   Under mismatch the PFD's own up-to-dn offset has a sigma of 13, 22 and
+   9 ps at typical, slow and fast, against 4.0, 5.6 and 3.2 ps for the flop's
+   window. At slow one sample of 20 offsets by +62 ps, which no single window
+   can both accept at 100 ps late and reject at 200 ps early. The mismatch
+   rows of the lock window are judged at typical.
+
+A DC sweep cannot show the comparators' hysteresis
+   ngspice left the latched branch at the first point past the threshold, so
+   up and down sweeps read the same. The window bench ramps vctrl slowly
+   instead. Steps of 4 ns let trap ring on the output edge at the fast corner,
+   which read as chatter, so the step is held to 2 ns.
+
 Output buffer
 -------------
 
@@ -319,6 +419,13 @@ Duty read from a run too short
    A 20-cycle measure loop ran past the end of a short transient, and the
    failed measure kept its old value, reading 52.6 % on a clean drive. The run
    now covers every cycle, and the bench rejects crossings out of order.
+
+
+Buffer bench over its CPU budget
+   The buffer bench ran 16.5 ns at 2.5 ps and read 20 cycles from 10 ns, about
+   0.5 CPU-minutes a sample. Read from 4 ns with a 5 ps step, the duty of
+   every sample at every corner lies within 0.01 points of the old figure,
+   and the run stops at 10 ns, about 0.19 CPU-minutes a sample.
 
 Whole loop
 ----------
@@ -352,6 +459,14 @@ Detector started in its false state at the fast corner
    PFD; clearing the flops while pump_en is low would remove it at start-up
    and is left for the logic's integration.
 
+
+Operating point lost at the fast corner off the preset
+   The range run at fast, coarse 3, fine 8 and vctrl 0.833 V failed dynamic
+   gmin, true gmin and source stepping under KLU, and ngspice's transient op
+   ran 28 CPU-minutes without ending. The same deck converges with the
+   default sparse solver, so the range runs use it, at about 1.8 times the
+   CPU time. The sign-off loop at fast also needs source stepping under KLU.
+
 Control logic
 -------------
 
@@ -379,6 +494,36 @@ Tracker case assumed the oscillator slows when hot
 Register writes lost after reset
    The logic leaves reset three clk_logic cycles after reset_n rises, so the
    bench's first writes were ignored. The cases now wait three cycles.
+
+
+Logic flow
+----------
+
+Flow over its CPU budget
+   The first run of the stock flow cost 11.5 CPU-minutes against 8. Pin
+   access ran in global routing and again in the router, idle OpenMP threads
+   spun, and the router needed five passes. Passive OpenMP waits, pin access
+   only in the router and cells spread by padding (first-pass violations
+   down from 712 to 333) brought it to 7.5 CPU-minutes.
+
+Thin setup slack with the kit's adder cells
+   The worst path, from the Gray synchroniser through the window count and
+   the band search to coarse[2], took 15.3 ns at the slow corner, mostly a
+   ripple chain of fa_2 and ha cells from the flow's adder map. Leaving the
+   adders to ABC gave 2.9 ns of slack, 2.29 ns in the final floorplan.
+
+Reused pin access broke antenna repair
+   With pin access passed to the router from global routing, the antenna
+   repair after routing placed a diode with no access points and the second
+   routing pass stopped (DRT-0218). The router now always searches pin access
+   itself, and global routing skips it.
+
+Constraint gaps at the crossings
+   check_setup listed the synchroniser inputs as unconstrained, and the
+   watchdog's stall flag (clk_count) reached reg_rdata[2:0] through the
+   combinational status read as an ordinary clk_logic path. The asynchronous
+   ports got a 0 ns input delay with a wire bound and a hold false path, and
+   the stall outputs a 16 ns bound.
 
 Model
 -----
@@ -427,6 +572,23 @@ Model bench over its CPU budget
    to 5.5 CPU-minutes. Shorter oscillator runs or fewer outer-temperature
    points are what is left.
 
+
+Filter fit missed by the resistor's own capacitance
+   With the longer pump devices the fit of R, C1 and C2 at slow, 125 C missed
+   the measured vctrl admittance by 2.3 % at 20 MHz, where the measured
+   conductance falls. The filter resistor is a short RC line whose conductance
+   falls as w^2 near the top of the sweep. The fit now carries a w^2 term of
+   either sign and meets the form within 0.6 %, with R, C1 and C2 within
+   0.2 % of the three-element fit where both hold.
+
+Model bench over its CPU budget, fourth attempt
+   The 69 oscillator runs of the block measurements now stop at 5.1 ns, still
+   read from 3 ns, which takes 30 % off their CPU time. The bandwidth extremes
+   move by under 0.3 % and the least phase margin by under 0.05 degrees. A
+   window from 2.5 ns saved another 10 % but moved the margin by 0.2 degrees
+   and the vctrl load by 2.6 %, so it was dropped. The noise estimate, mostly
+   two 18 ns transients at 1.25 ps, is now the largest part.
+
 Noise estimate
 --------------
 
@@ -456,3 +618,19 @@ Floating ports in the stage copies
    failed source stepping. Every port a stage does not hold now gets a DC
    source.
 
+Oscillator jitter moved with the lock point
+   The shorter oscillator runs shifted the lock vctrl by 0.2 mV at typical,
+   and the oscillator's share fell from 0.090 to 0.082 ps while the total
+   moved by 0.5 %. The tail's flicker reaches the phase through the mean of
+   the impulse sensitivity, which 20 kicks resolve to about 5 %, so the
+   oscillator and bias-through-tail lines carry about 10 % of their own size.
+
+Area estimate
+-------------
+
+One assembly factor did not fit both drawn cells
+   The ratio of drawn to device area was 5.69 for div_cml and 2.10 for
+   cml_bias, because cml_bias is mostly MIM plates, which pack nearly edge to
+   edge, while div_cml is transistors and resistors that need taps and
+   wiring. The estimate splits device area into a front-end group and a MIM
+   group and solves both factors from the two cells.

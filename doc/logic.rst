@@ -408,3 +408,52 @@ the RTL around the model's plant in Icarus.
    * - Logic bench
      - failures = 0 of 218 checks
      - ``signoff sim signoff/haytank.toml logic``, Icarus with the model's plant
+
+Physical implementation
+-----------------------
+
+``flow/run.sh`` takes ``rtl/*.sv`` through the stock OpenROAD flow on sky130hd
+(``flow/config.mk``), from synthesis with Yosys's slang front end to a routed
+and filled block in ``build/flow/``. The flow times the slow
+(``ss_100C_1v60``) and fast (``ff_n40C_1v95``) Liberty corners of
+``sky130_fd_sc_hd`` in one run, repairs hold with a 0.1 ns margin, and
+reads a 5 % derate (early 0.95, late 1.05) from ``flow/constraints.sdc``.
+The flow's own ``make lvs`` is not used, since it fails as installed.
+
+The SDC gives both 62.5 MHz clocks a 16 ns period. The register interface
+has 4.8 ns of input and output delay and the codes for the analog blocks 8 ns
+of output delay, with loads estimated from the gates they drive (0.16 pF on
+each coarse bit). The two clocks are asynchronous, and every path between
+them ends on a synchroniser's first stage, so each crossing is bounded to
+8 ns of data path and its hold check is dropped. The watchdog's stall flag
+reaches pump_en and three status bits without passing clk_logic, which has
+stopped by then, so those paths are bounded to 16 ns.
+
+Adders are left to ABC rather than the kit's full-adder cells: the ripple
+chain of fa_2 cells on the window count left 0.7 ns of setup slack at the
+slow corner. The core is filled to 35 % with two free sites between cells,
+which cut the router's first-pass violations by half, and pin access is
+searched once, in the detailed router (``flow/global_route_first.tcl``).
+``flow/corner_report.tcl`` writes the worst slack of each corner after
+extraction, which the flow bench reads with the flow's own metrics.
+
+.. list-table:: Routed block (flow bench, ``signoff sim signoff/haytank.toml flow``)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow and fast
+     - 2.288 ns (slow), 4.881 ns (fast)
+   * - Worst hold slack, slow and fast
+     - 0.271 ns (slow), 0.106 ns (fast)
+   * - Violations after detailed routing, antenna nets
+     - 0, 0
+   * - Die, core
+     - 180.8 by 180.8 um (32705 um2), core 29560 um2
+   * - Standard cells
+     - 1656 (1266 logic, 182 of them flops, and 390 taps), 12127 um2
+
+.. image:: logic_layout.png
+
+``doc/logic_layout.png`` is drawn by ``flow/plot.py`` from the flow's
+``6_final.gds`` (``make logic-layout``).

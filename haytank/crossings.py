@@ -63,15 +63,13 @@ def read_values(path):
 
 
 def printed_figures(folder, bench):
-    """Figures that a bench printed as 'name = number' in its one run log."""
-    logs = sorted(Path(folder).glob(f"spec/{bench}/*/run.log"))
-    if len(logs) > 1:
-        raise CrossingError(f"{folder}: {len(logs)} run logs of {bench}, expected one")
+    """Figures that a bench printed as 'name = number', over every run log it left."""
     figures = {}
-    for line in logs[0].read_text().splitlines() if logs else []:
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
+    for log in sorted(Path(folder).glob(f"spec/{bench}/*/run.log")):
+        for line in log.read_text().splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                figures.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
     return figures
 
 
@@ -156,7 +154,7 @@ def collect_run(folder, bench, rows):
     for row in bench_rows(rows, bench):
         if "samples" in row:
             name = row["figure"].split(".", 1)[1]
-            values = [printed[name]] if name in printed else []
+            values = printed.get(name, [])
             source = "nominal sample"
         else:
             values = judged.get(row["name"], [])

@@ -120,6 +120,17 @@ def test_nominal_buffer_from_its_log(tmp_path):
     assert run["rows"][0]["values"] == [53.2]
 
 
+def test_nominal_figures_of_several_runs_are_all_judged(tmp_path):
+    rows, _ = load_configuration(CONFIG)
+    folder = make_run(tmp_path, "buffer", "cold", log="crossings_buffer.log")
+    second = folder / "spec" / "buffer" / "cold_vdd_1.71"
+    second.mkdir(parents=True)
+    (second / "run.log").write_text("duty_pct = 50.1\n")
+    run = collect_run(folder, "buffer", rows)
+    assert sorted(run["rows"][0]["values"]) == [50.1, 53.2]
+    assert verdicts(run) == {"duty_cycle_min": "met", "duty_cycle_max": "missed"}
+
+
 def test_time_file(tmp_path):
     path = tmp_path / "run.time"
     path.write_text("Command exited with non-zero status 1\n61.5 1.25\n")

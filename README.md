@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, built from th
 
 The control logic is synthesisable SystemVerilog in `rtl/` with `pll_logic` as its top. It settles the preset codes, searches the coarse band by counting fb against the reference, closes the loop with one coarse correction if vctrl rails during acquire, and then tracks temperature with the fine bank. `doc/logic.rst` describes it with its ports, registers and states.
 
-The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The logic's OpenROAD flow and the half-rate second output are not built yet; `signoff/pending` lists them with every row that is still open.
+The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The control logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (`flow/config.mk`, `flow/constraints.sdc`), and the flow bench reads its slack and routing from the flow's reports. The half-rate second output is later work, not built; `signoff/pending` lists it with every row that is still open.
 
 ## Results
 
@@ -95,6 +95,12 @@ make settle     # transistor loop at the slow corner from vctrl 0.2 V below its 
 make behavioural  # loop with a behavioural oscillator and divider fitted to the vco bench (outside sign-off)
 make gds        # draws build/gds/div_cml.gds and build/gds/cml_bias.gds (make signoff does this first)
 make layout-plot  # doc/divider_layout.png from the GDS, with the klayout module of $PYTHON_EXE
+make logic-layout # the control logic through the OpenROAD flow, then doc/logic_layout.png
+make area       # areas of the blocks, drawn or estimated from their devices
+make pushing    # oscillator supply pushing at the operating band, vdd 5 % low and high, at every corner (outside sign-off)
+make crossings  # each block's shortest bench at the four corner crossings, with build/crossings/summary.md (outside sign-off)
+make range-loop # transistor loop at 3.9 and 4.1 GHz out, slow and fast, from the model's calibration codes (outside sign-off)
+make power      # supply power of every block of the transistor loop at every corner (outside sign-off)
 ```
 
 Each target first builds `build/venv` with the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb, gdstk). `.ci/run` calls `make test`. `signoff/divider.toml` judges the drawn CML stages and their bias alone: Magic and KLayout DRC, netgen LVS, capacitance extraction, the divider bench on the extracted netlist at every corner and the latch symmetry row.
@@ -106,12 +112,16 @@ Each target first builds `build/venv` with the Python packages of `requirements.
 | vco | vco, coil, with both CML dividers, the output buffer and the bias block as its loads | range, band overlap, Kvco, signed coarse and fine steps, fine-unit transition (quasi-static), vctrl load, settled swing, start-up from a 50 uA kick on the slowest band, device stress |
 | divider | div_cml and cml_bias (extracted), cml2cmos as their load, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz, margin to the least tank swing, and in `divider.toml` at slow the same sensitivity and self-oscillation of the bare schematic |
 | pump | refbuf, pfd, pump, loop_filter, bias, and the vco for its gain | up/down mismatch over vctrl 0.45 to 1.35 V, mismatch and dump error after vctrl crosses the window in 100 ns, compliance, Icp, Icp*R, PFD pulse, vctrl ripple, reference spur |
-| lockflop | pfd, lock_flop | in_window at 0, 100 and 200 ps of skew, both signs (DR-2) |
+| lockflop | pfd, lock_flop | in_window at 0, 100 and 200 ps of skew, both signs (DR-2), also at the slow corner at -40 C and the fast corner at 125 C and 1.71 V |
+| lockwindow | pfd, lock_flop | in_window with the skew stepped 100 ps late, 200 ps late, 100 ps early, 200 ps early in one run, 20 fixed-seed mismatch samples at typical |
+| pump_dc | bias, pump | largest up/down current mismatch over vctrl 0.45 to 1.35 V (DC sweeps), 20 fixed-seed mismatch samples a corner, and nominal at the slow corner at -40 C |
+| window | window_cmp | rising and falling thresholds of above and below and their hysteresis on a slow vctrl ramp, 20 fixed-seed mismatch samples a corner |
 | buffer | vco, coil, outbuf, div_cml, cml_bias, cml2cmos | output duty cycle, 20 fixed-seed mismatch samples a corner |
 | model | every block | bandwidth and phase margin at every operating point, jitter by source, lock time, drift losses and phase, and the plant it measured |
 | loop | every block | lock error over the last 20 reference cycles, the model's error on the same step, loop spur, supply power |
 | symmetry | div_cml, extracted (`divider.toml`) | wiring capacitance of master_p, master_n, out_p and out_n from the extracted netlist, and the mismatch of each pair |
 | logic | the RTL, in Icarus | failed checks of the self-checking bench around the plant, its number of checks, outputs unknown after reset |
+| flow | the RTL through the stock OpenROAD flow on sky130hd | worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, violations after detailed routing (with antenna nets), die and cell area, read from the flow's reports |
 
 The loop bench measures every band at vctrl 0.9 V and the band nearest 4.0 GHz across the window. A 25 ns probe with the pump off gives the open-loop frequency, fb timing and the reference buffer's delay, and vctrl is trimmed by the band's slope. The whole transistor deck then runs 105 reference cycles after the pump is enabled at 15 ns (trap, 5 ps steps, one ngspice thread), with fb 400 ps ahead of the reference at the PFD. The model's loop parameters are measured beside it and the model's discrete-time loop starts from the same error, vctrl and frequency. The reference starts two periods late, so the detector starts from a clean state.
 
