@@ -800,6 +800,11 @@ Vctrl vctrl 0 dc {vctrl}
 Vpump_en pump_en 0 dc {vdd}
 Vforce force_mid 0 dc 0
 
+* The detector's flops have two DC states, and at fast the operating point
+* landed on either with the lock flop's arbiter beside them, so the first UP
+* pulse moved ahead of the judged window. The nodeset starts them reset.
+.nodeset v(up)=0 v(dn)=0 v(up_b)={vdd} v(dn_b)={vdd}
+
 .options method=trap
 .save {names}
 .control
