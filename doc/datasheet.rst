@@ -16,7 +16,7 @@ loop. "Extracted" marks a figure of the divider configuration, which
 simulates the drawn cells alone. "Model" means the phase-domain model of
 ``haytank/model.py``, fed by block runs at the same corner and at -40, 27 and
 125 C. Unless a row says otherwise, figures come from ``.ci/run`` on a clean
-clone of commit b481a24. Rows marked open are listed in ``signoff/pending``.
+clone of commit b9a0fb1. Rows marked open are listed in ``signoff/pending``.
 
 Pins
 ----
@@ -68,7 +68,11 @@ Performance
 
 Figures are the worst over the typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V,
 125 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C) corners, with
-the oscillator rows also taken at -40 and 125 C at each corner.
+the oscillator rows also taken at -40 and 125 C at each corner. The model's
+figures at the fast corner come from ``signoff sim signoff/haytank.toml
+model --corner fast`` on commit 144e4b7, because the model bench failed at
+fast in the CI run (see "Open items"). The same run at typical and slow on
+144e4b7 gave the CI figures exactly.
 
 .. list-table::
    :header-rows: 1
@@ -79,52 +83,56 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - Source
    * - Output range
      - 3.9 to 4.1 GHz covered
-     - 3.791 to 4.149 GHz covered at every point
+     - 3.770 to 4.167 GHz covered at every point
      - vco bench, schematic
    * - Coarse band overlap
      - at least 30 %
-     - 47.6 %
+     - 46.7 %
      - vco bench, schematic
    * - Settled tank swing, least over bands and window
      - at least 0.4 V differential peak
-     - 0.501 V (slow, 125 C)
+     - 0.580 V (slow, 125 C)
      - vco bench, schematic
    * - Oscillator gain
      - 170 to 270 MHz/V (design target)
-     - 118.7 to 247.1 MHz/V, open
+     - 124.9 to 244.1 MHz/V, open
      - vco bench, schematic
    * - Coarse step, fine step
      - at most 105 MHz; 14 to 18 MHz
-     - 64 to 101 MHz; 13.8 to 20.6 MHz, open
+     - 62.9 to 98.7 MHz; 15.7 to 16.7 MHz
      - vco bench, schematic
+   * - Supply pushing at the operating band
+     - none set
+     - -116.6 to -129.8 MHz/V
+     - ``make pushing``, schematic
    * - Closed-loop bandwidth
      - 3 to 8 MHz at every operating point
-     - 3.67 to 5.55 MHz over 271 points
+     - 3.61 to 6.25 MHz over 281 points
      - model
    * - Phase margin
      - at least 50 degrees
-     - 53.1 degrees (fast, -40 C, coarse 3, fine 16, vctrl 0.45 V)
+     - 53.2 degrees (fast)
      - model
    * - Integrated jitter, 10 kHz to 100 MHz
      - at most 1.5 ps rms (stretch 1.1 ps)
-     - 0.638 ps rms (slow)
+     - 0.494 ps rms (slow)
      - model, estimate from .noise and impulse sensitivity
    * - Reference spur
      - at most -45 dBc
-     - -68.8 dBc (fast) from the pump bench, -67.9 dBc (typical) from the
+     - -68.1 dBc (fast) from the pump bench, -68.0 dBc (slow) from the
        loop's own vctrl
      - pump and loop benches with the measured Kvco, schematic
    * - Lock from cold start, band search included
      - at most 20 us
-     - 12.13 us (slow)
+     - 12.39 us (slow)
      - model with the RTL in Icarus
    * - Temperature ramps, -40 to 125 C and back in 2 ms each way
      - no loss of lock; at most 40 ps at a fine move
-     - no loss; 9.17 ps (fast)
+     - no loss; 6.81 ps (fast)
      - model with the RTL in Icarus
    * - Output duty cycle, untrimmed
      - 48 to 52 %
-     - 49.65 to 50.45 % over 60 mismatch samples
+     - 49.49 to 50.21 % over 60 mismatch samples
      - buffer bench, schematic
    * - Divider sensitivity at 4.1 GHz
      - at most 200 mV
@@ -132,21 +140,25 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - divider bench, extracted
    * - Lock, transistor loop from preset codes with fb 400 ps ahead
      - at most 50 ps over the last 20 reference cycles
-     - 22.5 ps (fast), 6.0 ps at typical
+     - 24.5 ps (fast), 11.7 ps at typical
      - loop bench, schematic, 105 cycles
    * - Model against transistors on that step
      - at most 20 % of 400 ps
-     - 10.8 % (fast)
+     - 11.0 % (slow)
      - loop bench, model and schematic
    * - Supply power in lock
      - at most 36 mW at typical (stretch 28 mW)
-     - 25.5 mW at typical (19.3 slow, 33.6 fast)
+     - 25.5 mW at typical (19.4 slow, 33.6 fast)
      - loop bench, schematic
+   * - Control logic slack and routing
+     - no negative slack at slow and fast with 5 % derate; no violation
+     - setup 2.288 ns, hold 0.106 ns, 0 violations
+     - flow bench, OpenROAD on sky130hd
    * - Area
      - none set
-     - 3416 um2 for each of the two div_cml stages and 516 um2 for cml_bias;
-       the rest is not drawn
-     - LVS of the drawn cells (``div_cml.area_um2``, ``cml_bias.area_um2``)
+     - about 0.149 mm2, of which 0.0073 mm2 drawn, 0.0327 mm2 routed and
+       the rest estimated
+     - ``make area``, GDS of the drawn cells and the routed logic
 
 Jitter budget
 -------------
@@ -158,7 +170,8 @@ noise from ``.noise`` at bias points along the cycle. Every other block's
 noise comes from ``.noise`` at its operating point and is referred to the
 output through the loop's transfer functions. The reference source is taken
 as noiseless. The table gives ps rms from 10 kHz to 100 MHz at each corner's
-own temperature (model bench in the run named above).
+own temperature (model bench in the run named above at typical and slow,
+and the ``signoff sim`` run named under Performance at fast).
 
 .. list-table::
    :header-rows: 1
@@ -170,24 +183,24 @@ own temperature (model bench in the run named above).
      - Fast
    * - Oscillator, after the loop's high-pass
      - 0.5
-     - 0.090
-     - 0.091
-     - 0.151
+     - 0.095
+     - 0.075
+     - 0.163
    * - Pump and PFD
      - 0.4
-     - 0.406
-     - 0.552
-     - 0.343
+     - 0.273
+     - 0.384
+     - 0.249
    * - Dividers and reference buffer
      - 0.3
-     - 0.203
-     - 0.280
-     - 0.158
+     - 0.206
+     - 0.281
+     - 0.162
    * - Filter resistor
      - 0.2
-     - 0.079
-     - 0.105
-     - 0.058
+     - 0.081
+     - 0.102
+     - 0.062
    * - Output buffer
      - 0.2
      - 0.019
@@ -195,24 +208,22 @@ own temperature (model bench in the run named above).
      - 0.014
    * - Bias and comparators
      - 0.1
-     - 0.072
-     - 0.064
-     - 0.097
+     - 0.052
+     - 0.032
+     - 0.090
    * - Total
      - 0.77
-     - 0.475
-     - 0.638
-     - 0.423
+     - 0.368
+     - 0.494
+     - 0.356
 
-The pump and PFD line is over its share of the budget at typical and slow
-(0.41 and 0.55 ps against 0.4). Most of it is the pump's current noise. In the
-run of commit fb55a47, with the same pump, about 0.38 ps of it at typical was
-flicker of the pump's replica sink, which reaches the up current through the
-mismatch servo. A larger replica sink or
-filtering on the servo's output would cut it. The total still meets
-both the limit and the stretch goal at every corner. The oscillator's
-free-running phase noise is -109.7 dBc/Hz at 1 MHz at typical (flicker corner
-near 2.4 MHz, mostly the tail's), and the loop removes most of it.
+The pump and PFD line is the largest, as the budget expects. The long-channel
+pump devices brought it from 0.41 and 0.55 ps to 0.27 and 0.38 ps at typical
+and slow, under its 0.4 ps share. The total meets both the limit and the
+stretch goal at every corner. The loop removes most of the oscillator's own
+phase noise, and the tail's flicker reaches the phase through the mean of the
+impulse sensitivity, which 20 kicks resolve to about 5 %, so the oscillator
+line carries about 10 % of its own size.
 
 Lock and drift
 --------------
@@ -221,19 +232,17 @@ After reset the logic settles the preset codes for 1 us, searches the coarse
 band in four count windows (9.2 us), closes the loop and acquires. The model
 runs this cold start with the RTL in Icarus, from every fine gate at 0 V and
 again from fine 16, at the worst target within 3.9 to 4.1 GHz. That target is
-found by cold starts around every place where the kept band changes (3974,
-3927 and 3922 MHz at typical, slow and fast). Lock asserts after 11.85, 12.13
-and 12.02 us, searches and any coarse correction included.
+found by cold starts around every place where the kept band changes (3960,
+4026 and 3900 MHz at typical, slow and fast). Lock asserts after 11.86, 12.39
+and 12.07 us, searches and any coarse correction included.
 
 After calibration at -40 C the die is ramped to 125 C in 2 ms and back, and
-the same is done from 125 C. Lock never drops at any corner. On the way up
-from -40 C the tracker makes one fine move at typical and slow and two at
-fast, and none on the way down from 125 C, where the drift stays within the
-comparator window. Where a ramp makes no move, a forced one-unit move at the
-corner's lowest bandwidth gives the phase figure. The largest output
-phase excursion is 8.51, 6.38 and 9.17 ps at typical, slow and fast, well
-inside 40 ps, because each unit's frequency moves over 3 to 10 us (10 to
-90 %).
+the same is done from 125 C. Lock never drops at any corner. With the MOS
+fine unit the measured drift stays inside the comparator window on every
+ramp at every corner, so the tracker makes no move. A forced one-unit move at the corner's lowest bandwidth
+gives the phase figure. The largest output phase excursion is 5.41, 3.74 and
+6.81 ps at typical, slow and fast, well inside 40 ps, because each unit's
+frequency moves over 5 to 14 us (10 to 90 %).
 
 Settling from a vctrl offset
 ----------------------------
@@ -290,13 +299,445 @@ input frequency (2.05 GHz) close to it, so the extracted stage divides from a
 smaller input. At typical and fast the extracted sensitivity is 40 and 70 mV
 and the self-oscillation 2.457 and 3.082 GHz. At 4.6 GHz, above the tank's
 range, the slow corner needs 70 mV, and the least tank swing over the bands
-(0.501 V) is 7.2 times the largest input the divider needs anywhere in 3.5 to
+(0.580 V) is 8.3 times the largest input the divider needs anywhere in 3.5 to
 4.6 GHz (``divider_band_margin``, divider bench of ``haytank.toml``).
 
-Not yet characterised
----------------------
+Mismatch
+--------
 
-The control logic has not been through the
-OpenROAD flow yet. The crossings of the corners (slow and cold, fast and hot at
-low supply, passives against transistors), mismatch of the pump, window and
-lock flop, and the closed-loop range at 3.9 and 4.1 GHz are not run yet.
+Where matching sets a row, a bench runs 20 fixed-seed mismatch samples, and
+every sample must hold. The figures are from the CI run named above
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Typical
+     - Slow
+     - Fast
+   * - Output duty cycle, buffer (48 to 52 %)
+     - 49.73 to 50.19
+     - 49.49 to 50.15
+     - 49.87 to 50.21
+   * - Pump up/down mismatch over vctrl 0.45 to 1.35 V, pump_dc (at most 5 %)
+     - 0.29 to 3.49
+     - 0.50 to 3.29
+     - 0.17 to 3.48
+   * - above asserts, rising vctrl (1.1 to 1.3 V)
+     - 1.203 to 1.219
+     - 1.142 to 1.158
+     - 1.264 to 1.278
+   * - below asserts, falling vctrl (0.5 to 0.7 V)
+     - 0.567 to 0.614
+     - 0.538 to 0.584
+     - 0.597 to 0.643
+   * - Hysteresis of above and below (10 to 25 mV)
+     - 14.3 to 16.5
+     - 13.0 to 15.6
+     - 15.1 to 17.2
+   * - Lock window: in at 100 ps, out at 200 ps, either sign, skew stepped
+     - every sample
+     - not sampled
+     - not sampled
+
+The window limits follow from the pump's window: the two-thirds and one-third
+taps move 5 % with vdd, and the thresholds must stay 50 mV inside 0.45 and
+1.35 V. The hysteresis must be at least twice the 5 mV vctrl ripple at slow
+and at most a third of the 73 mV that one fine step moves vctrl. The lock
+window is sampled at typical alone. At slow, for information, one sample of
+20 fails, because the PFD's own up-to-dn offset in that sample is 62 ps, more
+than any window between 100 and 200 ps can absorb.
+
+Range in closed loop
+--------------------
+
+``make range-loop`` runs the transistor loop with the reference at 243.75 and
+256.25 MHz (3.9 and 4.1 GHz out) at the slow and fast corners. Each run
+first fits the model's plant at that corner and runs the model's cold start
+with the RTL in Icarus, and the transistor loop then starts from the coarse
+and fine codes that calibration leaves, with the loop bench's own preset
+vctrl for that band, a 400 ps phase error and 105 reference cycles. These
+runs use ngspice's default sparse solver, because an operating point off the
+sign-off preset at the fast corner did not converge under KLU. The four runs
+were made on commit 1c10d4b (schematic with the extracted divider).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Codes from calibration
+     - Start vctrl
+     - Lock error, last 20 cycles
+     - vctrl in lock
+     - in_window
+     - Loop spur
+     - CPU
+   * - Slow, 3.9 GHz
+     - coarse 2, fine 8 (locked at 11.97 us)
+     - 0.871 V
+     - 15.2 ps
+     - 0.883 V
+     - 1
+     - -68.4 dBc
+     - 33.7 min
+   * - Slow, 4.1 GHz
+     - coarse 0, fine 8 (11.48 us)
+     - 0.907 V
+     - 9.6 ps
+     - 0.919 V
+     - 1
+     - -68.0 dBc
+     - 32.6 min
+   * - Fast, 3.9 GHz
+     - coarse 6, fine 8 (12.07 us)
+     - 1.012 V
+     - 29.5 ps
+     - 1.025 V
+     - 1
+     - -76.3 dBc
+     - 39.0 min
+   * - Fast, 4.1 GHz
+     - coarse 3, fine 8 (11.37 us)
+     - 0.936 V
+     - 21.3 ps
+     - 0.949 V
+     - 1
+     - -74.3 dBc
+     - 37.6 min
+
+Every run locks with in_window high and the lock error well inside the 50 ps
+of the lock rows. At fast and 3.9 GHz the RTL's calibration ends on band 6
+where an ideal count would pick band 5, since the clock phase of a count
+window can add a count; band 6 holds 3.9 GHz at vctrl 1.02 V. At fast the static offset
+is about -18 to -22 ps and the error still drifts by up to 26 ps over the
+last 20 cycles, as in the sign-off loop at fast. An earlier set of these runs,
+on the cells before the MOS fine unit and the pump's long-channel devices,
+also locked at slow 3.9 GHz (7.6 ps) and at fast (24.1 and 20.3 ps).
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench once, outside CI, at the
+crossings that the specification's ranges allow: ss devices at 1.71 V and
+-40 C with high resistors and capacitors (ss_cold), ff devices at 1.71 V and
+125 C with low ones (ff_hot), and tt devices at 1.8 V and 27 C with
+resistors and capacitors high (tt_rc_high) and low (tt_rc_low). The benches
+are vco, divider, pump, buffer (nominal), lockflop, pump_dc, window and
+lockwindow (nominal), and ``haytank/crossings.py`` collects them into
+``build/crossings/summary.md``. The run was made on the cells of commit
+1c10d4b (schematic with the extracted divider) and took 63 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_cold
+     - ff_hot
+     - tt_rc_high
+     - tt_rc_low
+   * - Range covered, GHz (3.9 to 4.1)
+     - 3.431 to 4.167
+     - 3.785 to 4.498
+     - 3.442 to 4.174
+     - 3.760 to 4.448
+   * - Band overlap (at least 30 %)
+     - 50.2
+     - 57.8
+     - 45.7
+     - 58.8
+   * - Fine step (-18 to -14 MHz)
+     - -16.71
+     - -15.63
+     - -16.79
+     - -15.65
+   * - Least Kvco (170 MHz/V, open)
+     - 135.3
+     - 155.4
+     - 125.6
+     - 152.4
+   * - Least swing, start-up swing (at least 0.4 V)
+     - 0.680, 0.679
+     - 0.901, 0.900
+     - 0.685, 0.684
+     - 1.074, 1.073
+   * - Divider sensitivity (at most 200 mV), band margin (at least 2)
+     - 20, 17.0
+     - 60, 10.0
+     - 20, 17.1
+     - 70, 11.9
+   * - Pump mismatch, static and after a move (at most 5 %)
+     - 0.66, 1.12
+     - 0.68, 0.46
+     - 0.34, 0.26
+     - 0.34, 0.61
+   * - Reference spur (at most -45 dBc)
+     - -73.0
+     - -69.7
+     - -82.3
+     - -76.8
+   * - Duty cycle, nominal (48 to 52 %)
+     - 50.14
+     - 50.11
+     - 50.10
+     - 50.15
+   * - Window thresholds, above and below (V)
+     - 1.147, 0.560
+     - 1.146, 0.557
+     - 1.208, 0.592
+     - 1.207, 0.591
+   * - Lock window, in at 100 ps and out at 200 ps
+     - held
+     - held
+     - held
+     - held at 1.8 V; in_window 0 at 100 ps at 1.71 V
+
+An earlier crossing run, on the oscillator with the MIM fine unit, missed
+fine_step at every crossing (down to -13.48 MHz at tt_rc_low), which the MOS
+fine unit fixed. Two blocks missed on the later cells and were mended, and
+each case is now a row at the sign-off corner nearest it. At ss_cold the pump's
+up/down mismatch read 11.0 %, because its up-current floor did not follow
+the long-channel sinks; the floor is now half the replica sink
+(``pump_mismatch_cold``). At ss_cold the lock window reached 199 ps and
+in_window alternated at 200 ps; the window resistor is now 25.5 kohm
+(``lockflop_out_200ps_cold`` and ``lockflop_out_lead_200ps_cold``, with
+``lockflop_in_100ps_hot`` and ``lockflop_in_lead_100ps_hot`` for the other
+side at the fast corner, 125 C and 1.71 V).
+
+The lockflop bench also ran each crossing at 1.71 V, because the rows for
+the hot side carry that supply. With tt devices, low resistors and
+capacitors, 1.71 V and 27 C the window closes below 100 ps and in_window
+reads 0 at 100 ps late and early. The window resistor is already set
+between the typical mismatch samples and the slow cold crossing, so this
+case stays open in ``signoff/pending`` until the window's spread over
+corners comes down. The kvco_min row is open at every crossing as at the
+sign-off corners.
+
+Supply pushing
+--------------
+
+``make pushing`` finds the operating band at each corner (the coarse code,
+fine 8 and the vctrl nearest 4.0 GHz within 0.45 to 1.35 V) and runs the
+oscillator there with every supply of the deck, the coil's centre tap
+included, 5 % low and 5 % high. Pushing is negative because the varactor
+gate biases (0.24 and 0.63 of vdd, and vdd) rise with the supply, so at a
+fixed vctrl supply ripple acts like about 0.6 to 0.7 times the same ripple
+on vctrl. The runs were made on commit 0ee304c, whose oscillator is the
+current one (vco bench, schematic with the extracted divider).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl
+     - Frequency at vdd -5 %, nominal, +5 %
+     - Pushing
+   * - Typical
+     - 2, 0.701 V
+     - 4.0110, 4.0003, 3.9900 GHz
+     - -116.6 MHz/V
+   * - Slow
+     - 1, 0.924 V
+     - 4.0117, 4.0001, 3.9895 GHz
+     - -129.8 MHz/V
+   * - Fast
+     - 4, 0.818 V
+     - 4.0128, 4.0005, 3.9892 GHz
+     - -125.2 MHz/V
+
+Power by block
+--------------
+
+``make power`` gives every block instance of ``cells/pll_top.spice`` its own
+supply and ammeter and runs the whole transistor loop from the loop bench's
+preset band and vctrl for 40 reference cycles, measuring over the last 20.
+The blocks add up to the single-supply power of the same run within 1e-10 %.
+The runs were made on commit 1c10d4b (schematic with the extracted divider).
+The oscillator's core current flows through the coil's centre tap, so it is
+given on that line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Typical (mW)
+     - Slow (mW)
+     - Fast (mW)
+   * - outbuf
+     - 11.38
+     - 8.66
+     - 14.93
+   * - vco core, through the coil's centre tap
+     - 8.09
+     - 6.11
+     - 10.61
+   * - vco, its own vdd (fine-gate slewing)
+     - 0.02
+     - 0.02
+     - 0.03
+   * - div_cml, first stage
+     - 2.89
+     - 2.13
+     - 3.90
+   * - div_cml, second stage
+     - 1.46
+     - 1.08
+     - 1.99
+   * - pump
+     - 0.66
+     - 0.53
+     - 0.86
+   * - bias
+     - 0.34
+     - 0.26
+     - 0.45
+   * - cml2cmos
+     - 0.20
+     - 0.18
+     - 0.26
+   * - cml_bias
+     - 0.17
+     - 0.13
+     - 0.22
+   * - pfd
+     - 0.12
+     - 0.11
+     - 0.13
+   * - refbuf
+     - 0.07
+     - 0.06
+     - 0.09
+   * - div_tspc, six
+     - 0.11
+     - 0.10
+     - 0.12
+   * - lock_flop
+     - 0.05
+     - 0.05
+     - 0.05
+   * - window_cmp
+     - 0.03
+     - 0.02
+     - 0.04
+   * - Sum
+     - 25.60
+     - 19.43
+     - 33.67
+
+The control logic is not in the deck; the architecture budgets about 0.3 mW
+for it at 62.5 MHz. Against the architecture's table the oscillator core
+draws about 4.5 mA (3.0 budgeted) and the buffer about 6.3 mA (6.5).
+
+Area
+----
+
+The two CML divider stages (one ``div_cml`` cell used twice) and their bias
+are measured from their GDS, and the control logic from its routed block.
+Every other block is estimated by ``make area`` (``haytank/area.py``) from
+its schematic's devices, with transistors, resistors and standard cells
+taken at 8.81 times their area and MIM plates at 1.20 times, the two factors
+that reproduce both drawn cells. Resistors share the transistors' factor, so
+the estimate is likely high for blocks with long resistors (the vco's bias
+and grounding resistors hold 4160 um2 of the 5583 um2 of resistor). The coil
+is outside the IP and is not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - vco
+     - 70725
+     - estimated
+   * - outbuf
+     - 11127
+     - estimated
+   * - loop_filter
+     - 10138
+     - estimated
+   * - pump
+     - 8474
+     - estimated
+   * - div_cml, two stages
+     - 6832 (3416 each, 33.2 by 102.8 um)
+     - drawn
+   * - bias
+     - 3727
+     - estimated
+   * - window_cmp
+     - 1820
+     - estimated
+   * - pfd
+     - 755
+     - estimated
+   * - refbuf
+     - 535
+     - estimated
+   * - cml_bias
+     - 516 (22.0 by 23.4 um)
+     - drawn
+   * - cml2cmos
+     - 500
+     - estimated
+   * - div_tspc, six
+     - 350
+     - estimated
+   * - lock_flop
+     - 338
+     - estimated
+   * - Control logic (pll_logic)
+     - 32705 (180.8 by 180.8 um die)
+     - routed, OpenROAD flow
+   * - IP
+     - 148542
+     - sum
+
+Control logic
+-------------
+
+The control logic (``pll_logic``) goes through the kit's stock OpenROAD flow
+on sky130hd with ``flow/run.sh``, at the slow and fast Liberty corners with a
+5 % derate. The flow bench of the run named above reads its reports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Worst setup slack, slow and fast
+     - at least 0 ns
+     - 2.288 ns (slow), 4.881 ns (fast)
+   * - Worst hold slack, slow and fast
+     - at least 0 ns
+     - 0.271 ns (slow), 0.106 ns (fast)
+   * - Violations after detailed routing, antenna nets included
+     - 0
+     - 0, with no antenna net
+   * - Die
+     - none set
+     - 180.8 by 180.8 um, 1656 cells (182 flops, 390 taps), 12127 um2 of cells
+
+``doc/logic.rst`` describes the constraints and the floorplan, and
+``doc/logic_layout.png`` shows the routed block.
+
+Open items
+----------
+
+``signoff/pending`` lists what is not met. The least oscillator gain
+(``kvco_min``) is 124.9 MHz/V at the slow corner's lowest band against the
+architecture's 170 MHz/V; three attempts are recorded with the row, and the
+model judges the loop at the measured gain of every operating point, where
+bandwidth and margin hold. The lock window at tt devices, low passives and
+1.71 V is the crossing miss described above. The half-rate second output is
+later work and is not built.
+
+The CI run named above ended SIGNOFF FAIL on ``signoff/haytank.toml`` for
+three reasons. The model bench failed at fast in its noise estimate, which
+the nodeset of commit 144e4b7 fixes (its run at fast is the one quoted under
+Performance). Because of that, phase_margin already failed without the
+circuit-model fault, so the fault could not be judged. And the kvco_min row's
+attempt records were written as text rather than files, which they now are.
+The whole of ``.ci/run`` has not been run again since, and its CPU time, 258.7
+CPU-minutes against the limit of 200, is over budget (see the README).

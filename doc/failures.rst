@@ -625,6 +625,15 @@ Oscillator jitter moved with the lock point
    the impulse sensitivity, which 20 kicks resolve to about 5 %, so the
    oscillator and bias-through-tail lines carry about 10 % of their own size.
 
+Detector noise deck started in the wrong state at fast
+   In the CI run of commit b9a0fb1 the model bench failed at fast ("up pump
+   gate: no edge after 2e-09 s"). The detector's flops have two DC states,
+   and with the arbiter lock flop beside them gmin stepping failed and the
+   operating point came out with UP set, so the only UP pulse of the run came
+   before the judged window. A nodeset on up, dn, up_b and dn_b starts the
+   flops reset. The model bench at typical and slow gives the same figures
+   with it, and at fast it runs through.
+
 Area estimate
 -------------
 

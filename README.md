@@ -22,58 +22,66 @@ The phase-domain model (`haytank/model.py`) measures the blocks at the corner an
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit b481a24; the commits after it change only documents and the wording of `signoff/pending`. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
+Figures come from `.ci/run` on a clean clone of commit b9a0fb1, except where a line names another run. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
+
+That CI run did not pass. `signoff/divider.toml` ended SIGNOFF PASS, but in `signoff/haytank.toml` the model bench failed at the fast corner: the detector's flops in its noise deck settled at DC in a state where the first UP pulse came before the judged window ("up pump gate: no edge after 2e-09 s"), so every model row at fast had no figure. A nodeset that starts the flops reset now fixes it (`haytank/noise.py`), and the model's fast figures below come from `signoff sim signoff/haytank.toml model --corner fast` on that fix (commit 144e4b7), whose runs at typical and slow gave the CI figures exactly. Two more failures followed. Because phase_margin already failed at fast, the circuit-model fault could not be judged, and the kvco_min row's `out_of_reach` held its three attempt records as text where signoff reads files; the records are now files in `doc/attempts/`. The whole of `.ci/run` has not yet been run again on these fixes, so the last commit is not shown green by a clean-clone run.
 
 | Row (limit) | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Range, lowest frequency reached (at most 3.9 GHz) | 3.614 | 3.442 | 3.791 | vco, schematic, extracted divider |
-| Range, highest frequency reached (at least 4.1 GHz) | 4.309 | 4.149 | 4.469 | vco, schematic, extracted divider |
-| Adjacent band overlap (at least 30 %) | 51.8 | 47.6 | 56.4 | vco, schematic, extracted divider |
-| Closed-loop bandwidth over every operating point (3 to 8 MHz) | 3.67 to 5.50 | 3.71 to 5.10 | 3.68 to 5.55 | model, blocks with extracted divider |
-| Phase margin, least over every operating point (at least 50 deg) | 54.8 | 55.9 | 53.1 | model, blocks with extracted divider |
-| Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps; stretch 1.1) | 0.475 | 0.638 | 0.423 | model, estimate, extracted divider |
-| Lock from cold start at the worst target (at most 20 us) | 11.85 | 12.13 | 12.02 | model with the RTL |
+| Range, lowest frequency reached (at most 3.9 GHz) | 3.611 | 3.452 | 3.770 | vco, schematic, extracted divider |
+| Range, highest frequency reached (at least 4.1 GHz) | 4.298 | 4.167 | 4.436 | vco, schematic, extracted divider |
+| Adjacent band overlap (at least 30 %) | 51.2 | 46.7 | 56.0 | vco, schematic, extracted divider |
+| Closed-loop bandwidth over every operating point (3 to 8 MHz) | 3.85 to 5.91 | 3.98 to 6.25 | 3.61 to 5.67 | model, blocks with extracted divider |
+| Phase margin, least over every operating point (at least 50 deg) | 54.4 | 54.2 | 53.2 | model, blocks with extracted divider |
+| Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps; stretch 1.1) | 0.368 | 0.494 | 0.356 | model, estimate, extracted divider |
+| Lock from cold start at the worst target (at most 20 us) | 11.86 | 12.39 | 12.07 | model with the RTL |
 | Losses of lock over the temperature ramps (0) | 0 | 0 | 0 | model with the RTL |
-| Phase excursion at a fine-bank move (at most 40 ps) | 8.51 | 6.38 | 9.17 | model with the RTL |
-| Reference spur, pump bench (at most -45 dBc) | -79.4 | -73.4 | -68.8 | pump, schematic, with the measured Kvco (extracted divider) |
-| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.85 to 50.38 | 49.65 to 50.45 | 49.96 to 50.33 | buffer, schematic, extracted divider |
+| Phase excursion at a fine-bank move (at most 40 ps) | 5.41 | 3.74 | 6.81 | model with the RTL |
+| Reference spur, pump bench (at most -45 dBc) | -79.1 | -74.3 | -68.1 | pump, schematic, with the measured Kvco (extracted divider) |
+| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.73 to 50.19 | 49.49 to 50.15 | 49.87 to 50.21 | buffer, schematic, extracted divider |
 | Divider sensitivity at 4.1 GHz (at most 200 mV) | 40 | 20 | 70 | divider, extracted (both configurations) |
 | Divider self-oscillation, first stage (stretch, GHz) | 2.457 | 1.913 | 3.082 | divider, extracted |
-| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 6.0 | 7.6 | 22.5 | loop, schematic, extracted divider |
-| Model against transistors on the 400 ps step (at most 20 %) | 7.8 | 8.0 | 10.8 | loop, model and schematic, extracted divider |
-| Supply power in lock (at most 36 mW at typical; stretch 28 mW) | 25.5 | 19.3 | 33.6 | loop, schematic, extracted divider |
+| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 11.7 | 10.2 | 24.5 | loop, schematic, extracted divider |
+| Model against transistors on the 400 ps step (at most 20 %) | 7.6 | 11.0 | 11.0 | loop, model and schematic, extracted divider |
+| Supply power in lock (at most 36 mW at typical; stretch 28 mW) | 25.5 | 19.4 | 33.6 | loop, schematic, extracted divider |
 | Logic bench failures, of 221 checks (0) | 0 | | | logic, RTL in Icarus |
 | Outputs unknown after reset (0) | 0 | | | logic, RTL in Icarus |
-| Flow slack and routing | open | | | flow, not built |
+| Worst setup and hold slack at slow and fast, 5 % derate (at least 0 ns) | 2.288 and 0.106 | | | flow, OpenROAD on sky130hd |
+| Violations after detailed routing (0) | 0 | | | flow, OpenROAD on sky130hd |
 
-The bandwidth rows judge 97, 64 and 110 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C. The least margin is at fast, -40 C, coarse 3, fine 16 and vctrl 0.45 V, and the least bandwidth at typical, -40 C, coarse 6, fine 0 and vctrl 1.35 V (Kvco 152 MHz/V).
+The bandwidth rows judge 102, 70 and 109 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C.
 
-The project's own rows guard the findings of the design review. They hold at every corner except where noted.
+The project's own rows guard the findings of the design review, the crossings and the mismatch runs. They hold at every corner except where noted.
 
 | Own row (limit) | Worst figure | Run |
 |---|---|---|
-| Least settled swing over bands and window (at least 0.4 V) | 0.501 V (slow, 125 C) | vco |
-| Slowest band at 0.45 V grown from a 50 uA kick (at least 0.4 V) | 0.501 V (slow, 125 C) | vco |
-| Fine-unit transition on and off, quasi-static (at least 2 us) | 2.99 us (fast) | vco |
-| Fine-unit transition with force_mid high (at most 1 us) | 0.50 us (slow, 125 C) | vco |
-| Fine step, signed (-18 to -14 MHz) | -20.56 MHz (slow, -40 C) and -13.78 MHz (fast), open | vco |
-| Coarse step, signed (-105 to -30 MHz) | -100.8 and -64.2 MHz | vco |
-| Kvco over bands and window (170 to 270 MHz/V) | 118.7 (slow, 125 C), open, and 247.1 (fast) | vco |
-| Pair and tail stress (at most 1.98 V) | 1.47 V (fast, -40 C) | vco |
-| Pump up/down mismatch over vctrl 0.45 to 1.35 V (at most 5 %) | 2.58 % (fast) | pump |
-| Pump mismatch 200 ns after vctrl crosses the window in 100 ns (at most 5 %) | 2.63 % (slow) | pump |
-| Dump to vctrl between pulses after the same move (at most 50 mV) | 26.3 mV (fast) | pump |
+| Least settled swing over bands and window (at least 0.4 V) | 0.580 V (slow, 125 C) | vco |
+| Slowest band at 0.45 V grown from a 50 uA kick (at least 0.4 V) | 0.580 V (slow, 125 C) | vco |
+| Fine-unit transition on and off, quasi-static (at least 2 us) | 5.41 us (fast) | vco |
+| Fine-unit transition with force_mid high (at most 1 us) | 0.72 us (slow, 125 C) | vco |
+| Fine step, signed (-18 to -14 MHz) | -16.71 and -15.74 MHz | vco |
+| Coarse step, signed (-105 to -30 MHz) | -98.7 and -62.9 MHz | vco |
+| Kvco over bands and window (170 to 270 MHz/V) | 124.9 (slow, 125 C), open, and 244.1 (slow, -40 C) | vco |
+| Pair and tail stress (at most 1.98 V) | 1.53 V (fast) | vco |
+| Pump up/down mismatch over vctrl 0.45 to 1.35 V (at most 5 %) | 0.53 % (fast) | pump |
+| The same, 20 fixed-seed mismatch samples a corner (at most 5 %) | 3.49 % (typical) | pump_dc |
+| The same at the slow corner at -40 C (at most 5 %) | 0.66 % | pump_dc |
+| Pump mismatch 200 ns after vctrl crosses the window in 100 ns (at most 5 %) | 1.05 % (fast) | pump |
+| Dump to vctrl between pulses after the same move (at most 50 mV) | 26.6 mV (fast) | pump |
 | PFD pulse with aligned inputs (at most 0.8 ns) | 0.44 ns (slow) | pump |
-| Reference spur from the loop's own vctrl (at most -45 dBc) | -67.9 dBc (typical) | loop |
-| Least tank swing over the largest divider input needed (at least 2) | 7.16 (slow) | divider, extracted divider |
-| in_window at 0 and 100 ps of skew, either sign (1) | 1 | lockflop |
-| in_window at 200 ps of skew, either sign (0) | 0 | lockflop |
+| Window thresholds under 20 mismatch samples, above 1.1 to 1.3 V and below 0.5 to 0.7 V | above 1.127 to 1.278 V, below 0.538 to 0.661 V | window |
+| Window hysteresis under 20 mismatch samples (10 to 25 mV) | 12.98 to 17.20 mV | window |
+| Reference spur from the loop's own vctrl (at most -45 dBc) | -68.0 dBc (slow) | loop |
+| Least tank swing over the largest divider input needed (at least 2) | 8.28 (slow) | divider, extracted divider |
+| in_window at 0 and 100 ps of skew, either sign (1) | 1, also at fast 125 C 1.71 V | lockflop |
+| in_window at 200 ps of skew, either sign (0) | 0, also at slow -40 C | lockflop |
+| in_window stepped 100, 200, -100, -200 ps, 20 mismatch samples at typical | 1, 0, 1, 0 in every sample | lockwindow |
 | Checks made by the logic bench (at least 200) | 221 | logic |
 | Latch output capacitance, master_p against master_n and out_p against out_n (at most 2 %) | 0.27 % | symmetry, extracted |
 
-Three planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `phase_margin`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct` (7.86 % in the fault run of that CI run).
+Four planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `phase_margin`, `tests/faults/fault_circuit.patch` puts the above comparator's reference on the lower ladder tap and fails `window_above_rising`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct`.
 
-The Kvco and fine-step rows are design targets of the plan that the oscillator misses. Kvco grows roughly as the cube of frequency across eight binary bands, and the fine unit follows the MIM's own corner spread of +18 and -16 %, made worse at the fast corner by its larger swing. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source and the lock and drift behaviour.
+The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
 
 ![Tuning curves](doc/tuning_curves.png)
 ![Lock transient](doc/lock_transient.png)
@@ -135,23 +143,25 @@ The logic bench closes the RTL around the plant of each corner in `tests/cases/p
 
 `doc/divider_layout.png` is drawn by `layout/plot.py` from the GDS (`make layout-plot`). The areas are signoff's `div_cml.area_um2` and `cml_bias.area_um2`.
 
+The control logic is placed and routed by the stock OpenROAD flow (`flow/run.sh`) into a 180.8 by 180.8 um block of 1656 cells; `doc/logic.rst` gives its constraints and floorplan. `doc/logic_layout.png` is drawn by `flow/plot.py` from the flow's GDS (`make logic-layout`). The rest of the IP is not drawn, and `make area` estimates it from the schematics' devices (about 0.149 mm2 with the drawn and routed parts, in the datasheet).
+
+![Logic layout](doc/logic_layout.png)
+
 ## Run times
 
-CPU times below are from the CI run named above (8 cores, the two configurations and their benches side by side). The whole of .ci/run took 36.4 minutes of wall time and 184.6 CPU-minutes (user plus sys), against an aim of 30 minutes and a limit of 200 CPU-minutes. `signoff/haytank.toml` took 35.5 minutes and 177.1 CPU-minutes, `signoff/divider.toml` 3.6 minutes and 6.4 CPU-minutes.
+CPU times below are from the CI run named above (8 cores, the two configurations and their benches side by side). The whole of `.ci/run` took 57.5 minutes of wall time and 258.7 CPU-minutes (user plus sys). NOT MET: the limit is 200 CPU-minutes, and the aim 30 minutes of wall time. `signoff/haytank.toml` took 56.1 minutes and 246.9 CPU-minutes, `signoff/divider.toml` 7.0 minutes and 10.2 CPU-minutes.
 
 | Bench | Typical | Slow | Fast | Budget |
 |---|---|---|---|---|
-| vco (each corner at -40 and 125 C) | 4.49 and 4.06 | 4.51 and 3.94 | 4.91 and 4.28 | 24 in all |
-| pump | 3.66 | 3.62 | 4.46 | 15 in all |
-| divider, in `haytank.toml` | 3.03 | 3.11 | 3.80 | 18 in all, both configurations |
-| divider, in `divider.toml` (slow with the bare schematic) | 1.86 | 2.14 | 2.11 | |
-| buffer, 20 samples a corner | 9.2 | | | 20 in all |
-| loop (of which set-up) | 14.38 (1.72) | 13.89 (1.76) | 16.19 (2.02) | 16 a corner |
-| model (of which block measurements) | 9.65 (5.86) | 8.89 (4.97) | 10.40 (6.11) | 8 a corner |
-| model fault, model bench at every corner | 10.3 | 9.51 | 10.9 | 26 in all faults |
-| drawn checks and layout fault (`divider.toml`) | about 0.5 | | | 7 |
-| unit tests, lint, synthesis, layout script and set-up | about 1.0 | | | 4 |
+| vco (each corner at -40 and 125 C) | 6.60 and 6.11 | 6.71 and 6.16 | 7.27 and 6.47 | 24 in all |
+| pump | 6.18 | 5.99 | 7.17 | 15 in all |
+| divider, in `haytank.toml` | 4.13 | 3.95 | 4.63 | 18 in all, both configurations |
+| loop (of which set-up) | 21.85 (2.29) | 20.07 (2.36) | 23.53 (2.83) | 16 a corner |
+| model (of which block measurements) | 14.5 (7.98) | 13.8 (6.87) | failed after 9.16 of measurements | 8 a corner |
+| flow | 6.91 | | | 8 |
 
-The vco, pump, divider, model, loop and model-fault figures are the `cpu_min` that each bench printed in that run. The buffer figure is from a `signoff sim` run of the same commit at typical made afterwards on an idle machine, timed with the shell; the buffer's slow and fast runs, the lockflop (about 0.7 a corner before the layout), the logic bench and its fault are the 23.6 CPU-minutes of `haytank.toml` that no bench printed. The drawn checks took 16 s (DRC), 1 s (LVS) and 1 s (extraction) of wall time, and the layout fault 4.5 s.
+The vco, pump, divider, loop, model and flow figures are the `cpu_min` that each bench printed in that run. The buffer (60 samples), pump_dc (61 runs), window (60), lockwindow (20), lockflop (5), logic, the four faults and the unit tests are the rest of the 246.9 CPU-minutes of `haytank.toml`, which no bench printed one by one; the faults took 947 s of wall time.
 
-Drawing the divider moved several benches. Magic writes every finger as its own transistor, and every bench whose deck holds the two CML stages pays for the extra devices: the buffer went from 6.9 to 9.2 CPU-minutes at typical, the loop at fast from 14.8 to 16.2, and the divider bench from 2.3 to 3.0 at typical. With the first layout (82 extracted devices in `div_cml`) the loop took 19.3 at slow; the redrawn one has 46. The budget lines still missed are the model bench (by up to 2.4 a corner), the vco bench (26.2 against 24), the buffer (about 27 against 20), the loop at fast (by 0.19) and the wall time (6.4 minutes over the 30-minute aim); the whole stays within the 200 CPU-minute limit. CPU times move with the machine's load. A second clean-clone run, of commit d22ca64 (the same netlists and benches; only the layout script's via helpers were refactored, and every polygon is unchanged), took 41.0 minutes and 213.1 CPU-minutes with nothing else running on the machine, which is over the 200 CPU-minute limit. Every bench's printed CPU time rose by 15 to 25 % in that run (loop 16.0, 15.3 and 17.7 a corner, model 12.0, 11.0 and 12.9, vco 31.0 in all) while every row figure stayed the same. A third run, of commit e83a895 (which changes only this README), took 36.4 minutes and 187.9 CPU-minutes. The margin under 200 CPU-minutes is therefore not held from run to run, and the CPU time must come down before the flow's budget is added. `doc/failures.rst` records the three attempts on the model bench's measurements. Outside CI, `make settle` took 18.3 CPU-minutes, and `make behavioural` took 9.2 with a lock error of 19.1 ps at typical (behavioural oscillator and divider), both before the divider was drawn.
+Every bench costs more than in the previous CI run, of commit b481a24 (184.6 CPU-minutes in all). Part of it is the design: the MOS fine unit adds 16 transistors to the oscillator and the arbiter lock flop 26 to the loop, which a 60 ns slice of the slow loop put at about 8 and 6 % each. Most of it is not. The same runs cost far more CPU time on this machine than they did on the earlier day: the unchanged model bench took 8.2 and later 12.1 CPU-minutes at typical in one hour, and the loop bench at slow took 13.9 CPU-minutes in the b481a24 run against 20.1 here. The cuts that went in (model oscillator runs 30 % shorter, buffer runs at a third of their cost, vco runs 23 % cheaper side by side on the same load) were measured against the old code on the same load. The 200 CPU-minute limit is not held on this machine as it runs now, and with a fault rerunning the model bench at every corner a 2-core machine would need about 130 minutes, over the 120-minute cut. The loop (65 in all against 48) and the model with its fault (about 85 against 48) are where it has to come from.
+
+Outside CI, `make crossings` took 63.6 CPU-minutes, `make range-loop` 32.6 to 39.0 a run (139 in all, with the sparse solver), `make power` 10.1 to 11.9 a corner, and `make pushing` 4.4 to 4.9 a corner. Earlier, `make settle` took 18.3 CPU-minutes and `make behavioural` 9.2 with a lock error of 19.1 ps at typical (behavioural oscillator and divider), both before the divider was drawn.
