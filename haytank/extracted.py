@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -119,6 +120,8 @@ def entry(arguments):
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.4f}")
     return 0
 
 

@@ -9,7 +9,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from haytank import closed_loop, plant as plant_model
+from haytank import closed_loop, plant as plant_model, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "logic"
@@ -340,6 +340,7 @@ def main():
     print(f"checks = {checks}")
     print(f"reset_unknowns = {unknowns}")
     print(f"reset_checks = {reset_checks}")
+    print(f"cpu_min = {spice.cpu_minutes():.3f}")
     for error in errors:
         print(f"logic bench: {error}", file=sys.stderr)
     return 1 if errors else 0

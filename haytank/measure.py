@@ -1,5 +1,6 @@
 """Edge, frequency, phase, power and spectrum measurements on simulated waveforms."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -160,3 +161,50 @@ def spur_dbc(time, value, carrier, offset, start=0.0):
         raise MeasureError(f"no carrier at {carrier:g} Hz")
     side = max(tone(carrier + offset), tone(carrier - offset))
     return float(20 * np.log10(side / main))
+
+
+# Tones over whole cycles
+
+def uniform(time, value, start, stop, points):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two or more points")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("waveform holds a non-finite value")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def periodic_part(time, value, frequency, start, cycles):
+    """Samples over whole cycles less the drift from the first cycle's mean to the last one's."""
+    if cycles < 2:
+        raise MeasureError("at least two whole cycles are needed")
+    points = 64 * cycles
+    grid, samples = uniform(time, value, start, start + cycles / frequency, points)
+    first = samples[:64].mean()
+    last = samples[-64:].mean()
+    slope = (last - first) * frequency / (cycles - 1)
+    return grid, samples - slope * (grid - start)
+
+
+def ripple_peak_to_peak(time, value, frequency, start, cycles):
+    """Peak-to-peak over whole cycles, drift taken out."""
+    _, residue = periodic_part(time, value, frequency, start, cycles)
+    return float(residue.max() - residue.min())
+
+
+def tone_amplitude(time, value, frequency, start, cycles):
+    """Peak amplitude of the tone at frequency over whole cycles, drift taken out."""
+    grid, residue = periodic_part(time, value, frequency, start, cycles)
+    phasor = np.exp(-2j * np.pi * frequency * (grid - start))
+    return float(2 * abs(np.mean(residue * phasor)))
+
+
+def reference_spur_dbc(kvco_hz_per_volt, amplitude_volt, reference_hz=250e6):
+    """Narrowband FM sideband of a sinusoidal vctrl ripple at the reference frequency."""
+    if kvco_hz_per_volt <= 0 or amplitude_volt <= 0 or reference_hz <= 0:
+        raise MeasureError("gain, ripple and reference must be positive")
+    return 20 * math.log10(kvco_hz_per_volt * amplitude_volt / (2 * reference_hz))

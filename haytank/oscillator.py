@@ -1,4 +1,4 @@
-"""Oscillator runs shared by the benches: bands over codes and vctrl, start-up, and the preset band."""
+"""Oscillator runs shared by the benches: bands over codes and vctrl, start-up, the preset band and unit slew."""
 
 import math
 
@@ -10,6 +10,7 @@ from haytank.measure import MeasureError
 WINDOW = (0.45, 1.35)
 VCTRL_POINTS = (0.45, 0.675, 0.9, 1.125, 1.35)
 FINE_UNIT = 8
+GATE_POINTS = (0.0, 0.35, 0.45, 0.55, 0.65, 0.75, 0.9, 1.1, 1.4)
 
 # oscillator runs: settle after the kick, then measure
 SETTLE = 3e-9
@@ -36,6 +37,10 @@ START_GROWTH = 10
 # vctrl ramp across the measurement window, for its capacitance
 RAMP = 0.02
 SLOPE = RAMP / (STOP - SETTLE)
+
+# slew-path transient, oscillator idle
+EVENTS = {"on": 1e-6, "off": 31e-6, "force": 61e-6, "forced_on": 62e-6, "forced_off": 64e-6}
+SLEW_STOP = 66e-6
 
 SAVED = (
     "v(tank_p) v(tank_n) i(vdd_source) i(vramp) v(xdut.source_p) v(xdut.source_n) v(xdut.tail) v(xdut.tail_gate)"
@@ -330,3 +335,76 @@ def band_runs(header, netlist, folder, vctrl_points, fine=8, coarses=range(8), t
         table[(coarse, vctrl)] = result["frequency"]
         details[(coarse, vctrl)] = result
     return table, details
+
+
+# Fine-unit slew
+
+def transition_time(time, value):
+    """10 to 90% time of a step from the first value to the last."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 3 or time.shape != value.shape:
+        raise MeasureError("a transition needs three or more matching points")
+    start, end = value[0], value[-1]
+    if abs(end - start) < 1e-12 * max(abs(start), abs(end), 1.0):
+        raise MeasureError("the value does not move")
+    edge = "rise" if end > start else "fall"
+    ten = measure.crossings(time, value, start + 0.1 * (end - start), edge)
+    ninety = measure.crossings(time, value, start + 0.9 * (end - start), edge)
+    if ten.size == 0 or ninety.size == 0:
+        raise MeasureError("the transition does not pass 10% and 90%")
+    return ninety[-1] - ten[0]
+
+
+def slew_deck(header, netlist, vdd):
+    def steps(times):
+        points = ["0 0"]
+        level = 0.0
+        for moment in times:
+            points.append(f"{moment} {level}")
+            level = vdd - level
+            points.append(f"{moment + 100e-12} {level}")
+        return " ".join(points)
+
+    unit = f"fine{FINE_UNIT}"
+    fine_edges = [EVENTS["on"], EVENTS["off"], EVENTS["forced_on"], EVENTS["forced_off"]]
+    lines = ["* vco fine-unit slew", circuit(header, netlist, vdd, driven=(unit, "force_mid"))]
+    lines.append("* the tank is damped so the oscillator stays idle under large steps")
+    lines.append("Rdamp tank_p tank_n 20")
+    lines.append("* unit pin and force_mid driven through 1 kohm")
+    lines.append(f"Vunit unit_step 0 pwl({steps(fine_edges)})")
+    lines.append(f"Runit unit_step {unit}_drive 1k")
+    lines.append(f"Vforcestep force_step 0 pwl({steps([EVENTS['force']])})")
+    lines.append("Rforcestep force_step force_mid_drive 1k")
+    lines += [".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += codes(vdd, 4, 8)
+    lines.append(f"tran 10n {SLEW_STOP} 0 20n")
+    lines.append(f"wrdata slew.txt v(xdut.{unit}_gate) v({unit}) v(force_mid)")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def unit_transitions(folder, gates, curve, vdd):
+    """Quasi-static 10 to 90% frequency transitions of the unit: f(t) = f(gate(t)).
+
+    A 4 GHz oscillator cannot be run for tens of microseconds, so the gate
+    voltage comes from the idle slew transient and the frequency from short
+    runs with the gate held, combined point by point.
+    """
+    table = measure.read_table(folder / "slew.txt", ["time", f"v(xdut.fine{FINE_UNIT}_gate)"])
+    time, gate = table["time"], table[f"v(xdut.fine{FINE_UNIT}_gate)"]
+    order = np.argsort(gates)
+    frequency = np.interp(gate, gates[order], curve[order])
+    bounds = [
+        ("on", EVENTS["on"], EVENTS["off"], vdd),
+        ("off", EVENTS["off"], EVENTS["force"], 0.0),
+        ("forced_on", EVENTS["forced_on"], EVENTS["forced_off"], vdd),
+        ("forced_off", EVENTS["forced_off"], SLEW_STOP, 0.0),
+    ]
+    times = {}
+    for name, start, stop, settled in bounds:
+        inside = (time >= start) & (time <= stop)
+        if abs(gate[inside][-1] - settled) > 0.05 * vdd:
+            raise MeasureError(f"the gate has not settled by the end of the {name} interval")
+        times[name] = transition_time(time[inside], frequency[inside])
+    return times

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haytank import loop_bench, measure, oscillator, spice
+from haytank import loop_deck, measure, oscillator, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_FILE = ROOT / "cells" / "pll_top.spice"
@@ -140,8 +140,8 @@ def supply_deck(text, split_file, nodes):
     text = replace_once(text, f"clk_count vdd 0 {TOP}\n", f"clk_count vdd 0\n+ {' '.join(nodes.values())} {SPLIT}\n")
     meters = "\n".join(f"{ammeter(node)} vdd {node} 0" for node in every)
     text = replace_once(text, COIL_LINE, f"xcoil tank_p tank_n {COIL_NODE} 0 coil\n\n* block supplies\n{meters}")
-    text = replace_once(text, f".save {loop_bench.SAVED}", f".save {loop_bench.SAVED} {currents}")
-    return replace_once(text, f"wrdata loop.txt {loop_bench.SAVED}", f"wrdata loop.txt {loop_bench.SAVED} {currents}")
+    text = replace_once(text, f".save {loop_deck.SAVED}", f".save {loop_deck.SAVED} {currents}")
+    return replace_once(text, f"wrdata loop.txt {loop_deck.SAVED}", f"wrdata loop.txt {loop_deck.SAVED} {currents}")
 
 
 # Figures
@@ -185,24 +185,24 @@ def main():
     split_file.write_text(f"* Written by haytank/power_bench.py from cells/pll_top.spice\n{split_text}")
 
     # Preset band and lock point, as in the loop bench
-    bands, _ = loop_bench.preset_band(header, netlist, folder / "bands")
+    bands, _ = loop_deck.preset_band(header, netlist, folder / "bands")
     coarse, vctrl = oscillator.preset(bands)
     top = {"name": TOP, "coarse": coarse}
-    found = loop_bench.probe(header, netlist, folder / "probe", top, vdd, vctrl)
-    trim = (loop_bench.TARGET_HZ - found["frequency"]) / loop_bench.slope_at(bands, coarse, vctrl)
+    found = loop_deck.probe(header, netlist, folder / "probe", top, vdd, vctrl)
+    trim = (loop_deck.TARGET_HZ - found["frequency"]) / loop_deck.slope_at(bands, coarse, vctrl)
     vctrl = float(np.clip(vctrl + trim, *oscillator.WINDOW))
-    fb_edge = loop_bench.moved_edge(found["fb"], found["origin"], found["frequency"], loop_bench.TARGET_HZ)
-    ref_delay = loop_bench.reference_delay(fb_edge, found["buffer_delay"], phase_error=0.0)
+    fb_edge = loop_deck.moved_edge(found["fb"], found["origin"], found["frequency"], loop_deck.TARGET_HZ)
+    ref_delay = loop_deck.reference_delay(fb_edge, found["buffer_delay"], phase_error=0.0)
     figures["preset_coarse"] = coarse
     figures["start_vctrl_v"] = vctrl
 
     # Loop from lock, ammeters on every block
-    stop_ns = loop_bench.ENABLE_NS + (RUN_CYCLES + 1) * loop_bench.REFERENCE_PERIOD * 1e9
-    text = loop_bench.deck(header, netlist, top, vdd, vctrl, coarse, ref_delay, stop_ns, loop_bench.ENABLE_NS)
+    stop_ns = loop_deck.ENABLE_NS + (RUN_CYCLES + 1) * loop_deck.REFERENCE_PERIOD * 1e9
+    text = loop_deck.deck(header, netlist, top, vdd, vctrl, coarse, ref_delay, stop_ns, loop_deck.ENABLE_NS)
     spice.run(supply_deck(text, split_file, nodes), folder / "loop", "loop")
     table = measure.read_table(folder / "loop" / "loop.txt", ["time", "v(xtop.ref)", "v(xtop.fb)", "i(vdd)"])
 
-    lock, ref, _ = loop_bench.lock_figures(table, vdd, RUN_CYCLES)
+    lock, ref, _ = loop_deck.lock_figures(table, vdd, RUN_CYCLES)
     start, stop = whole_cycles(ref, MEASURE_CYCLES)
     powers, added, total = block_powers(table, [*nodes.values(), COIL_NODE], vdd, start, stop)
     figures["lock_error_ps"] = lock["lock_error_ps"]

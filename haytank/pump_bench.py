@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from haytank import measure, spice, oscillator
+from haytank.blocks import LOADS, compliance
+from haytank.measure import reference_spur_dbc, ripple_peak_to_peak, tone_amplitude
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
@@ -44,14 +46,6 @@ MOVE_STEP = 40e-12
 # drawn C2 it makes up the 1.0 pF on vctrl, so it moves with the C2 line of
 # the loop filter.
 VARACTOR_LOAD = "w=17.2 l=17.2"
-
-LOADS = """
-* consumer diodes on the unused bias outputs
-Xvco_diode ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xcml_diode ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xbuf_diode ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-"""
-
 
 class BenchError(RuntimeError):
     pass
@@ -177,88 +171,6 @@ def quiet_offset(time, node, reference, edges, start, stop, guard=0.5e-9):
     if np.count_nonzero(keep) < 10:
         raise measure.MeasureError("too few samples between pulses")
     return float(np.max(np.abs(node[keep] - reference[keep])))
-
-
-def compliance(vctrl, up, down, centre=MID_WINDOW, tolerance=0.1):
-    """(low, high) vctrl over which up and down currents stay within tolerance of their values at centre.
-
-    Both currents are magnitudes, positive where the pump works. The edges
-    are interpolated between sweep points, and a side that holds to the end
-    of the sweep returns the sweep's end.
-    """
-    vctrl = np.asarray(vctrl, dtype=float)
-    up = np.asarray(up, dtype=float)
-    down = np.asarray(down, dtype=float)
-    if vctrl.ndim != 1 or vctrl.size < 3 or up.shape != vctrl.shape or down.shape != vctrl.shape:
-        raise measure.MeasureError("vctrl, up and down must be equal arrays of three or more points")
-    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
-        raise measure.MeasureError("sweep holds a non-finite value")
-    if np.any(np.diff(vctrl) <= 0):
-        raise measure.MeasureError("vctrl must rise through the sweep")
-    if not vctrl[0] <= centre <= vctrl[-1]:
-        raise measure.MeasureError(f"sweep does not reach {centre} V")
-    nominal_up = np.interp(centre, vctrl, up)
-    nominal_down = np.interp(centre, vctrl, down)
-    if nominal_up <= 0 or nominal_down <= 0:
-        raise measure.MeasureError(f"no pump current at {centre} V")
-    error = np.maximum(np.abs(up / nominal_up - 1), np.abs(down / nominal_down - 1)) - tolerance
-
-    def edge(indices):
-        voltage, margin = centre, -tolerance
-        for index in indices:
-            if error[index] > 0:
-                fraction = -margin / (error[index] - margin)
-                return float(voltage + fraction * (vctrl[index] - voltage))
-            voltage, margin = vctrl[index], error[index]
-        return float(voltage)
-
-    middle = int(np.searchsorted(vctrl, centre))
-    return edge(range(middle - 1, -1, -1)), edge(range(middle, vctrl.size))
-
-
-def uniform(time, value, start, stop, points):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2:
-        raise measure.MeasureError("time and value must be equal arrays of two or more points")
-    if not np.all(np.isfinite(value)):
-        raise measure.MeasureError("waveform holds a non-finite value")
-    if not start < stop or start < time[0] or stop > time[-1]:
-        raise measure.MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
-    grid = start + (stop - start) * np.arange(points) / points
-    return grid, np.interp(grid, time, value)
-
-
-def periodic_part(time, value, frequency, start, cycles):
-    """Samples over whole cycles less the drift from the first cycle's mean to the last one's."""
-    if cycles < 2:
-        raise measure.MeasureError("at least two whole cycles are needed")
-    points = 64 * cycles
-    grid, samples = uniform(time, value, start, start + cycles / frequency, points)
-    first = samples[:64].mean()
-    last = samples[-64:].mean()
-    slope = (last - first) * frequency / (cycles - 1)
-    return grid, samples - slope * (grid - start)
-
-
-def ripple_peak_to_peak(time, value, frequency, start, cycles):
-    """Peak-to-peak over whole cycles, drift taken out."""
-    _, residue = periodic_part(time, value, frequency, start, cycles)
-    return float(residue.max() - residue.min())
-
-
-def tone_amplitude(time, value, frequency, start, cycles):
-    """Peak amplitude of the tone at frequency over whole cycles, drift taken out."""
-    grid, residue = periodic_part(time, value, frequency, start, cycles)
-    phasor = np.exp(-2j * np.pi * frequency * (grid - start))
-    return float(2 * abs(np.mean(residue * phasor)))
-
-
-def reference_spur_dbc(kvco_hz_per_volt, amplitude_volt, reference_hz=REFERENCE_HZ):
-    """Narrowband FM sideband of a sinusoidal vctrl ripple at the reference frequency."""
-    if kvco_hz_per_volt <= 0 or amplitude_volt <= 0 or reference_hz <= 0:
-        raise measure.MeasureError("gain, ripple and reference must be positive")
-    return 20 * math.log10(kvco_hz_per_volt * amplitude_volt / (2 * reference_hz))
 
 
 def preamble(header, netlist, title):

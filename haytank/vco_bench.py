@@ -10,15 +10,9 @@ import numpy as np
 from haytank import measure, spice
 from haytank.measure import MeasureError
 from haytank.oscillator import (
-    FINE_UNIT, SETTLE, VCTRL_POINTS, WINDOW, circuit, codes, oscillation, oscillator_deck, preset, read_run, startup,
-    startup_deck, stress, window_options,
+    FINE_UNIT, GATE_POINTS, SETTLE, VCTRL_POINTS, WINDOW, oscillation, oscillator_deck, preset, read_run, slew_deck,
+    startup, startup_deck, stress, unit_transitions, window_options,
 )
-
-GATE_POINTS = (0.0, 0.35, 0.45, 0.55, 0.65, 0.75, 0.9, 1.1, 1.4)
-
-# slew-path transient, oscillator idle
-EVENTS = {"on": 1e-6, "off": 31e-6, "force": 61e-6, "forced_on": 62e-6, "forced_off": 64e-6}
-SLEW_STOP = 66e-6
 
 # Every band keeps the full run at the bottom of vctrl, where its swing is least
 # and a band that cannot sustain shows first. The other window points and the
@@ -136,23 +130,6 @@ def coarse_steps(table, vctrl=0.9):
     return np.diff([points[code] for code in codes_found])
 
 
-def transition_time(time, value):
-    """10 to 90% time of a step from the first value to the last."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.size < 3 or time.shape != value.shape:
-        raise MeasureError("a transition needs three or more matching points")
-    start, end = value[0], value[-1]
-    if abs(end - start) < 1e-12 * max(abs(start), abs(end), 1.0):
-        raise MeasureError("the value does not move")
-    edge = "rise" if end > start else "fall"
-    ten = measure.crossings(time, value, start + 0.1 * (end - start), edge)
-    ninety = measure.crossings(time, value, start + 0.9 * (end - start), edge)
-    if ten.size == 0 or ninety.size == 0:
-        raise MeasureError("the transition does not pass 10% and 90%")
-    return ninety[-1] - ten[0]
-
-
 def fine_runs(header, netlist, folder, coarse, vctrl, vdd):
     """Fine codes 7, 8 and 9 through the pins, then the unit's gate held at each gate point."""
     runs = [(f"fine_{fine}", coarse, fine, vctrl, None) for fine in (7, 8, 9)]
@@ -166,60 +143,6 @@ def fine_runs(header, netlist, folder, coarse, vctrl, vdd):
     gates = [0.0] + inner + [vdd]
     curve = [pins[FINE_UNIT]["frequency"]] + curve + [pins[FINE_UNIT + 1]["frequency"]]
     return pins, np.array(gates), np.array(curve)
-
-
-def slew_deck(header, netlist, vdd):
-    def steps(times):
-        points = ["0 0"]
-        level = 0.0
-        for moment in times:
-            points.append(f"{moment} {level}")
-            level = vdd - level
-            points.append(f"{moment + 100e-12} {level}")
-        return " ".join(points)
-
-    unit = f"fine{FINE_UNIT}"
-    fine_edges = [EVENTS["on"], EVENTS["off"], EVENTS["forced_on"], EVENTS["forced_off"]]
-    lines = ["* vco fine-unit slew", circuit(header, netlist, vdd, driven=(unit, "force_mid"))]
-    lines.append("* the tank is damped so the oscillator stays idle under large steps")
-    lines.append("Rdamp tank_p tank_n 20")
-    lines.append("* unit pin and force_mid driven through 1 kohm")
-    lines.append(f"Vunit unit_step 0 pwl({steps(fine_edges)})")
-    lines.append(f"Runit unit_step {unit}_drive 1k")
-    lines.append(f"Vforcestep force_step 0 pwl({steps([EVENTS['force']])})")
-    lines.append("Rforcestep force_step force_mid_drive 1k")
-    lines += [".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += codes(vdd, 4, 8)
-    lines.append(f"tran 10n {SLEW_STOP} 0 20n")
-    lines.append(f"wrdata slew.txt v(xdut.{unit}_gate) v({unit}) v(force_mid)")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def unit_transitions(folder, gates, curve, vdd):
-    """Quasi-static 10 to 90% frequency transitions of the unit: f(t) = f(gate(t)).
-
-    A 4 GHz oscillator cannot be run for tens of microseconds, so the gate
-    voltage comes from the idle slew transient and the frequency from short
-    runs with the gate held, combined point by point.
-    """
-    table = measure.read_table(folder / "slew.txt", ["time", f"v(xdut.fine{FINE_UNIT}_gate)"])
-    time, gate = table["time"], table[f"v(xdut.fine{FINE_UNIT}_gate)"]
-    order = np.argsort(gates)
-    frequency = np.interp(gate, gates[order], curve[order])
-    bounds = [
-        ("on", EVENTS["on"], EVENTS["off"], vdd),
-        ("off", EVENTS["off"], EVENTS["force"], 0.0),
-        ("forced_on", EVENTS["forced_on"], EVENTS["forced_off"], vdd),
-        ("forced_off", EVENTS["forced_off"], SLEW_STOP, 0.0),
-    ]
-    times = {}
-    for name, start, stop, settled in bounds:
-        inside = (time >= start) & (time <= stop)
-        if abs(gate[inside][-1] - settled) > 0.05 * vdd:
-            raise MeasureError(f"the gate has not settled by the end of the {name} interval")
-        times[name] = transition_time(time[inside], frequency[inside])
-    return times
 
 
 def least_swing(details):

@@ -1,134 +1,149 @@
-import shutil
 from pathlib import Path
 
 import pytest
 
-from haytank.crossings import (
-    CrossingError,
-    collect_run,
-    is_miss,
-    judge,
-    load_configuration,
-    main,
-    read_cpu_seconds,
-    read_pending,
-    read_values,
-)
+from haytank.crossings import CrossingError, is_miss, main, read_cpu_seconds, read_table
 
+# Trimmed spec/table.md of signoff sim benches/crossings.toml BENCH --corner C --at temp=T --samples 0 -j 1,
+# on the schematics of the working tree at commit d0a712c: lockflop at ss_cold (-40 C) and tt_rc_low (27 C), window at ss_cold
 CASES = Path("tests/cases")
-CONFIG = CASES / "crossings_config.toml"
+COLD = CASES / "crossings_lockflop_ss_cold.md"
+LOW = CASES / "crossings_lockflop_tt_rc_low.md"
+WINDOW = CASES / "crossings_window_ss_cold.md"
+
+ALIGNED = "in_window with ref and fb aligned"
+LATE_HOT = "in_window with fb 100 ps late, fast corner at 125 C and 1.71 V"
 
 
-def make_run(folder, bench, corner, values=None, log=None, status="0", time="12.5 0.5"):
+def make_run(folder, bench, corner, text, status="0", time="41.63 0.45"):
     run = folder / f"{bench}.{corner}"
     (run / "spec").mkdir(parents=True)
-    if values:
-        shutil.copy(CASES / values, run / "spec" / "values.csv")
-    if log:
-        (run / "spec" / bench / corner).mkdir(parents=True)
-        shutil.copy(CASES / log, run / "spec" / bench / corner / "run.log")
+    if text is not None:
+        (run / "spec" / "table.md").write_text(text)
     if status is not None:
         (folder / f"{bench}.{corner}.status").write_text(status + "\n")
-    if time is not None:
-        (folder / f"{bench}.{corner}.time").write_text(time + "\n")
-    return run
+    (folder / f"{bench}.{corner}.time").write_text(time + "\n")
 
 
-def verdicts(run):
-    return {result["row"]["name"]: result["verdict"] for result in run["rows"]}
+def reversed_rows(text):
+    lines = text.splitlines()
+    return "\n".join(lines[:2] + lines[:1:-1]) + "\n"
 
 
-def test_configuration_follows_its_include():
-    rows, corners = load_configuration(CONFIG)
-    assert set(corners) == {"cold", "hot"}
-    assert corners["cold"]["temp"] == -40
-    assert rows["range_high"]["min"] == 4.1
-    assert rows["fine_step"]["max"] == -14
+def lockflop_pair(folder, low_text=None, low_status="1"):
+    make_run(folder, "lockflop", "ss_cold", COLD.read_text())
+    make_run(folder, "lockflop", "tt_rc_low", low_text or LOW.read_text(), low_status,
+             "Command exited with non-zero status 1\n38.25 0.43")
+    return [str(folder), "--corners", "ss_cold", "tt_rc_low", "--benches", "lockflop"]
 
 
-def test_known_values_read_exactly():
-    values = read_values(CASES / "crossings_values.csv")
-    assert values == {
-        "range_high": [4.149],
-        "stress": [1.47],
-        "fine_step": [-16.2],
-        "self_oscillation": [2.457],
+def test_met_and_missed_statuses():
+    rows = read_table(LOW)
+    assert {label: row["Status"] for label, row in rows.items()} == {
+        ALIGNED: "met on the schematic",
+        "in_window with fb 100 ps early": "met on the schematic",
+        "in_window with fb 200 ps early, slow corner at -40 C": "met on the schematic",
+        LATE_HOT: "missed on the schematic",
     }
+    assert [label for label, row in rows.items() if is_miss(row)] == [LATE_HOT]
+    assert rows[LATE_HOT]["Worst"] == "0"
+    assert not any(map(is_miss, read_table(COLD).values()))
 
 
-def test_garbled_values_fail(tmp_path):
-    with pytest.raises(CrossingError, match="not a number"):
-        read_values(CASES / "crossings_garbled.csv")
+def test_summary_and_exit(tmp_path, capsys):
+    arguments = lockflop_pair(tmp_path)
+    assert main(arguments + ["--output", str(tmp_path / "summary.md")]) == 1
+    text = (tmp_path / "summary.md").read_text()
+    assert text == capsys.readouterr().out
+    assert f"| lockflop | {LATE_HOT} | 1, met on the schematic | 0, missed on the schematic |" in text
+    assert f"| lockflop | {ALIGNED} | 1, met on the schematic | 1, met on the schematic |" in text
+    assert "| lockflop | 0.70 | 0.64, exit 1 |" in text
+    assert text.endswith("1 of 8 row cells missed or not measured, and 1 of 2 runs exited non-zero.\n")
 
-    short = tmp_path / "short.csv"
-    short.write_text("row,where,value,unit,netlist\nstress,cold,1.47\n")
-    with pytest.raises(CrossingError, match="expected 5 fields"):
-        read_values(short)
-
-    headless = tmp_path / "headless.csv"
-    headless.write_text("stress,cold,1.47,V,schematic\n")
-    with pytest.raises(CrossingError, match="header"):
-        read_values(headless)
-
-
-def test_limits_catch_factor_and_sign():
-    rows, _ = load_configuration(CONFIG)
-    assert judge(rows["range_high"], [4.149]) == "met"
-    assert judge(rows["range_high"], [4.149 / 2]) == "missed"
-    assert judge(rows["fine_step"], [-16.2]) == "met"
-    assert judge(rows["fine_step"], [16.2]) == "missed"
-    assert judge(rows["fine_step"], [-32.4]) == "missed"
-    assert judge(rows["stress"], [2 * 1.47]) == "missed"
-    assert judge(rows["self_oscillation"], [2.457]) == "printed"
-    assert judge(rows["stress"], [float("nan")]) == "missed"
+    make_run(tmp_path, "lockflop", "tt_rc_high", COLD.read_text())
+    assert main([str(tmp_path), "--corners", "ss_cold", "tt_rc_high", "--benches", "lockflop"]) == 0
+    assert "0 of 8 row cells missed" in capsys.readouterr().out
 
 
-def test_worst_of_several_values_in_both_orders():
-    rows, _ = load_configuration(CONFIG)
-    assert judge(rows["stress"], [1.47, 2.1]) == "missed"
-    assert judge(rows["stress"], [2.1, 1.47]) == "missed"
-    assert judge(rows["range_high"], [4.2, 4.0]) == "missed"
-    assert judge(rows["range_high"], [4.0, 4.2]) == "missed"
+def test_both_orders_of_rows(tmp_path, capsys):
+    assert read_table(LOW) == read_table_text(tmp_path, reversed_rows(LOW.read_text()))
+
+    outputs = []
+    for low_text in (LOW.read_text(), reversed_rows(LOW.read_text())):
+        folder = tmp_path / str(len(outputs))
+        assert main(lockflop_pair(folder, low_text)) == 1
+        outputs.append(sorted(capsys.readouterr().out.splitlines()))
+    assert outputs[0] == outputs[1]
 
 
-def test_run_with_known_values(tmp_path):
-    rows, _ = load_configuration(CONFIG)
-    run = collect_run(make_run(tmp_path, "vco", "cold", values="crossings_values.csv"), "vco", rows)
-    assert verdicts(run) == {"range_high": "met", "stress": "met", "fine_step": "met", "self_oscillation": "printed"}
-    assert run["cpu"] == pytest.approx(13.0)
-    assert run["status"] == 0
+def read_table_text(folder, text):
+    path = folder / "table.md"
+    path.write_text(text)
+    return read_table(path)
 
 
-def test_missing_values_are_misses(tmp_path):
-    rows, _ = load_configuration(CONFIG)
-    run = collect_run(make_run(tmp_path, "vco", "cold", status="1"), "vco", rows)
-    assert set(verdicts(run).values()) == {"no figure"}
-    assert all(is_miss(result) for result in run["rows"] if not result["row"].get("stretch"))
+def test_unreadable_tables_fail(tmp_path, capsys):
+    make_run(tmp_path, "lockflop", "ss_cold", None, status="2")
+    assert main([str(tmp_path), "--corners", "ss_cold", "--benches", "lockflop"]) == 2
+    error = capsys.readouterr().err
+    assert "table.md is missing" in error and "exited 2" in error
+
+    text = LOW.read_text()
+    with pytest.raises(CrossingError, match="status 'mett on the schematic'"):
+        read_table_text(tmp_path, text.replace("| met on", "| mett on", 1))
+    with pytest.raises(CrossingError, match="status ''"):
+        read_table_text(tmp_path, text.replace("| missed on the schematic |", "|  |"))
+    with pytest.raises(CrossingError, match="no column Status"):
+        read_table_text(tmp_path, text.replace("| Status |", "| State |"))
+    with pytest.raises(CrossingError, match="expected 8 cells, found 7"):
+        read_table_text(tmp_path, text.replace(" 0 | 0 | missed", " 0 | missed"))
+    with pytest.raises(CrossingError, match="line under the header"):
+        read_table_text(tmp_path, "\n".join(text.splitlines()[::2]))
+    with pytest.raises(CrossingError, match="appears twice"):
+        read_table_text(tmp_path, text + text.splitlines()[2] + "\n")
+
+    assert main(lockflop_pair(tmp_path / "garbled", text.replace("| met on", "| mett on", 1))) == 2
+    assert "mett" in capsys.readouterr().err
 
 
-def test_absent_run_is_not_a_pass(tmp_path):
-    rows, _ = load_configuration(CONFIG)
-    run = collect_run(tmp_path / "vco.hot", "vco", rows)
-    assert set(verdicts(run).values()) == {"not run"}
-    assert run["cpu"] is None
+def test_failed_run_with_rows_met_fails(tmp_path, capsys):
+    assert main(lockflop_pair(tmp_path, COLD.read_text(), low_status="2")) == 1
+    text = capsys.readouterr().out
+    assert "| lockflop | 0.70 | 0.64, exit 2 |" in text
+    assert "0 of 8 row cells missed or not measured, and 1 of 2 runs exited non-zero." in text
+
+    (tmp_path / "lockflop.tt_rc_low.status").unlink()
+    assert main([str(tmp_path), "--corners", "tt_rc_low", "--benches", "lockflop"]) == 2
+    assert "status is missing" in capsys.readouterr().err
 
 
-def test_nominal_buffer_from_its_log(tmp_path):
-    rows, _ = load_configuration(CONFIG)
-    run = collect_run(make_run(tmp_path, "buffer", "cold", log="crossings_buffer.log"), "buffer", rows)
-    assert verdicts(run) == {"duty_cycle_min": "met", "duty_cycle_max": "missed"}
-    assert run["rows"][0]["values"] == [53.2]
+def test_stretch_absent_and_unmeasured_rows(tmp_path, capsys):
+    stretch = LOW.read_text().replace("missed on the schematic", "missed on the schematic (stretch)")
+    assert main(lockflop_pair(tmp_path / "stretch", stretch, low_status="0")) == 0
+    capsys.readouterr()
+
+    unmeasured = LOW.read_text().replace("| 0 |  | tt_rc_low temp=27.0 vdd=1.71 | 0 | 0 | missed on the schematic |", "|  |  |  |  |  | not measured |")
+    assert read_table_text(tmp_path, unmeasured)[LATE_HOT]["Worst"] == ""
+    assert main(lockflop_pair(tmp_path / "unmeasured", unmeasured, low_status="0")) == 1
+    assert f"| {LATE_HOT} | 1, met on the schematic | not measured |" in capsys.readouterr().out
+
+    absent = "\n".join(line for line in LOW.read_text().splitlines() if ALIGNED not in line) + "\n"
+    assert main(lockflop_pair(tmp_path / "absent", absent, low_status="0")) == 1
+    assert f"| {ALIGNED} | 1, met on the schematic | not in the table |" in capsys.readouterr().out
 
 
-def test_nominal_figures_of_several_runs_are_all_judged(tmp_path):
-    rows, _ = load_configuration(CONFIG)
-    folder = make_run(tmp_path, "buffer", "cold", log="crossings_buffer.log")
-    second = folder / "spec" / "buffer" / "cold_vdd_1.71"
-    second.mkdir(parents=True)
-    (second / "run.log").write_text("duty_pct = 50.1\n")
-    run = collect_run(folder, "buffer", rows)
-    assert sorted(run["rows"][0]["values"]) == [50.1, 53.2]
-    assert verdicts(run) == {"duty_cycle_min": "met", "duty_cycle_max": "missed"}
+def test_escaped_bar_stays_in_its_cell(tmp_path):
+    text = LOW.read_text().replace(ALIGNED, r"Largest \|Vgs\| of the pair")
+    assert r"Largest \|Vgs\| of the pair" in read_table_text(tmp_path, text)
+
+
+def test_empty_table_is_named(tmp_path, capsys):
+    make_run(tmp_path, "window", "ss_cold", WINDOW.read_text(), time="2.36 0.16")
+    assert read_table(WINDOW) == {}
+    assert main([str(tmp_path), "--corners", "ss_cold", "--benches", "window"]) == 0
+    text = capsys.readouterr().out
+    assert "The tables of window hold no row" in text
+    assert "| window | 0.04 |" in text
 
 
 def test_time_file(tmp_path):
@@ -136,52 +151,7 @@ def test_time_file(tmp_path):
     path.write_text("Command exited with non-zero status 1\n61.5 1.25\n")
     assert read_cpu_seconds(path) == pytest.approx(62.75)
     path.write_text("61.5\n")
-    with pytest.raises(CrossingError):
+    with pytest.raises(CrossingError, match="user system"):
         read_cpu_seconds(path)
-    assert read_cpu_seconds(tmp_path / "absent.time") is None
-
-
-def test_summary_and_exit(tmp_path, capsys):
-    arguments = [str(CONFIG), str(tmp_path), "--corners", "cold", "hot", "--benches", "vco"]
-    make_run(tmp_path, "vco", "cold", values="crossings_values.csv")
-    make_run(tmp_path, "vco", "hot", values="crossings_values.csv")
-    assert main(arguments + ["--output", str(tmp_path / "summary.md")]) == 0
-    text = (tmp_path / "summary.md").read_text()
-    assert "| vco | fine_step | -18 to -14 | MHz | -16.2 | -16.2 |" in text
-    assert "0 of 8 row figures missed" in text
-
-    shutil.rmtree(tmp_path / "vco.hot")
-    assert main(arguments) == 1
-    assert "| vco | stress | at most 1.98 | V | 1.47 | no figure |" in capsys.readouterr().out
-
-    (tmp_path / "vco.hot.status").unlink()
-    (tmp_path / "vco.hot.time").unlink()
-    assert main(arguments) == 1
-    assert "| vco | stress | at most 1.98 | V | 1.47 | not run |" in capsys.readouterr().out
-
-
-def test_failed_run_with_rows_met_fails(tmp_path):
-    make_run(tmp_path, "vco", "cold", values="crossings_values.csv", status="1")
-    assert main([str(CONFIG), str(tmp_path), "--corners", "cold", "--benches", "vco"]) == 1
-
-
-def test_garbled_run_and_unknown_corner_fail(tmp_path):
-    make_run(tmp_path, "vco", "cold", values="crossings_garbled.csv")
-    assert main([str(CONFIG), str(tmp_path), "--corners", "cold", "--benches", "vco"]) == 2
-    assert main([str(CONFIG), str(tmp_path), "--corners", "nokit_corner", "--benches", "vco"]) == 2
-
-
-def test_pending_rows_are_marked_yet_still_missed(tmp_path, capsys):
-    assert read_pending(CASES / "crossings_pending") == {"fine_step", "*"}
-    with pytest.raises(CrossingError):
-        read_pending(tmp_path / "absent")
-
-    make_run(tmp_path, "vco", "cold", values="crossings_values.csv")
-    values = tmp_path / "vco.cold" / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("-16.2", "-20.5").replace("1.47", "2.5"))
-    arguments = [str(CONFIG), str(tmp_path), "--corners", "cold", "--benches", "vco"]
-    assert main(arguments + ["--pending", str(CASES / "crossings_pending")]) == 1
-    text = capsys.readouterr().out
-    assert "| vco | fine_step | -18 to -14 | MHz | -20.5, missed, pending |" in text
-    assert "| vco | stress | at most 1.98 | V | 2.5, missed |" in text
-    assert "2 of 4 row figures missed or absent (1 on rows already pending)" in text
+    with pytest.raises(CrossingError, match="missing"):
+        read_cpu_seconds(tmp_path / "absent.time")

@@ -10,8 +10,11 @@ from haytank.measure import (
     peak_magnitude,
     phase_errors,
     read_table,
+    reference_spur_dbc,
+    ripple_peak_to_peak,
     spur_dbc,
     supply_power,
+    tone_amplitude,
 )
 from haytank.spice import run
 
@@ -394,3 +397,31 @@ def test_spur_dbc_flat_line_has_no_carrier():
     time = spur_time()
     with pytest.raises(MeasureError):
         spur_dbc(time, np.full_like(time, 0.9), CARRIER, OFFSET)
+
+
+def test_tone_amplitude_and_ripple():
+    time = np.linspace(0, 100e-9, 100001)
+    tone = 2e-3 * np.sin(2 * np.pi * 250e6 * time + 0.3)
+    harmonic = 1e-3 * np.cos(2 * np.pi * 500e6 * time)
+    drift = 5e-3 * time / 100e-9
+    value = 0.9 + tone + harmonic + drift
+    amplitude = tone_amplitude(time, value, 250e6, 10e-9, 20)
+    assert amplitude == pytest.approx(2e-3, rel=0.02)
+    peak_to_peak = ripple_peak_to_peak(time, 0.9 + tone + drift, 250e6, 10e-9, 20)
+    assert peak_to_peak == pytest.approx(4e-3, rel=0.02)
+
+
+def test_tone_amplitude_rejects_a_window_outside_the_run():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, np.zeros_like(time), 250e6, 5e-9, 20)
+    with pytest.raises(MeasureError):
+        ripple_peak_to_peak(time, np.full_like(time, np.nan), 250e6, 1e-9, 2)
+
+
+def test_reference_spur():
+    # 220 MHz/V and 1 mV at 250 MHz give a modulation index of 0.88 mrad
+    assert reference_spur_dbc(220e6, 1e-3) == pytest.approx(-67.13, abs=0.01)
+    assert reference_spur_dbc(220e6, 2e-3) == pytest.approx(-61.11, abs=0.01)
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(220e6, 0.0)

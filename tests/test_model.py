@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from haytank import closed_loop, model
+from haytank import blocks, closed_loop, model
 from haytank.measure import MeasureError
 
 R, C1, C2, ICP, N, T = 12.5e3, 15e-12, 1e-12, 130e-6, 16, 4e-9
@@ -74,81 +74,6 @@ def test_extremes_pick_the_worst_in_either_order():
         model.extremes([])
 
 
-def admittance(frequency, r, c1, c2):
-    omega = 2 * np.pi * frequency
-    return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
-
-
-def test_filter_fit_recovers_the_elements():
-    frequency = np.geomspace(10e3, 20e6, 34)
-    found = model.filter_fit(frequency, admittance(frequency, R, C1, 0.52e-12))
-    assert found["r_ohm"] == pytest.approx(R, rel=1e-4)
-    assert found["c1_f"] == pytest.approx(C1, rel=1e-4)
-    assert found["c2_f"] == pytest.approx(0.52e-12, rel=1e-4)
-
-
-def test_filter_fit_takes_the_high_frequency_term_of_either_sign():
-    frequency = np.geomspace(10e3, 20e6, 34)
-    omega = 2 * np.pi * frequency
-    for loss in (-1.3e-22, 1.3e-22):
-        found = model.filter_fit(frequency, admittance(frequency, R, C1, 0.52e-12) + omega**2 * loss)
-        assert found["loss_s_s2"] == pytest.approx(loss, rel=1e-3)
-        assert found["r_ohm"] == pytest.approx(R, rel=1e-4)
-        assert found["c2_f"] == pytest.approx(0.52e-12, rel=1e-4)
-
-
-def test_filter_fit_fails_on_other_networks():
-    frequency = np.geomspace(10e3, 20e6, 34)
-    with pytest.raises(MeasureError):
-        model.filter_fit(frequency, 1j * 2 * np.pi * frequency * C1)
-    garbled = admittance(frequency, R, C1, C2)
-    garbled[5] = np.nan
-    with pytest.raises(MeasureError):
-        model.filter_fit(frequency, garbled)
-    with pytest.raises(MeasureError):
-        model.filter_fit(frequency[:3], admittance(frequency[:3], R, C1, C2))
-
-
-def comparator_triangle(upper=1.2, lower=0.6, step=0.015, vdd=1.8):
-    vctrl = np.concatenate((np.linspace(0.45, 1.35, 901), np.linspace(1.35, 0.45, 901)[1:]))
-    above, below = np.zeros_like(vctrl), np.zeros_like(vctrl)
-    is_above, is_below = False, True
-    for index, voltage in enumerate(vctrl):
-        is_above = voltage > (upper - step if is_above else upper)
-        is_below = voltage < (lower + step if is_below else lower)
-        above[index], below[index] = vdd * is_above, vdd * is_below
-    return vctrl, above, below
-
-
-def test_window_levels_read_thresholds_and_hysteresis():
-    vctrl, above, below = comparator_triangle()
-    found = model.window_levels(vctrl, above, below, 1.8)
-    assert found["window_v"] == pytest.approx([0.6, 1.2], abs=1.5e-3)
-    assert found["hysteresis_v"] == pytest.approx(0.015, abs=1.5e-3)
-
-
-def test_window_levels_fail_on_swapped_or_flat_outputs():
-    vctrl, above, below = comparator_triangle()
-    with pytest.raises(MeasureError):
-        model.window_levels(vctrl, below, above, 1.8)
-    with pytest.raises(MeasureError):
-        model.window_levels(vctrl, np.zeros_like(vctrl), below, 1.8)
-    with pytest.raises(MeasureError):
-        model.window_levels(np.sort(vctrl), above, below, 1.8)
-
-
-def test_holding_span():
-    rising = np.polyfit([0.45, 0.9, 1.35], [3.91e9, 4.0e9, 4.09e9], 2)
-    assert model.holding_span(rising) == pytest.approx((0.45, 1.35))
-    late = np.polyfit([0.45, 0.9, 1.35], [3.81e9, 3.9e9, 3.99e9], 2)
-    assert model.holding_span(late) == pytest.approx((0.9, 1.35))
-    early = np.polyfit([0.45, 0.9, 1.35], [4.01e9, 4.1e9, 4.19e9], 2)
-    assert model.holding_span(early) == pytest.approx((0.45, 0.9))
-    assert model.holding_span(np.polyfit([0.45, 0.9, 1.35], [3.6e9, 3.7e9, 3.8e9], 2)) is None
-    with pytest.raises(MeasureError):
-        model.holding_span(np.polyfit([0.45, 0.9, 1.35], [4.09e9, 4.0e9, 3.91e9], 2))
-
-
 def test_sample_points_take_the_ends_and_the_middle():
     assert model.sample_points((0.45, 1.35)) == [0.45, 0.9, 1.35]
     assert model.sample_points((1.0, 1.35)) == [1.0, 1.35]
@@ -159,54 +84,17 @@ def tank(capacitance, inductance=1e-9):
     return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
 
 
-def test_shifted_frequency_follows_a_fixed_coil():
-    reference, other, unit = 1.6e-12, 1.3e-12, 20e-15
-    share = model.unit_share(tank(reference), tank(reference + 8 * unit))
-    assert share == pytest.approx(8 * unit / reference)
-    shifted = model.shifted_frequency(tank(other), share, tank(reference))
-    assert shifted == pytest.approx(tank(other + 8 * unit), rel=1e-12)
-    assert shifted < tank(other)
-    with pytest.raises(MeasureError):
-        model.unit_share(-1.0, 4e9)
-
-
 def pump_sweep(up, down):
     vctrl = np.linspace(0.4, 1.4, 21)
     return {"vctrl": vctrl, "up": np.full_like(vctrl, up), "down": np.full_like(vctrl, down)}
 
 
-def test_pump_current_and_signed_mismatch():
-    icp, mismatch = model.pump_at(pump_sweep(132e-6, 128e-6), 0.9)
-    assert icp == pytest.approx(130e-6)
-    assert mismatch == pytest.approx(4 / 130)
-    assert model.pump_at(pump_sweep(128e-6, 132e-6), 0.9)[1] == pytest.approx(-4 / 130)
-    with pytest.raises(MeasureError):
-        model.pump_at(pump_sweep(130e-6, 130e-6), 1.6)
-    with pytest.raises(MeasureError):
-        model.pump_at(pump_sweep(130e-6, -130e-6), 0.9)
-
-
-def test_quadratic_rejects_short_or_garbled_curves():
-    with pytest.raises(MeasureError):
-        model.quadratic([(0.45, 3.9e9), (1.35, 4.1e9)])
-    with pytest.raises(MeasureError):
-        model.quadratic([(0.45, 3.9e9), (0.9, math.nan), (1.35, 4.1e9)])
-    with pytest.raises(MeasureError):
-        model.quadratic([(0.45, 3.9e9), (0.45, 4.0e9), (1.35, 4.1e9)])
-
-
-def test_passives_deck_sets_its_temperature_after_the_header():
-    lines = model.passives_deck("header.spice", "cells.spice", 1.8, -40, model.PUMP_SWEEP).splitlines()
-    assert lines.index(".temp -40") > lines.index(".include header.spice")
-    assert lines.index(".temp -40") < lines.index(".control")
-
-
 def tuning_from_tank(temp=27.0, unit=12.7e-15):
     """Bands 90 MHz apart about 4.0 GHz, fine 8 on every band and fine 0 and 16 on band 3 alone."""
-    tuning = model.Tuning(temp)
+    tuning = blocks.Tuning(temp)
     for coarse in range(2, 5):
-        for fine in (model.PRESET_FINE,) + ((0, 16) if coarse == 3 else ()):
-            for vctrl in model.CURVE_POINTS:
+        for fine in (blocks.PRESET_FINE,) + ((0, 16) if coarse == 3 else ()):
+            for vctrl in blocks.CURVE_POINTS:
                 capacitance = 1.2684e-12 + 71e-15 * coarse + fine * unit - 0.158e-12 * (vctrl - 0.9)
                 tuning.add(coarse, fine, vctrl, {"frequency": tank(capacitance), "vctrl_cap": 0.6e-12})
     return tuning
@@ -220,27 +108,13 @@ def test_operating_points_cover_every_fine_setting():
     points = model.operating_points(tuning, 3, ratios, pump, 27.0)
     assert {point["fine"] for point in points} == {0, 8, 16}
     for point in points:
-        assert model.TARGET_HZ[0] - 1 <= point["frequency"] <= model.TARGET_HZ[1] + 1
+        assert blocks.TARGET_HZ[0] - 1 <= point["frequency"] <= blocks.TARGET_HZ[1] + 1
         assert point["c2_f"] == pytest.approx(1.0e-12)
         bandwidth, margin = model.loop_figures(point)
         assert point["bandwidth_hz"] == bandwidth and point["phase_margin_deg"] == margin
     measured = [point for point in points if point["coarse"] == 3 and point["fine"] == 0]
     assert measured and all(point["measured"] for point in measured)
     assert model.shift_error_hz(tuning, 3) < 1e3
-
-
-def test_tuning_fails_on_a_short_curve():
-    tuning = model.Tuning(27.0)
-    tuning.add(3, 8, 0.9, {"frequency": 4.0e9, "vctrl_cap": 0.6e-12})
-    with pytest.raises(MeasureError):
-        tuning.curve(3, 8)
-    with pytest.raises(KeyError):
-        tuning.frequency(3, 0, 0.9)
-
-
-def test_read_passives_fails_on_a_missing_run(tmp_path):
-    with pytest.raises(MeasureError):
-        model.read_passives(tmp_path)
 
 
 def test_time_domain_takes_the_worst_start_and_sums_the_ramps(monkeypatch, tmp_path):
@@ -267,6 +141,7 @@ def test_time_domain_takes_the_worst_start_and_sums_the_ramps(monkeypatch, tmp_p
 def test_entry_rejects_an_unknown_command(capsys):
     assert model.entry(["nope"]) == 2
     assert model.entry([]) == 2
+    assert model.entry(["loop"]) == 2
 
 
 def test_model_fails_outside_signoff(monkeypatch, capsys):
@@ -276,22 +151,9 @@ def test_model_fails_outside_signoff(monkeypatch, capsys):
     assert "model bench failed" in capsys.readouterr().err
 
 
-def test_borrowed_curve_keeps_the_shape_and_takes_the_ends():
-    shape = np.polyfit([0.45, 0.9, 1.35], [3.91e9, 4.0e9, 4.07e9], 2)
-    ends = [(0.45, 3.81e9), (1.35, 4.05e9)]
-    found = model.borrowed_curve(ends, shape)
-    assert np.polyval(found, 0.45) == pytest.approx(3.81e9)
-    assert np.polyval(found, 1.35) == pytest.approx(4.05e9)
-    scale = (4.05e9 - 3.81e9) / (4.07e9 - 3.91e9)
-    assert found[0] == pytest.approx(shape[0] * scale)
-    assert model.borrowed_curve(ends[::-1], shape) == pytest.approx(found)
-    with pytest.raises(MeasureError):
-        model.borrowed_curve([(0.45, 4.05e9), (1.35, 3.81e9)], shape)
-
-
 def test_tuning_borrows_its_bend_from_the_reference_band():
-    tuning = model.Tuning(125.0)
-    for vctrl, frequency in zip(model.CURVE_POINTS, (3.91e9, 4.0e9, 4.07e9)):
+    tuning = blocks.Tuning(125.0)
+    for vctrl, frequency in zip(blocks.CURVE_POINTS, (3.91e9, 4.0e9, 4.07e9)):
         tuning.add(3, 8, vctrl, {"frequency": frequency, "vctrl_cap": 0.6e-12})
     tuning.add(4, 8, 0.45, {"frequency": 3.82e9, "vctrl_cap": 0.6e-12})
     tuning.add(4, 8, 1.35, {"frequency": 3.98e9, "vctrl_cap": 0.6e-12})
@@ -308,84 +170,6 @@ def test_tuning_borrows_its_bend_from_the_reference_band():
 def test_bend_error_reads_a_band_with_another_bend():
     tuning = tuning_from_tank()
     assert model.bend_error(tuning, 3) < 0.01
-    for vctrl, frequency in zip(model.CURVE_POINTS, (3.9e9, 4.0e9, 4.05e9)):
+    for vctrl, frequency in zip(blocks.CURVE_POINTS, (3.9e9, 4.0e9, 4.05e9)):
         tuning.add(2, 8, vctrl, {"frequency": frequency, "vctrl_cap": 0.6e-12})
     assert model.bend_error(tuning, 3) > 0.2
-
-
-def test_loop_parameters_add_the_load_to_c2_and_take_the_local_gain(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-
-    def oscillator_runs(header, netlist, folder, vdd, temp, runs, name):
-        assert temp == 27.0
-        return {run[0]: {"frequency": 4.0e9 + 200e6 * (run[3] - 0.9) + 50e6 * (run[3] - 0.9) ** 2,
-                         "vctrl_cap": 0.6e-12} for run in runs}
-
-    def passives(header, netlist, folder, vdd, temp):
-        return {**pump_sweep(131e-6, 129e-6), "r_ohm": R, "c1_f": C1, "c2_f": 0.4e-12}
-
-    monkeypatch.setattr(model, "oscillator_runs", oscillator_runs)
-    monkeypatch.setattr(model, "passives", passives)
-    found = model.loop_parameters("header.spice", "cells.spice", tmp_path, 3, 1.0)
-    assert found["kvco_hz_v"] == pytest.approx(200e6 + 2 * 50e6 * 0.1)
-    assert found["c2_f"] == pytest.approx(1.0e-12)
-    assert found["vctrl_load_f"] == pytest.approx(0.6e-12)
-    assert found["icp_a"] == pytest.approx(130e-6)
-    assert found["icp_mismatch"] == pytest.approx(2 / 130)
-
-
-def test_loop_hands_over_to_the_loop_bench(monkeypatch):
-    from haytank import loop_bench
-
-    monkeypatch.setattr(loop_bench, "main", lambda: 0)
-    assert model.entry(["loop"]) == 0
-
-    def failing():
-        raise MeasureError("no fb edges")
-
-    monkeypatch.setattr(loop_bench, "main", failing)
-    assert model.entry(["loop"]) == 1
-
-
-def write_band_run(folder, name, stop, frequency=4.0e9, ramp_current=-2e-6):
-    time = np.arange(3e-9, stop + 2.5e-12, 5e-12)
-    swing = 0.8 * np.sin(2 * np.pi * frequency * time + 0.3)
-    rows = ["time v(tank_p) v(tank_n) i(vdd_source) i(vramp)"]
-    rows += [f"{t:.9e} {1.8 + s / 2:.9e} {1.8 - s / 2:.9e} -4e-3 {ramp_current:.3e}" for t, s in zip(time, swing)]
-    (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
-
-
-def test_block_runs_read_their_short_window(monkeypatch, tmp_path):
-    decks = []
-
-    def run(deck, folder, name):
-        decks.append(deck)
-        write_band_run(tmp_path, "c3_f8_v900", model.RUN_STOP)
-
-    monkeypatch.setattr(model.spice, "run", run)
-    runs = [("c3_f8_v900", 3, 8, 0.9, None)]
-    found = model.oscillator_runs("h.spice", "n.spice", tmp_path, 1.8, 27, runs, "scan", model.RUN_STOP)
-    assert "tran 5e-12 5.1e-09 3e-09 5e-12" in decks[0]
-    assert found["c3_f8_v900"]["frequency"] == pytest.approx(4.0e9, rel=1e-4)
-    assert found["c3_f8_v900"]["vctrl_cap"] == pytest.approx(2e-6 * 2.1e-9 / 0.02)
-
-    # the same short record read with the full window's checks has too few edges
-    with pytest.raises(MeasureError, match="rising edges"):
-        model.oscillator_runs("h.spice", "n.spice", tmp_path, 1.8, 27, runs, "scan")
-    assert "tran 5e-12 7.5e-09 3e-09 5e-12" in decks[1]
-
-
-def test_bench_runs_stop_early(monkeypatch, tmp_path):
-    stops = []
-
-    def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop):
-        stops.append(stop)
-        return {run[0]: {"frequency": 4.0e9, "vctrl_cap": 0.6e-12} for run in runs}
-
-    monkeypatch.setattr(model, "oscillator_runs", oscillator_runs)
-    bench = model.Bench("h.spice", "n.spice", tmp_path, 1.8, 27)
-    bench.run(27, [("c3_f8_v900", 3, 8, 0.9, None)], "scan")
-    assert stops == [model.RUN_STOP]
-    assert bench.tunings[27].frequency(3, 8, 0.9) == 4.0e9

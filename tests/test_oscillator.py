@@ -244,3 +244,19 @@ def test_deck_ramps_and_records_over_its_window():
     plain = oscillator.oscillator_deck("header.spice", "cells.spice", 1.8, runs)
     assert "Vramp vctrl vctrl_base pwl(0 -0.01 3e-09 -0.01 7.5e-09 0.01)" in plain
     assert "tran 5e-12 7.5e-09 3e-09 5e-12" in plain
+
+
+def test_transition_time_both_ways():
+    time = np.linspace(0, 10e-6, 1001)
+    ramp = np.clip((time - 2e-6) / 5e-6, 0, 1)
+    assert oscillator.transition_time(time, 4.0e9 - 16e6 * ramp) == pytest.approx(4e-6, rel=1e-3)
+    assert oscillator.transition_time(time, 3.984e9 + 16e6 * ramp) == pytest.approx(4e-6, rel=1e-3)
+    curve = 4.0e9 - 16e6 * np.clip((time - 2e-6) / 2e-6, 0, 1) ** 2
+    assert oscillator.transition_time(time, curve) == pytest.approx(2e-6 * (np.sqrt(0.9) - np.sqrt(0.1)), rel=1e-2)
+
+
+def test_transition_time_fails_on_flat_or_short_input():
+    with pytest.raises(MeasureError):
+        oscillator.transition_time(np.linspace(0, 1, 10), np.full(10, 4e9))
+    with pytest.raises(MeasureError):
+        oscillator.transition_time([0.0, 1.0], [1.0, 2.0])

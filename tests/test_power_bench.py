@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from haytank import loop_bench, power_bench
+from haytank import loop_deck, power_bench
 from haytank.measure import MeasureError
 from haytank.power_bench import SplitError
 
@@ -85,7 +85,7 @@ def test_project_top_level_splits_every_supplied_block():
 
 def test_deck_gets_an_ammeter_per_block():
     top = {"name": "pll_top", "coarse": 3}
-    text = loop_bench.deck("h.spice", "n.spice", top, 1.8, 1.1, 3, 9e-9, 180.0, 15.0)
+    text = loop_deck.deck("h.spice", "n.spice", top, 1.8, 1.1, 3, 9e-9, 180.0, 15.0)
     nodes = {"xfirst": "vdd_first", "xsecond": "vdd_second"}
     deck = power_bench.supply_deck(text, "split.spice", nodes)
     assert "vsupply_first vdd vdd_first 0" in deck and "vsupply_coil vdd vdd_coil 0" in deck

@@ -38,34 +38,6 @@ def test_pulse_widths_needs_a_pulse():
         pump_bench.pulse_widths(time, np.zeros_like(time), 0.9)
 
 
-def test_tone_amplitude_and_ripple():
-    time = np.linspace(0, 100e-9, 100001)
-    tone = 2e-3 * np.sin(2 * np.pi * 250e6 * time + 0.3)
-    harmonic = 1e-3 * np.cos(2 * np.pi * 500e6 * time)
-    drift = 5e-3 * time / 100e-9
-    value = 0.9 + tone + harmonic + drift
-    amplitude = pump_bench.tone_amplitude(time, value, 250e6, 10e-9, 20)
-    assert amplitude == pytest.approx(2e-3, rel=0.02)
-    peak_to_peak = pump_bench.ripple_peak_to_peak(time, 0.9 + tone + drift, 250e6, 10e-9, 20)
-    assert peak_to_peak == pytest.approx(4e-3, rel=0.02)
-
-
-def test_tone_amplitude_rejects_a_window_outside_the_run():
-    time = np.linspace(0, 10e-9, 1001)
-    with pytest.raises(MeasureError):
-        pump_bench.tone_amplitude(time, np.zeros_like(time), 250e6, 5e-9, 20)
-    with pytest.raises(MeasureError):
-        pump_bench.ripple_peak_to_peak(time, np.full_like(time, np.nan), 250e6, 1e-9, 2)
-
-
-def test_reference_spur():
-    # 220 MHz/V and 1 mV at 250 MHz give a modulation index of 0.88 mrad
-    assert pump_bench.reference_spur_dbc(220e6, 1e-3) == pytest.approx(-67.13, abs=0.01)
-    assert pump_bench.reference_spur_dbc(220e6, 2e-3) == pytest.approx(-61.11, abs=0.01)
-    with pytest.raises(MeasureError):
-        pump_bench.reference_spur_dbc(220e6, 0.0)
-
-
 def test_gain_at_reads_the_band_slope():
     table = {(2, 0.45): 3.90e9, (2, 0.9): 4.00e9, (2, 1.35): 4.10e9, (3, 0.45): 3.8e9, (3, 0.9): 3.85e9}
     assert pump_bench.gain_at(table, 2, 0.9) == pytest.approx(100e6 / 0.45)
@@ -139,39 +111,6 @@ def test_quiet_offset_ignores_pulses_and_their_tails():
     assert pump_bench.quiet_offset(time, dump, vctrl, [], 0.0, 9.9e-9) == pytest.approx(0.23)
     with pytest.raises(MeasureError):
         pump_bench.quiet_offset(time, dump, vctrl, edges, 15e-9, 25e-9)
-
-
-def test_compliance_edges():
-    vctrl = np.arange(0.1, 1.71, 0.1)
-    up = np.where(vctrl > 1.4, 130e-6 * (1 - (vctrl - 1.4)), 130e-6)
-    down = np.where(vctrl < 0.3, 130e-6 * (1 - (0.3 - vctrl) * 0.8), 130e-6)
-    low, high = pump_bench.compliance(vctrl, up, down)
-    assert low == pytest.approx(0.175)
-    assert high == pytest.approx(1.5)
-    assert pump_bench.compliance(vctrl, down, up) == pytest.approx((0.175, 1.5))
-    flat = np.full_like(vctrl, 130e-6)
-    assert pump_bench.compliance(vctrl, flat, flat) == pytest.approx((0.1, 1.7))
-
-
-def test_compliance_counts_a_reversed_current_as_lost():
-    vctrl = np.array([0.5, 0.9, 1.3, 1.7])
-    up = np.array([130e-6, 130e-6, 125e-6, -20e-6])
-    low, high = pump_bench.compliance(vctrl, up, np.full(4, 130e-6))
-    assert low == pytest.approx(0.5)
-    assert 1.3 < high < 1.35
-
-
-def test_compliance_rejects_bad_sweeps():
-    vctrl = np.array([0.5, 0.9, 1.3])
-    good = np.full(3, 130e-6)
-    with pytest.raises(MeasureError):
-        pump_bench.compliance(vctrl, good[:2], good)
-    with pytest.raises(MeasureError):
-        pump_bench.compliance(np.array([1.0, 1.2, 1.3]), good, good)
-    with pytest.raises(MeasureError):
-        pump_bench.compliance(vctrl[::-1], good, good)
-    with pytest.raises(MeasureError):
-        pump_bench.compliance(vctrl, np.array([130e-6, math.nan, 130e-6]), good)
 
 
 def synthetic_move(rise_currents, fall_currents, rise_dump, fall_dump, vdd=1.8, up_parity=0):

@@ -126,22 +126,6 @@ def test_preset_raises_when_no_band_holds_the_target():
         oscillator.preset(linear_table(4.5e9, 200e6, 50e6))
 
 
-def test_transition_time_both_ways():
-    time = np.linspace(0, 10e-6, 1001)
-    ramp = np.clip((time - 2e-6) / 5e-6, 0, 1)
-    assert vco_bench.transition_time(time, 4.0e9 - 16e6 * ramp) == pytest.approx(4e-6, rel=1e-3)
-    assert vco_bench.transition_time(time, 3.984e9 + 16e6 * ramp) == pytest.approx(4e-6, rel=1e-3)
-    curve = 4.0e9 - 16e6 * np.clip((time - 2e-6) / 2e-6, 0, 1) ** 2
-    assert vco_bench.transition_time(time, curve) == pytest.approx(2e-6 * (np.sqrt(0.9) - np.sqrt(0.1)), rel=1e-2)
-
-
-def test_transition_time_fails_on_flat_or_short_input():
-    with pytest.raises(MeasureError):
-        vco_bench.transition_time(np.linspace(0, 1, 10), np.full(10, 4e9))
-    with pytest.raises(MeasureError):
-        vco_bench.transition_time([0.0, 1.0], [1.0, 2.0])
-
-
 def test_supply_pushing_keeps_size_and_sign():
     assert vco_bench.supply_pushing((1.71, 4.000e9), (1.89, 4.018e9)) == pytest.approx(100e6)
     assert vco_bench.supply_pushing((1.71, 4.018e9), (1.89, 4.000e9)) == pytest.approx(-100e6)
@@ -161,7 +145,6 @@ def test_supply_pushing_fails_on_swapped_missing_or_garbled_points():
         vco_bench.supply_pushing((1.71, "4 GHz"), (1.89, 4.0e9))
     with pytest.raises(MeasureError):
         vco_bench.supply_pushing((1.71,), (1.89, 4.0e9))
-
 
 
 def test_short_deck_measures_three_nanoseconds_after_settling():
