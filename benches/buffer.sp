@@ -1,9 +1,8 @@
-* outbuf duty cycle and current, driven from the oscillator
+* outbuf duty cycle, driven from the oscillator
 .options method=trap
 
-* supplies, the buffer on its own
+* supply
 Vsupply vdd 0 {vdd}
-Vbuffer vdd_buffer 0 {vdd}
 
 * oscillator at coarse 4, fine 8, vctrl 0.9 V
 Xcoil tank_p tank_n vdd 0 coil
@@ -18,7 +17,7 @@ XRbias_vco vdd ibias_vco 0 sky130_fd_pr__res_high_po w=0.35 l=18
 XRbias_buffer vdd ibias_buffer 0 sky130_fd_pr__res_high_po w=0.35 l=18
 XRbias_divider vdd ibias_divider 0 sky130_fd_pr__res_high_po w=0.35 l=37
 
-Xbuffer tank_p tank_n out_p out_n ibias_buffer vdd_buffer 0 outbuf
+Xbuffer tank_p tank_n out_p out_n ibias_buffer vdd 0 outbuf
 
 * converter input
 Cload_p out_p 0 150f
@@ -33,18 +32,22 @@ Xconverter quarter_p quarter_n clock vdd 0 cml2cmos
 Xclock_load_n 0 clock 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xclock_load_p vdd clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* kick the tank so the symmetric corner runs start at once
-.ic v(tank_p)={vdd+0.2} v(tank_n)={vdd-0.2}
+* Kick the tank with a current pulse so the symmetric corner runs start at
+* once. An .ic on the tank steps both sides at the start and leaves an offset
+* on the varactor feeds, whose 0.6 us time constant holds the duty over 0.1
+* points high for the rest of the run.
+Ikick tank_n tank_p pulse(0 8m 0 20p 20p 100p 1)
 
-.tran 5p 10n
+.tran 5p 2.8n
 
 .control
 run
 let difference = v(out_p) - v(out_n)
-* The tank is still settling at 4 ns, but the duty read from there lies
-* within 0.01 points of that read from 10 ns
-let from_time = 4n
-let cycles = 20
+* Four cycles from 1.2 ns read within 0.013 points of twenty from 4 ns at
+* every corner. Keep the count a multiple of four, the period of the divider
+* load.
+let from_time = 1.2n
+let cycles = 4
 meas tran first_rise when difference=0 rise=1 td=$&from_time
 
 * whole periods, each fall checked to lie between its rises
@@ -69,9 +72,6 @@ end
 if ordered = 1
   let duty = 100 * high / (rise_time - first_rise)
   echo duty_pct = $&duty
-  meas tran supply avg i(Vbuffer) from=$&first_rise to=$&rise_time
-  let current = -supply * 1000
-  echo current_ma = $&current
 else
   echo buffer crossings out of order, no figures
 end

@@ -2,6 +2,7 @@
 and the drawn cells against their schematic."""
 
 import argparse
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +14,8 @@ from haytank import measure, oscillator, spice
 
 SOURCE_OHMS = 200
 SETTLE = 6e-9
+# Near its least input the first stage can hold phase for 10 ns and then slip
+# half a cycle (4.6 GHz at fast), and six output cycles barely catch that
 OUTPUT_CYCLES = 10
 LEAST_SWING = 0.1
 PHASE_TOLERANCE = 0.03
@@ -22,15 +25,21 @@ BAND_EDGES_HZ = (3.5e9, 4.6e9)
 FREQUENCIES_HZ = (SENSITIVITY_HZ,) + BAND_EDGES_HZ
 CURRENT_MV = 800
 
-# Amplitudes in two passes over one grid: a coarse subset, then the grid
-# points from the highest failure up to the next coarse point. A failing gap
-# narrower than one coarse step above that failure would go unseen.
+# Amplitudes on one grid, searched by bisection at every frequency at once.
+# The search takes the verdict to rise with amplitude, as a static CML
+# divider's does above its sensitivity curve, so an amplitude that fails
+# above one that divides goes unseen. The top of the grid runs only when
+# every amplitude tried below it has failed.
 GRID_MV = tuple(range(10, 201, 10)) + (250, 300, 400, 600, 800, 1000)
-COARSE_MV = (10, 40, 80, 160, 300, 600, 800, 1000)
+# bisection rounds over the grid and one for the top
+ROUNDS = math.ceil(math.log2(len(GRID_MV))) + 1
 
 # swing that the search can present: every code at both window ends, preset fine code
 SWING_VCTRL = oscillator.WINDOW
 SWING_FINE = 8
+# After the usual 3 ns of settling, the least settled peak over a 2.1 ns
+# window reads within 0.6 % of the full window's
+SWING_STOP = oscillator.SETTLE + 2.1e-9
 
 # bare schematic side of the comparison
 SCHEMATIC_CELLS = {"div_cml": "cells/div_cml.spice", "cml_bias": "cells/cml_bias.spice"}
@@ -81,23 +90,6 @@ cload converted vss 5f
 """
 
 VECTORS = "v(clk_p) v(clk_n) v(first_p) v(first_n) v(second_p) v(second_n)"
-
-
-def coarse_points(frequencies=FREQUENCIES_HZ):
-    """(frequency, amplitude) of the first pass, in run order."""
-    return [(frequency, millivolts / 1000) for frequency in frequencies for millivolts in COARSE_MV]
-
-
-def fill_points(frequency, amplitudes, verdicts):
-    """Second-pass points between the highest failing coarse amplitude and the next one up."""
-    failing = [round(amplitude * 1000) for amplitude, verdict in zip(amplitudes, verdicts) if not verdict]
-    if not failing:
-        return []
-    low = max(failing)
-    above = [millivolts for millivolts in COARSE_MV if millivolts > low]
-    if not above:
-        return []
-    return [(frequency, millivolts / 1000) for millivolts in GRID_MV if low < millivolts < above[0]]
 
 
 def stop_time(frequency):
@@ -198,17 +190,58 @@ def sweep(header, netlist, folder, points, label, free_running=False):
     return {point: sweep_point(folder, name, point[0]) for name, point in zip(names, points)}
 
 
-def search(header, netlist, folder, frequencies=FREQUENCIES_HZ):
-    """Coarse pass with the free-running run, then the fill above each highest failure."""
-    results = sweep(header, netlist, folder, coarse_points(frequencies), "coarse", free_running=True)
-    filling = []
-    for frequency in frequencies:
-        rows = [(amplitude, verdict) for (point_hz, amplitude), (verdict, _, _) in results.items()
-                if point_hz == frequency]
-        filling += fill_points(frequency, *zip(*rows))
-    if filling:
-        results.update(sweep(header, netlist, folder, filling, "fill"))
+def next_trials(brackets, results):
+    """{frequency: grid index} to run next, the middle of each open bracket or a top not yet run."""
+    top = len(GRID_MV) - 1
+    trials = {}
+    for frequency, (low, high) in brackets.items():
+        if high - low > 1:
+            trials[frequency] = (low + high) // 2
+        elif high == top and (frequency, GRID_MV[top] / 1000) not in results:
+            trials[frequency] = top
+    return trials
+
+
+def bisect(run, frequencies, extra=(), rounds=ROUNDS):
+    """Bisect GRID_MV for the least dividing amplitude at each frequency; {(frequency, amplitude): result}.
+
+    run(points, label, first) runs the points in one ngspice process and
+    returns {point: (verdict, pin, table)}, and first is set in the opening
+    round only, which also runs the extra points.
+    """
+    top = len(GRID_MV) - 1
+    brackets = {frequency: (-1, top) for frequency in frequencies}
+    results = {}
+    pending = list(extra)
+    for index in range(rounds):
+        trials = next_trials(brackets, results)
+        if not trials:
+            break
+        pending += [(frequency, GRID_MV[middle] / 1000) for frequency, middle in trials.items()]
+        points = [point for point in dict.fromkeys(pending) if point not in results]
+        results.update(run(points, f"round{index}", index == 0))
+        if any(point not in results for point in points):
+            raise measure.MeasureError(f"round {index} left a point without a verdict")
+        pending = []
+        for frequency, middle in trials.items():
+            low, high = brackets[frequency]
+            if results[(frequency, GRID_MV[middle] / 1000)][0]:
+                brackets[frequency] = (low, middle)
+            elif middle == top:
+                raise measure.MeasureError(f"no division at {GRID_MV[top]} mV and {frequency / 1e9:g} GHz")
+            else:
+                brackets[frequency] = (middle, high)
+    if next_trials(brackets, results):
+        raise measure.MeasureError(f"search still open after {rounds} rounds")
     return results
+
+
+def search(header, netlist, folder, frequencies=FREQUENCIES_HZ, extra=()):
+    """Bisection at the frequencies, with the free-running run in its first round."""
+    def run(points, label, first):
+        return sweep(header, netlist, folder, points, label, free_running=first)
+
+    return bisect(run, frequencies, extra)
 
 
 def self_oscillation(folder):
@@ -293,7 +326,9 @@ def band_margin(swing, least):
 
 
 def tank_swing(header, netlist, folder):
-    _, details = oscillator.band_runs(header, netlist, folder, SWING_VCTRL, fine=SWING_FINE)
+    _, details = oscillator.window_band_runs(
+        header, netlist, folder, SWING_VCTRL, oscillator.SETTLE, SWING_STOP, fine=SWING_FINE
+    )
     return least_swing(details, 8 * len(SWING_VCTRL))
 
 
@@ -306,8 +341,9 @@ def main(with_oscillator=False, compare_schematic=False):
     schematic = schematic_netlist(netlist, folder) if compares_schematic(compare_schematic) else None
 
     # Searches and the oscillator's swing, two ngspice runs at a time
+    key = (SENSITIVITY_HZ, CURRENT_MV / 1000)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        searched = pool.submit(search, header, netlist, folder)
+        searched = pool.submit(search, header, netlist, folder, FREQUENCIES_HZ, [key])
         if schematic:
             schematic_searched = pool.submit(search, header, schematic, folder / "schematic", (SENSITIVITY_HZ,))
         swing = pool.submit(tank_swing, header, netlist, folder / "swing") if with_oscillator else None
@@ -319,7 +355,6 @@ def main(with_oscillator=False, compare_schematic=False):
 
     self_frequency = self_oscillation(folder)
 
-    key = (SENSITIVITY_HZ, CURRENT_MV / 1000)
     if key not in results:
         raise measure.MeasureError(f"no sweep point at {CURRENT_MV} mV for the supply currents")
     table = results[key][2]

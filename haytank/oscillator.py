@@ -337,6 +337,29 @@ def band_runs(header, netlist, folder, vctrl_points, fine=8, coarses=range(8), t
     return table, details
 
 
+def window_band_runs(header, netlist, folder, vctrl_points, settle, stop, fine=8, coarses=range(8)):
+    """band_runs() measured from settle to stop, with window_options() scaling the checks to that window.
+
+    The deck runs on KLU, which gives these runs the same figures for less CPU.
+    """
+    options = window_options(stop - settle)
+    vdd = spice.corner()[1]
+    runs = []
+    for coarse in coarses:
+        for index, vctrl in enumerate(vctrl_points):
+            runs.append((f"band_{coarse}_{index}", coarse, fine, vctrl, None))
+    deck = oscillator_deck(header, netlist, vdd, runs, settle=settle, stop=stop)
+    spice.run(deck.replace("\n.control\n", "\n.options klu\n.control\n", 1), folder, "vco_bands")
+    table, details = {}, {}
+    for name, coarse, _, vctrl, _ in runs:
+        run = read_run(folder, name)
+        result = oscillation(run, **options)
+        result["stress"] = stress(run)
+        table[(coarse, vctrl)] = result["frequency"]
+        details[(coarse, vctrl)] = result
+    return table, details
+
+
 # Fine-unit slew
 
 def transition_time(time, value):

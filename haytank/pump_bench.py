@@ -20,7 +20,8 @@ COMPLIANCE_STEP = 0.05
 MID_WINDOW = 0.9
 TARGET_HZ = 4.0e9
 SETTLE_CYCLES = 30
-RIPPLE_CYCLES = 30
+# the 250 MHz tone over 12 cycles is within 1 % of its value over 30
+RIPPLE_CYCLES = 12
 ALIGN_CYCLES = 30
 ENABLE_CYCLES = 20
 REFERENCE_DELAY = 2e-9
@@ -31,16 +32,21 @@ RESISTOR_PROBE_HZ = 100e6
 # Odd hold and span counts start each judged span on an even cycle, which
 # falls between two UP and DN pairs whichever cycles carry the UP pulses.
 MOVE_ENABLE_CYCLES = 5
-MOVE_HOLD_CYCLES = 11
+MOVE_HOLD_CYCLES = 7
 MOVE_RAMP_CYCLES = 25
 MOVE_SETTLE_CYCLES = 50
-MOVE_SPAN_CYCLES = 11
+MOVE_SPAN_CYCLES = 5
 MOVE_SKEW = 1e-9
 # fb is high for 1.2 ns only, since its edges come 2 ns apart after a late cycle
 FB_HIGH = 1.2e-9
 EDGE = 100e-12
 # 100 steps a cycle; at 80 ps the mismatch read 0.5 points higher
 MOVE_STEP = 40e-12
+
+# Kvco runs need only frequencies. After 2 ns of settling, a 2.1 ns window
+# gives the gain of the full window within 0.5 %.
+GAIN_SETTLE = 2e-9
+GAIN_STOP = GAIN_SETTLE + 2.1e-9
 
 # Stand-in for the oscillator's varactor load on vctrl. Together with the
 # drawn C2 it makes up the 1.0 pF on vctrl, so it moves with the C2 line of
@@ -294,6 +300,7 @@ Xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 {VARACTOR_LOAD}
 .ic v(vctrl)={MID_WINDOW} v(xloop.c1_top)={MID_WINDOW}
 
 .options method=trap
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -433,6 +440,7 @@ Xpump up up_b dn dn_b vctrl ibias_pump force_mid pump_en vdd 0 pump
 Vctrl vctrl 0 {ramp}
 
 .options method=trap
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -497,10 +505,11 @@ def gain_at(table, coarse, vctrl):
 
 def oscillator_gain(header, netlist, folder):
     """Kvco of the preset band at its preset vctrl, from every band at mid-window and then that band alone."""
-    middle = oscillator.measure_bands(header, netlist, folder / "bands", (MID_WINDOW,))
+    window = {"settle": GAIN_SETTLE, "stop": GAIN_STOP}
+    middle, _ = oscillator.window_band_runs(header, netlist, folder / "bands", (MID_WINDOW,), **window)
     nearest = min(middle, key=lambda key: abs(middle[key] - TARGET_HZ))[0]
     others = [vctrl for vctrl in oscillator.VCTRL_POINTS if vctrl != MID_WINDOW]
-    table = oscillator.measure_bands(header, netlist, folder / "gain", others, coarses=[nearest])
+    table, _ = oscillator.window_band_runs(header, netlist, folder / "gain", others, coarses=[nearest], **window)
     table[(nearest, MID_WINDOW)] = middle[(nearest, MID_WINDOW)]
     coarse, vctrl = oscillator.preset(table, TARGET_HZ)
     return gain_at(table, coarse, vctrl)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haytank.spice import figures, run
+from haytank.spice import SimulationError, figures, run
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 VDD = 1.8
@@ -217,3 +217,63 @@ def test_lockwindow_glitch_is_neither_in_nor_out(tmp_path):
     found = lock_figures(tmp_path, step_wave(VDD, [10e-9, 11e-9], edge=50e-12))
     assert 0 < found["in_window_100ps"] < 1
     assert found["in_window_200ps"] == 1
+
+
+# buffer
+
+BUFFER = """buffer control on stand-in outputs
+.param vdd={vdd}
+Vsupply vdd 0 {{vdd}}
+Vout_p out_p 0 {positive}
+Vout_n out_n 0 {negative}
+{tran}
+{control}
+.end
+"""
+
+PERIOD = 250e-12
+
+
+def square(high, cycles=12, edge=10e-12, start=0.1e-9):
+    """out_p high for `high` of each 250 ps period, and its complement."""
+    edges = []
+    for cycle in range(cycles):
+        rise = start + cycle * PERIOD
+        edges += [rise, rise + high]
+    return step_wave(0, edges, edge), step_wave(VDD, edges, edge)
+
+
+def buffer_figures(tmp_path, positive, negative):
+    deck = BUFFER.format(
+        vdd=VDD, positive=positive, negative=negative,
+        tran=statement("buffer.sp", ".tran"), control=control("buffer.sp"),
+    )
+    return figures(run(deck, tmp_path, "buffer"))
+
+
+@pytest.mark.parametrize("high, duty", [(100e-12, 40.0), (150e-12, 60.0), (125e-12, 50.0)])
+def test_buffer_known_duty(tmp_path, high, duty):
+    found = buffer_figures(tmp_path, *square(high))
+    assert found["duty_pct"] == pytest.approx(duty, abs=0.05)
+
+
+def test_buffer_swapped_outputs_read_the_complement(tmp_path):
+    positive, negative = square(100e-12)
+    assert buffer_figures(tmp_path, negative, positive)["duty_pct"] == pytest.approx(60.0, abs=0.05)
+
+
+def buffer_fails(tmp_path, positive, negative):
+    """A failed measure is an ngspice error, which voids the run, or else no figure is printed."""
+    try:
+        found = buffer_figures(tmp_path, positive, negative)
+    except SimulationError:
+        return True
+    return "duty_pct" not in found
+
+
+def test_buffer_without_edges_prints_no_figure(tmp_path):
+    assert buffer_fails(tmp_path, "0", str(VDD))
+
+
+def test_buffer_that_stops_early_prints_no_figure(tmp_path):
+    assert buffer_fails(tmp_path, *square(100e-12, cycles=5))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from haytank.divider_bench import (
-    COARSE_MV, GRID_MV, SETTLE, band_margin, divides, fill_points, least_amplitude, least_swing,
+    GRID_MV, ROUNDS, SETTLE, band_margin, bisect, divides, least_amplitude, least_amplitudes, least_swing,
     compares_schematic, replace_subcircuits, schematic_netlist,
 )
 from haytank.measure import MeasureError
@@ -61,27 +61,65 @@ def test_least_amplitude_rejects_bad_sweeps():
         least_amplitude([0.01, 0.02], [True])
 
 
-def test_fill_starts_above_the_highest_failure():
-    amplitudes = [millivolts / 1000 for millivolts in COARSE_MV]
-    verdicts = [millivolts >= 80 for millivolts in COARSE_MV]
-    fill = fill_points(4.1e9, amplitudes, verdicts)
-    assert [round(amplitude * 1000) for _, amplitude in fill] == [50, 60, 70]
-    assert {frequency for frequency, _ in fill} == {4.1e9}
-    # a lone failure higher up sets where the fill starts, in either order
-    verdicts[COARSE_MV.index(160)] = False
-    fill = fill_points(4.1e9, amplitudes[::-1], verdicts[::-1])
-    assert [round(amplitude * 1000) for _, amplitude in fill] == [170, 180, 190, 200, 250]
+class Divider:
+    """Stand-in for the sweep runs: divides at or above a threshold for each frequency."""
+
+    def __init__(self, thresholds):
+        self.thresholds = thresholds
+        self.rounds = []
+
+    def __call__(self, points, label, first):
+        self.rounds.append((label, first, list(points)))
+        return {(frequency, amplitude): (amplitude >= self.thresholds[frequency] - 1e-9, amplitude, None)
+                for frequency, amplitude in points}
 
 
-def test_fill_is_empty_when_nothing_fails():
-    amplitudes = [millivolts / 1000 for millivolts in COARSE_MV]
-    assert fill_points(3.5e9, amplitudes, [True] * len(amplitudes)) == []
-    assert fill_points(3.5e9, amplitudes, [millivolts > 800 for millivolts in COARSE_MV]) == []
+def test_bisection_finds_each_threshold_on_the_grid():
+    thresholds = {4.1e9: 0.04, 3.5e9: 0.17, 4.6e9: 0.6}
+    divider = Divider(thresholds)
+    results = bisect(divider, list(thresholds), extra=[(4.1e9, 0.8)])
+    least, pins = least_amplitudes(results, list(thresholds))
+    assert least == pytest.approx(thresholds)
+    assert pins == pytest.approx(thresholds)
+    assert (4.1e9, 0.8) in results
+
+    # every frequency in one process a round, the free-running run in the first
+    assert len(divider.rounds) <= ROUNDS
+    assert [first for _, first, _ in divider.rounds] == [True] + [False] * (len(divider.rounds) - 1)
+    assert len({label for label, _, _ in divider.rounds}) == len(divider.rounds)
+    for frequency in thresholds:
+        trials = [point for _, _, points in divider.rounds for point in points if point[0] == frequency]
+        assert len(trials) == len(set(trials)) <= ROUNDS - 1 + (frequency == 4.1e9)
+        assert (frequency, GRID_MV[-1] / 1000) not in trials
 
 
-def test_coarse_and_fill_points_lie_on_the_grid():
-    assert set(COARSE_MV) <= set(GRID_MV)
-    assert 800 in COARSE_MV
+def test_bisection_swapped_thresholds_and_grid_ends():
+    thresholds = {4.1e9: 0.6, 3.5e9: 0.04, 4.6e9: 0.17}
+    least, _ = least_amplitudes(bisect(Divider(thresholds), list(thresholds)), list(thresholds))
+    assert least == pytest.approx(thresholds)
+    # the top runs in a last round once everything under it has failed
+    ends = {4.1e9: GRID_MV[0] / 1000, 3.5e9: GRID_MV[-1] / 1000}
+    divider = Divider(ends)
+    least, _ = least_amplitudes(bisect(divider, list(ends)), list(ends))
+    assert least == pytest.approx(ends)
+    assert len(divider.rounds) == ROUNDS
+    assert divider.rounds[-1][2] == [(3.5e9, GRID_MV[-1] / 1000)]
+
+
+def test_bisection_fails_when_the_top_does_not_divide():
+    with pytest.raises(MeasureError, match="no division"):
+        bisect(Divider({4.1e9: 0.04, 3.5e9: 2.0}), [4.1e9, 3.5e9])
+
+
+def test_bisection_fails_when_its_rounds_run_out_or_a_point_is_lost():
+    with pytest.raises(MeasureError, match="open"):
+        bisect(Divider({4.1e9: 0.07}), [4.1e9], rounds=ROUNDS - 3)
+
+    def losing(points, label, first):
+        return dict(list(Divider({4.1e9: 0.07})(points, label, first).items())[:-1])
+
+    with pytest.raises(MeasureError, match="without a verdict"):
+        bisect(losing, [4.1e9])
 
 
 def test_least_swing_in_both_orders():

@@ -260,3 +260,58 @@ def test_transition_time_fails_on_flat_or_short_input():
         oscillator.transition_time(np.linspace(0, 1, 10), np.full(10, 4e9))
     with pytest.raises(MeasureError):
         oscillator.transition_time([0.0, 1.0], [1.0, 2.0])
+
+
+def write_window_run(folder, name, start, stop, frequency, envelope=lambda time: np.full_like(time, 0.8)):
+    time = np.arange(start, stop + 2.5e-12, 5e-12)
+    swing = envelope(time) * np.sin(2 * np.pi * frequency * time + 0.3)
+    rows = ["time " + oscillator.SAVED]
+    rows += [f"{t:.9e} {1.8 + s / 2:.9e} {1.8 - s / 2:.9e} -4e-3 -2e-6 0.3 0.3 0.2 0.7" for t, s in zip(time, swing)]
+    (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_window_band_runs_read_their_own_window(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        write_window_run(folder, "band_3_0", 2e-9, 4.1e-9, 3.95e9)
+        write_window_run(folder, "band_3_1", 2e-9, 4.1e-9, 4.15e9, lambda time: np.full_like(time, 0.6))
+
+    monkeypatch.setattr(oscillator.spice, "run", run)
+    table, details = oscillator.window_band_runs(
+        "h.spice", "n.spice", tmp_path, (0.45, 1.35), 2e-9, 4.1e-9, coarses=[3]
+    )
+    assert "tran 5e-12 4.1e-09 2e-09 5e-12" in decks[0]
+    assert "pwl(0 -0.01 2e-09 -0.01 4.1e-09 0.01)" in decks[0]
+    assert decks[0].count(".options klu\n.control\n") == 1
+    assert table[(3, 0.45)] == pytest.approx(3.95e9, rel=1e-4)
+    assert table[(3, 1.35)] == pytest.approx(4.15e9, rel=1e-4)
+    assert details[(3, 0.45)]["amplitude"] == pytest.approx(0.8, rel=1e-3)
+    assert details[(3, 1.35)]["amplitude"] == pytest.approx(0.6, rel=1e-3)
+    assert details[(3, 1.35)]["vctrl_cap"] == pytest.approx(2e-6 * 2.1e-9 / oscillator.RAMP)
+
+
+def test_window_band_runs_fail_a_decay_or_a_missing_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+    # a 200 ns decay falls by 0.55 % across the window, under the full window's 1 % but over the scaled 0.31 %
+    def decaying(deck, folder, name):
+        write_window_run(folder, "band_0_0", 2e-9, 4.1e-9, 4.0e9, lambda time: 0.6 * np.exp(-time / 200e-9))
+
+    monkeypatch.setattr(oscillator.spice, "run", decaying)
+    with pytest.raises(MeasureError, match="falls"):
+        oscillator.window_band_runs("h.spice", "n.spice", tmp_path, (0.45,), 2e-9, 4.1e-9, coarses=[0])
+
+    def missing(deck, folder, name):
+        folder.mkdir()
+        write_window_run(folder, "band_0_0", 2e-9, 4.1e-9, 4.0e9)
+
+    monkeypatch.setattr(oscillator.spice, "run", missing)
+    with pytest.raises(MeasureError, match="missing"):
+        oscillator.window_band_runs("h.spice", "n.spice", tmp_path / "other", (0.45, 1.35), 2e-9, 4.1e-9, coarses=[0])
