@@ -75,5 +75,8 @@ if ordered = 1
 else
   echo buffer crossings out of order, no figures
 end
+
+* CPU time of this run
+shell python3 $ROOT/haytank/process_cpu.py
 .endc
 .end

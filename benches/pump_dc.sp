@@ -62,5 +62,8 @@ if points = 11 and least > 20u
 else
   echo pump sweep of $&points points with a least current of $&least A, no figures
 end
+
+* CPU time of this run
+shell python3 $ROOT/haytank/process_cpu.py
 .endc
 .end

@@ -52,5 +52,8 @@ if abs(above_edges - 2) < 0.5 and abs(below_edges - 2) < 0.5 and wrong_ends < 0.
 else
   echo comparators switched $&above_edges and $&below_edges times with $&wrong_ends wrong ends, no figures
 end
+
+* CPU time of this run
+shell python3 $ROOT/haytank/process_cpu.py
 .endc
 .end

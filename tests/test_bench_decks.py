@@ -12,7 +12,8 @@ VDD = 1.8
 
 
 def control(name):
-    text = (BENCHES / name).read_text()
+    """The deck's control block, with the project root that signoff writes in place of $ROOT."""
+    text = (BENCHES / name).read_text().replace("$ROOT", str(BENCHES.parent))
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
@@ -277,3 +278,13 @@ def test_buffer_without_edges_prints_no_figure(tmp_path):
 
 def test_buffer_that_stops_early_prints_no_figure(tmp_path):
     assert buffer_fails(tmp_path, *square(100e-12, cycles=5))
+
+
+@pytest.mark.parametrize("name", ["buffer.sp", "pump_dc.sp", "window.sp"])
+def test_decks_print_their_own_cpu_time(name):
+    assert "shell python3 $ROOT/haytank/process_cpu.py" in control(name).replace(str(BENCHES.parent), "$ROOT")
+
+
+def test_buffer_run_prints_its_cpu_time(tmp_path):
+    found = buffer_figures(tmp_path, *square(100e-12))
+    assert 0 <= found["cpu_s"] < 60
