@@ -26,7 +26,8 @@ Xdn_load 0 dn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 Xsync clock in_window vdd 0 0 vdd vdd sync sky130_fd_sc_hd__dfrtp_1
 Vclock clock 0 0
 
-.tran 5p 17n
+* The first evaluation starts from the DC state, so the second and third are judged
+.tran 5p 11n
 
 .control
 foreach lag 0 100 200 -100 -200
@@ -34,9 +35,9 @@ foreach lag 0 100 200 -100 -200
   reset
   run
 
-  meas tran low min v(in_window) from=9n to=17n
-  meas tran high max v(in_window) from=9n to=17n
-  meas tran mean avg v(in_window) from=9n to=17n
+  meas tran low min v(in_window) from=6n to=11n
+  meas tran high max v(in_window) from=6n to=11n
+  meas tran mean avg v(in_window) from=6n to=11n
   let level = mean / vdd
   if high < 0.1 * vdd
     let level = 0
@@ -56,10 +57,13 @@ foreach lag 0 100 200 -100 -200
   echo $name = $&level
 
   if lagv = 0
-    meas tran supply avg i(Vlock) from=9n to=17n
+    meas tran supply avg i(Vlock) from=6n to=11n
     let current = -supply * 1e6
     echo current_ua = $&current
   end
 end
+
+* CPU time of this run
+shell python3 $ROOT/haytank/process_cpu.py
 .endc
 .end

@@ -68,5 +68,8 @@ foreach label 100 200 lead_100 lead_200
   echo $name = $&level
   let index = index + 1
 end
+
+* CPU time of this run
+shell python3 $ROOT/haytank/process_cpu.py
 .endc
 .end

@@ -280,7 +280,7 @@ def test_buffer_that_stops_early_prints_no_figure(tmp_path):
     assert buffer_fails(tmp_path, *square(100e-12, cycles=5))
 
 
-@pytest.mark.parametrize("name", ["buffer.sp", "pump_dc.sp", "window.sp"])
+@pytest.mark.parametrize("name", ["buffer.sp", "pump_dc.sp", "window.sp", "lockflop.sp", "lockwindow.sp"])
 def test_decks_print_their_own_cpu_time(name):
     assert "shell python3 $ROOT/haytank/process_cpu.py" in control(name).replace(str(BENCHES.parent), "$ROOT")
 
