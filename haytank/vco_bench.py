@@ -10,75 +10,111 @@ import numpy as np
 from haytank import measure, spice
 from haytank.measure import MeasureError
 from haytank.oscillator import (
-    FINE_UNIT, GATE_POINTS, SETTLE, VCTRL_POINTS, WINDOW, oscillation, oscillator_deck, preset, read_run, slew_deck,
-    startup, startup_deck, stress, unit_transitions, window_options,
+    EVENTS, FINE_UNIT, GATE_POINTS, KICK, SAVED, SETTLE, SLEW_STOP, START_CODES, START_KICK, START_STOP, STEP,
+    VCTRL_POINTS, WINDOW, circuit, codes, oscillation, oscillator_deck, preset, read_run, startup, stress,
+    unit_transitions, window_options,
 )
 
-# Every band keeps the full run at the bottom of vctrl, where its swing is least
-# and a band that cannot sustain shows first. The other window points and the
-# fine runs stop 3 ns after settling, and window_options() scales their
-# envelope and edge checks so that they fail at the same decay and frequency.
-SHORT_STOP = SETTLE + 3e-9
-SHORT_WINDOW = window_options(SHORT_STOP - SETTLE)
+# Band and fine runs measure over 2.1 ns after settling, and window_options()
+# scales their envelope and edge checks so that they fail at the same decay
+# rate and frequency as the full 4.5 ns window. With a tank loss swept across
+# the edge of oscillation, band 7 at 0.45 V failed at the same loss with either
+# window (typical, -40 and 125 C), so the bottom of vctrl gets no longer run.
+RUN_STOP = SETTLE + 2.1e-9
+RUN_WINDOW = window_options(RUN_STOP - SETTLE)
+
+# At -40 C the plain Newton attempt at each operating point fails before gmin
+# stepping converges, so noopiter starts with gmin stepping.
+SOLVER = "klu noopiter"
+
+# The unit's gate slews for about 10 us on and off, which a 100 ns step
+# resolves. The forced transitions last 0.5 us, so they get a run of their
+# own at 20 ns, started from rest 1 us before force_mid rises.
+SLOW_STEP = 100e-9
+FORCED_STEP = 20e-9
+FORCED_START = EVENTS["force"] - 1e-6
+GATE = f"v(xdut.fine{FINE_UNIT}_gate)"
+
+# The unit's 10 and 90 % points lie between 0.35 and 0.65 V and above 1.1 V of
+# gate at every corner and both temperature ends, so the fine runs skip 0.75
+# and 0.9 V, which moved no transition by more than 0.05 %. A 10 or 90 % point
+# that falls where they were fails the bench instead.
+FINE_GATES = (0.35, 0.45, 0.55, 0.65, 1.1, 1.4)
+SKIPPED_GATES = tuple(gate for gate in GATE_POINTS if gate not in FINE_GATES and gate > 0)
 
 # supply pushing at the operating point
 PRESET_FINE = 8
 SUPPLY_SHARE = 0.05
 
 
-def klu(deck):
-    """The deck with ngspice's KLU solver, which gives the same waveforms here for about 15 % less CPU."""
+def solver(deck):
+    """The deck with KLU and noopiter ahead of its one control block."""
     marker = "\n.control\n"
     if deck.count(marker) != 1:
-        raise MeasureError("deck has no single control block for the solver option")
-    return deck.replace(marker, "\n.options klu" + marker)
+        raise MeasureError("deck has no single control block for the solver options")
+    return deck.replace(marker, f"\n.options {SOLVER}" + marker)
 
 
-def short_deck(header, netlist, vdd, runs, hold=False):
-    return oscillator_deck(header, netlist, vdd, runs, hold=hold, stop=SHORT_STOP)
+def vector(values):
+    """Value of a vector parameter in an alter line."""
+    return "[ " + " ".join(f"{value:.10g}" for value in values) + " ]"
 
 
-def short_oscillation(table):
-    return oscillation(table, **SHORT_WINDOW)
+def run_oscillation(table):
+    return oscillation(table, **RUN_WINDOW)
 
 
 def band_plan():
-    """(full runs, short runs) over every coarse code and window point at fine 8, the bottom of vctrl full."""
-    full, short = [], []
-    for coarse in range(8):
-        for index, vctrl in enumerate(VCTRL_POINTS):
-            run = (f"band_{coarse}_{index}", coarse, PRESET_FINE, vctrl, None)
-            (full if vctrl == min(VCTRL_POINTS) else short).append(run)
-    return full, short
-
-
-def band_decks(header, netlist, vdd):
-    """(deck, name) of the short and the full band runs, the longer deck first."""
-    full, short = band_plan()
+    """Runs over every coarse code and window point at fine 8."""
     return [
-        (short_deck(header, netlist, vdd, short), "vco_bands_short"),
-        (oscillator_deck(header, netlist, vdd, full), "vco_bands"),
+        (f"band_{coarse}_{index}", coarse, PRESET_FINE, vctrl, None)
+        for coarse in range(8)
+        for index, vctrl in enumerate(VCTRL_POINTS)
     ]
+
+
+def band_deck(header, netlist, vdd, start_up=True):
+    """Every band run, and the start-up run after them, in one ngspice process that sets the devices up once."""
+    lines = ["* vco bands and start-up", circuit(header, netlist, vdd, stop=RUN_STOP)]
+    lines.append("* start-up kick")
+    lines.append(f"Ikick tank_n tank_p pulse(0 {KICK:g} 0 20p 20p 100p 1)")
+    lines += [f".options method=trap {SOLVER}", f".save {SAVED}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, coarse, fine, vctrl, _ in band_plan():
+        lines += codes(vdd, coarse, fine)
+        lines.append(f"alter vctrl dc = {vctrl}")
+        lines.append(f"tran {STEP} {RUN_STOP} {SETTLE} {STEP}")
+        lines.append(f"wrdata {name}.txt {SAVED}")
+        lines.append("destroy all")
+
+    # start-up: vctrl held at the bottom of the window, small kick
+    if start_up:
+        coarse, fine = START_CODES
+        lines.append(f"alter @vramp[pwl] = {vector([0, 0, START_STOP, 0])}")
+        lines.append(f"alter @ikick[pulse] = {vector([0, START_KICK, 0, 20e-12, 20e-12, 100e-12, 1])}")
+        lines += codes(vdd, coarse, fine)
+        lines.append(f"alter vctrl dc = {WINDOW[0]}")
+        lines.append(f"tran {STEP} {START_STOP} 0 {STEP}")
+        lines.append(f"wrdata startup.txt {SAVED}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def band_results(folder):
     """Frequency table and each run's figures over every coarse code and window point."""
-    full, short = band_plan()
     table, details = {}, {}
-    for runs, reader in ((full, oscillation), (short, short_oscillation)):
-        for name, coarse, _, vctrl, _ in runs:
-            run = read_run(folder, name)
-            result = reader(run)
-            result["stress"] = stress(run)
-            table[(coarse, vctrl)] = result["frequency"]
-            details[(coarse, vctrl)] = result
+    for name, coarse, _, vctrl, _ in band_plan():
+        run = read_run(folder, name)
+        result = run_oscillation(run)
+        result["stress"] = stress(run)
+        table[(coarse, vctrl)] = result["frequency"]
+        details[(coarse, vctrl)] = result
     return table, details
 
 
 def run_all(decks, folder):
     """Run (deck, name) pairs, two ngspice processes at a time."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(spice.run, klu(deck), folder, name) for deck, name in decks]
+        jobs = [pool.submit(spice.run, deck, folder, name) for deck, name in decks]
         for job in jobs:
             job.result()
 
@@ -133,16 +169,89 @@ def coarse_steps(table, vctrl=0.9):
 def fine_runs(header, netlist, folder, coarse, vctrl, vdd):
     """Fine codes 7, 8 and 9 through the pins, then the unit's gate held at each gate point."""
     runs = [(f"fine_{fine}", coarse, fine, vctrl, None) for fine in (7, 8, 9)]
-    inner = [gate for gate in GATE_POINTS if 0 < gate < vdd]
+    inner = [gate for gate in FINE_GATES if 0 < gate < vdd]
     runs += [(f"gate_{index}", coarse, FINE_UNIT, vctrl, gate) for index, gate in enumerate(inner)]
-    spice.run(klu(short_deck(header, netlist, vdd, runs, hold=True)), folder, "vco_fine")
-    pins = {fine: short_oscillation(read_run(folder, f"fine_{fine}")) for fine in (7, 8, 9)}
+    deck = oscillator_deck(header, netlist, vdd, runs, hold=True, stop=RUN_STOP)
+    spice.run(solver(deck), folder, "vco_fine")
+    pins = {fine: run_oscillation(read_run(folder, f"fine_{fine}")) for fine in (7, 8, 9)}
 
     # the unit's gate at 0 V and at vdd are the runs of codes 8 and 9, so those two are not run again
-    curve = [short_oscillation(read_run(folder, f"gate_{index}"))["frequency"] for index in range(len(inner))]
+    curve = [run_oscillation(read_run(folder, f"gate_{index}"))["frequency"] for index in range(len(inner))]
     gates = [0.0] + inner + [vdd]
     curve = [pins[FINE_UNIT]["frequency"]] + curve + [pins[FINE_UNIT + 1]["frequency"]]
     return pins, np.array(gates), np.array(curve)
+
+
+def check_gate_gaps(gates, curve, skipped=SKIPPED_GATES):
+    """Fail when the 10 or 90 % point of the unit's step falls in a gap left by a skipped gate point."""
+    gates = np.asarray(gates, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if gates.ndim != 1 or gates.shape != curve.shape or gates.size < 2 or not np.all(np.isfinite(curve)):
+        raise MeasureError("the gate curve needs two or more matching, finite points")
+    order = np.argsort(gates)
+    gates, curve = gates[order], curve[order]
+    if curve[-1] == curve[0]:
+        raise MeasureError("the unit's frequency does not move with its gate")
+    share = (curve - curve[0]) / (curve[-1] - curve[0])
+    for level in (0.1, 0.9):
+        index = int(np.argmax(share >= level))
+        low, high = gates[max(index - 1, 0)], gates[index]
+        if any(low < gate < high for gate in skipped):
+            raise MeasureError(f"the unit's {level:.0%} point lies between {low:g} and {high:g} V of gate, "
+                               f"where the fine runs skip a gate point")
+
+
+def edges(times, vdd):
+    """PWL points of a pin that starts low and toggles at each time with a 100 ps edge."""
+    points, level = [0.0, 0.0], 0.0
+    for moment in times:
+        points += [moment, level]
+        level = vdd - level
+        points += [moment + 100e-12, level]
+    return points
+
+
+def slew_deck(header, netlist, vdd):
+    """Idle slew of the unit's gate: a slow run up to FORCED_START, then the forced steps from rest."""
+    unit = f"fine{FINE_UNIT}"
+    slow = " ".join(f"{value:.10g}" for value in edges([EVENTS["on"], EVENTS["off"]], vdd))
+    lines = ["* vco fine-unit slew", circuit(header, netlist, vdd, driven=(unit, "force_mid"))]
+    lines.append("* the tank is damped so the oscillator stays idle under large steps")
+    lines.append("Rdamp tank_p tank_n 20")
+    lines.append("* unit pin and force_mid driven through 1 kohm")
+    lines.append(f"Vunit unit_step 0 pwl({slow})")
+    lines.append(f"Runit unit_step {unit}_drive 1k")
+    lines.append("Vforcestep force_step 0 dc 0")
+    lines.append("Rforcestep force_step force_mid_drive 1k")
+    lines += [".options method=gear klu", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += codes(vdd, 4, 8)
+    lines.append(f"tran 10n {FORCED_START:.10g} 0 {SLOW_STEP:g}")
+    lines.append(f"wrdata slew_slow.txt {GATE} v({unit}) v(force_mid)")
+    lines.append("destroy all")
+
+    # the unit pin and force_mid are low and the gate has settled at FORCED_START, as at the operating point
+    forced = edges([EVENTS["forced_on"] - FORCED_START, EVENTS["forced_off"] - FORCED_START], vdd)
+    lines.append(f"alter @vunit[pwl] = {vector(forced)}")
+    lines.append(f"alter @vforcestep[pwl] = {vector(edges([EVENTS['force'] - FORCED_START], vdd))}")
+    lines.append(f"tran 10n {SLEW_STOP - FORCED_START:.10g} 0 {FORCED_STEP:g}")
+    lines.append(f"wrdata slew_forced.txt {GATE} v({unit}) v(force_mid)")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def join_slew(folder):
+    """Write slew.txt: the slow run, then the forced run moved to start at FORCED_START."""
+    slow = measure.read_table(folder / "slew_slow.txt", ["time", GATE])
+    forced = measure.read_table(folder / "slew_forced.txt", ["time", GATE])
+    if abs(slow["time"][-1] - FORCED_START) > 1e-9:
+        raise MeasureError(f"the slow slew run ends at {slow['time'][-1]:.4g} s, not at {FORCED_START:.4g} s")
+    if abs(forced["time"][-1] - (SLEW_STOP - FORCED_START)) > 1e-9:
+        raise MeasureError(f"the forced slew run ends at {forced['time'][-1]:.4g} s")
+    later = forced["time"] > 0
+    time = np.concatenate([slow["time"], forced["time"][later] + FORCED_START])
+    gate = np.concatenate([slow[GATE], forced[GATE][later]])
+    rows = [f"time {GATE}"] + [f"{moment:.12e} {value:.12e}" for moment, value in zip(time, gate)]
+    (folder / "slew.txt").write_text("\n".join(rows) + "\n")
 
 
 def least_swing(details):
@@ -175,7 +284,7 @@ def supply_pushing(low, high):
 
 def pushing(header, netlist, folder, vdd):
     """Operating band and vctrl at the corner's supply, then the frequency there at vdd -5 % and +5 %."""
-    run_all(band_decks(header, netlist, vdd), folder)
+    spice.run(band_deck(header, netlist, vdd, start_up=False), folder, "vco_bands")
     coarse, vctrl = preset(band_results(folder)[0])
 
     # every supply of the deck moves: oscillator, coil tap, loads, bias and code levels
@@ -184,7 +293,7 @@ def pushing(header, netlist, folder, vdd):
     for name, supply in supplies.items():
         runs = [(f"push_{name}", coarse, PRESET_FINE, vctrl, None)]
         decks.append((oscillator_deck(header, netlist, supply, runs), f"vco_push_{name}"))
-    run_all(decks, folder)
+    run_all([(solver(deck), name) for deck, name in decks], folder)
     frequency = {name: oscillation(read_run(folder, f"push_{name}"))["frequency"] for name in supplies}
 
     return {
@@ -202,9 +311,8 @@ def pushing(header, netlist, folder, vdd):
 
 
 def bench(header, netlist, folder, vdd):
-    decks = band_decks(header, netlist, vdd)
-    decks += [(slew_deck(header, netlist, vdd), "vco_slew"), (startup_deck(header, netlist, vdd), "vco_startup")]
-    run_all(decks, folder)
+    run_all([(band_deck(header, netlist, vdd), "vco_bands"), (slew_deck(header, netlist, vdd), "vco_slew")], folder)
+    join_slew(folder)
     table, details = band_results(folder)
 
     limits = band_limits(table)
@@ -212,6 +320,7 @@ def bench(header, netlist, folder, vdd):
     steps = coarse_steps(table)
     coarse, vctrl = preset(table)
     pins, gates, curve = fine_runs(header, netlist, folder, coarse, vctrl, vdd)
+    check_gate_gaps(gates, curve)
     transitions = unit_transitions(folder, gates, curve, vdd)
     capacitances = [result["vctrl_cap"] for result in details.values()]
 
