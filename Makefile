@@ -103,11 +103,12 @@ CROSSINGS := ss_cold:-40 ff_hot:125 tt_rc_high:27 tt_rc_low:27
 CROSSINGS_DIR := build/crossings
 # Every command bench runs two ngspice processes, so these go one at a time
 CROSSING_COMMANDS := vco divider pump
-# Single decks, two side by side. Rows judged on mismatch samples run one
-# fixed-seed sample, since every row of buffer, window and lockwindow has samples
+# Single decks, two side by side. Rows judged on mismatch samples run two
+# fixed-seed samples, the fewest signoff sim takes, since every row of buffer,
+# window and lockwindow has samples
 CROSSING_DECKS := buffer lockflop pump_dc window lockwindow
 crossing_run = /usr/bin/time -f "%U %S" -o $(CROSSINGS_DIR)/$$bench.$$corner.time \
-  signoff sim benches/crossings.toml $$bench --corner $$corner --at temp=$$temp --samples 1 -j 1 \
+  signoff sim benches/crossings.toml $$bench --corner $$corner --at temp=$$temp --samples 2 -j 1 \
   --out $(CROSSINGS_DIR)/$$bench.$$corner > $(CROSSINGS_DIR)/$$bench.$$corner.log 2>&1; \
   echo $$? > $(CROSSINGS_DIR)/$$bench.$$corner.status
 

@@ -1,7 +1,9 @@
 """Block runs at one corner that feed the loop model and the transistor loop bench."""
 
 import math
+import os
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -35,23 +37,28 @@ WORKERS = 2
 GUARD_HZ = 15e6
 MISSED_GUARD_HZ = 10e6
 
-# Fine-unit gate points: the vco bench's, less the two at 0 and 0.35 V, where
-# the unit has not begun to move. The MOS unit still moves about a tenth of its
-# step above 1.4 V, so that point stays.
-GATE_POINTS = tuple(gate for gate in oscillator.GATE_POINTS if 0.4 < gate < 1.5)
+# Fine-unit gate points: every other one of the vco bench's from 0.45 V, and
+# 1.4 V. The unit has not begun to move at 0 and 0.35 V, and it still moves
+# about a tenth of its step above 1.4 V, so that point stays. The frequency is
+# smooth in the gate voltage, and against all seven points from 0.45 to 1.4 V
+# the transition times moved by 0.3 % at typical.
+GATE_POINTS = (0.45, 0.65, 0.9, 1.4)
 
-# Oscillator runs of the block measurements stop at 5.1 ns, not at the vco
-# bench's 7.5 ns, which saves 30 % of their CPU time. The window from 3 ns
-# still holds two 1 ns envelope spans. Frequencies move by under 0.25 MHz
-# against the full window, and by much the same at every point of a corner,
-# so the gains move far less. Starting the window at 2.5 ns moved the least
-# phase margin by 0.2 degrees and the load on vctrl by 2.6 %.
-RUN_STOP = 5.1e-9
+# Oscillator runs of the block measurements read a 2.1 ns window from 2.5 ns,
+# not the vco bench's 4.5 ns from 3 ns, which saves 40 % of their CPU time.
+# The window still holds the two 1 ns envelope spans that the checks need.
+# The swing is within 3 % of its final value at 2.5 ns and still growing, and
+# against a window from 3 ns the load on vctrl moved by 1.5 %, the gains by
+# under 0.4 % and the least phase margin by 0.2 degrees at typical.
+RUN_SETTLE = 2.5e-9
+RUN_STOP = 4.6e-9
 
 # Pump sweeps. Each DC point of the pump takes about 0.1 s, so the steps are
 # coarse, and only the corner's own temperature is swept out to the rails for
-# the compliance.
+# the compliance. The other temperatures give only Icp at the operating
+# points, which 0.1 V steps interpolate to within 0.06 %.
 SWEEP_STEP = 0.05
+PUMP_STEP = 0.1
 PUMP_SWEEP = (0.4, 1.4)
 COMPLIANCE_SWEEP = (0.1, 1.7)
 
@@ -80,6 +87,42 @@ Xbuf_diode ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.
 
 class ModelError(RuntimeError):
     pass
+
+
+class Runner:
+    """spice.run with the CPU time of each ngspice process, which the bench's other threads cannot blur."""
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.by_run = {}
+        self.lock = threading.Lock()
+
+    def __call__(self, deck, folder, name):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spice.SPICEINIT)
+        path = folder / f"{name}.sp"
+        path.write_text(deck)
+        out, err = folder / f"{name}.out", folder / f"{name}.err"
+        with open(out, "w") as stdout, open(err, "w") as stderr:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stdout, stderr=stderr)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        key = name if folder.name == name else f"{folder.name}/{name}"
+        with self.lock:
+            self.seconds += usage.ru_utime + usage.ru_stime
+            self.by_run[key] = usage.ru_utime + usage.ru_stime
+        log = out.read_text() + err.read_text()
+        (folder / f"{name}.log").write_text(log)
+        out.unlink()
+        err.unlink()
+        if process.returncode != 0:
+            raise spice.SimulationError(f"ngspice exited {process.returncode} on {path}")
+        match = spice.FATAL.search(log)
+        if match:
+            line = log[max(0, match.start() - 200):match.end() + 200]
+            raise spice.SimulationError(f"ngspice failed on {path}: {line.strip()}")
+        return log
 
 
 # Tuning curves
@@ -135,12 +178,21 @@ def shifted_frequency(frequency_8, share, reference_8):
 
 # Decks
 
-def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop=oscillator.STOP):
+def klu(deck):
+    """The deck with ngspice's KLU solver, which gives these transients the same figures for less CPU."""
+    marker = "\n.control\n"
+    if deck.count(marker) != 1:
+        raise MeasureError("deck has no single control block for the solver option")
+    return deck.replace(marker, "\n.options klu" + marker)
+
+
+def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop=oscillator.STOP, run=None,
+                    settle=oscillator.SETTLE, solver=None):
     """Run (name, coarse, fine, vctrl, gate) oscillator runs in one process; {name: oscillation figures}."""
     hold = any(gate is not None for *_, gate in runs)
-    deck = oscillator.oscillator_deck(header, netlist, vdd, runs, hold=hold, temp=temp, stop=stop)
-    spice.run(deck, folder, name)
-    options = oscillator.window_options(stop - oscillator.SETTLE)
+    deck = oscillator.oscillator_deck(header, netlist, vdd, runs, hold=hold, temp=temp, settle=settle, stop=stop)
+    (run or spice.run)(klu(deck) if solver == "klu" else deck, folder, name)
+    options = oscillator.window_options(stop - settle)
     return {run[0]: oscillator.oscillation(oscillator.read_run(folder, run[0]), **options) for run in runs}
 
 
@@ -148,7 +200,7 @@ def run_name(coarse, fine, vctrl):
     return f"c{coarse}_f{fine}_v{round(vctrl * 1000)}"
 
 
-def passives_deck(header, netlist, vdd, temp, sweep):
+def passives_deck(header, netlist, vdd, temp, sweep, step=SWEEP_STEP):
     low, high = sweep
     return f"""\
 * model: pump and filter at {temp:g} C
@@ -175,14 +227,14 @@ Cwire vctrl 0 {VCTRL_WIRE}
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vctrl {low:.3f} {high:.3f} {SWEEP_STEP}
+dc Vctrl {low:.3f} {high:.3f} {step}
 let current = i(Vctrl)
 wrdata up.txt v(vctrl) current
 alter Vup dc = 0
 alter Vup_b dc = {vdd}
 alter Vdn dc = {vdd}
 alter Vdn_b dc = 0
-dc Vctrl {low:.3f} {high:.3f} {SWEEP_STEP}
+dc Vctrl {low:.3f} {high:.3f} {step}
 let current = i(Vctrl)
 wrdata down.txt v(vctrl) current
 alter Vdn dc = 0
@@ -309,13 +361,13 @@ def read_passives(folder):
     return result
 
 
-def passives(header, netlist, folder, vdd, temp, sweep=PUMP_SWEEP):
-    spice.run(passives_deck(header, netlist, vdd, temp, sweep), folder, "passives")
+def passives(header, netlist, folder, vdd, temp, sweep=PUMP_SWEEP, run=None, step=SWEEP_STEP):
+    (run or spice.run)(passives_deck(header, netlist, vdd, temp, sweep, step), folder, "passives")
     return read_passives(folder)
 
 
-def window(header, netlist, folder, vdd):
-    spice.run(window_deck(header, netlist, vdd), folder, "window")
+def window(header, netlist, folder, vdd, run=None):
+    (run or spice.run)(window_deck(header, netlist, vdd), folder, "window")
     table = measure.read_table(folder / "window.txt", ["v(vctrl)", "v(above)", "v(below)"])
     return window_levels(table["v(vctrl)"], table["v(above)"], table["v(below)"], vdd)
 
@@ -464,16 +516,18 @@ def predicted_bands(scan, reference_curve, reference, shares, drift_ratio, windo
 class Bench:
     """Block runs at one corner, at TEMPERATURES, at most WORKERS ngspice processes at once."""
 
-    def __init__(self, header, netlist, folder, vdd, corner_temp):
+    def __init__(self, header, netlist, folder, vdd, corner_temp, runner=None):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.vdd, self.corner_temp = vdd, corner_temp
+        self.runner = runner or Runner()
         self.temps = sorted(set(TEMPERATURES) | {corner_temp})
         self.tunings = {temp: Tuning(temp) for temp in self.temps}
         self.scan = {}
 
     def run(self, temp, runs, stage):
         folder = self.folder / f"{stage}_{temp:g}"
-        results = oscillator_runs(self.header, self.netlist, folder, self.vdd, temp, runs, stage, RUN_STOP)
+        results = oscillator_runs(self.header, self.netlist, folder, self.vdd, temp, runs, stage, RUN_STOP,
+                                  run=self.runner, settle=RUN_SETTLE, solver="klu")
         for name, coarse, fine, vctrl, gate in runs:
             if gate is None:
                 self.tunings[temp].add(coarse, fine, vctrl, results[name])
@@ -483,10 +537,11 @@ class Bench:
         """Pump, filter and window at every temperature, then the fine-unit slew at the corner's."""
         found = {}
         for temp in self.temps:
-            sweep = COMPLIANCE_SWEEP if temp == self.corner_temp else PUMP_SWEEP
-            found[temp] = passives(self.header, self.netlist, self.folder / f"passives_{temp:g}", self.vdd, temp, sweep)
-        self.window = window(self.header, self.netlist, self.folder / "window", self.vdd)
-        spice.run(oscillator.slew_deck(self.header, self.netlist, self.vdd), self.folder / "slew", "slew")
+            sweep, step = (COMPLIANCE_SWEEP, SWEEP_STEP) if temp == self.corner_temp else (PUMP_SWEEP, PUMP_STEP)
+            found[temp] = passives(self.header, self.netlist, self.folder / f"passives_{temp:g}", self.vdd, temp, sweep,
+                                   run=self.runner, step=step)
+        self.window = window(self.header, self.netlist, self.folder / "window", self.vdd, run=self.runner)
+        self.runner(klu(oscillator.slew_deck(self.header, self.netlist, self.vdd)), self.folder / "slew", "slew")
         return found
 
     def scan_runs(self):

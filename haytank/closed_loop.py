@@ -179,20 +179,30 @@ def cold_start(plant_file, folder, temp, target_hz, initial_fine=0):
     return run_test(folder, name, "haytank.closed_loop", "cold_start_test", config)
 
 
+def drifts(plant_file, folder, starts, ramp_s=RAMP_S, name="drifts"):
+    """Calibration at each (start_temp, target_hz), then a ramp to the other end of -40 to 125 C and back.
+
+    Every ramp runs in one simulation, one after another from reset, which
+    spares the simulator's start-up for all but the first.
+    """
+    data = plant_model.load(plant_file)
+    nominal = data["reference_hz"] * data["divide"]
+    ramps = []
+    for start_temp, target_hz in starts:
+        if start_temp not in (-40, 125):
+            raise HarnessError(f"a drift starts at -40 or 125 C, not {start_temp}")
+        ramps.append({"start_temp": start_temp, "target_hz": target_hz or nominal})
+    if not ramps:
+        raise HarnessError("no drift to run")
+    config = {"plant": str(Path(plant_file).resolve()), "ramps": ramps, "ramp_s": ramp_s}
+    return run_test(folder, name, "haytank.closed_loop", "drift_test", config)["runs"]
+
+
 def drift(plant_file, folder, start_temp, target_hz=None, ramp_s=RAMP_S):
     """Calibration at start_temp, then a ramp to the other end of -40 to 125 C and back, 2 ms each way."""
-    data = plant_model.load(plant_file)
-    if start_temp not in (-40, 125):
-        raise HarnessError(f"a drift starts at -40 or 125 C, not {start_temp}")
-    target = target_hz or data["reference_hz"] * data["divide"]
-    config = {"plant": str(Path(plant_file).resolve()), "start_temp": start_temp, "target_hz": target,
-              "ramp_s": ramp_s}
-    result = run_test(folder, f"drift_from_{start_temp:g}C", "haytank.closed_loop", "drift_test", config)
-    if any(moves == 0 for moves in result["fine_moves"]):
-        forced = forced_move_excursion(data)
-        result["forced_move"] = forced
-        result["phase_peak_s"] = phase_peak([result["phase_peak_s"], forced["phase_peak_s"]])
-    return result
+    target = f"_{target_hz / 1e6:.0f}MHz" if target_hz else ""
+    name = f"drift_from_{start_temp:g}C{target}"
+    return drifts(plant_file, folder, [(start_temp, target_hz)], ramp_s, name)[0]
 
 
 # Search and target
@@ -270,6 +280,49 @@ def target_sweep(plant_file, folder, temp):
     return run_test(folder, f"target_sweep_{temp:g}C", "haytank.closed_loop", "target_sweep_test", config)
 
 
+def calibration(plant_file, folder, corner_temp, temps):
+    """Cold starts over the candidate targets at corner_temp and at each of temps, in one simulation.
+
+    The worst target at corner_temp is also started from fine 16. Its start
+    from fine 0 is the sweep's own run there.
+    """
+    plant_model.load(plant_file)
+    sweeps = [{"temp": temp, "targets": candidate_targets(plant_file, temp)}
+              for temp in dict.fromkeys([corner_temp, *temps])]
+    config = {"plant": str(Path(plant_file).resolve()), "run_s": COLD_START_RUN_S, "sweeps": sweeps}
+    result = run_test(folder, "calibration", "haytank.closed_loop", "calibration_test", config)
+    return {
+        "sweeps": {float(sweep["temp"]): sweep["runs"] for sweep in result["sweeps"]},
+        "worst_target_hz": result["worst_target_hz"],
+        "starts": {int(fine): start for fine, start in result["starts"].items()},
+    }
+
+
+def edge_targets(runs, window):
+    """{"upper": run, "lower": run}: the calibrated runs whose vctrl lies nearest each window edge.
+
+    Only runs that end in lock with cal_done and no cal_fail count. Ties go
+    to the lower target, as for the worst target.
+    """
+    low, high = (float(edge) for edge in window)
+    if not low < high:
+        raise HarnessError(f"window edges {window} are out of order")
+    held = [run for run in runs if run["locked"] and run["cal_done"] and not run["cal_fail"]]
+    if not held:
+        raise HarnessError("no target ends calibrated and in lock")
+    return {
+        "upper": min(held, key=lambda run: (abs(run["vctrl"] - high), run["target_hz"])),
+        "lower": min(held, key=lambda run: (abs(run["vctrl"] - low), run["target_hz"])),
+    }
+
+
+def worst_of(runs):
+    """Target of the cold start with the longest lock time, ties to the lower target."""
+    if not runs:
+        raise HarnessError("no cold start to choose from")
+    return max(runs, key=lambda run: (run["lock_time_s"], -run["target_hz"]))["target_hz"]
+
+
 def worst_target(plant_file, temp, folder=None):
     """The candidate target with the longest lock time from cold start, ties to the lower target."""
     if folder is None:
@@ -277,8 +330,7 @@ def worst_target(plant_file, temp, folder=None):
 
         with tempfile.TemporaryDirectory() as scratch:
             return worst_target(plant_file, temp, scratch)
-    runs = target_sweep(plant_file, folder, temp)["runs"]
-    return max(runs, key=lambda run: (run["lock_time_s"], -run["target_hz"]))["target_hz"]
+    return worst_of(target_sweep(plant_file, folder, temp)["runs"])
 
 
 def lowest_bandwidth_point(data):
@@ -613,6 +665,7 @@ async def _cold_start(dut, plant_file, temp, target_hz, run_s, initial_fine=0):
         "cal_fail": status["cal_fail"],
         "coarse": await harness.read(4),
         "fine": await harness.read(5),
+        "vctrl": plant.vctrl,
         "run_s": end - harness.reset_release_s,
         "lock_events": harness.lock_events,
         "unknown_controls": harness.unknown_controls,
@@ -636,6 +689,23 @@ async def target_sweep_test(dut):
         for target in config["targets"]:
             runs.append(await _cold_start(dut, config["plant"], config["temp"], target, config["run_s"]))
         return {"runs": runs}
+
+    await _guarded(body)
+
+
+@cocotb.test()
+async def calibration_test(dut):
+    async def body(config):
+        sweeps = []
+        for sweep in config["sweeps"]:
+            runs = [await _cold_start(dut, config["plant"], sweep["temp"], target, config["run_s"])
+                    for target in sweep["targets"]]
+            sweeps.append({"temp": sweep["temp"], "runs": runs})
+        corner = sweeps[0]
+        worst = worst_of(corner["runs"])
+        restart = await _cold_start(dut, config["plant"], corner["temp"], worst, config["run_s"], plant_model.UNITS)
+        starts = {"0": next(run for run in corner["runs"] if run["target_hz"] == worst), str(plant_model.UNITS): restart}
+        return {"sweeps": sweeps, "worst_target_hz": worst, "starts": starts}
 
     await _guarded(body)
 
@@ -676,56 +746,66 @@ def phase_peak(peaks):
     return max(peaks, default=0.0)
 
 
+async def _drift(dut, plant_file, start_temp, target_hz, ramp_s):
+    """Calibration at start_temp, then the ramp out to the other end of -40 to 125 C and back."""
+    from array import array
+
+    start_temp = float(start_temp)
+    other = 125.0 if start_temp < 0 else -40.0
+    plant = plant_model.Plant(plant_file, temp=start_temp, reference_hz=target_hz / plant_model.DIVIDE)
+    harness = Harness(dut, plant)
+    await harness.start()
+    await harness.reset()
+    await harness.run(harness.cycles(CALIBRATION_S))
+    start_vctrl = plant.vctrl
+
+    checks = [await _held(harness)]
+    ramps = []
+    plant.trace = array("d")
+    first_step = int(round(plant.time / plant.period))
+    for begin, finish in ((start_temp, other), (other, start_temp)):
+        harness.temperature = temperature_ramp(begin, finish, plant.time, ramp_s)
+        falls_before = sum(1 for _, value in harness.lock_events if value == 0)
+        entries_before = len(harness.history)
+        begin_s = harness.time_s()
+        await harness.run(harness.cycles(ramp_s))
+        checks.append(await _held(harness))
+
+        # fine moves are entries whose mask differs from the one before
+        entries = harness.history[entries_before - 1:]
+        moves = [entries[i][0] for i in range(1, len(entries)) if entries[i][2] != entries[i - 1][2]]
+        ramps.append({
+            "from": begin, "to": finish,
+            "lock_falls": sum(1 for _, value in harness.lock_events if value == 0) - falls_before,
+            "fine_moves": len(moves),
+            "move_times_s": [move - begin_s for move in moves],
+            "peaks_s": excursions(plant.trace, first_step, plant.period, moves),
+        })
+    losses = sum(item["lock_falls"] for item in ramps) + sum(1 for held in checks if not held)
+    final = await harness.read(5)
+    return {
+        "start_temp": start_temp,
+        "target_hz": target_hz,
+        "start_vctrl": start_vctrl,
+        "losses": losses,
+        "fine_moves": [item["fine_moves"] for item in ramps],
+        "phase_peak_s": phase_peak([peak for item in ramps for peak in item["peaks_s"]]),
+        "held_at_checks": [bool(held) for held in checks],
+        "ramps": ramps,
+        "final_fine": final,
+        "lock_events": harness.lock_events,
+        "unknown_controls": harness.unknown_controls,
+        "awaits": harness.awaits,
+        "run_s": harness.time_s(),
+    }
+
+
 @cocotb.test()
 async def drift_test(dut):
     async def body(config):
-        from array import array
-
-        start_temp = float(config["start_temp"])
-        other = 125.0 if start_temp < 0 else -40.0
-        plant = plant_model.Plant(config["plant"], temp=start_temp,
-                                  reference_hz=config["target_hz"] / plant_model.DIVIDE)
-        harness = Harness(dut, plant)
-        await harness.start()
-        await harness.reset()
-        await harness.run(harness.cycles(CALIBRATION_S))
-
-        checks = [await _held(harness)]
-        ramps = []
-        plant.trace = array("d")
-        first_step = int(round(plant.time / plant.period))
-        ramp_s = float(config["ramp_s"])
-        for begin, finish in ((start_temp, other), (other, start_temp)):
-            harness.temperature = temperature_ramp(begin, finish, plant.time, ramp_s)
-            falls_before = sum(1 for _, value in harness.lock_events if value == 0)
-            entries_before = len(harness.history)
-            begin_s = harness.time_s()
-            await harness.run(harness.cycles(ramp_s))
-            checks.append(await _held(harness))
-
-            # fine moves are entries whose mask differs from the one before
-            entries = harness.history[entries_before - 1:]
-            moves = [entries[i][0] for i in range(1, len(entries)) if entries[i][2] != entries[i - 1][2]]
-            ramps.append({
-                "from": begin, "to": finish,
-                "lock_falls": sum(1 for _, value in harness.lock_events if value == 0) - falls_before,
-                "fine_moves": len(moves),
-                "move_times_s": [move - begin_s for move in moves],
-                "peaks_s": excursions(plant.trace, first_step, plant.period, moves),
-            })
-        losses = sum(item["lock_falls"] for item in ramps) + sum(1 for held in checks if not held)
-        final = await harness.read(5)
-        return {
-            "losses": losses,
-            "fine_moves": [item["fine_moves"] for item in ramps],
-            "phase_peak_s": phase_peak([peak for item in ramps for peak in item["peaks_s"]]),
-            "held_at_checks": [bool(held) for held in checks],
-            "ramps": ramps,
-            "final_fine": final,
-            "lock_events": harness.lock_events,
-            "unknown_controls": harness.unknown_controls,
-            "awaits": harness.awaits,
-            "run_s": harness.time_s(),
-        }
+        runs = []
+        for ramp in config["ramps"]:
+            runs.append(await _drift(dut, config["plant"], ramp["start_temp"], ramp["target_hz"], float(config["ramp_s"])))
+        return {"runs": runs}
 
     await _guarded(body)

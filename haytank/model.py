@@ -12,13 +12,19 @@ from scipy import optimize
 from haytank import oscillator, spice
 from haytank.blocks import (
     CURVE_POINTS, DIVIDE, FINE_CODES, MIDDLE, PRESET_FINE, REFERENCE_HZ, UNITS, WINDOW, WORKERS, Bench, ModelError,
-    borrowed_curve, fine_shares, holding_span, plant_data, pump_at, quadratic, shifted_frequency,
+    borrowed_curve, fine_shares, holding_span, lock_point, plant_data, pump_at, quadratic, shifted_frequency,
 )
 from haytank.measure import MeasureError
 
 # closed-loop response search
 RESPONSE_START_HZ = 1e3
 RESPONSE_POINTS = 4000
+
+# the design point that the filter resistor sets, whatever the corner's own temperature
+NOMINAL_TEMP = 27
+
+# temperature ramps run from either end of -40 to 125 C
+DRIFT_STARTS = (-40, 125)
 
 
 # Loop gain
@@ -170,6 +176,24 @@ def curves_at(tuning, reference, ratios):
     return curves
 
 
+def loop_point(curve, pump, vctrl, temp, coarse, fine):
+    """Loop parameters and figures of one band and fine setting at vctrl."""
+    icp, _ = pump_at(pump, vctrl)
+    parameters = {
+        "icp_a": icp,
+        "r_ohm": pump["r_ohm"],
+        "c1_f": pump["c1_f"],
+        "c2_f": pump["c2_f"] + curve.load(vctrl),
+        "kvco_hz_v": curve.gain(vctrl),
+    }
+    bandwidth, margin = loop_figures(parameters)
+    return {
+        "temp": temp, "coarse": coarse, "fine": fine, "vctrl": vctrl, "measured": curve.measured,
+        "frequency": curve.frequency(vctrl), "load_f": curve.load(vctrl),
+        "bandwidth_hz": bandwidth, "phase_margin_deg": margin, **parameters,
+    }
+
+
 def operating_points(tuning, reference, ratios, pump, temp):
     """Every sampled operating point of one temperature, with its loop parameters and figures."""
     points = []
@@ -178,21 +202,16 @@ def operating_points(tuning, reference, ratios, pump, temp):
         if span is None:
             continue
         for vctrl in sample_points(span):
-            icp, _ = pump_at(pump, vctrl)
-            parameters = {
-                "icp_a": icp,
-                "r_ohm": pump["r_ohm"],
-                "c1_f": pump["c1_f"],
-                "c2_f": pump["c2_f"] + curve.load(vctrl),
-                "kvco_hz_v": curve.gain(vctrl),
-            }
-            bandwidth, margin = loop_figures(parameters)
-            points.append({
-                "temp": temp, "coarse": coarse, "fine": fine, "vctrl": vctrl, "measured": curve.measured,
-                "frequency": curve.frequency(vctrl), "load_f": curve.load(vctrl),
-                "bandwidth_hz": bandwidth, "phase_margin_deg": margin, **parameters,
-            })
+            points.append(loop_point(curve, pump, vctrl, temp, coarse, fine))
     return points
+
+
+def nominal_point(tuning, reference, pump):
+    """The operating point on the reference band at fine 8 where it holds 4.0 GHz."""
+    coefficients, loads = tuning.curve(reference, PRESET_FINE)
+    vctrl, _ = lock_point(tuning, reference)
+    curve = Curve(coefficients, loads, np.polyder(coefficients))
+    return loop_point(curve, pump, vctrl, tuning.temp, reference, PRESET_FINE)
 
 
 def describe(point):
@@ -266,27 +285,54 @@ def lock_loop(bench, data):
     }
 
 
-def time_domain(plant_file, folder, temp):
-    """Cold start at the worst target from fine 0 and fine 16, and the two temperature ramps."""
-    from haytank import closed_loop
+def temperature_label(temp):
+    return f"m{abs(round(temp))}" if temp < 0 else f"{round(temp)}"
 
-    target = closed_loop.worst_target(plant_file, temp, folder / "targets")
-    starts = {fine: closed_loop.cold_start(plant_file, folder, temp, target, initial_fine=fine) for fine in (0, UNITS)}
-    drifts = {start: closed_loop.drift(plant_file, folder, start) for start in (-40, 125)}
-    figures = {"worst_target_mhz": target / 1e6}
+
+def time_domain(plant_file, folder, temp):
+    """Cold start at the worst target from fine 0 and 16, and the ramps from the targets nearest each window edge.
+
+    The targets come from one calibration sweep at each end of the ramps,
+    run as the lock time's sweep is.
+    """
+    from haytank import closed_loop, plant
+
+    data = plant.load(plant_file)
+    calibrated = closed_loop.calibration(plant_file, folder, temp, DRIFT_STARTS)
+    sweeps, starts = calibrated["sweeps"], calibrated["starts"]
+    figures = {"worst_target_mhz": calibrated["worst_target_hz"] / 1e6}
     for fine, result in starts.items():
         figures[f"lock_time_fine{fine}_us"] = result["lock_time_s"] * 1e6
         figures[f"locked_fine{fine}"] = int(bool(result["locked"]))
     figures["lock_time_us"] = max(result["lock_time_s"] for result in starts.values()) * 1e6
-    for start, result in drifts.items():
-        label = f"{abs(start)}" if start > 0 else f"m{abs(start)}"
+
+    # ramps from the calibrated targets nearest each window edge, each pair run once
+    chosen = {}
+    for start in DRIFT_STARTS:
+        for edge, run in closed_loop.edge_targets(sweeps[start], data["window_v"]).items():
+            chosen[(start, edge)] = run
+    pairs = sorted({(start, run["target_hz"]) for (start, _), run in chosen.items()})
+    ramps = dict(zip(pairs, closed_loop.drifts(plant_file, folder, pairs)))
+    for (start, edge), run in chosen.items():
+        result = ramps[(start, run["target_hz"])]
+        label = f"drift_{temperature_label(start)}_{edge}"
         outward, back = result["fine_moves"]
-        figures[f"drift_from_{label}_fine_moves_out"] = outward
-        figures[f"drift_from_{label}_fine_moves_back"] = back
-        figures[f"drift_from_{label}_losses"] = result["losses"]
-        figures[f"drift_from_{label}_phase_ps"] = result["phase_peak_s"] * 1e12
-    figures["drift_lock_losses"] = sum(result["losses"] for result in drifts.values())
-    figures["drift_phase_ps"] = max(result["phase_peak_s"] for result in drifts.values()) * 1e12
+        figures[f"{label}_target_mhz"] = run["target_hz"] / 1e6
+        figures[f"{label}_start_vctrl_v"] = run["vctrl"]
+        figures[f"{label}_fine_moves_out"] = outward
+        figures[f"{label}_fine_moves_back"] = back
+        figures[f"{label}_losses"] = result["losses"]
+        figures[f"{label}_phase_ps"] = result["phase_peak_s"] * 1e12
+    figures["drift_lock_losses"] = sum(result["losses"] for result in ramps.values())
+
+    # The forced one-unit move stands in only where no ramp moves the fine code at all.
+    moving = [result for result in ramps.values() if sum(result["fine_moves"]) > 0]
+    if moving:
+        figures["drift_phase_ps"] = max(result["phase_peak_s"] for result in moving) * 1e12
+    else:
+        figures["drift_phase_ps"] = closed_loop.forced_move_excursion(data)["phase_peak_s"] * 1e12
+    figures["drift_moving_ramps"] = len(moving)
+    figures["drift_phase_forced"] = int(not moving)
     return figures
 
 
@@ -303,6 +349,8 @@ def model():
     plant_file = folder / "plant.json"
     plant_file.write_text(json.dumps(data, indent=1) + "\n")
     emit("cpu_measure_min", cpu_minutes(), 3)
+    for name, seconds in bench.runner.by_run.items():
+        print(f"# cpu {name} {seconds:.1f} s")
 
     # plant summary
     emit("icp_ua", data["icp_a"] * 1e6, 5)
@@ -341,6 +389,12 @@ def model():
     emit("kvco_op_min_mhz_v", min(point["kvco_hz_v"] for point in points) / 1e6, 4)
     emit("kvco_op_max_mhz_v", max(point["kvco_hz_v"] for point in points) / 1e6, 4)
 
+    # design point, printed ahead of the long runs so that a failing loop still shows it
+    nominal = nominal_point(bench.tunings[NOMINAL_TEMP], bench.reference, bench.passives[NOMINAL_TEMP])
+    print(describe(nominal))
+    emit("nominal_bandwidth_mhz", nominal["bandwidth_hz"] / 1e6, 4)
+    emit("nominal_phase_margin_deg", nominal["phase_margin_deg"], 4)
+
     # jitter beside the cold start and the ramps
     from haytank import noise
 
@@ -355,6 +409,7 @@ def model():
         emit(f"jitter_{group}_ps", value * 1e12, 4)
         emit(f"jitter_{group}_share_pct", 100 * (value / total) ** 2, 3)
     emit("jitter_ps", total * 1e12, 4)
+    emit("cpu_noise_min", result["cpu_s"] / 60, 3)
     for name, value in figures.items():
         emit(name, value, 5)
     emit("cpu_min", cpu_minutes(), 3)

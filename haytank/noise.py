@@ -1,11 +1,8 @@
 """Random jitter estimate of the loop from impulse sensitivity and .noise runs."""
 
 import math
-import os
 import re
-import subprocess
 import sys
-import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -14,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from haytank import measure, spice
+from haytank.blocks import Runner
 from haytank.measure import MeasureError
 
 BAND = (1e4, 100e6)
@@ -28,14 +26,15 @@ STEP = 1.25e-12
 NOMINAL_PERIOD = 250e-12
 SETTLE = 2.5e-9
 SPACING_CYCLES = 3
-FULL_PHASES = 15
-HALF_PHASES = 5
+FULL_PHASES = 12
+HALF_PHASES = 4
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 TAIL_CYCLES = 3
 FOURIER_ORDER = 5
 LINEARITY_TOLERANCE = 0.1
 BIAS_POINTS = 8
+CROSSING_SHARE = 0.01
 
 # detector transient for the reference-side edges and the PFD pulse
 DETECTOR_STEP = 5e-12
@@ -183,8 +182,8 @@ def kick_schedule(reference):
     count = FULL_PHASES + HALF_PHASES
     if rises.size < count * SPACING_CYCLES + TAIL_CYCLES + 1:
         raise MeasureError(f"reference run holds {rises.size} cycles after {SETTLE:g} s, too few for the kicks")
-    full = iter((index * 4) % FULL_PHASES for index in range(FULL_PHASES))
-    half = iter((index * 2) % HALF_PHASES for index in range(HALF_PHASES))
+    full = iter((index * 5) % FULL_PHASES for index in range(FULL_PHASES))
+    half = iter((index * 3) % HALF_PHASES for index in range(HALF_PHASES))
     kicks = []
     for slot in range(count):
         if slot % 4 == 3:
@@ -206,8 +205,8 @@ def amplitude_near(time, difference, start, stop):
 
 def kick_responses(reference, kicked, kicks):
     """Phase (rad after the rising zero crossing), phase shift (rad, advance positive) and swing of each kick."""
-    if len(kicks) < 20:
-        raise MeasureError(f"{len(kicks)} kicks, at least 20 needed")
+    if len(kicks) < FULL_PHASES + HALF_PHASES:
+        raise MeasureError(f"{len(kicks)} kicks, at least {FULL_PHASES + HALF_PHASES} needed")
     ref_rises, ref_falls = differential_edges(reference)
     kick_rises, kick_falls = differential_edges(kicked)
     rises = min(ref_rises.size, kick_rises.size)
@@ -330,6 +329,20 @@ def impulse_sensitivity(reference, kicked, kicks):
 # 1/f^3 region. A source behind the commutating pair (the tail, its mirror and
 # the bias block) reaches the tank with the sign of the differential voltage,
 # so its density is signed before the mean is taken.
+
+def commutation_signs(difference, crossing_share=CROSSING_SHARE):
+    """Sign of the differential tank voltage at each bias point, 0 at a zero crossing.
+
+    At a crossing the pair splits the tail current evenly, so a tail source
+    reaches the tank with neither sign. A point taken at the crossing holds a
+    difference of a few microvolts, whose sign is noise.
+    """
+    difference = np.asarray(difference, dtype=float)
+    if difference.size == 0 or not np.all(np.isfinite(difference)):
+        raise MeasureError("bias points hold no finite tank voltages")
+    crossing = np.abs(difference) <= crossing_share * np.max(np.abs(difference))
+    return np.where(crossing, 0.0, np.sign(difference))
+
 
 def oscillator_spectrum(frequency, isf, signs, low_density, carrier_density):
     """Free-running phase spectrum (rad^2/Hz) of one noise source.
@@ -462,7 +475,8 @@ def transient_deck(header, netlist, vdd, coarse, vctrl, stop, saved, name, kicks
 Istart tank_n tank_p pulse(0 4m 0 20p 20p 100p 1)
 {kick}
 
-.options method=trap
+* KLU for this transient, never for the .noise decks, which it breaks
+.options method=trap klu
 .save {names}
 .control
 tran {STEP:g} {stop:g} 0 {STEP:g}
@@ -805,7 +819,8 @@ Vforce force_mid 0 dc 0
 * pulse moved ahead of the judged window. The nodeset starts them reset.
 .nodeset v(up)=0 v(dn)=0 v(up_b)={vdd} v(dn_b)={vdd}
 
-.options method=trap
+* KLU for this transient, never for the .noise decks, which it breaks
+.options method=trap klu
 .save {names}
 .control
 tran {DETECTOR_STEP:g} {1e-9 + DETECTOR_CYCLES * period:g} 0 {DETECTOR_STEP:g}
@@ -1023,41 +1038,6 @@ def pulse_share(table, vdd, period):
 
 # The estimate
 
-class Runner:
-    """spice.run with the CPU time of each ngspice process, which the model bench's other work cannot blur."""
-
-    def __init__(self):
-        self.seconds = 0.0
-        self.by_run = {}
-        self.lock = threading.Lock()
-
-    def __call__(self, deck, folder, name):
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(spice.SPICEINIT)
-        path = folder / f"{name}.sp"
-        path.write_text(deck)
-        out, err = folder / f"{name}.out", folder / f"{name}.err"
-        with open(out, "w") as stdout, open(err, "w") as stderr:
-            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stdout, stderr=stderr)
-            _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        with self.lock:
-            self.seconds += usage.ru_utime + usage.ru_stime
-            self.by_run[name] = usage.ru_utime + usage.ru_stime
-        log = out.read_text() + err.read_text()
-        (folder / f"{name}.log").write_text(log)
-        out.unlink()
-        err.unlink()
-        if process.returncode != 0:
-            raise spice.SimulationError(f"ngspice exited {process.returncode} on {path}")
-        match = spice.FATAL.search(log)
-        if match:
-            line = log[max(0, match.start() - 200):match.end() + 200]
-            raise spice.SimulationError(f"ngspice failed on {path}: {line.strip()}")
-        return log
-
-
 def in_parallel(*jobs):
     """Run jobs two at a time, the most that the team allows one bench."""
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -1148,7 +1128,7 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
     pieces = {}
 
     isf_points = fourier_value(isf["coefficients"], phases)
-    signs = np.sign(values["v(tank_p)"] - values["v(tank_n)"])
+    signs = commutation_signs(values["v(tank_p)"] - values["v(tank_n)"])
     free = 0
     for key, spectrum in oscillator_spectra(runs / "points", grid, isf_points, signs, oscillator_hz).items():
         pieces[key] = high2 * spectrum

@@ -156,7 +156,9 @@ class Tuning:
         elif temp >= temps[-1]:
             index, weight = len(temps) - 2, 1.0
         else:
-            index = max(i for i in range(len(temps) - 1) if temps[i] <= temp)
+            index = 0
+            while temps[index + 1] <= temp:
+                index += 1
             weight = (temp - temps[index]) / (temps[index + 1] - temps[index])
         upper = min(index + 1, len(temps) - 1)
         self.lower_table, self.upper_table = self.tables[index], self.tables[upper]
@@ -175,7 +177,15 @@ class Tuning:
         return f_low + self.weight * (f_high - f_low)
 
     def frequency(self, coarse, units_on, vctrl):
-        return self.band(coarse, vctrl) + (units_on - PRESET_FINE) * self.fine_step + self.offset
+        # band() written out, since the plant calls this once a reference cycle
+        position = vctrl / GRID_STEP
+        index = min(max(int(position), 0), self.last_index)
+        fraction = position - index
+        low = self.lower_table[coarse]
+        high = self.upper_table[coarse]
+        f_low = low[index] + fraction * (low[index + 1] - low[index])
+        f_high = high[index] + fraction * (high[index + 1] - high[index])
+        return f_low + self.weight * (f_high - f_low) + (units_on - PRESET_FINE) * self.fine_step + self.offset
 
     def gain(self, coarse, vctrl, delta=0.01):
         return (self.band(coarse, vctrl + delta) - self.band(coarse, vctrl - delta)) / (2 * delta)
@@ -365,6 +375,39 @@ class Plant:
         else:
             self.below = vctrl < self.window_low
 
+    def _pump(self, current, length, period):
+        """_filter for one pulse and then both halves for the PFD's reset delay, written out for speed."""
+        c1, c2, ct, tau = self.c1, self.c2, self.c_total, self.tau
+        vm = (c1 * self.v_c1 + c2 * self.vctrl) / ct
+        d = self.vctrl - self.v_c1
+        area_vm = 0.0
+        area_d = 0.0
+        rest = period
+        if length > 0.0 and current != 0.0:
+            d_final = current * tau / c2
+            decay = math.exp(-length / tau)
+            area_vm += vm * length + current * length * length / (2 * ct)
+            area_d += d_final * length + (d - d_final) * tau * (1 - decay)
+            vm += current * length / ct
+            d = d_final + (d - d_final) * decay
+            rest -= length
+        current, length = self.i_up - self.i_down, self.reset_delay
+        if length > 0.0 and current != 0.0:
+            d_final = current * tau / c2
+            decay = math.exp(-length / tau)
+            area_vm += vm * length + current * length * length / (2 * ct)
+            area_d += d_final * length + (d - d_final) * tau * (1 - decay)
+            vm += current * length / ct
+            d = d_final + (d - d_final) * decay
+            rest -= length
+        decay = math.exp(-rest / tau)
+        area_vm += vm * rest
+        area_d += d * tau * (1 - decay)
+        d *= decay
+        self.vctrl = vm + d * c1 / ct
+        self.v_c1 = vm - d * c2 / ct
+        return (area_vm + area_d * c1 / ct) / period
+
     def step(self):
         """One reference cycle, from one ref edge at the PFD to the next."""
         period = self.period
@@ -378,17 +421,20 @@ class Plant:
         else:
             # UP or DN alone for the phase error, then both for the PFD's reset delay
             if not self.pump_en:
-                pulses = ()
+                mean = self._filter((), period)
             elif error > 0.0:
-                pulses = ((self.i_up, error), (self.i_up - self.i_down, self.reset_delay))
+                mean = self._pump(self.i_up, error, period)
             else:
-                pulses = ((-self.i_down, -error), (self.i_up - self.i_down, self.reset_delay))
-            mean = self._filter(pulses, period)
-            if self.vctrl > self.v_max:
-                self.vctrl = self.v_max
-            elif self.vctrl < self.v_min:
-                self.vctrl = self.v_min
-            mean = min(max(mean, self.v_min), self.v_max)
+                mean = self._pump(-self.i_down, -error, period)
+            v_min, v_max = self.v_min, self.v_max
+            if self.vctrl > v_max:
+                self.vctrl = v_max
+            elif self.vctrl < v_min:
+                self.vctrl = v_min
+            if mean < v_min:
+                mean = v_min
+            elif mean > v_max:
+                mean = v_max
 
         # oscillator and detector
         if self.moving:

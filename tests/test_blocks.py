@@ -129,6 +129,24 @@ def test_passives_deck_sets_its_temperature_after_the_header():
     lines = blocks.passives_deck("header.spice", "cells.spice", 1.8, -40, blocks.PUMP_SWEEP).splitlines()
     assert lines.index(".temp -40") > lines.index(".include header.spice")
     assert lines.index(".temp -40") < lines.index(".control")
+    assert lines.count("dc Vctrl 0.400 1.400 0.05") == 2
+    coarse = blocks.passives_deck("header.spice", "cells.spice", 1.8, -40, blocks.PUMP_SWEEP, blocks.PUMP_STEP)
+    assert coarse.splitlines().count("dc Vctrl 0.400 1.400 0.1") == 2
+
+
+def test_bench_sweeps_the_pump_finely_at_its_own_temperature_alone(monkeypatch, tmp_path):
+    sweeps = {}
+
+    def passives(header, netlist, folder, vdd, temp, sweep, run, step):
+        sweeps[temp] = (sweep, step)
+        return {}
+
+    monkeypatch.setattr(blocks, "passives", passives)
+    monkeypatch.setattr(blocks, "window", lambda header, netlist, folder, vdd, run: {})
+    bench = blocks.Bench("h.spice", "n.spice", tmp_path, 1.8, 125.0, runner=lambda deck, folder, name: "")
+    bench.side_runs()
+    assert sweeps == {-40: (blocks.PUMP_SWEEP, blocks.PUMP_STEP), 27: (blocks.PUMP_SWEEP, blocks.PUMP_STEP),
+                      125.0: (blocks.COMPLIANCE_SWEEP, blocks.SWEEP_STEP)}
 
 
 def test_tuning_fails_on_a_short_curve():
@@ -181,8 +199,8 @@ def test_loop_parameters_add_the_load_to_c2_and_take_the_local_gain(monkeypatch,
     assert found["icp_mismatch"] == pytest.approx(2 / 130)
 
 
-def write_band_run(folder, name, stop, frequency=4.0e9, ramp_current=-2e-6):
-    time = np.arange(3e-9, stop + 2.5e-12, 5e-12)
+def write_band_run(folder, name, stop, frequency=4.0e9, ramp_current=-2e-6, settle=3e-9):
+    time = np.arange(settle, stop + 2.5e-12, 5e-12)
     swing = 0.8 * np.sin(2 * np.pi * frequency * time + 0.3)
     rows = ["time v(tank_p) v(tank_n) i(vdd_source) i(vramp)"]
     rows += [f"{t:.9e} {1.8 + s / 2:.9e} {1.8 - s / 2:.9e} -4e-3 {ramp_current:.3e}" for t, s in zip(time, swing)]
@@ -194,12 +212,15 @@ def test_block_runs_read_their_short_window(monkeypatch, tmp_path):
 
     def run(deck, folder, name):
         decks.append(deck)
-        write_band_run(tmp_path, "c3_f8_v900", blocks.RUN_STOP)
+        write_band_run(tmp_path, "c3_f8_v900", blocks.RUN_STOP, settle=blocks.RUN_SETTLE)
 
     monkeypatch.setattr(blocks.spice, "run", run)
     runs = [("c3_f8_v900", 3, 8, 0.9, None)]
-    found = blocks.oscillator_runs("h.spice", "n.spice", tmp_path, 1.8, 27, runs, "scan", blocks.RUN_STOP)
-    assert "tran 5e-12 5.1e-09 3e-09 5e-12" in decks[0]
+    found = blocks.oscillator_runs("h.spice", "n.spice", tmp_path, 1.8, 27, runs, "scan", blocks.RUN_STOP,
+                                   settle=blocks.RUN_SETTLE, solver="klu")
+    assert "tran 5e-12 4.6e-09 2.5e-09 5e-12" in decks[0]
+    assert "pwl(0 -0.01 2.5e-09 -0.01 4.6e-09 0.01)" in decks[0]
+    assert decks[0].count(".options klu\n.control\n") == 1
     assert found["c3_f8_v900"]["frequency"] == pytest.approx(4.0e9, rel=1e-4)
     assert found["c3_f8_v900"]["vctrl_cap"] == pytest.approx(2e-6 * 2.1e-9 / 0.02)
 
@@ -207,20 +228,39 @@ def test_block_runs_read_their_short_window(monkeypatch, tmp_path):
     with pytest.raises(MeasureError, match="rising edges"):
         blocks.oscillator_runs("h.spice", "n.spice", tmp_path, 1.8, 27, runs, "scan")
     assert "tran 5e-12 7.5e-09 3e-09 5e-12" in decks[1]
+    assert "klu" not in decks[1]
+
+
+def test_klu_needs_one_control_block():
+    assert blocks.klu("* a\n.control\nop\n.endc\n.end\n") == "* a\n.options klu\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(MeasureError):
+        blocks.klu("* no control block\n.end\n")
 
 
 def test_bench_runs_stop_early(monkeypatch, tmp_path):
-    stops = []
+    calls = []
 
-    def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop):
-        stops.append(stop)
+    def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop, run, settle, solver):
+        calls.append((stop, settle, solver))
         return {run[0]: {"frequency": 4.0e9, "vctrl_cap": 0.6e-12} for run in runs}
 
     monkeypatch.setattr(blocks, "oscillator_runs", oscillator_runs)
     bench = blocks.Bench("h.spice", "n.spice", tmp_path, 1.8, 27)
     bench.run(27, [("c3_f8_v900", 3, 8, 0.9, None)], "scan")
-    assert stops == [blocks.RUN_STOP]
+    assert calls == [(blocks.RUN_STOP, blocks.RUN_SETTLE, "klu")]
     assert bench.tunings[27].frequency(3, 8, 0.9) == 4.0e9
+
+
+# ngspice runs
+
+def test_runner_counts_cpu_and_fails_on_an_ngspice_error(tmp_path):
+    run = blocks.Runner()
+    log = run("* divider\nR1 a b 1k\nR2 b 0 3k\nV1 a 0 1\n.control\nop\nlet share = v(b)\nprint share\n.endc\n.end\n",
+              tmp_path / "divider", "good")
+    assert blocks.spice.figures(log)["share"] == pytest.approx(0.75)
+    assert run.seconds > 0 and set(run.by_run) == {"divider/good"}
+    with pytest.raises(blocks.spice.SimulationError):
+        run("* missing cell\nX1 a 0 nokit_cell\nV1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path, "bad")
 
 
 def test_compliance_edges():

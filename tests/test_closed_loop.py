@@ -6,6 +6,7 @@ import pytest
 from haytank import closed_loop, plant
 
 CASE = "tests/cases/plant_provisional_typical.json"
+WIDE = "tests/cases/drift_wide_typical.json"
 
 
 @pytest.fixture(scope="module")
@@ -87,6 +88,18 @@ def test_cold_start_locks_after_settle_search_and_64_cycles(folder):
     assert restart["locked"] == 1 and restart["lock_time_s"] < 20e-6
 
 
+def test_calibration_sweeps_every_end_and_restarts_the_worst_target(folder):
+    result = closed_loop.calibration(CASE, folder, 27.0, (125,))
+    assert sorted(result["sweeps"]) == [27.0, 125.0]
+    for temp, runs in result["sweeps"].items():
+        assert [run["target_hz"] for run in runs] == closed_loop.candidate_targets(CASE, temp)
+        assert all(run["locked"] and run["cal_done"] and not run["cal_fail"] for run in runs)
+    worst = result["worst_target_hz"]
+    assert worst == closed_loop.worst_of(result["sweeps"][27.0])
+    assert result["starts"][0] in result["sweeps"][27.0] and result["starts"][0]["target_hz"] == worst
+    assert result["starts"][16]["target_hz"] == worst and result["starts"][16]["locked"] == 1
+
+
 def test_cold_start_that_never_locks_reports_the_run(folder):
     result = closed_loop.cold_start(CASE, folder, 27, 5.0e9)
     assert result["locked"] == 0
@@ -99,6 +112,58 @@ def test_drift_within_reach_keeps_lock(folder):
     assert result["losses"] == 0
     assert result["held_at_checks"] == [True, True, True]
     assert sum(result["fine_moves"]) >= 1
+
+
+def calibrated(target_mhz, vctrl, locked=1, cal_done=1, cal_fail=0):
+    return {"target_hz": target_mhz * 1e6, "vctrl": vctrl, "locked": locked, "cal_done": cal_done, "cal_fail": cal_fail}
+
+
+def test_edge_targets_pick_the_run_nearest_each_edge_in_either_order():
+    runs = [
+        calibrated(3900, 1.14),
+        calibrated(3950, 1.25),
+        calibrated(3990, 0.90),
+        calibrated(4000, 0.62),
+        calibrated(4050, 0.55),
+        calibrated(4060, 1.20, locked=0),
+        calibrated(4070, 0.60, cal_fail=1),
+        calibrated(4080, 1.20, cal_done=0),
+    ]
+    for order in (runs, runs[::-1]):
+        chosen = closed_loop.edge_targets(order, (0.6, 1.2))
+        assert chosen["upper"]["target_hz"] == 3950e6
+        assert chosen["lower"]["target_hz"] == 4000e6
+
+
+def test_edge_targets_break_ties_to_the_lower_target():
+    runs = [calibrated(4020, 1.17), calibrated(3980, 1.23), calibrated(4010, 0.64), calibrated(3920, 0.56)]
+    for order in (runs, runs[::-1]):
+        chosen = closed_loop.edge_targets(order, (0.6, 1.2))
+        assert chosen["upper"]["target_hz"] == 3980e6
+        assert chosen["lower"]["target_hz"] == 3920e6
+
+
+def test_edge_targets_fail_without_a_calibrated_run_or_on_a_garbled_window():
+    with pytest.raises(closed_loop.HarnessError):
+        closed_loop.edge_targets([calibrated(4000, 0.9, locked=0), calibrated(3950, 1.0, cal_fail=1)], (0.6, 1.2))
+    with pytest.raises(closed_loop.HarnessError):
+        closed_loop.edge_targets([calibrated(4000, 0.9)], (1.2, 0.6))
+    with pytest.raises(KeyError):
+        closed_loop.edge_targets([{"target_hz": 4e9, "locked": 1, "cal_done": 1, "cal_fail": 0}], (0.6, 1.2))
+
+
+def test_drift_past_a_window_edge_moves_the_fine_code_and_keeps_lock(folder):
+    # 122 MHz of drift less the 0.1 V left to the upper edge at about 200 MHz/V, in 16 MHz units
+    window = plant.load(WIDE)["window_v"]
+    runs = closed_loop.target_sweep(WIDE, folder, -40)["runs"]
+    upper = closed_loop.edge_targets(runs, window)["upper"]
+    assert 0.05 < window[1] - upper["vctrl"] < 0.15
+    result = closed_loop.drift(WIDE, folder, -40, upper["target_hz"], ramp_s=300e-6)
+    outward, _ = result["fine_moves"]
+    assert 6 <= outward <= 8
+    assert result["losses"] == 0
+    assert result["held_at_checks"] == [True, True, True]
+    assert 0 < result["phase_peak_s"] < 40e-12
 
 
 def test_drift_beyond_the_fine_bank_loses_lock(folder, tmp_path):

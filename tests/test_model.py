@@ -117,25 +117,122 @@ def test_operating_points_cover_every_fine_setting():
     assert model.shift_error_hz(tuning, 3) < 1e3
 
 
-def test_time_domain_takes_the_worst_start_and_sums_the_ramps(monkeypatch, tmp_path):
-    def cold_start(plant_file, folder, temp, target_hz, initial_fine=0):
-        return {"lock_time_s": 12e-6 if initial_fine == 0 else 15e-6, "locked": True}
+def test_nominal_point_holds_4_ghz_on_the_reference_band_at_fine_8():
+    tuning = tuning_from_tank()
+    pump = {**pump_sweep(130e-6, 130e-6), "r_ohm": R, "c1_f": C1, "c2_f": 0.4e-12}
+    point = model.nominal_point(tuning, 3, pump)
+    assert (point["coarse"], point["fine"], point["temp"]) == (3, 8, 27.0)
+    assert point["frequency"] == pytest.approx(4.0e9, abs=1e3)
+    assert point["vctrl"] == pytest.approx(0.899, abs=0.002)
+    assert point["c2_f"] == pytest.approx(1.0e-12)
+    bandwidth, margin = model.loop_figures(point)
+    assert point["bandwidth_hz"] == bandwidth and point["phase_margin_deg"] == margin
+    assert 3.9e6 < bandwidth < 7.0e6
 
-    drifts = {-40: {"losses": 1, "fine_moves": [7, 6], "phase_peak_s": 31e-12},
-              125: {"losses": 0, "fine_moves": [6, 7], "phase_peak_s": 18e-12}}
-    monkeypatch.setattr(closed_loop, "worst_target", lambda plant_file, temp, folder=None: 3.95e9)
-    monkeypatch.setattr(closed_loop, "cold_start", cold_start)
-    monkeypatch.setattr(closed_loop, "drift", lambda plant_file, folder, start_temp: drifts[start_temp])
-    figures = model.time_domain(tmp_path / "plant.json", tmp_path, 27.0)
-    assert figures["lock_time_us"] == pytest.approx(15)
-    assert figures["drift_lock_losses"] == 1
-    assert figures["drift_phase_ps"] == pytest.approx(31)
-    assert figures["drift_from_m40_fine_moves_out"] == 7 and figures["drift_from_125_fine_moves_back"] == 7
+    # the filter resistor at a quarter of its length takes the design point under the row's floor
+    assert model.nominal_point(tuning, 3, {**pump, "r_ohm": R / 4})["bandwidth_hz"] < 0.6 * bandwidth
 
-    drifts[-40], drifts[125] = drifts[125], drifts[-40]
-    figures = model.time_domain(tmp_path / "plant.json", tmp_path, 27.0)
+    # a band that never comes down to 4.0 GHz within the window has no design point
+    for vctrl in blocks.CURVE_POINTS:
+        capacitance = 1.2684e-12 + 71e-15 * 1 + 8 * 12.7e-15 - 0.158e-12 * (vctrl - 0.9)
+        tuning.add(1, 8, vctrl, {"frequency": tank(capacitance), "vctrl_cap": 0.6e-12})
+    with pytest.raises(MeasureError):
+        model.nominal_point(tuning, 1, pump)
+
+
+CASE = "tests/cases/plant_provisional_typical.json"
+
+
+def sweep_run(target_mhz, vctrl, lock_us=11.0):
+    return {"target_hz": target_mhz * 1e6, "vctrl": vctrl, "lock_time_s": lock_us * 1e-6,
+            "locked": 1, "cal_done": 1, "cal_fail": 0}
+
+
+SWEEPS = {
+    27.0: [sweep_run(3950, 0.8, 12.0), sweep_run(4010, 1.0, 12.5), sweep_run(4050, 0.9, 12.5)],
+    -40.0: [sweep_run(3920, 1.15), sweep_run(3990, 0.63), sweep_run(4060, 0.9)],
+    125.0: [sweep_run(3930, 0.66), sweep_run(4030, 1.18), sweep_run(4080, 1.0)],
+}
+
+
+def fake_loop(monkeypatch, ramps, sweeps=SWEEPS):
+    """closed_loop stand-ins: sweeps whose edge targets are known, and ramps from a table keyed by start and target."""
+    calls = []
+
+    def calibration(plant_file, folder, corner_temp, temps):
+        assert list(temps) == [-40, 125]
+        worst = closed_loop.worst_of(sweeps[corner_temp])
+        starts = {0: {"lock_time_s": 12e-6, "locked": 1}, 16: {"lock_time_s": 15e-6 + worst * 1e-18, "locked": 1}}
+        return {"sweeps": sweeps, "worst_target_hz": worst, "starts": starts}
+
+    def drifts(plant_file, folder, pairs, ramp_s=closed_loop.RAMP_S, name="drifts"):
+        calls.append(list(pairs))
+        return [ramps[pair] for pair in pairs]
+
+    monkeypatch.setattr(closed_loop, "calibration", calibration)
+    monkeypatch.setattr(closed_loop, "drifts", drifts)
+    monkeypatch.setattr(closed_loop, "forced_move_excursion", lambda data: {"phase_peak_s": 9e-12})
+    return calls
+
+
+def ramp(losses, moves, peak_ps):
+    return {"losses": losses, "fine_moves": moves, "phase_peak_s": peak_ps * 1e-12}
+
+
+def test_time_domain_runs_every_edge_target_and_sums_the_ramps(monkeypatch, tmp_path):
+    ramps = {(-40, 3920e6): ramp(1, [3, 1], 31), (-40, 3990e6): ramp(0, [0, 0], 0),
+             (125, 4030e6): ramp(0, [0, 2], 18), (125, 3930e6): ramp(2, [0, 0], 0)}
+    calls = fake_loop(monkeypatch, ramps)
+    figures = model.time_domain(CASE, tmp_path, 27.0)
+    assert calls == [[(-40, 3920e6), (-40, 3990e6), (125, 3930e6), (125, 4030e6)]]
+    assert figures["worst_target_mhz"] == pytest.approx(4010)
+    assert figures["lock_time_us"] == pytest.approx(15 + 4010e6 * 1e-12)
+    assert figures["drift_m40_upper_target_mhz"] == pytest.approx(3920)
+    assert figures["drift_m40_lower_target_mhz"] == pytest.approx(3990)
+    assert figures["drift_125_upper_target_mhz"] == pytest.approx(4030)
+    assert figures["drift_125_lower_start_vctrl_v"] == pytest.approx(0.66)
+    assert figures["drift_m40_upper_fine_moves_out"] == 3 and figures["drift_125_upper_fine_moves_back"] == 2
+    assert figures["drift_lock_losses"] == 3
     assert figures["drift_phase_ps"] == pytest.approx(31)
-    assert figures["drift_lock_losses"] == 1
+    assert figures["drift_moving_ramps"] == 2 and figures["drift_phase_forced"] == 0
+
+    ramps[(-40, 3920e6)], ramps[(125, 4030e6)] = ramps[(125, 4030e6)], ramps[(-40, 3920e6)]
+    figures = model.time_domain(CASE, tmp_path, 27.0)
+    assert figures["drift_phase_ps"] == pytest.approx(31)
+    assert figures["drift_125_upper_phase_ps"] == pytest.approx(31)
+
+
+def test_time_domain_takes_the_forced_move_only_where_no_ramp_moves(monkeypatch, tmp_path):
+    still = ramp(0, [0, 0], 0)
+    ramps = {pair: still for pair in ((-40, 3920e6), (-40, 3990e6), (125, 4030e6), (125, 3930e6))}
+    fake_loop(monkeypatch, ramps)
+    figures = model.time_domain(CASE, tmp_path, 27.0)
+    assert figures["drift_phase_ps"] == pytest.approx(9)
+    assert figures["drift_phase_forced"] == 1 and figures["drift_moving_ramps"] == 0
+
+    ramps[(125, 3930e6)] = ramp(0, [1, 0], 4)
+    figures = model.time_domain(CASE, tmp_path, 27.0)
+    assert figures["drift_phase_ps"] == pytest.approx(4)
+    assert figures["drift_phase_forced"] == 0
+
+
+def test_time_domain_runs_a_shared_target_once(monkeypatch, tmp_path):
+    ramps = {(-40, 3920e6): ramp(0, [1, 0], 5), (-40, 3990e6): ramp(0, [0, 1], 6), (125, 4030e6): ramp(0, [0, 0], 0)}
+    sweeps = {27.0: [sweep_run(4000, 0.9)], -40.0: [sweep_run(3920, 1.15), sweep_run(3990, 0.63)],
+              125.0: [sweep_run(4030, 0.9)]}
+    calls = fake_loop(monkeypatch, ramps, sweeps)
+    figures = model.time_domain(CASE, tmp_path, 27.0)
+    assert calls == [[(-40, 3920e6), (-40, 3990e6), (125, 4030e6)]]
+    assert figures["drift_125_upper_target_mhz"] == figures["drift_125_lower_target_mhz"] == pytest.approx(4030)
+    assert figures["drift_phase_ps"] == pytest.approx(6)
+
+
+def test_time_domain_fails_without_a_calibrated_target(monkeypatch, tmp_path):
+    broken = sweep_run(4000, 0.9)
+    broken["locked"] = 0
+    fake_loop(monkeypatch, {}, {27.0: [sweep_run(4000, 0.9)], -40.0: [broken], 125.0: [sweep_run(4030, 0.9)]})
+    with pytest.raises(closed_loop.HarnessError):
+        model.time_domain(CASE, tmp_path, 27.0)
 
 
 def test_entry_rejects_an_unknown_command(capsys):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from haytank import noise, spice
+from haytank import noise
 from haytank.measure import MeasureError
 
 CARRIER = 4e9
@@ -119,7 +119,8 @@ def reference():
 
 def test_isf_reader_recovers_a_known_sinusoidal_isf(reference):
     kicks = noise.kick_schedule(reference)
-    assert len(kicks) == noise.FULL_PHASES + noise.HALF_PHASES == 20
+    assert len(kicks) == noise.FULL_PHASES + noise.HALF_PHASES == 16
+    assert sorted(kick.charge for kick in kicks).count(noise.KICK_CHARGE / 2) == noise.HALF_PHASES
 
     # 2 ps late puts the kicks at 180 degrees just after a falling crossing, inside their own pulse
     kicks = [noise.Kick(kick.time + 2e-12, kick.charge) for kick in kicks]
@@ -179,6 +180,16 @@ def test_commutated_source_converts_through_its_sign():
     signed = noise.oscillator_spectrum(frequency, isf, np.sign(np.cos(phases)), low, carrier)
     assert unsigned[0] == pytest.approx(0, abs=1e-30)
     assert signed[0] == pytest.approx((1e12 * 1e-12 * np.mean(np.cos(phases) ** 2)) ** 2 / (2 * math.pi * 1e5) ** 2)
+
+
+def test_commutation_sign_is_zero_at_the_crossings():
+    difference = np.array([3e-7, 0.79, 1.09, 0.77, -8e-5, -0.78, -1.1, -0.76])
+    assert list(noise.commutation_signs(difference)) == [0, 1, 1, 1, 0, -1, -1, -1]
+    assert list(noise.commutation_signs(-difference)) == [0, -1, -1, -1, 0, 1, 1, 1]
+    with pytest.raises(MeasureError):
+        noise.commutation_signs(np.array([0.5, np.nan]))
+    with pytest.raises(MeasureError):
+        noise.commutation_signs(np.array([]))
 
 
 def test_held_edge_white_noise_gives_charge_integration_variance():
@@ -286,15 +297,3 @@ def test_pulse_share_of_a_known_pulse_train():
 def test_stage_node_outside_its_instance_fails():
     with pytest.raises(MeasureError):
         noise.stage("bad", "divider_refbuf", noise.TSPC_CELL, "xdiv8", {}, ["xdiv16.state_b"])
-
-
-# ngspice runs
-
-def test_runner_counts_cpu_and_fails_on_an_ngspice_error(tmp_path):
-    run = noise.Runner()
-    log = run("* divider\nR1 a b 1k\nR2 b 0 3k\nV1 a 0 1\n.control\nop\nlet share = v(b)\nprint share\n.endc\n.end\n",
-              tmp_path, "good")
-    assert spice.figures(log)["share"] == pytest.approx(0.75)
-    assert run.seconds > 0
-    with pytest.raises(spice.SimulationError):
-        run("* missing cell\nX1 a 0 nokit_cell\nV1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path, "bad")

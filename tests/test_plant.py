@@ -52,6 +52,18 @@ def test_filter_step_matches_the_state_space_answer():
     assert mean == pytest.approx(np.trapezoid(values, times) / model.period, abs=2e-6)
 
 
+def test_cycle_pump_matches_the_general_filter_both_ways():
+    for error in (230e-12, -170e-12):
+        first, second = plant.Plant(CASE), plant.Plant(CASE)
+        for model in (first, second):
+            model.vctrl, model.v_c1 = 0.95, 0.90
+        current = first.i_up if error > 0 else -first.i_down
+        pulses = ((current, abs(error)), (first.i_up - first.i_down, first.reset_delay))
+        assert first.reset_delay > 0 and first.i_up != first.i_down
+        assert second._pump(current, abs(error), second.period) == first._filter(pulses, first.period)
+        assert (second.vctrl, second.v_c1) == (first.vctrl, first.v_c1)
+
+
 def test_pump_charge_and_sign():
     model = plant.Plant(CASE)
     charge_before = model.c1 * model.v_c1 + model.c2 * model.vctrl
