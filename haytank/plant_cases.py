@@ -3,6 +3,8 @@
 python3 -m haytank.plant_cases runs FOLDER...   copies the plant.json of model-bench runs (the logic bench's plants)
 python3 -m haytank.plant_cases provisional      builds plant_provisional_*.json from the figures typed in below,
                                                 the fixed plants of the unit tests
+python3 -m haytank.plant_cases drift-wide       builds drift_wide_typical.json, the provisional typical plant with
+                                                more drift than the fine bank's reach from a window edge
 """
 
 import json
@@ -114,9 +116,28 @@ def from_run(folder):
     return data
 
 
-def write(data, kind=""):
+# Extra drift of the wide plant at each end, on top of the provisional 100 MHz
+WIDE_SHIFT_HZ = {"-40": 10e6, "125": -10e6}
+
+
+def drift_wide():
+    data = plant.load(CASES / "plant_provisional_typical.json")
+    data = json.loads(json.dumps(data))
+    for temp, shift in WIDE_SHIFT_HZ.items():
+        for points in data["bands"][temp].values():
+            for point in points:
+                point[1] += shift
+    data["source"] = (
+        "tests/cases/plant_provisional_typical.json with every band at -40 C moved 10 MHz up and at 125 C "
+        "10 MHz down, 122 MHz of drift over the range against the 100 MHz budget; a fixed plant for the drift "
+        "tests, written by python3 -m haytank.plant_cases drift-wide"
+    )
+    return data
+
+
+def write(data, kind="", name=None):
     plant.load(data)
-    path = CASES / f"plant_{kind}{data['corner']}.json"
+    path = CASES / (name or f"plant_{kind}{data['corner']}.json")
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [f" {json.dumps(key)}: {json.dumps(value)}" for key, value in data.items()]
     path.write_text("{\n" + ",\n".join(lines) + "\n}\n")
@@ -126,6 +147,8 @@ def write(data, kind=""):
 def main(argv):
     if argv[:1] == ["provisional"] and len(argv) == 1:
         paths = [write(provisional(corner), "provisional_") for corner in CORNERS]
+    elif argv[:1] == ["drift-wide"] and len(argv) == 1:
+        paths = [write(drift_wide(), name="drift_wide_typical.json")]
     elif argv[:1] == ["runs"] and len(argv) > 1:
         paths = [write(from_run(folder)) for folder in argv[1:]]
     else:

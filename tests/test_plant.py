@@ -260,3 +260,14 @@ def test_phase_step_starts_at_the_given_frequency():
     model = plant.Plant(CASE)
     errors = plant.phase_step(CASE, 3, 8, 0.9533, 27, 0.0, 2, start_hz=4.01e9)
     assert errors[1] == pytest.approx(16 / 4.01e9 - model.period, rel=1e-3)
+
+
+def test_wide_drift_case_is_its_generator_output():
+    from haytank import plant_cases
+
+    written = plant.load(plant_cases.CASES / "drift_wide_typical.json")
+    made = plant_cases.drift_wide()
+    assert written == made
+    provisional = plant.load(plant_cases.CASES / "plant_provisional_typical.json")
+    assert made["bands"]["-40"]["0"][0][1] - provisional["bands"]["-40"]["0"][0][1] == pytest.approx(10e6)
+    assert made["bands"]["125"]["0"][0][1] - provisional["bands"]["125"]["0"][0][1] == pytest.approx(-10e6)
