@@ -101,14 +101,15 @@ power: $(VENV)/installed
 # Corner crossings, each with the temperature its benches run at
 CROSSINGS := ss_cold:-40 ff_hot:125 tt_rc_high:27 tt_rc_low:27
 CROSSINGS_DIR := build/crossings
-# Every command bench runs two ngspice processes, so these go one at a time
+# The crossings run side by side. Every command bench runs two ngspice
+# processes, so within a crossing these go one at a time
 CROSSING_COMMANDS := vco divider pump
-# Single decks, two side by side. Rows judged on mismatch samples run two
+# Single decks, two side by side. Their rows judged on mismatch samples run two
 # fixed-seed samples, the fewest signoff sim takes, since every row of buffer,
-# window and lockwindow has samples
+# window and lockwindow has samples. The command benches run nominal alone.
 CROSSING_DECKS := buffer lockflop pump_dc window lockwindow
 crossing_run = /usr/bin/time -f "%U %S" -o $(CROSSINGS_DIR)/$$bench.$$corner.time \
-  signoff sim benches/crossings.toml $$bench --corner $$corner --at temp=$$temp --samples 2 -j 1 \
+  signoff sim benches/crossings.toml $$bench --corner $$corner --at temp=$$temp --samples $$samples -j 1 \
   --out $(CROSSINGS_DIR)/$$bench.$$corner > $(CROSSINGS_DIR)/$$bench.$$corner.log 2>&1; \
   echo $$? > $(CROSSINGS_DIR)/$$bench.$$corner.status
 
@@ -117,16 +118,16 @@ crossing_run = /usr/bin/time -f "%U %S" -o $(CROSSINGS_DIR)/$$bench.$$corner.tim
 crossings: gds
 	rm -rf $(CROSSINGS_DIR)
 	mkdir -p $(CROSSINGS_DIR)
-	@for pair in $(CROSSINGS); do \
+	@for pair in $(CROSSINGS); do ( \
 	  corner=$${pair%:*}; temp=$${pair#*:}; \
-	  for bench in $(CROSSING_COMMANDS); do \
+	  samples=0; for bench in $(CROSSING_COMMANDS); do \
 	    echo "$$bench at $$corner, $$temp C"; $(crossing_run); \
 	  done; \
-	  count=0; for bench in $(CROSSING_DECKS); do \
+	  samples=2; count=0; for bench in $(CROSSING_DECKS); do \
 	    echo "$$bench at $$corner, $$temp C"; ( $(crossing_run) ) & \
 	    count=$$((count + 1)); if [ $$((count % 2)) = 0 ]; then wait; fi; \
-	  done; wait; \
-	done
+	  done; wait ) & \
+	done; wait
 	$(PYTHON) -m haytank.crossings $(CROSSINGS_DIR) \
 	  --corners $(foreach pair,$(CROSSINGS),$(firstword $(subst :, ,$(pair)))) \
 	  --benches $(CROSSING_COMMANDS) $(CROSSING_DECKS) --output $(CROSSINGS_DIR)/summary.md

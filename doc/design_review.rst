@@ -8,7 +8,10 @@ cases (SR-1 to SR-3) on the interplay of the oscillator, the logic and the
 model. The first transistor loop was then read against its netlists, benches
 and run logs (LR-1 to LR-8), and the plan for the logic, model, layout and flow
 was read against the specification and the sign-off command's documentation
-(PR-1 to PR-5). Every finding is listed here with the run that covers it. Where
+(PR-1 to PR-5). The built logic, model, drawn divider and flow were read with a
+clean-clone CI run (TR-1 to TR-6), and the plan of the half-rate output was
+read before it is built (HR-1 to HR-3). Every finding is listed here with the
+run that covers it. Where
 the part that would cover it is not built yet, the row says so and the part
 stands in ``signoff/pending``.
 
@@ -269,3 +272,84 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - serious
      - It stays later work, reviewed before it is built.
      - ``second_output`` in ``signoff/pending``.
+   * - TR-1
+     - CI cost about 13 typical loop runs of CPU on a fast machine and a slow
+       one alike, so a 2-core machine at the slow speed would pass the
+       120-minute cut. The model fault alone reran the model bench at three
+       corners.
+     - serious
+     - Every bench prints its own CPU time (command benches ``cpu_min``,
+       decks ``cpu_s`` through ``haytank/process_cpu.py``) and is held to
+       its line of the architecture's budget in typical loop runs of the same
+       run. The model fault fails the own row ``nominal_bandwidth``, judged
+       at typical alone. The divider search bisects, the pump, buffer,
+       pump_dc, window and lockflop decks were shortened where their figures
+       did not move, and the model's block runs were batched.
+     - README run-time table in typical loop runs, from a clean clone run
+       pinned to two cores (``taskset -c 0,1 bash .ci/run``).
+   * - TR-2
+     - At tt devices with low passives and 1.71 V, in_window read 0 at
+       100 ps of skew, because the window was an RC delay less two inverter
+       delays, which part when passives and devices go different ways.
+     - serious
+     - Two alike RC ramps of res_high_po into matching gates, the second
+       resting at 0.32 of vdd, compared by a clocked comparator from the
+       second edge. The window is the resistor and gate-oxide time constant
+       alone, 121 to 181 ps over corners, crossings and supply.
+     - lockflop rows at every corner with the slow cold and fast hot rows,
+       lockwindow rows in 20 mismatch samples, ``make crossings`` at all
+       four crossings.
+   * - TR-3
+     - The temperature ramps ran only at 4.0 GHz, where the tracker made no
+       move at any corner, so drift_phase was the forced move's figure.
+     - moderate
+     - The ramps start from the targets that leave vctrl nearest each window
+       edge after calibration at either end, and print their fine moves. The
+       forced move stands in only where no target makes a move.
+     - model rows ``drift_lock_losses`` and ``drift_phase``; known-answer
+       test of a plant whose drift carries vctrl past a window edge in
+       ``tests/test_closed_loop.py``.
+   * - TR-4
+     - The crossing summary judged the figures against the rows itself, a
+       second judge beside signoff.
+     - moderate
+     - ``haytank/crossings.py`` collects the status that each ``signoff
+       sim`` run wrote in its ``spec/table.md`` and fails on a missing table
+       or an unreadable status.
+     - ``tests/test_crossings.py``; ``make crossings``.
+   * - TR-5
+     - The architecture's tracker row said fine up when above, against SR-2.
+     - minor
+     - The architecture now reads fine down when above. The RTL was right.
+     - logic bench tracker case.
+   * - TR-6
+     - model.py and loop_bench.py imported each other, and the loop and power
+       benches imported other benches' internals.
+     - minor
+     - Shared code moved to ``haytank/blocks.py`` (block runs and the plant),
+       ``haytank/loop_deck.py`` (the whole transistor deck),
+       ``oscillator.py`` and ``measure.py``. No bench module imports another;
+       ``behavioural_bench.py`` stays a thin entry of the loop bench.
+     - reading of the imports; the unit tests of the moved code.
+   * - HR-1
+     - The CPU budget in minutes summed under its limit while the benches
+       cost more, and a slower machine missed the cut on 2 cores.
+     - serious
+     - Budgets in typical loop runs of the same run, 10 in all.
+     - as TR-1.
+   * - HR-2
+     - Raising half_en in the transistor loop after the model comparison
+       would double the loop run.
+     - serious
+     - The loop runs with half_en high from the start, and the toggle is
+       judged by a divider bench row on the fb delay.
+     - the half-rate output, not built yet (``second_output`` in
+       ``signoff/pending``).
+   * - HR-3
+     - With the first stage still biased, half_en low draws about 1 mA, and
+       both modes miss the 28 mW stretch row.
+     - minor
+     - half_en switches both tails, and the stretch row takes the loop's
+       power less the half-rate buffer's own supply current.
+     - rows ``power`` and ``power_stretch``, pending with the half-rate
+       output.

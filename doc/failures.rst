@@ -391,6 +391,46 @@ Lock window residual set by the PFD
    can both accept at 100 ps late and reject at 200 ps early. The mismatch
    rows of the lock window are judged at typical.
 
+Lock window parted at the crossings
+   At tt devices with low resistors and capacitors and 1.71 V, in_window read
+   0 with fb 100 ps late or early (``make crossings`` on commit 1c10d4b). The
+   window was an RC ramp delay less two inverter delays, so it shrank when
+   the passives were fast and the devices were not. The lock flop was
+   redesigned around two delays built alike (the entries below).
+
+Lock window moved with the inverter threshold
+   Two ramps of the same resistor into matching wide inverters gave 95 to
+   155 ps, because the inverter threshold moves from 0.445 to 0.511 of vdd
+   between cold and hot, and every falling ramp's delay scales with it. A
+   falling and then a rising ramp in each path cancelled that movement.
+
+Lock window stretched by the inverters' slow response
+   With two ramp stages in each path the window still ran from 125 to
+   205 ps. On a slow ramp the inverters switch well past their threshold, and
+   that excess grows at ss, -40 C and 1.71 V, so about 30 % of the window was
+   device delay. Giving both ramps the same time constant and a different
+   starting level removed it: the second ramp rests at 0.32 of vdd on a
+   divider of the same resistors, so the window is the time the first ramp
+   takes to climb that far.
+
+Small sensing inverters gave 14 ps of flop mismatch
+   Minimum devices on 2 mV/ps ramps spread the window over 106 to 202 ps in
+   the 20 mismatch samples. One comparator with a larger lvt input pair now
+   compares the two ramps directly, for a flop sigma near 6 ps.
+
+Arbiter too slow without a hold
+   With the ramps released at the PFD reset, both stayed high for only about
+   60 ps, and a minimum-size arbiter lost a 28 ps lead to the later clock. A
+   comparator clocked from the second edge, with an SR latch to hold its
+   verdict, replaced the arbiter.
+
+Comparator input pair loaded the ramps unequally
+   With the tail floating between samples, the input device on the ramp
+   resting at 0.32 of vdd was on and added capacitance, which gave 185 ps at
+   -40 C against 255 ps at 125 C. The tail is now precharged high between
+   samples and the latch is faster, which leaves the resistor's own
+   temperature coefficient.
+
 A DC sweep cannot show the comparators' hysteresis
    ngspice left the latched branch at the first point past the threshold, so
    up and down sweeps read the same. The window bench ramps vctrl slowly
@@ -633,6 +673,88 @@ Detector noise deck started in the wrong state at fast
    before the judged window. A nodeset on up, dn, up_b and dn_b starts the
    flops reset. The model bench at typical and slow gives the same figures
    with it, and at fast it runs through.
+
+CPU budget of CI
+----------------
+
+Every CPU cut below was measured against the unchanged code on the same load,
+because the same run cost up to 30 % more or less from one hour to the next.
+
+Model bench imported by the loop bench
+   With the block runs moved from ``model.py`` into ``haytank/blocks.py``,
+   the first model run failed with an UnboundLocalError: ``plant_data`` kept
+   its result in a local variable named ``compliance``, which hid the
+   ``compliance()`` function that had moved into the same module. The local
+   variable was renamed, and a test of ``plant_data`` in
+   ``tests/test_blocks.py`` fails on that slip.
+
+Duty held high by the start-up kick
+   The buffer bench started the tank with an ``.ic`` of 0.2 V either side.
+   That step left a 0.36 V differential offset on the varactor feeds, which
+   decays with a 0.6 us time constant, and the duty read at 4 to 9 ns was 0.03
+   to 0.18 points above the settled value. The tank is now started by an 8 mA
+   current pulse of 100 ps, which reads within 0.002 points of a 1 us run, so
+   four cycles from 1.2 ns are enough and the run stops at 2.8 ns.
+
+Pump sweep in gmin stepping at every point
+   Newton never converged from one pump_dc point to the next, with either the
+   dump buffer's loop or the servo's in the circuit, so each point spent about
+   150 iterations before dynamic gmin stepping. The deck now goes to gmin
+   stepping at once (``noopiter``, 15 iterations a try) and steps 90 mV, for
+   0.43 of the CPU with the figure within 0.005 points.
+
+Pump lock and alignment runs at a 20 ps step
+   A 20 ps maximum step in the lock run read the 250 MHz vctrl tone 6 % high
+   and lifted the spur by 0.5 dB. In the alignment run it set fb 1.3 ps off,
+   which raised the tone by 13 % and the spur by 1 dB, so the spur depends on
+   the alignment to within a picosecond. Both runs keep their 10 ps step, and
+   the pump's savings come from its shorter Kvco, ripple and move windows.
+
+Divider judged over six output cycles
+   At fast, a 50 mV input at 4.6 GHz held phase until about 11 ns and then
+   slipped half a cycle. A six-cycle window ending at 11.2 ns failed it only by
+   0.036 against the 0.03 tolerance, and a shorter settle would have passed
+   it. The divider keeps its 6 ns settle and ten output cycles, and its search
+   bisects the amplitude grid instead, with the three frequencies in one
+   ngspice process a round.
+
+Truncated oscillator runs misread frequency
+   Cutting 3 ns band runs to 2 ns offline moved frequencies by up to
+   0.7 MHz, because vctrl ramps across the run and the cut window was no longer
+   centred on it. The 2.1 ns windows are judged only from runs whose ramp is
+   centred on them.
+
+Coarse step across the whole slew run
+   A 50 to 100 ns step over the whole 66 us slew run moved the forced
+   transition by up to 0.019 us, because its 0.5 us steps had too few samples.
+   The vco bench now runs the slow on and off part at 100 ns and the forced
+   steps apart at 20 ns.
+
+Device bypass corrupted the block runs
+   ``.options bypass=1`` cut the model's block runs by about 37 %, but the
+   measured vctrl load read 4.0 pF against 0.76 pF and the least phase margin
+   34 against 54 degrees. It is not used.
+
+Early window flattered the margin
+   Reading the model's block runs from 2.0 ns lowered the measured vctrl load
+   and raised the margin, in the rows' favour, so the window starts at 2.5 ns,
+   where the load moved by 1.5 % and the margin by 0.2 degrees against 3 ns.
+
+Tail-noise sign at the zero crossings
+   The jitter estimate weighted the tail and bias sources by the sign of the
+   tank's differential voltage at eight bias points, and two of those points
+   sit on zero crossings, where the difference is a few microvolts. A 7 uV
+   change of vctrl moved the tail part of the oscillator jitter by 13 %. A
+   point within 1 % of the peak of a crossing now takes no sign, because the
+   pair splits the tail current evenly there.
+
+Model bench over its CPU line
+   KLU on the transients, 16 kicks in place of 20, block windows from 2.5 ns,
+   fewer gate points and one calibration simulation took the model bench at
+   typical to 0.78 to 0.90 of its former CPU, short of the 0.6 aimed at. About
+   70 % of every transient is device evaluation, and the 5 ps and 1.25 ps step
+   limits fix the number of time points, so the remaining runs each measure a
+   figure that a row rests on.
 
 Area estimate
 -------------
