@@ -14,11 +14,11 @@ haytank-clock is an integer-N charge-pump PLL IP for SKY130 at 1.8 V. It multipl
     fb -> div_tspc -> div_tspc -- clk_count (62.5 MHz) ------------------------>+                   force_mid, pump_en, registers
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`, built from the PDK's transistors, `res_high_po` and `cap_mim_m3_1` (the PFD also uses `sky130_fd_sc_hd` flip-flops and gates). `cells/pll_top.spice` wires them together with estimated wire loads. The block ports follow the architecture's table with one addition: `vco` also takes `force_mid`, which bypasses the fine-gate slewing so that a preset code settles before the band search counts (SR-1 in `doc/design_review.rst`). `lock_flop` keeps its `ref` port but clocks its verdict from the first of UP and DN each cycle.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, built from the PDK's transistors, `res_high_po` and `cap_mim_m3_1` (the PFD also uses `sky130_fd_sc_hd` flip-flops and gates). `cells/pll_top.spice` wires them together with estimated wire loads. The block ports follow the architecture's table with one addition: `vco` also takes `force_mid`, which bypasses the fine-gate slewing so that a preset code settles before the band search counts (SR-1 in `doc/design_review.rst`). `lock_flop` keeps its `ref` port unused: the first of UP and DN starts a resistor ramp, and a comparator clocked by the second edge compares it with a second, alike ramp that rests at 0.32 of vdd, so the window is a resistor and gate-oxide time constant alone.
 
 The control logic is synthesisable SystemVerilog in `rtl/` with `pll_logic` as its top. It settles the preset codes, searches the coarse band by counting fb against the reference, closes the loop with one coarse correction if vctrl rails during acquire, and then tracks temperature with the fine bank. `doc/logic.rst` describes it with its ports, registers and states.
 
-The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The control logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (`flow/config.mk`, `flow/constraints.sdc`), and the flow bench reads its slack and routing from the flow's reports. The half-rate second output is later work, not built; `signoff/pending` lists it with every row that is still open.
+The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C through `haytank/blocks.py`, writes its plant, and computes bandwidth and phase margin at every operating point. Benches share code only through measurement modules (`blocks.py` for the block runs and the plant, `loop_deck.py` for the whole transistor deck, `oscillator.py`, `measure.py` and `spice.py`), and no bench module imports another. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The control logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (`flow/config.mk`, `flow/constraints.sdc`), and the flow bench reads its slack and routing from the flow's reports. The half-rate second output is later work, not built; `signoff/pending` lists it with every row that is still open.
 
 ## Results
 
@@ -79,7 +79,7 @@ The project's own rows guard the findings of the design review, the crossings an
 | Checks made by the logic bench (at least 200) | 221 | logic |
 | Latch output capacitance, master_p against master_n and out_p against out_n (at most 2 %) | 0.27 % | symmetry, extracted |
 
-Four planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `phase_margin`, `tests/faults/fault_circuit.patch` puts the above comparator's reference on the lower ladder tap and fails `window_above_rising`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct`.
+Four planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `nominal_bandwidth`, the model's closed-loop bandwidth at the typical corner's own operating point (band, fine code 8 and vctrl that hold 4.0 GHz at 27 C, held to 3.9 to 7.0 MHz), `tests/faults/fault_circuit.patch` puts the above comparator's reference on the lower ladder tap and fails `window_above_rising`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct`.
 
 The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
 
@@ -125,7 +125,7 @@ Each target first builds `build/venv` with the Python packages of `requirements.
 | pump_dc | bias, pump | largest up/down current mismatch over vctrl 0.45 to 1.35 V (DC sweeps), 20 fixed-seed mismatch samples a corner, and nominal at the slow corner at -40 C |
 | window | window_cmp | rising and falling thresholds of above and below and their hysteresis on a slow vctrl ramp, 20 fixed-seed mismatch samples a corner |
 | buffer | vco, coil, outbuf, div_cml, cml_bias, cml2cmos | output duty cycle, 20 fixed-seed mismatch samples a corner |
-| model | every block | bandwidth and phase margin at every operating point, jitter by source, lock time, drift losses and phase, and the plant it measured |
+| model | every block | bandwidth and phase margin at every operating point and at the typical corner's own operating point, jitter by source, lock time at the worst target, temperature ramps from the targets that leave vctrl nearest each window edge (fine moves, losses and phase of each), and the plant it measured |
 | loop | every block | lock error over the last 20 reference cycles, the model's error on the same step, loop spur, supply power |
 | symmetry | div_cml, extracted (`divider.toml`) | wiring capacitance of master_p, master_n, out_p and out_n from the extracted netlist, and the mismatch of each pair |
 | logic | the RTL, in Icarus | failed checks of the self-checking bench around the plant, its number of checks, outputs unknown after reset |
