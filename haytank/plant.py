@@ -336,25 +336,18 @@ class Plant:
         vm is the charge-weighted mean of both nodes and d the drop across R.
         """
         c1, c2, ct, tau = self.c1, self.c2, self.c_total, self.tau
-        vm = (c1 * self.v_c1 + c2 * self.vctrl) / ct
-        d = self.vctrl - self.v_c1
-        area_vm = 0.0
-        area_d = 0.0
+        state = ((c1 * self.v_c1 + c2 * self.vctrl) / ct, self.vctrl - self.v_c1, 0.0, 0.0)
         rest = period
 
         # pump on
         for current, length in pulses:
             if length <= 0.0 or current == 0.0:
                 continue
-            d_final = current * tau / c2
-            decay = math.exp(-length / tau)
-            area_vm += vm * length + current * length * length / (2 * ct)
-            area_d += d_final * length + (d - d_final) * tau * (1 - decay)
-            vm += current * length / ct
-            d = d_final + (d - d_final) * decay
+            state = _pulse(state, current, length, tau, c2, ct)
             rest -= length
 
         # charge sharing through R
+        vm, d, area_vm, area_d = state
         decay = math.exp(-rest / tau)
         area_vm += vm * rest
         area_d += d * tau * (1 - decay)
@@ -376,37 +369,8 @@ class Plant:
             self.below = vctrl < self.window_low
 
     def _pump(self, current, length, period):
-        """_filter for one pulse and then both halves for the PFD's reset delay, written out for speed."""
-        c1, c2, ct, tau = self.c1, self.c2, self.c_total, self.tau
-        vm = (c1 * self.v_c1 + c2 * self.vctrl) / ct
-        d = self.vctrl - self.v_c1
-        area_vm = 0.0
-        area_d = 0.0
-        rest = period
-        if length > 0.0 and current != 0.0:
-            d_final = current * tau / c2
-            decay = math.exp(-length / tau)
-            area_vm += vm * length + current * length * length / (2 * ct)
-            area_d += d_final * length + (d - d_final) * tau * (1 - decay)
-            vm += current * length / ct
-            d = d_final + (d - d_final) * decay
-            rest -= length
-        current, length = self.i_up - self.i_down, self.reset_delay
-        if length > 0.0 and current != 0.0:
-            d_final = current * tau / c2
-            decay = math.exp(-length / tau)
-            area_vm += vm * length + current * length * length / (2 * ct)
-            area_d += d_final * length + (d - d_final) * tau * (1 - decay)
-            vm += current * length / ct
-            d = d_final + (d - d_final) * decay
-            rest -= length
-        decay = math.exp(-rest / tau)
-        area_vm += vm * rest
-        area_d += d * tau * (1 - decay)
-        d *= decay
-        self.vctrl = vm + d * c1 / ct
-        self.v_c1 = vm - d * c2 / ct
-        return (area_vm + area_d * c1 / ct) / period
+        """_filter for one pulse and then both halves for the PFD's reset delay."""
+        return self._filter(((current, length), (self.i_up - self.i_down, self.reset_delay)), period)
 
     def step(self):
         """One reference cycle, from one ref edge at the PFD to the next."""
@@ -470,6 +434,17 @@ class Plant:
     def count_half_period(self):
         """Half period of clk_count (fb / 4), in seconds."""
         return 2 * DIVIDE / self.frequency()
+
+
+
+def _pulse(state, current, length, tau, c2, ct):
+    """(vm, d, area of vm, area of d) after a pump pulse of current for length."""
+    vm, d, area_vm, area_d = state
+    d_final = current * tau / c2
+    decay = math.exp(-length / tau)
+    area_vm += vm * length + current * length * length / (2 * ct)
+    area_d += d_final * length + (d - d_final) * tau * (1 - decay)
+    return vm + current * length / ct, d_final + (d - d_final) * decay, area_vm, area_d
 
 
 def fine_mask(code):
