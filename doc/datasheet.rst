@@ -16,7 +16,8 @@ loop. "Extracted" marks a figure of the divider configuration, which
 simulates the drawn cells alone. "Model" means the phase-domain model of
 ``haytank/model.py``, fed by block runs at the same corner and at -40, 27 and
 125 C. Unless a row says otherwise, figures come from ``.ci/run`` on a clean
-clone of commit b9a0fb1. Rows marked open are listed in ``signoff/pending``.
+clone of commit 0762a60 with an empty HOME, pinned to two cores. Rows marked
+open are listed in ``signoff/pending``.
 
 Pins
 ----
@@ -68,11 +69,7 @@ Performance
 
 Figures are the worst over the typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V,
 125 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C) corners, with
-the oscillator rows also taken at -40 and 125 C at each corner. The model's
-figures at the fast corner come from ``signoff sim signoff/haytank.toml
-model --corner fast`` on commit 144e4b7, because the model bench failed at
-fast in the CI run (see "Open items"). The same run at typical and slow on
-144e4b7 gave the CI figures exactly.
+the oscillator rows also taken at -40 and 125 C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -87,19 +84,19 @@ fast in the CI run (see "Open items"). The same run at typical and slow on
      - vco bench, schematic
    * - Coarse band overlap
      - at least 30 %
-     - 46.7 %
+     - 46.6 %
      - vco bench, schematic
    * - Settled tank swing, least over bands and window
      - at least 0.4 V differential peak
-     - 0.580 V (slow, 125 C)
+     - 0.577 V (slow, 125 C)
      - vco bench, schematic
    * - Oscillator gain
      - 170 to 270 MHz/V (design target)
-     - 124.9 to 244.1 MHz/V, open
+     - 125.6 to 244.4 MHz/V, open
      - vco bench, schematic
    * - Coarse step, fine step
      - at most 105 MHz; 14 to 18 MHz
-     - 62.9 to 98.7 MHz; 15.7 to 16.7 MHz
+     - 62.8 to 98.6 MHz; 15.7 to 16.6 MHz
      - vco bench, schematic
    * - Supply pushing at the operating band
      - none set
@@ -107,11 +104,12 @@ fast in the CI run (see "Open items"). The same run at typical and slow on
      - ``make pushing``, schematic
    * - Closed-loop bandwidth
      - 3 to 8 MHz at every operating point
-     - 3.61 to 6.25 MHz over 281 points
+     - 3.62 to 6.23 MHz over 281 points; 4.84 MHz at typical's own
+       operating point (own row, 3.9 to 7.0 MHz)
      - model
    * - Phase margin
      - at least 50 degrees
-     - 53.2 degrees (fast)
+     - 53.3 degrees (fast)
      - model
    * - Integrated jitter, 10 kHz to 100 MHz
      - at most 1.5 ps rms (stretch 1.1 ps)
@@ -128,11 +126,11 @@ fast in the CI run (see "Open items"). The same run at typical and slow on
      - model with the RTL in Icarus
    * - Temperature ramps, -40 to 125 C and back in 2 ms each way
      - no loss of lock; at most 40 ps at a fine move
-     - no loss; 6.81 ps (fast)
+     - no loss; 5.75 ps (fast), from the tracker's own moves
      - model with the RTL in Icarus
    * - Output duty cycle, untrimmed
      - 48 to 52 %
-     - 49.49 to 50.21 % over 60 mismatch samples
+     - 49.45 to 50.10 % over 60 mismatch samples
      - buffer bench, schematic
    * - Divider sensitivity at 4.1 GHz
      - at most 200 mV
@@ -140,11 +138,11 @@ fast in the CI run (see "Open items"). The same run at typical and slow on
      - divider bench, extracted
    * - Lock, transistor loop from preset codes with fb 400 ps ahead
      - at most 50 ps over the last 20 reference cycles
-     - 24.5 ps (fast), 11.7 ps at typical
+     - 23.5 ps (fast), 9.6 ps at typical
      - loop bench, schematic, 105 cycles
    * - Model against transistors on that step
      - at most 20 % of 400 ps
-     - 11.0 % (slow)
+     - 10.4 % (slow)
      - loop bench, model and schematic
    * - Supply power in lock
      - at most 36 mW at typical (stretch 28 mW)
@@ -157,7 +155,7 @@ fast in the CI run (see "Open items"). The same run at typical and slow on
    * - Area
      - none set
      - about 0.149 mm2, of which 0.0073 mm2 drawn, 0.0327 mm2 routed and
-       the rest estimated
+       the rest estimated (``make area`` on commit 0762a60)
      - ``make area``, GDS of the drawn cells and the routed logic
 
 Jitter budget
@@ -165,13 +163,12 @@ Jitter budget
 
 The jitter is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the model combines the oscillator's impulse
-sensitivity, measured from 20 small charge kicks in one transient, with device
+sensitivity, measured from 16 small charge kicks in one transient, with device
 noise from ``.noise`` at bias points along the cycle. Every other block's
 noise comes from ``.noise`` at its operating point and is referred to the
 output through the loop's transfer functions. The reference source is taken
 as noiseless. The table gives ps rms from 10 kHz to 100 MHz at each corner's
-own temperature (model bench in the run named above at typical and slow,
-and the ``signoff sim`` run named under Performance at fast).
+own temperature (model bench in the run named above).
 
 .. list-table::
    :header-rows: 1
@@ -183,19 +180,19 @@ and the ``signoff sim`` run named under Performance at fast).
      - Fast
    * - Oscillator, after the loop's high-pass
      - 0.5
-     - 0.095
+     - 0.085
      - 0.075
-     - 0.163
+     - 0.127
    * - Pump and PFD
      - 0.4
      - 0.273
      - 0.384
-     - 0.249
+     - 0.248
    * - Dividers and reference buffer
      - 0.3
      - 0.206
      - 0.281
-     - 0.162
+     - 0.160
    * - Filter resistor
      - 0.2
      - 0.081
@@ -208,22 +205,24 @@ and the ``signoff sim`` run named under Performance at fast).
      - 0.014
    * - Bias and comparators
      - 0.1
-     - 0.052
+     - 0.044
      - 0.032
-     - 0.090
+     - 0.069
    * - Total
      - 0.77
-     - 0.368
+     - 0.365
      - 0.494
-     - 0.356
+     - 0.335
 
 The pump and PFD line is the largest, as the budget expects. The long-channel
 pump devices brought it from 0.41 and 0.55 ps to 0.27 and 0.38 ps at typical
 and slow, under its 0.4 ps share. The total meets both the limit and the
 stretch goal at every corner. The loop removes most of the oscillator's own
 phase noise, and the tail's flicker reaches the phase through the mean of the
-impulse sensitivity, which 20 kicks resolve to about 5 %, so the oscillator
-line carries about 10 % of its own size.
+impulse sensitivity, which the 16 kicks resolve only to a few percent, so the
+oscillator and bias lines are the least certain of the table. A bias point on
+a zero crossing of the tank takes no sign, because the pair splits the tail
+current evenly there (see the design failures).
 
 Lock and drift
 --------------
@@ -232,17 +231,49 @@ After reset the logic settles the preset codes for 1 us, searches the coarse
 band in four count windows (9.2 us), closes the loop and acquires. The model
 runs this cold start with the RTL in Icarus, from every fine gate at 0 V and
 again from fine 16, at the worst target within 3.9 to 4.1 GHz. That target is
-found by cold starts around every place where the kept band changes (3960,
-4026 and 3900 MHz at typical, slow and fast). Lock asserts after 11.86, 12.39
-and 12.07 us, searches and any coarse correction included.
+found by cold starts around every place where the kept band changes (3900,
+4026 and 3900 MHz at typical, slow and fast). Lock asserts after 12.14, 12.39
+and 12.04 us, searches and any coarse correction included.
 
-After calibration at -40 C the die is ramped to 125 C in 2 ms and back, and
-the same is done from 125 C. Lock never drops at any corner. With the MOS
-fine unit the measured drift stays inside the comparator window on every
-ramp at every corner, so the tracker makes no move. A forced one-unit move at the corner's lowest bandwidth
-gives the phase figure. The largest output phase excursion is 5.41, 3.74 and
-6.81 ps at typical, slow and fast, well inside 40 ps, because each unit's
-frequency moves over 5 to 14 us (10 to 90 %).
+The temperature ramps run from -40 to 125 C in 2 ms and back after one
+calibration at either end. The same candidate sweep at each end gives the
+targets whose calibrated vctrl lies nearest the upper and the lower window
+edge, and each of those four targets gets its own ramp. Lock never drops on
+any ramp at any corner. The table gives each ramp's target, its vctrl after
+calibration, the fine moves the tracker made on the way out (none on the way
+back at any corner) and the largest output phase excursion at a move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - Typical
+     - Slow
+     - Fast
+   * - From -40 C, upper edge
+     - 3985 MHz, 1.124 V, no move
+     - 3910 MHz, 1.055 V, no move
+     - 4059 MHz, 1.157 V, no move
+   * - From -40 C, lower edge
+     - 4056 MHz, 0.630 V, 2 moves, 4.34 ps
+     - 4005 MHz, 0.608 V, 2 moves, 2.86 ps
+     - 3970 MHz, 0.657 V, 2 moves, 5.07 ps
+   * - From 125 C, upper edge
+     - 3923 MHz, 1.097 V, 1 move, 5.22 ps
+     - 3932 MHz, 1.066 V, 1 move, 2.96 ps
+     - 4085 MHz, 1.149 V, 1 move, 5.75 ps
+   * - From 125 C, lower edge
+     - 3997 MHz, 0.618 V, no move
+     - 4034 MHz, 0.615 V, no move
+     - 3995 MHz, 0.641 V, no move
+
+At every corner the drift on the way out carries vctrl past a window edge
+on two of the four ramps, from -40 C at the lower edge and from 125 C at the
+upper edge, and the tracker answers each crossing with one unit at a time.
+The largest excursion, 5.75 ps at fast, is well inside 40 ps, because each
+unit's frequency moves over 5 to 14 us (10 to 90 %). A forced one-unit
+move stands in for the phase figure only at a corner where no ramp moves,
+which none of the three is.
 
 Settling from a vctrl offset
 ----------------------------
@@ -299,7 +330,7 @@ input frequency (2.05 GHz) close to it, so the extracted stage divides from a
 smaller input. At typical and fast the extracted sensitivity is 40 and 70 mV
 and the self-oscillation 2.457 and 3.082 GHz. At 4.6 GHz, above the tank's
 range, the slow corner needs 70 mV, and the least tank swing over the bands
-(0.580 V) is 8.3 times the largest input the divider needs anywhere in 3.5 to
+(0.577 V) is 8.2 times the largest input the divider needs anywhere in 3.5 to
 4.6 GHz (``divider_band_margin``, divider bench of ``haytank.toml``).
 
 Mismatch
@@ -317,25 +348,25 @@ every sample must hold. The figures are from the CI run named above
      - Slow
      - Fast
    * - Output duty cycle, buffer (48 to 52 %)
-     - 49.73 to 50.19
-     - 49.49 to 50.15
-     - 49.87 to 50.21
+     - 49.62 to 50.06
+     - 49.45 to 50.10
+     - 49.72 to 50.04
    * - Pump up/down mismatch over vctrl 0.45 to 1.35 V, pump_dc (at most 5 %)
-     - 0.29 to 3.49
+     - 0.29 to 3.48
      - 0.50 to 3.29
      - 0.17 to 3.48
    * - above asserts, rising vctrl (1.1 to 1.3 V)
-     - 1.203 to 1.219
+     - 1.203 to 1.218
      - 1.142 to 1.158
      - 1.264 to 1.278
    * - below asserts, falling vctrl (0.5 to 0.7 V)
      - 0.567 to 0.614
      - 0.538 to 0.584
-     - 0.597 to 0.643
+     - 0.597 to 0.644
    * - Hysteresis of above and below (10 to 25 mV)
-     - 14.3 to 16.5
-     - 13.0 to 15.6
-     - 15.1 to 17.2
+     - 14.1 to 16.4
+     - 12.9 to 15.4
+     - 14.9 to 17.1
    * - Lock window: in at 100 ps, out at 200 ps, either sign, skew stepped
      - every sample
      - not sampled
@@ -345,9 +376,16 @@ The window limits follow from the pump's window: the two-thirds and one-third
 taps move 5 % with vdd, and the thresholds must stay 50 mV inside 0.45 and
 1.35 V. The hysteresis must be at least twice the 5 mV vctrl ripple at slow
 and at most a third of the 73 mV that one fine step moves vctrl. The lock
-window is sampled at typical alone. At slow, for information, one sample of
-20 fails, because the PFD's own up-to-dn offset in that sample is 62 ps, more
-than any window between 100 and 200 ps can absorb.
+window is sampled at typical alone. The earlier lock flop failed one sample
+of 20 at slow, because the PFD's own up-to-dn offset in that sample is 62 ps,
+more than any window between 100 and 200 ps can absorb. The present flop's
+own window varies with a sigma of about 6 ps at typical, against the PFD's
+13 ps, and its window over the 20 typical samples runs from 114 to 182 ps
+(scratch skew sweeps of the lockwindow samples, not a bench).
+
+The buffer's duty now starts from a current kick on the tank instead of an
+initial condition, which read 0.13 to 0.16 points high (see the design
+failures), so its figures sit about 0.1 point lower than before.
 
 Range in closed loop
 --------------------
@@ -423,10 +461,14 @@ crossings that the specification's ranges allow: ss devices at 1.71 V and
 -40 C with high resistors and capacitors (ss_cold), ff devices at 1.71 V and
 125 C with low ones (ff_hot), and tt devices at 1.8 V and 27 C with
 resistors and capacitors high (tt_rc_high) and low (tt_rc_low). The benches
-are vco, divider, pump, buffer (nominal), lockflop, pump_dc, window and
-lockwindow (nominal), and ``haytank/crossings.py`` collects them into
-``build/crossings/summary.md``. The run was made on the cells of commit
-1c10d4b (schematic with the extracted divider) and took 63 CPU-minutes.
+are vco, divider and pump at nominal, and buffer, lockflop, pump_dc, window
+and lockwindow on two fixed-seed mismatch samples, the fewest that ``signoff
+sim`` takes, because the rows of buffer, window and lockwindow are judged on
+samples alone. ``haytank/crossings.py`` collects the status that each run
+wrote in its own table into ``build/crossings/summary.md`` and judges nothing
+itself. The run below was made on the working tree that became commit
+887e9d4 (schematic with the extracted divider), whose cells and benches are
+those of the CI run named above, and took 28.5 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -442,76 +484,89 @@ lockwindow (nominal), and ``haytank/crossings.py`` collects them into
      - 3.442 to 4.174
      - 3.760 to 4.448
    * - Band overlap (at least 30 %)
-     - 50.2
-     - 57.8
-     - 45.7
+     - 50.3
+     - 57.9
+     - 45.9
      - 58.8
    * - Fine step (-18 to -14 MHz)
+     - -16.64
+     - -15.59
      - -16.71
-     - -15.63
-     - -16.79
-     - -15.65
+     - -15.59
    * - Least Kvco (170 MHz/V, open)
-     - 135.3
-     - 155.4
-     - 125.6
-     - 152.4
+     - 136.0
+     - 156.3
+     - 126.3
+     - 151.9
    * - Least swing, start-up swing (at least 0.4 V)
-     - 0.680, 0.679
-     - 0.901, 0.900
-     - 0.685, 0.684
-     - 1.074, 1.073
+     - 0.677, 0.679
+     - 0.899, 0.900
+     - 0.682, 0.684
+     - 1.072, 1.073
    * - Divider sensitivity (at most 200 mV), band margin (at least 2)
-     - 20, 17.0
+     - 20, 16.9
      - 60, 10.0
      - 20, 17.1
      - 70, 11.9
    * - Pump mismatch, static and after a move (at most 5 %)
-     - 0.66, 1.12
+     - 0.66, 1.11
      - 0.68, 0.46
-     - 0.34, 0.26
+     - 0.34, 0.23
      - 0.34, 0.61
+   * - Pump mismatch, worst of two mismatch samples (at most 5 %)
+     - 3.13
+     - 2.97
+     - 3.16
+     - 2.86
    * - Reference spur (at most -45 dBc)
      - -73.0
      - -69.7
-     - -82.3
+     - -82.1
      - -76.8
-   * - Duty cycle, nominal (48 to 52 %)
-     - 50.14
-     - 50.11
-     - 50.10
-     - 50.15
-   * - Window thresholds, above and below (V)
-     - 1.147, 0.560
-     - 1.146, 0.557
-     - 1.208, 0.592
-     - 1.207, 0.591
-   * - Lock window, in at 100 ps and out at 200 ps
+   * - Duty cycle, two mismatch samples (48 to 52 %)
+     - 49.80 to 50.06
+     - 49.82 to 50.09
+     - 49.80 to 50.06
+     - 49.84 to 50.05
+   * - Window thresholds, above and below asserting (V)
+     - 1.146, 0.534
+     - 1.145, 0.535
+     - 1.211, 0.568
+     - 1.211, 0.567
+   * - Lock window, lockflop: in at 100 ps and out at 200 ps, either sign,
+       also at the hot rows' 1.71 V
      - held
      - held
      - held
-     - held at 1.8 V; in_window 0 at 100 ps at 1.71 V
+     - held
+   * - Lock window, lockwindow: the same, skew stepped, two mismatch samples
+     - 200 ps late reads in, sample 1
+     - held
+     - held
+     - held
 
-An earlier crossing run, on the oscillator with the MIM fine unit, missed
+Every lockflop row holds at all four crossings, the tt_rc_low case at 1.71 V
+included, which the earlier lock flop missed (in_window 0 at 100 ps,
+``make crossings`` on commit 1c10d4b). The redesigned window is 121 to
+181 ps over the corners, crossings and supplies, and 161 ps at ss_cold. One
+case misses and is listed in ``signoff/pending``: at ss_cold the first
+mismatch sample of the lockwindow bench keeps in_window high at 200 ps late,
+so that sample moves the window by 39 ps or more. The mismatch rows of the
+lock window are judged at typical, where every one of 20 samples holds, and
+at typical the largest such move (34 ps) comes mostly from the PFD's own
+up-to-dn offset, which no window between 100 and 200 ps can absorb at every
+corner. The kvco_min row is open at every crossing as at the sign-off
+corners.
+
+Two earlier crossing runs missed rows that were then mended, and each case
+is now a row at the sign-off corner nearest it. The MIM fine unit missed
 fine_step at every crossing (down to -13.48 MHz at tt_rc_low), which the MOS
-fine unit fixed. Two blocks missed on the later cells and were mended, and
-each case is now a row at the sign-off corner nearest it. At ss_cold the pump's
-up/down mismatch read 11.0 %, because its up-current floor did not follow
-the long-channel sinks; the floor is now half the replica sink
-(``pump_mismatch_cold``). At ss_cold the lock window reached 199 ps and
-in_window alternated at 200 ps; the window resistor is now 25.5 kohm
-(``lockflop_out_200ps_cold`` and ``lockflop_out_lead_200ps_cold``, with
-``lockflop_in_100ps_hot`` and ``lockflop_in_lead_100ps_hot`` for the other
-side at the fast corner, 125 C and 1.71 V).
-
-The lockflop bench also ran each crossing at 1.71 V, because the rows for
-the hot side carry that supply. With tt devices, low resistors and
-capacitors, 1.71 V and 27 C the window closes below 100 ps and in_window
-reads 0 at 100 ps late and early. The window resistor is already set
-between the typical mismatch samples and the slow cold crossing, so this
-case stays open in ``signoff/pending`` until the window's spread over
-corners comes down. The kvco_min row is open at every crossing as at the
-sign-off corners.
+fine unit fixed. At ss_cold the pump's up/down mismatch read 11.0 %, because
+its up-current floor did not follow the long-channel sinks; the floor is now
+half the replica sink (``pump_mismatch_cold``). The lock window rows at the
+slow corner at -40 C and the fast corner at 125 C and 1.71 V
+(``lockflop_out_200ps_cold``, ``lockflop_in_100ps_hot`` and their lead
+twins) came from the same runs.
 
 Supply pushing
 --------------
@@ -552,7 +607,12 @@ Power by block
 supply and ammeter and runs the whole transistor loop from the loop bench's
 preset band and vctrl for 40 reference cycles, measuring over the last 20.
 The blocks add up to the single-supply power of the same run within 1e-10 %.
-The runs were made on commit 1c10d4b (schematic with the extracted divider).
+The runs were made on commit 1c10d4b (schematic with the extracted divider),
+before the lock flop was redesigned. The new lock flop draws 35.1, 40.6 and
+35.8 uA at typical, slow and fast on the lockflop bench of the CI run named
+above, against about 26 uA for the old one, and ``make power`` has not been
+run on it. The loop bench's total in the same CI run is 25.55, 19.41 and
+33.60 mW.
 The oscillator's core current flows through the coil's centre tap, so it is
 given on that line.
 
@@ -638,8 +698,9 @@ its schematic's devices, with transistors, resistors and standard cells
 taken at 8.81 times their area and MIM plates at 1.20 times, the two factors
 that reproduce both drawn cells. Resistors share the transistors' factor, so
 the estimate is likely high for blocks with long resistors (the vco's bias
-and grounding resistors hold 4160 um2 of the 5583 um2 of resistor). The coil
-is outside the IP and is not counted.
+and grounding resistors hold 4161 um2 of the 5802 um2 of resistor in the
+table of ``make area``). The coil is outside the IP and is not counted. The
+figures are from ``make area`` on commit 0762a60.
 
 .. list-table::
    :header-rows: 1
@@ -668,6 +729,9 @@ is outside the IP and is not counted.
    * - window_cmp
      - 1820
      - estimated
+   * - lock_flop
+     - 1084
+     - estimated
    * - pfd
      - 755
      - estimated
@@ -683,14 +747,11 @@ is outside the IP and is not counted.
    * - div_tspc, six
      - 350
      - estimated
-   * - lock_flop
-     - 338
-     - estimated
    * - Control logic (pll_logic)
      - 32705 (180.8 by 180.8 um die)
      - routed, OpenROAD flow
    * - IP
-     - 148542
+     - 149288
      - sum
 
 Control logic
@@ -726,18 +787,16 @@ Open items
 ----------
 
 ``signoff/pending`` lists what is not met. The least oscillator gain
-(``kvco_min``) is 124.9 MHz/V at the slow corner's lowest band against the
-architecture's 170 MHz/V; three attempts are recorded with the row, and the
-model judges the loop at the measured gain of every operating point, where
-bandwidth and margin hold. The lock window at tt devices, low passives and
-1.71 V is the crossing miss described above. The half-rate second output is
-later work and is not built.
+(``kvco_min``) is 125.6 MHz/V at the slow corner's lowest band at 125 C
+against the architecture's 170 MHz/V; three attempts are recorded with the
+row, and the model judges the loop at the measured gain of every operating
+point, where bandwidth and margin hold. The lockwindow case at the slow cold
+crossing is described under Corner crossings. The half-rate second output is
+later work and is not built, so its rows (``half_duty_cycle_min``,
+``half_duty_cycle_max``, ``half_jitter``) are pending, and the stretch row
+``power_stretch``, which gates nothing, has no figure yet.
 
-The CI run named above ended SIGNOFF FAIL on ``signoff/haytank.toml`` for
-three reasons. The model bench failed at fast in its noise estimate, which
-the nodeset of commit 144e4b7 fixes (its run at fast is the one quoted under
-Performance). Because of that, phase_margin already failed without the
-circuit-model fault, so the fault could not be judged. And the kvco_min row's
-attempt records were written as text rather than files, which they now are.
-The whole of ``.ci/run`` has not been run again since, and its CPU time, 258.7
-CPU-minutes against the limit of 200, is over budget (see the README).
+In the CI run named above three CPU lines of the architecture's budget sit
+at or just over their share, the model bench, the faults and the unit tests
+with their set-up (see the README's run times); the whole run came to 8.88
+typical loop runs against 10.

@@ -282,11 +282,15 @@ Benches named below are those of ``signoff/haytank.toml``, run by
        decks ``cpu_s`` through ``haytank/process_cpu.py``) and is held to
        its line of the architecture's budget in typical loop runs of the same
        run. The model fault fails the own row ``nominal_bandwidth``, judged
-       at typical alone. The divider search bisects, the pump, buffer,
-       pump_dc, window and lockflop decks were shortened where their figures
-       did not move, and the model's block runs were batched.
+       at typical alone. The divider search bisects, the vco bench runs in
+       three ngspice processes a temperature, the pump, buffer, pump_dc,
+       window and lockflop decks were shortened where their figures did not
+       move, and the model's transients run on KLU with fewer kicks and gate
+       points.
      - README run-time table in typical loop runs, from a clean clone run
-       pinned to two cores (``taskset -c 0,1 bash .ci/run``).
+       pinned to two cores (``taskset -c 0,1 bash .ci/run``): 8.88 in all,
+       with the model, the faults and the unit tests at or just over their
+       lines.
    * - TR-2
      - At tt devices with low passives and 1.71 V, in_window read 0 at
        100 ps of skew, because the window was an RC delay less two inverter

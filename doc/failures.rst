@@ -431,6 +431,16 @@ Comparator input pair loaded the ramps unequally
    samples and the latch is faster, which leaves the resistor's own
    temperature coefficient.
 
+Lock window under mismatch at the slow cold crossing
+   ``make crossings`` now runs the lockwindow bench on two mismatch samples at
+   each crossing. At ss_cold the first sample kept in_window high at 200 ps
+   late, so that sample moved the 161 ps nominal window by 39 ps or more. At
+   typical the largest move over 20 samples (34 ps) comes mostly from the
+   PFD's own up-to-dn offset, which the flop cannot tell from a phase error.
+   No fix was made: the window's spread over corners (121 to 181 ps) and the
+   PFD's offset together exceed 100 to 200 ps, and the case is listed in
+   ``signoff/pending``.
+
 A DC sweep cannot show the comparators' hysteresis
    ngspice left the latched branch at the first point past the threshold, so
    up and down sweeps read the same. The window bench ramps vctrl slowly

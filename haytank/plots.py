@@ -47,7 +47,9 @@ def tuning_curves(run_folders, output):
             points = []
             for index, vctrl in enumerate(oscillator.VCTRL_POINTS):
                 table = oscillator.read_run(folder, f"band_{coarse}_{index}")
-                points.append((vctrl, oscillator.oscillation(table)["frequency"] / 1e9))
+                # judged over the run's own length after settling, as the bench judged it
+                options = oscillator.window_options(table["time"][-1] - oscillator.SETTLE)
+                points.append((vctrl, oscillator.oscillation(table, **options)["frequency"] / 1e9))
             voltages, frequencies = zip(*points)
             axis.plot(voltages, frequencies, style, color=f"C{coarse}", linewidth=1,
                       label=f"coarse {coarse}" if style == "-" else None)

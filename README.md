@@ -18,61 +18,60 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, built from th
 
 The control logic is synthesisable SystemVerilog in `rtl/` with `pll_logic` as its top. It settles the preset codes, searches the coarse band by counting fb against the reference, closes the loop with one coarse correction if vctrl rails during acquire, and then tracks temperature with the fine bank. `doc/logic.rst` describes it with its ports, registers and states.
 
-The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C through `haytank/blocks.py`, writes its plant, and computes bandwidth and phase margin at every operating point. Benches share code only through measurement modules (`blocks.py` for the block runs and the plant, `loop_deck.py` for the whole transistor deck, `oscillator.py`, `measure.py` and `spice.py`), and no bench module imports another. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The control logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (`flow/config.mk`, `flow/constraints.sdc`), and the flow bench reads its slack and routing from the flow's reports. The half-rate second output is later work, not built; `signoff/pending` lists it with every row that is still open.
+The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C through `haytank/blocks.py`, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The control logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (`flow/config.mk`, `flow/constraints.sdc`), and the flow bench reads its slack and routing from the flow's reports. Benches share code only through measurement modules (`blocks.py` for the block runs and the plant, `loop_deck.py` for the whole transistor deck, `oscillator.py`, `measure.py` and `spice.py`), and no bench module imports another. The half-rate second output is later work, not built; `signoff/pending` lists it with every row that is still open.
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit b9a0fb1, except where a line names another run. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
-
-That CI run did not pass. `signoff/divider.toml` ended SIGNOFF PASS, but in `signoff/haytank.toml` the model bench failed at the fast corner: the detector's flops in its noise deck settled at DC in a state where the first UP pulse came before the judged window ("up pump gate: no edge after 2e-09 s"), so every model row at fast had no figure. A nodeset that starts the flops reset now fixes it (`haytank/noise.py`), and the model's fast figures below come from `signoff sim signoff/haytank.toml model --corner fast` on that fix (commit 144e4b7), whose runs at typical and slow gave the CI figures exactly. Two more failures followed. Because phase_margin already failed at fast, the circuit-model fault could not be judged, and the kvco_min row's `out_of_reach` held its three attempt records as text where signoff reads files; the records are now files in `doc/attempts/`. The whole of `.ci/run` has not yet been run again on these fixes, so the last commit is not shown green by a clean-clone run.
+Figures come from `.ci/run` on a clean clone of commit 0762a60 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), except where a line names another run. That run exited 0: `signoff/divider.toml` ended SIGNOFF PASS and `signoff/haytank.toml` SIGNOFF OPEN, with every failing item on the pending list. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
 
 | Row (limit) | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Range, lowest frequency reached (at most 3.9 GHz) | 3.611 | 3.452 | 3.770 | vco, schematic, extracted divider |
+| Range, lowest frequency reached (at most 3.9 GHz) | 3.611 | 3.451 | 3.770 | vco, schematic, extracted divider |
 | Range, highest frequency reached (at least 4.1 GHz) | 4.298 | 4.167 | 4.436 | vco, schematic, extracted divider |
-| Adjacent band overlap (at least 30 %) | 51.2 | 46.7 | 56.0 | vco, schematic, extracted divider |
-| Closed-loop bandwidth over every operating point (3 to 8 MHz) | 3.85 to 5.91 | 3.98 to 6.25 | 3.61 to 5.67 | model, blocks with extracted divider |
-| Phase margin, least over every operating point (at least 50 deg) | 54.4 | 54.2 | 53.2 | model, blocks with extracted divider |
-| Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps; stretch 1.1) | 0.368 | 0.494 | 0.356 | model, estimate, extracted divider |
-| Lock from cold start at the worst target (at most 20 us) | 11.86 | 12.39 | 12.07 | model with the RTL |
-| Losses of lock over the temperature ramps (0) | 0 | 0 | 0 | model with the RTL |
-| Phase excursion at a fine-bank move (at most 40 ps) | 5.41 | 3.74 | 6.81 | model with the RTL |
-| Reference spur, pump bench (at most -45 dBc) | -79.1 | -74.3 | -68.1 | pump, schematic, with the measured Kvco (extracted divider) |
-| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.73 to 50.19 | 49.49 to 50.15 | 49.87 to 50.21 | buffer, schematic, extracted divider |
+| Adjacent band overlap (at least 30 %) | 51.1 | 46.6 | 56.0 | vco, schematic, extracted divider |
+| Closed-loop bandwidth over every operating point (3 to 8 MHz) | 3.86 to 5.93 | 3.98 to 6.23 | 3.62 to 5.65 | model, blocks with extracted divider |
+| Phase margin, least over every operating point (at least 50 deg) | 54.6 | 54.6 | 53.3 | model, blocks with extracted divider |
+| Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps; stretch 1.1) | 0.365 | 0.494 | 0.335 | model, estimate, extracted divider |
+| Lock from cold start at the worst target (at most 20 us) | 12.14 | 12.39 | 12.04 | model with the RTL |
+| Losses of lock over the temperature ramps (0) | 0 | 0 | 0 | model with the RTL, four ramps a corner |
+| Phase excursion at a fine-bank move during the ramps (at most 40 ps) | 5.22 | 2.96 | 5.75 | model with the RTL, moves made by the tracker |
+| Reference spur, pump bench (at most -45 dBc) | -79.0 | -74.3 | -68.1 | pump, schematic, with the measured Kvco (extracted divider) |
+| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.62 to 50.06 | 49.45 to 50.10 | 49.72 to 50.04 | buffer, schematic, extracted divider |
 | Divider sensitivity at 4.1 GHz (at most 200 mV) | 40 | 20 | 70 | divider, extracted (both configurations) |
 | Divider self-oscillation, first stage (stretch, GHz) | 2.457 | 1.913 | 3.082 | divider, extracted |
-| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 11.7 | 10.2 | 24.5 | loop, schematic, extracted divider |
-| Model against transistors on the 400 ps step (at most 20 %) | 7.6 | 11.0 | 11.0 | loop, model and schematic, extracted divider |
+| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 9.6 | 7.1 | 23.5 | loop, schematic, extracted divider |
+| Model against transistors on the 400 ps step (at most 20 %) | 6.8 | 10.4 | 10.3 | loop, model and schematic, extracted divider |
 | Supply power in lock (at most 36 mW at typical; stretch 28 mW) | 25.5 | 19.4 | 33.6 | loop, schematic, extracted divider |
 | Logic bench failures, of 221 checks (0) | 0 | | | logic, RTL in Icarus |
 | Outputs unknown after reset (0) | 0 | | | logic, RTL in Icarus |
 | Worst setup and hold slack at slow and fast, 5 % derate (at least 0 ns) | 2.288 and 0.106 | | | flow, OpenROAD on sky130hd |
 | Violations after detailed routing (0) | 0 | | | flow, OpenROAD on sky130hd |
 
-The bandwidth rows judge 102, 70 and 109 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C.
+The bandwidth rows judge 102, 70 and 109 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C. The temperature ramps start from the targets that leave vctrl nearest each window edge after calibration at -40 and at 125 C. At every corner the tracker moved the fine code on two of the four ramps (two units from -40 C at the lower edge, one from 125 C at the upper edge), so the phase row is the tracker's own moves, not a forced one. The power row is the whole loop at typical. The half-rate output's stretch power row (`power_stretch`) has no figure until that output is built, and as a stretch row it gates nothing.
 
 The project's own rows guard the findings of the design review, the crossings and the mismatch runs. They hold at every corner except where noted.
 
 | Own row (limit) | Worst figure | Run |
 |---|---|---|
-| Least settled swing over bands and window (at least 0.4 V) | 0.580 V (slow, 125 C) | vco |
+| Closed-loop bandwidth at the typical corner's own operating point (3.9 to 7.0 MHz, typical) | 4.84 MHz (4.97 at slow, 4.49 at fast) | model |
+| Least settled swing over bands and window (at least 0.4 V) | 0.577 V (slow, 125 C) | vco |
 | Slowest band at 0.45 V grown from a 50 uA kick (at least 0.4 V) | 0.580 V (slow, 125 C) | vco |
-| Fine-unit transition on and off, quasi-static (at least 2 us) | 5.41 us (fast) | vco |
+| Fine-unit transition on and off, quasi-static (at least 2 us) | 5.39 us (fast) | vco |
 | Fine-unit transition with force_mid high (at most 1 us) | 0.72 us (slow, 125 C) | vco |
-| Fine step, signed (-18 to -14 MHz) | -16.71 and -15.74 MHz | vco |
-| Coarse step, signed (-105 to -30 MHz) | -98.7 and -62.9 MHz | vco |
-| Kvco over bands and window (170 to 270 MHz/V) | 124.9 (slow, 125 C), open, and 244.1 (slow, -40 C) | vco |
-| Pair and tail stress (at most 1.98 V) | 1.53 V (fast) | vco |
+| Fine step, signed (-18 to -14 MHz) | -16.64 and -15.70 MHz | vco |
+| Coarse step, signed (-105 to -30 MHz) | -98.6 and -62.8 MHz | vco |
+| Kvco over bands and window (170 to 270 MHz/V) | 125.6 (slow, 125 C), open, and 244.4 (slow, -40 C) | vco |
+| Pair and tail stress (at most 1.98 V) | 1.52 V (fast) | vco |
 | Pump up/down mismatch over vctrl 0.45 to 1.35 V (at most 5 %) | 0.53 % (fast) | pump |
-| The same, 20 fixed-seed mismatch samples a corner (at most 5 %) | 3.49 % (typical) | pump_dc |
+| The same, 20 fixed-seed mismatch samples a corner (at most 5 %) | 3.48 % (fast) | pump_dc |
 | The same at the slow corner at -40 C (at most 5 %) | 0.66 % | pump_dc |
-| Pump mismatch 200 ns after vctrl crosses the window in 100 ns (at most 5 %) | 1.05 % (fast) | pump |
+| Pump mismatch 200 ns after vctrl crosses the window in 100 ns (at most 5 %) | 1.04 % (fast) | pump |
 | Dump to vctrl between pulses after the same move (at most 50 mV) | 26.6 mV (fast) | pump |
 | PFD pulse with aligned inputs (at most 0.8 ns) | 0.44 ns (slow) | pump |
-| Window thresholds under 20 mismatch samples, above 1.1 to 1.3 V and below 0.5 to 0.7 V | above 1.127 to 1.278 V, below 0.538 to 0.661 V | window |
-| Window hysteresis under 20 mismatch samples (10 to 25 mV) | 12.98 to 17.20 mV | window |
+| Window thresholds under 20 mismatch samples, above 1.1 to 1.3 V and below 0.5 to 0.7 V | above 1.127 to 1.278 V, below 0.538 to 0.660 V | window |
+| Window hysteresis under 20 mismatch samples (10 to 25 mV) | 12.89 to 17.06 mV | window |
 | Reference spur from the loop's own vctrl (at most -45 dBc) | -68.0 dBc (slow) | loop |
-| Least tank swing over the largest divider input needed (at least 2) | 8.28 (slow) | divider, extracted divider |
+| Least tank swing over the largest divider input needed (at least 2) | 8.24 (slow) | divider, extracted divider |
 | in_window at 0 and 100 ps of skew, either sign (1) | 1, also at fast 125 C 1.71 V | lockflop |
 | in_window at 200 ps of skew, either sign (0) | 0, also at slow -40 C | lockflop |
 | in_window stepped 100, 200, -100, -200 ps, 20 mismatch samples at typical | 1, 0, 1, 0 in every sample | lockwindow |
@@ -81,13 +80,13 @@ The project's own rows guard the findings of the design review, the crossings an
 
 Four planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `nominal_bandwidth`, the model's closed-loop bandwidth at the typical corner's own operating point (band, fine code 8 and vctrl that hold 4.0 GHz at 27 C, held to 3.9 to 7.0 MHz), `tests/faults/fault_circuit.patch` puts the above comparator's reference on the lower ladder tap and fails `window_above_rising`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct`.
 
-The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
+The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. `make crossings` also lists one case in `signoff/pending`: at the slow cold crossing one of two mismatch samples of the lockwindow bench keeps in_window high at 200 ps late (see the datasheet's Corner crossings), while every lockflop row holds at all four crossings. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
 
 ![Tuning curves](doc/tuning_curves.png)
 ![Lock transient](doc/lock_transient.png)
 ![Phase noise by source](doc/phase_noise.png)
 
-`doc/tuning_curves.png` is drawn by `haytank/plots.py` from the vco bench's band runs at the typical corner (`make vco`), `doc/lock_transient.png` from the loop bench's phase-error records of the transistors and the model at the typical corner (`make lock`), and `doc/phase_noise.png` by `haytank/noise.py` from the model bench's noise estimate at the typical corner (`make model`).
+`doc/tuning_curves.png` is drawn by `haytank/plots.py` from the vco bench's band runs at the typical corner (`make vco`), `doc/lock_transient.png` from the loop bench's phase-error records of the transistors and the model at the typical corner (`make lock`), and `doc/phase_noise.png` by `haytank/noise.py` from the model bench's noise estimate at the typical corner (`make model`). All three were drawn from runs of the cells and benches of commit 0762a60.
 
 ## Set-up and commands
 
@@ -149,19 +148,21 @@ The control logic is placed and routed by the stock OpenROAD flow (`flow/run.sh`
 
 ## Run times
 
-CPU times below are from the CI run named above (8 cores, the two configurations and their benches side by side). The whole of `.ci/run` took 57.5 minutes of wall time and 258.7 CPU-minutes (user plus sys). NOT MET: the limit is 200 CPU-minutes, and the aim 30 minutes of wall time. `signoff/haytank.toml` took 56.1 minutes and 246.9 CPU-minutes, `signoff/divider.toml` 7.0 minutes and 10.2 CPU-minutes.
+A CI machine may have two cores and cuts a run at 120 minutes, and the same runs cost up to 2.7 times more CPU on one machine than on another, so every bench is budgeted as a multiple of the typical loop run's own CPU time in the same run. The whole of `.ci/run` must stay within 10 of them. The figures below come from the clean-clone run named above, pinned to two cores with an empty HOME: it took 43.1 minutes of wall time and 84.0 CPU-minutes (user plus sys), and its typical loop run took 9.46 CPU-minutes, so the whole came to 8.88 typical loop runs. Each command bench prints `cpu_min` for its run, and each plain deck prints `cpu_s`, the CPU time of its own ngspice process (`haytank/process_cpu.py`); the rows below add them up over every corner and sample.
 
-| Bench | Typical | Slow | Fast | Budget |
-|---|---|---|---|---|
-| vco (each corner at -40 and 125 C) | 6.60 and 6.11 | 6.71 and 6.16 | 7.27 and 6.47 | 24 in all |
-| pump | 6.18 | 5.99 | 7.17 | 15 in all |
-| divider, in `haytank.toml` | 4.13 | 3.95 | 4.63 | 18 in all, both configurations |
-| loop (of which set-up) | 21.85 (2.29) | 20.07 (2.36) | 23.53 (2.83) | 16 a corner |
-| model (of which block measurements) | 14.5 (7.98) | 13.8 (6.87) | failed after 9.16 of measurements | 8 a corner |
-| flow | 6.91 | | | 8 |
+| Item | CPU-minutes | Typical loop runs | Budget |
+|---|---|---|---|
+| loop, three corners (typical, slow, fast) | 28.53 (9.46, 9.13, 9.94) | 3.02 | 3.2 |
+| model, three corners | 15.15 (5.07, 4.67, 5.41) | 1.60 | 1.6 |
+| vco, three corners at -40 and 125 C | 11.02 | 1.17 | 1.5 |
+| pump, three corners | 5.37 | 0.57 | 0.7 |
+| divider in `haytank.toml`, three corners, and all of `signoff/divider.toml` (its bench, the drawn checks, the symmetry row and the layout fault) | 4.53 and 2.66 | 0.76 | 1.0 |
+| buffer (60 runs), pump_dc (61), window (60), lockflop (5), lockwindow (20) | 1.78, 0.90, 0.76, 1.16, 1.08 | 0.60 | 0.8 |
+| logic with its reset test, and flow | 0.14 and 4.11 | 0.45 | 0.5 |
+| faults in `haytank.toml` (model at typical, logic, window at three corners) and the sign-off command's own work | 5.71 | 0.60 | 0.6 |
+| unit tests, RTL lint and synthesis, venv and GDS | 1.11 | 0.12 | 0.1 |
+| whole of `.ci/run` | 84.0 | 8.88 | 10.0 |
 
-The vco, pump, divider, loop, model and flow figures are the `cpu_min` that each bench printed in that run. The buffer (60 samples), pump_dc (61 runs), window (60), lockwindow (20), lockflop (5), logic, the four faults and the unit tests are the rest of the 246.9 CPU-minutes of `haytank.toml`, which no bench printed one by one; the faults took 947 s of wall time.
+The faults line is what `signoff run signoff/haytank.toml` cost beyond the benches' own figures, and the last line but one is what `.ci/run` cost beyond both configurations. Three lines sit at or just over their budget: the model (1.602 against 1.6), the faults (0.604 against 0.6) and the unit tests with their set-up (0.117 against 0.1). The model bench now runs four temperature ramps a corner where it ran two, and its remaining oscillator runs each measure a figure that a row rests on (see `doc/failures.rst`). The sum holds with 1.12 loop runs to spare. Scaled by arithmetic alone, the 43.1 minutes of this two-core run would become about 116 minutes on a machine 2.7 times slower, inside the 120-minute cut; that slower machine was not available here.
 
-Every bench costs more than in the previous CI run, of commit b481a24 (184.6 CPU-minutes in all). Part of it is the design: the MOS fine unit adds 16 transistors to the oscillator and the arbiter lock flop 26 to the loop, which a 60 ns slice of the slow loop put at about 8 and 6 % each. Most of it is not. The same runs cost far more CPU time on this machine than they did on the earlier day: the unchanged model bench took 8.2 and later 12.1 CPU-minutes at typical in one hour, and the loop bench at slow took 13.9 CPU-minutes in the b481a24 run against 20.1 here. The cuts that went in (model oscillator runs 30 % shorter, buffer runs at a third of their cost, vco runs 23 % cheaper side by side on the same load) were measured against the old code on the same load. The 200 CPU-minute limit is not held on this machine as it runs now, and with a fault rerunning the model bench at every corner a 2-core machine would need about 130 minutes, over the 120-minute cut. The loop (65 in all against 48) and the model with its fault (about 85 against 48) are where it has to come from.
-
-Outside CI, `make crossings` took 63.6 CPU-minutes, `make range-loop` 32.6 to 39.0 a run (139 in all, with the sparse solver), `make power` 10.1 to 11.9 a corner, and `make pushing` 4.4 to 4.9 a corner. Earlier, `make settle` took 18.3 CPU-minutes and `make behavioural` 9.2 with a lock error of 19.1 ps at typical (behavioural oscillator and divider), both before the divider was drawn.
+Outside CI, `make crossings` took 28.5 CPU-minutes (6.3 minutes of wall time with the four crossings side by side). Earlier records, from before the budget was set in loop runs: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
