@@ -165,6 +165,6 @@ A CI machine may have two cores and cuts a run at 120 minutes, and the same runs
 
 The faults line is what `signoff run signoff/haytank.toml` cost beyond the benches' own figures, and the last line but one is what `.ci/run` cost beyond both configurations. Three lines sit at or just over their budget: the model (1.602 against 1.6), the faults (0.604 against 0.6) and the unit tests with their set-up (0.117 against 0.1). The model bench now runs four temperature ramps a corner where it ran two, and its remaining oscillator runs each measure a figure that a row rests on (see `doc/failures.rst`). The sum holds with 1.12 loop runs to spare. Scaled by arithmetic alone, the 43.1 minutes of this two-core run would become about 116 minutes on a machine 2.7 times slower, inside the 120-minute cut; that slower machine was not available here.
 
-A second clean-clone run, of the final commit 0b09803 (which adds to 0762a60 only documents, plots, the tuning plot's reader and the model plot target), pinned to two cores with an empty HOME, also exited 0 with the same verdicts, in 44.3 minutes of wall time and 86.6 CPU-minutes. Its typical loop run took 9.76 CPU-minutes and the whole came to 8.88 typical loop runs again: loop 2.90, model 1.59, vco 1.18, pump 0.57, divider 0.78, the mismatch decks 0.64, logic and flow 0.39, faults and the sign-off command's own work 0.70, unit tests and set-up 0.12. The faults line, which is the remainder of the configuration's CPU beyond its benches, came out over its 0.6 in that run.
+A second clean-clone run, of commit 0b09803 (which adds to 0762a60 only documents, plots, the tuning plot's reader and the model plot target), pinned to two cores with an empty HOME, also exited 0 with the same verdicts, in 44.3 minutes of wall time and 86.6 CPU-minutes. Its typical loop run took 9.76 CPU-minutes and the whole came to 8.88 typical loop runs again: loop 2.90, model 1.59, vco 1.18, pump 0.57, divider 0.78, the mismatch decks 0.64, logic and flow 0.39, faults and the sign-off command's own work 0.70, unit tests and set-up 0.12. The faults line, which is the remainder of the configuration's CPU beyond its benches, came out over its 0.6 in that run.
 
 Outside CI, `make crossings` took 28.5 CPU-minutes (6.3 minutes of wall time with the four crossings side by side). Earlier records, from before the budget was set in loop runs: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
