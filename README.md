@@ -167,4 +167,6 @@ The faults line is what `signoff run signoff/haytank.toml` cost beyond the bench
 
 A second clean-clone run, of commit 0b09803 (which adds to 0762a60 only documents, plots, the tuning plot's reader and the model plot target), pinned to two cores with an empty HOME, also exited 0 with the same verdicts, in 44.3 minutes of wall time and 86.6 CPU-minutes. Its typical loop run took 9.76 CPU-minutes and the whole came to 8.88 typical loop runs again: loop 2.90, model 1.59, vco 1.18, pump 0.57, divider 0.78, the mismatch decks 0.64, logic and flow 0.39, faults and the sign-off command's own work 0.70, unit tests and set-up 0.12. The faults line, which is the remainder of the configuration's CPU beyond its benches, came out over its 0.6 in that run.
 
+A third clean-clone run, of commit b99b598 (README wording only beyond 0b09803), with the same command, also exited 0 with the same verdicts, in 38.0 minutes of wall time and 74.0 CPU-minutes. Its typical loop run was the cheapest of the three, 7.72 CPU-minutes against 9.46 and 9.76, so the other benches weighed more against it and the whole came to 9.58 typical loop runs, still within 10: loop 2.70, model 2.14, vco 1.34, pump 0.80, divider 0.87, the mismatch decks 0.65, logic and flow 0.38, faults and the sign-off command's own work 0.56, unit tests and set-up 0.15. In that run the model (2.14 against 1.6), the pump (0.80 against 0.7) and the unit tests with set-up (0.15 against 0.1) are over their lines, which shows how far a single typical loop run moves the multiples from one run to the next; the margin on the whole was 0.42 loop runs.
+
 Outside CI, `make crossings` took 28.5 CPU-minutes (6.3 minutes of wall time with the four crossings side by side). Earlier records, from before the budget was set in loop runs: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
