@@ -70,9 +70,8 @@ settle: $(VENV)/installed
 	signoff sim benches/settle.toml settle --corner slow
 
 # Model bench at the typical corner, with its phase noise by source
-# The sim exits non-zero on the pending half-rate jitter row, so the plot goes on
 model: $(VENV)/installed
-	-$(SIM) model --corner typical
+	$(SIM) model --corner typical
 	$(PYTHON) -m haytank.noise plot build/signoff/haytank.sim.model/spec/model/typical/noise doc/phase_noise.png
 
 # Oscillator bench at the typical corner, both temperature ends, with its tuning curves

@@ -1,4 +1,4 @@
-* outbuf duty cycle, driven from the oscillator
+* outbuf and halfbuf duty cycle, driven from the oscillator
 .options method=trap
 
 * supply
@@ -16,6 +16,7 @@ Rctrl control vctrl 1k
 XRbias_vco vdd ibias_vco 0 sky130_fd_pr__res_high_po w=0.35 l=18
 XRbias_buffer vdd ibias_buffer 0 sky130_fd_pr__res_high_po w=0.35 l=18
 XRbias_divider vdd ibias_divider 0 sky130_fd_pr__res_high_po w=0.35 l=37
+XRbias_half vdd ibias_half 0 sky130_fd_pr__res_high_po w=0.35 l=18
 
 Xbuffer tank_p tank_n out_p out_n ibias_buffer vdd 0 outbuf
 
@@ -27,6 +28,16 @@ Cload_n out_n 0 150f
 Xdivider_bias ibias_divider nbias1 nbias2 vdd 0 cml_bias
 Xhalf tank_p tank_n half_p half_n nbias1 vdd 0 div_cml
 Xquarter half_p half_n quarter_p quarter_n nbias2 vdd 0 div_cml
+
+* half-rate buffer on the first stage, its own supply, enabled through a driver's resistance
+Vhalf vdd_half 0 {vdd}
+Rhalf_en vdd half_en 2k
+Xhalf_buffer half_p half_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf
+Cwire_half_p out_half_p 0 40f
+Cwire_half_n out_half_n 0 40f
+Cload_half_p out_half_p 0 150f
+Cload_half_n out_half_n 0 150f
+
 Xconverter quarter_p quarter_n clock vdd 0 cml2cmos
 * stand-in for the div_tspc clock input
 Xclock_load_n 0 clock 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,6 +86,21 @@ if ordered = 1
 else
   echo buffer crossings out of order, no figures
 end
+
+* half-rate output over two periods, again one period of the quarter-rate load
+let half_difference = v(out_half_p) - v(out_half_n)
+meas tran half_first_rise when half_difference=0 rise=1 td=$&from_time
+meas tran half_fall when half_difference=0 fall=1 td=$&half_first_rise
+meas tran half_middle_rise when half_difference=0 rise=1 td=$&half_fall
+meas tran half_second_fall when half_difference=0 fall=1 td=$&half_middle_rise
+meas tran half_last_rise when half_difference=0 rise=1 td=$&half_second_fall
+let half_high = half_fall - half_first_rise + half_second_fall - half_middle_rise
+let half_duty = 100 * half_high / (half_last_rise - half_first_rise)
+echo half_duty_pct = $&half_duty
+meas tran half_top max half_difference from=$&half_first_rise to=$&half_last_rise
+meas tran half_bottom min half_difference from=$&half_first_rise to=$&half_last_rise
+let half_swing = (half_top - half_bottom) / 2
+echo half_swing_v = $&half_swing
 
 * CPU time of this run
 shell python3 $ROOT/haytank/process_cpu.py

@@ -3,15 +3,16 @@
 * fitted to the vco bench at the corner being run; every other block is the
 * transistor cell. This is the specification's fallback settling form, never
 * a sign-off of the transistor loop.
-.subckt pll_behavioural ref_in out_p out_n tank_p tank_n coarse0 coarse1 coarse2
+.subckt pll_behavioural ref_in out_p out_n out_half_p out_half_n tank_p tank_n coarse0 coarse1 coarse2
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
-+ force_mid pump_en above below in_window clk_logic clk_count vdd vss
++ force_mid pump_en half_en above below in_window clk_logic clk_count vdd vdd_half vss
 + params: vcentre=0.9 fcentre=4e9 slope=220e6 curvature=0 cvctrl=0.6p theta0=0
 
 * bias
-xbias ibias_vco ibias_cml ibias_pump ibias_buf vdd vss bias
+xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd vss bias
 rvco_load ibias_vco vss 20k
 rbuf_load ibias_buf vss 20k
+rhalf_load ibias_half vss 20k
 rcml_load ibias_cml vss 30k
 
 * oscillator phase in fb cycles, 1 V a cycle
@@ -47,7 +48,14 @@ rtank_n tank_n vdd 1k
 rout_p out_p vdd 1k
 rout_n out_n vdd 1k
 
+* The phase integrator has no first divider stage, so halfbuf is left out.
+* Its outputs idle at their own supply, which then draws nothing, and
+* half_en sees only its wire.
+rout_half_p out_half_p vdd_half 1k
+rout_half_n out_half_n vdd_half 1k
+
 * wire estimates between blocks
+cw_half_en half_en vss 5f
 cw_fb fb vss 15f
 cw_count2 count2 vss 3f
 cw_ref ref vss 15f

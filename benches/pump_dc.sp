@@ -2,12 +2,13 @@
 
 * supply and bias block
 Vsupply vdd 0 {vdd}
-Xbias ibias_vco ibias_cml ibias_pump ibias_buf vdd 0 bias
+Xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd 0 bias
 
 * consumer diodes on the unused bias outputs
 Xvco_diode ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcml_diode ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xbuf_diode ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhalf_diode ibias_half ibias_half 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * up held on and dn off, swapped for the second sweep
 Vup up 0 {vdd}

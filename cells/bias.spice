@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias ibias_vco ibias_cml ibias_pump ibias_buf vdd vss
+.subckt bias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd vss
 
 * vdd/4 tap, about 9 uA
 XRtap1 vdd tap_high vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -51,12 +51,15 @@ Xout_cml ibias_cml pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.8 l=1 nf=12 ad=1.8
 Xout_pump ibias_pump pgate vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06
 * 50 uA
 Xout_buf ibias_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=25 ad=3.77 as=3.77 pd=33.54 ps=33.54
+* 50 uA, into triode when halfbuf opens its leg
+Xout_half ibias_half pgate vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=25 ad=3.77 as=3.77 pd=33.54 ps=33.54
 
 * runs to the consumers, wire estimate
 Cvco ibias_vco vss 20f
 Ccml ibias_cml vss 20f
 Cpump ibias_pump vss 20f
 Cbuf ibias_buf vss 20f
+Chalf ibias_half vss 20f
 * pgate across the block, wire estimate
 Cpgate pgate vss 10f
 .ends bias

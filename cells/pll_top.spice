@@ -1,10 +1,10 @@
 * haytank-clock top level, coil outside
-.subckt pll_top ref_in out_p out_n tank_p tank_n coarse0 coarse1 coarse2
+.subckt pll_top ref_in out_p out_n out_half_p out_half_n tank_p tank_n coarse0 coarse1 coarse2
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
-+ force_mid pump_en above below in_window clk_logic clk_count vdd vss
++ force_mid pump_en half_en above below in_window clk_logic clk_count vdd vdd_half vss
 
 * bias
-xbias ibias_vco ibias_cml ibias_pump ibias_buf vdd vss bias
+xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd vss bias
 
 * oscillator
 xvco tank_p tank_n vctrl coarse0 coarse1 coarse2
@@ -40,9 +40,17 @@ xlock ref up dn in_window vdd vss lock_flop
 * output buffer
 xoutbuf tank_p tank_n out_p out_n ibias_buf vdd vss outbuf
 
+* half-rate output from the first divider stage, on its own supply pin
+xhalfbuf div2_p div2_n out_half_p out_half_n ibias_half half_en vdd_half vss halfbuf
+
 * wire estimates between blocks
 cw_div2_p div2_p vss 8f
 cw_div2_n div2_n vss 8f
+cw_half_in_p div2_p vss 6f
+cw_half_in_n div2_n vss 6f
+cw_out_half_p out_half_p vss 40f
+cw_out_half_n out_half_n vss 40f
+cw_half_en half_en vss 5f
 cw_div4_p div4_p vss 10f
 cw_div4_n div4_n vss 10f
 cw_div4 div4 vss 5f
@@ -60,4 +68,5 @@ cw_ibias_vco ibias_vco vss 10f
 cw_ibias_cml ibias_cml vss 10f
 cw_ibias_pump ibias_pump vss 10f
 cw_ibias_buf ibias_buf vss 10f
+cw_ibias_half ibias_half vss 10f
 .ends pll_top

@@ -347,13 +347,16 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - serious
      - The loop runs with half_en high from the start, and the toggle is
        judged by a divider bench row on the fb delay.
-     - the half-rate output, not built yet (``second_output`` in
-       ``signoff/pending``).
+     - loop bench rows at every corner, run with half_en high from the
+       start, and the divider bench row ``half_toggle_fb_delay`` (at most
+       5 ps) in both configurations.
    * - HR-3
      - With the first stage still biased, half_en low draws about 1 mA, and
        both modes miss the 28 mW stretch row.
      - minor
      - half_en switches both tails, and the stretch row takes the loop's
        power less the half-rate buffer's own supply current.
-     - rows ``power`` and ``power_stretch``, pending with the half-rate
-       output.
+     - loop bench rows ``power`` (both outputs running) and
+       ``power_stretch`` (less halfbuf's own supply), at typical. halfbuf's
+       bias switch also opens its 50 uA leg, so with half_en low only
+       leakage flows (43 pA at typical in a DC run of the cell).

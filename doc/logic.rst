@@ -114,6 +114,18 @@ tracker's. While force_codes is set the sequencer keeps running, but neither
 the search, the coarse correction nor the tracker can move a code. A search
 run in that time counts the forced band, so its result is void.
 
+Half-rate output
+----------------
+
+The half-rate output buffer on the first divider stage is off after reset.
+Writing half_enable (ctrl bit 4) to 1 sets half_en from its own flop on the
+next clk_logic edge, and writing it to 0 turns the buffer off again. The
+sequencer never reads the bit, so it can be written at any time, in lock as
+well. Note that every write to ctrl sets all five bits, so software should
+read ctrl first and write back enable, auto_restart, track_enable and
+force_codes as they were. As an example, turning the output on in a locked
+loop with the reset settings is a write of 0x17.
+
 Clocks, reset and crossings
 ---------------------------
 
@@ -174,6 +186,11 @@ Ports
      - output
      - 1
      - pump on in close, acquire and track, gated low by the watchdog
+   * - half_en
+     - output
+     - 1
+     - switches both tails of the half-rate output buffer, and with it low the
+       buffer's outputs rest high and it draws only leakage
    * - reg_addr
      - input
      - 4
@@ -206,7 +223,7 @@ A write to a read-only address is ignored, and addresses 8 to 15 read 0.
      - Reset
    * - 0
      - ctrl
-     - 0 enable, 1 auto_restart, 2 track_enable, 3 force_codes
+     - 0 enable, 1 auto_restart, 2 track_enable, 3 force_codes, 4 half_enable
      - read/write
      - 0x07
    * - 1
@@ -382,10 +399,12 @@ middle of track, after checking the state register. Each time it samples every
 output and the read port at all 16 addresses twice, with reset held and six
 cycles after release. Sampling with reset held is what finds a flop left out
 of the reset, since a flop whose input is known would otherwise load a known
-value within a cycle of release. It prints ``reset_unknowns`` (unknown bits
-over all checks), which must be 0, and ``reset_checks``, which is 3. A state
-that is not reached stops the test without those lines, which counts as a
-failure.
+value within a cycle of release. half_enable is set before the resets in
+search and in track, and half_en and the bit must read 0 at both samples,
+because a bit that survives a reset is known and would not show up as X. It
+prints ``reset_unknowns`` (unknown bits over all checks), which must be 0, and
+``reset_checks``, which is 3. A state that is not reached, or a half_en that
+is not low, stops the test without those lines, which counts as a failure.
 
 The self-checking logic bench (``python3 -m haytank.logic_bench``) closes
 the RTL around the model's plant in Icarus.
@@ -400,13 +419,13 @@ the RTL around the model's plant in Icarus.
      - no warning
      - ``make rtl``
    * - Yosys synthesis and check
-     - no problem, 182 flops
+     - no problem, 183 flops
      - ``make rtl``
    * - Reset test
      - reset_unknowns = 0, reset_checks = 3
      - ``signoff sim signoff/haytank.toml logic``, Icarus
    * - Logic bench
-     - failures = 0 of 218 checks
+     - failures = 0 of 276 checks
      - ``signoff sim signoff/haytank.toml logic``, Icarus with the model's plant
 
 Physical implementation
@@ -443,15 +462,15 @@ extraction, which the flow bench reads with the flow's own metrics.
    * - Figure
      - Value
    * - Worst setup slack, slow and fast
-     - 2.288 ns (slow), 4.881 ns (fast)
+     - 2.570 ns (slow), 5.071 ns (fast)
    * - Worst hold slack, slow and fast
-     - 0.271 ns (slow), 0.106 ns (fast)
+     - 0.281 ns (slow), 0.103 ns (fast)
    * - Violations after detailed routing, antenna nets
      - 0, 0
    * - Die, core
-     - 180.8 by 180.8 um (32705 um2), core 29560 um2
+     - 181.1 by 181.1 um (32786 um2), core 29560 um2
    * - Standard cells
-     - 1656 (1266 logic, 182 of them flops, and 390 taps), 12127 um2
+     - 1617 (1227 logic, 183 of them flops, and 390 taps), 12332 um2
 
 .. image:: logic_layout.png
 

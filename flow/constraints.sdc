@@ -23,6 +23,8 @@ set_load 0.16 [get_ports {coarse[*]}]
 set_load 0.02 [get_ports {fine[*]}]
 set_load 0.06 [get_ports force_mid]
 set_load 0.03 [get_ports pump_en]
+# half_en drives halfbuf's bias switch and enable inverter, about 7 fF, and its run across the IP
+set_load 0.02 [get_ports half_en]
 set_load 0.01 [get_ports {reg_rdata[*]}]
 
 # Register interface
@@ -33,7 +35,7 @@ set_output_delay -clock clk_logic -max 4.8 [get_ports {reg_rdata[*]}]
 set_output_delay -clock clk_logic -min 0 [get_ports {reg_rdata[*]}]
 
 # Codes and enables for the analog blocks
-set analog_controls [get_ports {coarse[*] fine[*] force_mid pump_en}]
+set analog_controls [get_ports {coarse[*] fine[*] force_mid pump_en half_en}]
 set_output_delay -clock clk_logic -max 8 $analog_controls
 set_output_delay -clock clk_logic -min 0 $analog_controls
 

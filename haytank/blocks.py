@@ -82,6 +82,7 @@ LOADS = """
 Xvco_diode ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcml_diode ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xbuf_diode ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhalf_diode ibias_half ibias_half 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 """
 
 
@@ -209,7 +210,7 @@ def passives_deck(header, netlist, vdd, temp, sweep, step=SWEEP_STEP):
 {chr(10).join(oscillator.temperature(temp))}
 
 Vdd vdd 0 {vdd}
-Xbias ibias_vco ibias_cml ibias_pump ibias_buf vdd 0 bias
+Xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd 0 bias
 {LOADS}
 * pump, filter, comparators and wire on vctrl, as in pll_top
 Vup up 0 {vdd}

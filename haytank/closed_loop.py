@@ -49,7 +49,7 @@ module haytank_harness;
   logic restart = 1'b0;
   logic [2:0] coarse;
   logic [15:0] fine;
-  logic force_mid, pump_en;
+  logic force_mid, pump_en, half_en;
   logic [7:0] reg_rdata;
   logic [7:0] status_seen = 8'd0;
   logic control_toggle = 1'b0;
@@ -62,7 +62,7 @@ module haytank_harness;
   pll_logic dut (
     .clk_logic(clk_logic), .clk_count(clk_count), .reset_n(reset_n),
     .above(above), .below(below), .in_window(in_window),
-    .coarse(coarse), .fine(fine), .force_mid(force_mid), .pump_en(pump_en),
+    .coarse(coarse), .fine(fine), .force_mid(force_mid), .pump_en(pump_en), .half_en(half_en),
     .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata)
   );
 

@@ -1,5 +1,5 @@
-"""CML divider pair: sensitivity, band edges, self-oscillation, supply currents, margin on the tank's swing
-and the drawn cells against their schematic."""
+"""CML divider pair under halfbuf's load: sensitivity, band edges, self-oscillation, supply currents, margin
+on the tank's swing, the fb delay step when half_en toggles and the drawn cells against their schematic."""
 
 import argparse
 import math
@@ -50,10 +50,34 @@ SUPPLIES = {
     "second_stage_ma": "vsecond",
     "bias_ma": "vbias",
     "converter_ma": "vconverter",
+    "halfbuf_ma": "vhalf",
 }
 
+# half_en toggle at the lock frequency
+TOGGLE_HZ = 4.0e9
+# The toggle runs take the architecture's nominal 0.8 V tank swing, since the
+# least settled swing is known only where the oscillator runs as well
+TOGGLE_MV = 800
+TOGGLE_RATIO = 4
+# The chain's delay drifts for some 20 ns after the start while the
+# converter's coupling capacitors recharge. From 24 ns on, the change between
+# the runs is within 0.01 ps of its value at 60 ns, even when slow.
+TOGGLE_SETTLE = 24e-9
+TOGGLE_EDGES = 6
+# a 2 ps step moves the change by under 0.01 ps
+TOGGLE_STEP = 5e-12
+TOGGLE_SPREAD = 0.05e-12
+# We compare two runs from the operating point that differ only in half_en.
+# One run that toggles it would have to wait about as long again for that
+# drift to fade, while here the drift is the same in both and cancels edge
+# by edge.
+TOGGLE_RUNS = {"enabled": 1, "disabled": 0}
+
+# halfbuf's input capacitance, from a small-signal run of halfbuf alone
+LOAD_HZ = 2e9
+
 CIRCUIT = """\
-.param amplitude=0.1 frequency=4.1e9 kick=0
+.param amplitude=0.1 frequency=4.1e9 kick=0 half_enable=1
 .options method=trap
 
 * supplies, one for each block
@@ -84,16 +108,47 @@ xload_n vss converted vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as
 xload_p vdd converted vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 cload converted vss 5f
 
+* halfbuf on the first stage and its wire, as in pll_top
+cw_half_in_p first_p vss 6f
+cw_half_in_n first_n vss 6f
+{halfbuf}
+
 * Both latches start resolved, as after power-up. A perfectly balanced start
 * can sit on the symmetric solution, which noise would break on silicon.
 .ic v(first_p)={{vdd-0.1}} v(first_n)={{vdd-0.4}} v(second_p)={{vdd-0.05}} v(second_n)={{vdd-0.3}}
 """
 
+HALFBUF = """\
+vhalf vdd_half 0 {vdd}
+xreference_half vdd ibias_half vss sky130_fd_pr__res_high_po w=0.35 l=18
+vhalf_enable half_enable_drive 0 {half_enable*vdd}
+rhalf_enable half_enable_drive half_en 2k
+xhalf first_p first_n half_p half_n ibias_half half_en vdd_half vss halfbuf
+cw_half_p half_p vss 40f
+cw_half_n half_n vss 40f
+* converter input
+cconverter_half_p half_p vss 150f
+cconverter_half_n half_n vss 150f
+"""
+
 VECTORS = "v(clk_p) v(clk_n) v(first_p) v(first_n) v(second_p) v(second_n)"
+TOGGLE_VECTORS = "v(tank_p) v(tank_n) v(converted) v(first_p) v(first_n)"
+
+# halfbuf alone between two sources at the first stage's common mode, without its input wire
+LOAD_CIRCUIT = """\
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vinput_p first_p 0 dc {common:.6g} ac 0.5
+vinput_n first_n 0 dc {common:.6g} ac 0.5 180
+"""
 
 
 def stop_time(frequency):
     return SETTLE + OUTPUT_CYCLES * 4 / frequency
+
+
+def circuit():
+    return CIRCUIT.format(ohms=SOURCE_OHMS, halfbuf=HALFBUF)
 
 
 def deck(header, netlist, points, names, free_running=True):
@@ -101,7 +156,7 @@ def deck(header, netlist, points, names, free_running=True):
         "divider bench",
         f".include {header}",
         f".include {netlist}",
-        CIRCUIT.format(ohms=SOURCE_OHMS),
+        circuit(),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -266,6 +321,150 @@ def least_amplitudes(results, frequencies=FREQUENCIES_HZ):
     return least, pins
 
 
+def toggle_stop():
+    return TOGGLE_SETTLE + (TOGGLE_EDGES + 1) * TOGGLE_RATIO / TOGGLE_HZ
+
+
+def toggle_deck(header, netlist):
+    lines = [
+        "divider bench, half_en high and low",
+        f".include {header}",
+        f".include {netlist}",
+        circuit(),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"alterparam frequency={TOGGLE_HZ:g}",
+        f"alterparam amplitude={TOGGLE_MV / 1000:g}",
+    ]
+    for name, enable in TOGGLE_RUNS.items():
+        lines += [
+            "",
+            f"alterparam half_enable={enable}",
+            "reset",
+            f"tran {TOGGLE_STEP:.4g} {toggle_stop():.4g} 0 {TOGGLE_STEP:.4g}",
+            f"wrdata {name} {TOGGLE_VECTORS}",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def load_deck(header, netlist, common):
+    lines = [
+        "halfbuf input capacitance",
+        f".include {header}",
+        f".include {netlist}",
+        ".param half_enable=1",
+        LOAD_CIRCUIT.format(common=common),
+        HALFBUF,
+        ".control",
+        f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
+        "let susceptance_p = imag(-i(vinput_p) / v(first_p))",
+        "let susceptance_n = imag(-i(vinput_n) / v(first_n))",
+        "print susceptance_p susceptance_n",
+        "alterparam half_enable=0",
+        "reset",
+        "op",
+        "let off_current = -i(vhalf)",
+        "print off_current",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def chain_delays(time, source, output, level, start, ratio=TOGGLE_RATIO, edges=TOGGLE_EDGES):
+    """Time from the latest rising zero crossing of source to each rising crossing of output through level.
+
+    The first edges output edges after start count, and they must come every
+    ratio source periods. Returns the delays and the source period.
+    """
+    inputs = measure.crossings(time, source, 0.0, "rise")
+    outputs = measure.crossings(time, output, level, "rise")
+    outputs = outputs[outputs >= start][:edges]
+    if inputs.size < 2 or outputs.size < edges:
+        raise measure.MeasureError(f"{outputs.size} output edges after {start:g} s, {edges} needed")
+    period = np.median(np.diff(inputs))
+    spacing = np.diff(outputs) / period
+    if np.any(np.abs(spacing - ratio) > 0.25):
+        raise measure.MeasureError(f"output edges {spacing.min():.2f} to {spacing.max():.2f} input periods apart, "
+                                   f"not {ratio}")
+    latest = np.searchsorted(inputs, outputs, side="right") - 1
+    if latest[0] < 0:
+        raise measure.MeasureError("an output edge comes before every input edge")
+    delays = outputs - inputs[latest]
+    if np.any(delays > 1.25 * period):
+        raise measure.MeasureError("an output edge has no input edge in the period before it")
+    return delays, float(period)
+
+
+def delay_change(enabled, disabled, period, spread=TOGGLE_SPREAD):
+    """Delay with half_en low less that with it high, edge by edge, averaged once settled within spread."""
+    enabled = np.asarray(enabled, dtype=float)
+    disabled = np.asarray(disabled, dtype=float)
+    if enabled.size == 0 or enabled.shape != disabled.shape:
+        raise measure.MeasureError(f"{enabled.size} enabled and {disabled.size} disabled delays, not equal counts")
+    if not np.all(np.isfinite(enabled)) or not np.all(np.isfinite(disabled)) or not period > 0:
+        raise measure.MeasureError("a delay or the period is not finite")
+
+    # Two separate starts may settle a whole input period apart, which a
+    # toggle in a running chain never does, so the change is taken within
+    # half a period
+    changes = (disabled - enabled + period / 2) % period - period / 2
+    if np.ptp(changes) > spread:
+        raise measure.MeasureError(f"change spreads over {np.ptp(changes) * 1e12:.3f} ps, not settled")
+    return float(changes.mean())
+
+
+def toggle_delays(folder, name, level):
+    """Chain delays and input period of one toggle run, and the first stage's mean common mode."""
+    names = ["time"] + TOGGLE_VECTORS.split()
+    table = measure.read_table(folder / name, names)
+    time = table["time"]
+    source = table["v(tank_p)"] - table["v(tank_n)"]
+    delays, period = chain_delays(time, source, table["v(converted)"], level, TOGGLE_SETTLE)
+    common = measure.mean_over(time, (table["v(first_p)"] + table["v(first_n)"]) / 2, TOGGLE_SETTLE, time[-1])
+    return delays, period, common
+
+
+def input_capacitance(log, frequency=LOAD_HZ):
+    """Mean capacitance a side from the input susceptances printed in log."""
+    figures = spice.figures(log)
+    susceptances = []
+    for side in ("p", "n"):
+        name = f"susceptance_{side}"
+        if name not in figures:
+            raise measure.MeasureError(f"{name} missing from the log")
+        susceptances.append(figures[name])
+    capacitance = np.array(susceptances) / (2 * np.pi * frequency)
+    if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+        raise measure.MeasureError(f"input capacitance {capacitance} is not positive")
+    return float(capacitance.mean())
+
+
+def off_current(log):
+    """halfbuf's supply current in A with half_en low, from the log of the load deck."""
+    figures = spice.figures(log)
+    if "off_current" not in figures:
+        raise measure.MeasureError("off_current missing from the log")
+    current = figures["off_current"]
+    if not math.isfinite(current):
+        raise measure.MeasureError(f"off current {current} is not finite")
+    return float(current)
+
+
+def fb_toggle(header, netlist, folder):
+    """fb delay change in s when half_en toggles, halfbuf's input capacitance a side in F and its current in A with half_en low."""
+    _, vdd, _ = spice.corner()
+    spice.run(toggle_deck(header, netlist), folder, "divider_toggle")
+    enabled, period, common = toggle_delays(folder, "enabled", vdd / 2)
+    disabled, _, _ = toggle_delays(folder, "disabled", vdd / 2)
+    change = delay_change(enabled, disabled, period)
+    log = spice.run(load_deck(header, netlist, common), folder, "halfbuf_load")
+    return change, input_capacitance(log), off_current(log)
+
+
 def subcircuit_span(lines, name, source):
     """First and past-last line index of the one subcircuit called name."""
     starts = []
@@ -347,11 +546,13 @@ def main(with_oscillator=False, compare_schematic=False):
         if schematic:
             schematic_searched = pool.submit(search, header, schematic, folder / "schematic", (SENSITIVITY_HZ,))
         swing = pool.submit(tank_swing, header, netlist, folder / "swing") if with_oscillator else None
+        toggle = pool.submit(fb_toggle, header, netlist, folder / "toggle")
         results = searched.result()
         swing = swing.result() if swing else None
         if schematic:
             schematic_least, _ = least_amplitudes(schematic_searched.result(), (SENSITIVITY_HZ,))
             schematic_frequency = self_oscillation(folder / "schematic")
+        toggle_change, first_stage_load, half_off = toggle.result()
 
     self_frequency = self_oscillation(folder)
 
@@ -386,6 +587,10 @@ def main(with_oscillator=False, compare_schematic=False):
         print(f"schematic_self_osc_ghz = {schematic_frequency / 1e9:.3f}")
         print(f"sensitivity_change_mv = {(sensitivity - schematic_sensitivity) * 1000:.0f}")
         print(f"self_osc_change_pct = {100 * (self_frequency / schematic_frequency - 1):.2f}")
+    print(f"fb_toggle_ps = {abs(toggle_change) * 1e12:.2f}")
+    print(f"fb_toggle_signed_ps = {toggle_change * 1e12:.2f}")
+    print(f"first_stage_load_ff = {first_stage_load * 1e15:.1f}")
+    print(f"halfbuf_off_na = {half_off * 1e9:.3f}")
     for name, value in currents.items():
         print(f"{name} = {value:.3f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")

@@ -18,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 STATES = {"idle": 0, "settle": 1, "search": 2, "close": 3, "acquire": 4, "track": 5}
 REGISTERS = {"ctrl": 0, "coarse_force": 1, "fine_force": 2, "status": 3, "coarse": 4, "fine": 5, "count": 6, "state": 7}
 CTRL_RESET = 0x07
-ENABLE, AUTO_RESTART, TRACK_ENABLE, FORCE_CODES = 1, 2, 4, 8
+ENABLE, AUTO_RESTART, TRACK_ENABLE, FORCE_CODES, HALF_ENABLE = 1, 2, 4, 8, 16
 LOST_LOCK, REF_LOST = 2, 4
 
 SETTLE_CYCLES = 64
@@ -229,6 +229,15 @@ def first_change(harness, field, value, after):
         if at > after and found == value:
             return at
     return None
+
+
+def half_en(harness):
+    """half_en at the port of pll_logic, or None while unknown.
+
+    The harness top leaves this port open, so we read it on the instance.
+    """
+    value = harness.dut.dut.half_en.value
+    return int(value) if value.is_resolvable else None
 
 
 def thermometer(mask):

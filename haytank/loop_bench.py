@@ -9,7 +9,8 @@ import numpy as np
 
 from haytank import blocks, measure, oscillator, spice
 from haytank.loop_deck import (
-    ENABLE_NS, FREQUENCY_SPAN_NS, LAST_CYCLES, MIDDLE, PHASE_ERROR, PRESET_FINE, REFERENCE_HZ, REFERENCE_PERIOD,
+    ENABLE_NS, FREQUENCY_SPAN_NS, HALF_SUPPLY, LAST_CYCLES, MIDDLE, PHASE_ERROR, PRESET_FINE, REFERENCE_HZ,
+    REFERENCE_PERIOD,
     band_points, deck, lock_figures, moved_edge, preset_band, probe, reference_delay, slope_at,
 )
 
@@ -177,7 +178,8 @@ def model_comparison(parameters, bands, coarse, table, record, conditions):
 def loop_run(header, netlist, folder, top, vdd, vctrl, ref_delay, cycles):
     stop_ns = ENABLE_NS + (cycles + 1) * top.get("period", REFERENCE_PERIOD) * 1e9
     spice.run(deck(header, netlist, top, vdd, vctrl, top["coarse"], ref_delay, stop_ns, ENABLE_NS), folder, "loop")
-    return measure.read_table(folder / "loop.txt", ["time", "v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "i(vdd)"])
+    names = ["time", "v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "i(vdd)", HALF_SUPPLY]
+    return measure.read_table(folder / "loop.txt", names)
 
 
 def main(vctrl_offset=0.0, cycles=RUN_CYCLES, behavioural=False, reference_hz=REFERENCE_HZ, codes=None):
@@ -256,7 +258,8 @@ def main(vctrl_offset=0.0, cycles=RUN_CYCLES, behavioural=False, reference_hz=RE
     lock, ref, record = lock_figures(table, vdd, cycles, period)
     if behavioural:
         # the behavioural oscillator and divider draw no supply current
-        del lock["power_mw"]
+        for name in ("power_mw", "power_half_off_mw", "power_half_mw"):
+            del lock[name]
     figures.update(lock)
     columns = [ref, record]
     if not behavioural:

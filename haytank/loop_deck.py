@@ -19,8 +19,11 @@ OUTPUT_LOAD_FF = 150.0
 REF_EDGE = 100e-12
 FILTER_ZERO_NODE = "xtop.xfilter.c1_top"
 
+# halfbuf's own supply, measured apart from vdd
+HALF_SUPPLY = "i(vhalf)"
+
 # Only these are kept. The whole deck's 2500 vectors over a run would take 1.5 GB.
-SAVED = "v(xtop.ref) v(xtop.fb) v(xtop.vctrl) i(vdd) v(tank_p) v(tank_n) v(in_window)"
+SAVED = f"v(xtop.ref) v(xtop.fb) v(xtop.vctrl) i(vdd) {HALF_SUPPLY} v(tank_p) v(tank_n) v(in_window)"
 
 # preset band: every code at mid-window, then the nearest one across the window
 MIDDLE = 0.9
@@ -61,6 +64,7 @@ def deck(header, netlist, top, vdd, vctrl, coarse, ref_delay, stop_ns, enable_ns
         "",
         "* supplies",
         "vdd vdd 0 {vdd}",
+        "vhalf vdd_half 0 {vdd}",
         "vlogic logic_vdd 0 {vdd}",
         "",
         "* reference through a 50 ohm source with 100 ps edges",
@@ -77,15 +81,21 @@ def deck(header, netlist, top, vdd, vctrl, coarse, ref_delay, stop_ns, enable_ns
         f"vpump_en pump_en_set 0 pwl(0 0 {enable_ns:.3f}n 0 {enable_ns + 0.1:.3f}n {{vdd}})",
         "rpump_en pump_en_set pump_en 2k",
         "",
+        "* half-rate output on from the start, the heavier load",
+        "vhalf_en half_en_set 0 {vdd}",
+        "rhalf_en half_en_set half_en 2k",
+        "",
         "* IP, with the coil outside",
-        "xtop ref_in out_p out_n tank_p tank_n coarse0 coarse1 coarse2",
+        "xtop ref_in out_p out_n out_half_p out_half_n tank_p tank_n coarse0 coarse1 coarse2",
         f"+ {fine}",
-        f"+ force_mid pump_en above below in_window clk_logic clk_count vdd 0 {instance_tail}",
+        f"+ force_mid pump_en half_en above below in_window clk_logic clk_count vdd vdd_half 0 {instance_tail}",
         coil,
         "",
-        "* converter clock input and logic inputs",
+        "* both converters' clock inputs and the logic inputs",
         f"cout_p out_p 0 {OUTPUT_LOAD_FF:.0f}f",
         f"cout_n out_n 0 {OUTPUT_LOAD_FF:.0f}f",
+        f"cout_half_p out_half_p 0 {OUTPUT_LOAD_FF:.0f}f",
+        f"cout_half_n out_half_n 0 {OUTPUT_LOAD_FF:.0f}f",
     ]
     for name in ("above", "below", "in_window", "clk_logic", "clk_count"):
         lines.append(f"xload_{name} {name} 0 0 logic_vdd logic_vdd {name}_load sky130_fd_sc_hd__inv_1")
@@ -226,6 +236,16 @@ def error_drift(record, cycles=LAST_CYCLES):
 
 # Lock figures
 
+def supply_powers(table, vdd, start, stop):
+    """Power of both supplies over [start, stop], that less halfbuf's own, and halfbuf's own, in W."""
+    for column in ("i(vdd)", HALF_SUPPLY):
+        if column not in table:
+            raise measure.MeasureError(f"the run has no {column}")
+    rest = measure.supply_power(table["time"], table["i(vdd)"], vdd, start, stop)
+    half = measure.supply_power(table["time"], table[HALF_SUPPLY], vdd, start, stop)
+    return rest + half, rest, half
+
+
 def lock_figures(table, vdd, cycles, period=REFERENCE_PERIOD):
     """Phase-error figures of a whole run, with the ref edges after enable and their record."""
     time = table["time"]
@@ -239,6 +259,7 @@ def lock_figures(table, vdd, cycles, period=REFERENCE_PERIOD):
     record = phase_record(ref, fb)
     last = measure.phase_errors(ref[-LAST_CYCLES:], fb)
     start, stop = ref[-LAST_CYCLES - 1], time[-1]
+    power, half_off, half = supply_powers(table, vdd, start, stop)
     figures = {
         "initial_error_ps": record[0] * 1e12,
         "static_offset_ps": np.mean(last) * 1e12,
@@ -247,6 +268,8 @@ def lock_figures(table, vdd, cycles, period=REFERENCE_PERIOD):
         "lock_error_ps": measure.peak_magnitude(last) * 1e12,
         "lock_error_before_ps": error_trend(record)[1] * 1e12,
         "lock_drift_ps": error_drift(record) * 1e12,
-        "power_mw": measure.supply_power(time, table["i(vdd)"], vdd, start, stop) * 1e3,
+        "power_mw": power * 1e3,
+        "power_half_off_mw": half_off * 1e3,
+        "power_half_mw": half * 1e3,
     }
     return figures, ref, record

@@ -409,6 +409,9 @@ def model():
         emit(f"jitter_{group}_ps", value * 1e12, 4)
         emit(f"jitter_{group}_share_pct", 100 * (value / total) ** 2, 3)
     emit("jitter_ps", total * 1e12, 4)
+    emit("jitter_half_ps", result["half_total_s"] * 1e12, 4)
+    emit("jitter_half_buffer_ps", result["half_sources"][noise.HALF_GROUP] * 1e12, 4)
+    emit("jitter_half_divider1_ps", result["half_direct_s"] * 1e12, 4)
     emit("cpu_noise_min", result["cpu_s"] / 60, 3)
     for name, value in figures.items():
         emit(name, value, 5)

@@ -49,6 +49,11 @@ BUDGET_PS = {
     "output_buffer": 0.2,
     "bias_comparators": 0.1,
 }
+# half-rate output
+HALF_GROUP = "half_buffer"
+HALF_GROUPS = tuple(group for group in BUDGET_PS if group != "output_buffer") + (HALF_GROUP,)
+DIRECT_STAGE = "divider 1"
+DIRECT = ("divider_refbuf", "divider 1, direct at the half rate")
 LOOP_KEYS = ("icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_v", "divide", "reference_hz")
 
 # ngspice noise vectors that split one device's noise into parts
@@ -399,7 +404,7 @@ def code_sources(vdd, coarse, fine=FINE):
 
 
 def oscillator_circuit(header, netlist, vdd, coarse, vctrl, coil=True):
-    """Oscillator with its coil, bias block and the feedback divider and output buffer as its loads, as in pll_top."""
+    """Oscillator with its coil, bias block, the feedback divider and both output buffers as its loads, as in pll_top."""
     fines = " ".join(f"fine{index}" for index in range(16))
     coil_line = "Xcoil tank_p tank_n vdd 0 coil" if coil else "* the coil is left out, the tank nodes are held"
     return f"""\
@@ -409,7 +414,7 @@ def oscillator_circuit(header, netlist, vdd, coarse, vctrl, coil=True):
 * supplies and bias
 Vdd_source vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
-Xbias ibias ibias_cml ibias_pump ibias_buffer vdd_load 0 bias
+Xbias ibias ibias_cml ibias_pump ibias_buffer ibias_half vdd_load 0 bias
 XRpump_load ibias_pump 0 0 sky130_fd_pr__res_high_po w=0.35 l=20
 
 * control voltage and codes
@@ -442,6 +447,19 @@ Cw_count2 count2 0 3f
 Xbuffer tank_p tank_n out_p out_n ibias_buffer vdd_load 0 outbuf
 Cout_p out_p 0 150f
 Cout_n out_n 0 150f
+
+* half-rate output on the first stage, enabled through the driver's 2 kohm, on its own supply
+Vhalf vdd_half 0 {vdd}
+Vhalf_en half_en_set 0 {vdd}
+Rhalf_en half_en_set half_en 2k
+Xhalf divide2_p divide2_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf
+Cw_half_in_p divide2_p 0 6f
+Cw_half_in_n divide2_n 0 6f
+Cw_half_en half_en 0 5f
+Cw_out_half_p out_half_p 0 40f
+Cw_out_half_n out_half_n 0 40f
+Cout_half_p out_half_p 0 150f
+Cout_half_n out_half_n 0 150f
 """
 
 
@@ -454,6 +472,7 @@ CHAIN_SAVED = [
     "v(divide4_p)", "v(divide4_n)", "v(xcml2cmos.gate_p)", "v(xcml2cmos.amp_p)", "v(div4)",
     "v(xdiv8.second)", "v(xdiv8.state_b)", "v(div8)", "v(xdiv16.second)", "v(xdiv16.state_b)", "v(fb)",
     "v(xbuffer.first_p)", "v(xbuffer.first_n)", "v(xbuffer.second_p)", "v(xbuffer.second_n)", "v(out_p)", "v(out_n)",
+    "v(ibias_half)", "v(xhalf.first_p)", "v(xhalf.first_n)", "v(out_half_p)", "v(out_half_n)",
 ]
 
 
@@ -618,6 +637,10 @@ V{tag}_clk {tag}_clk 0 dc 0"""
 BUFFER_CELL = """X{tag} {tag}_in_p {tag}_in_n {tag}_out_p {tag}_out_n {tag}_ibias vdd 0 outbuf
 V{tag}_in_p {tag}_in_p 0 dc {vdd}
 V{tag}_in_n {tag}_in_n 0 dc {vdd}"""
+HALFBUF_CELL = """X{tag} {tag}_in_p {tag}_in_n {tag}_out_p {tag}_out_n {tag}_ibias {tag}_half_en vdd 0 halfbuf
+V{tag}_in_p {tag}_in_p 0 dc {vdd}
+V{tag}_in_n {tag}_in_n 0 dc {vdd}
+V{tag}_half_en {tag}_half_en 0 dc {vdd}"""
 REFBUF_CELL = """X{tag} {tag}_in {tag}_ref vdd 0 refbuf
 * off-chip source impedance
 R{tag} {tag}_source {tag}_in 50
@@ -665,6 +688,19 @@ def buffer_stages():
         stage("buffer 3", group, BUFFER_CELL, "xbuffer", ports, ["out_p", "out_n"], second + ["ibias_buffer"], rate="carrier"),
         stage("buffer 2", group, BUFFER_CELL, "xbuffer", ports, second, first + ["ibias_buffer"], rate="carrier"),
         stage("buffer 1", group, BUFFER_CELL, "xbuffer", ports, first, ["tank_p", "tank_n", "ibias_buffer"], rate="carrier"),
+    ]
+
+
+def half_stages():
+    """halfbuf's output and first stages, whose edges reach out_half directly at the half rate."""
+    ports = {"divide2_p": "in_p", "divide2_n": "in_n", "out_half_p": "out_p", "out_half_n": "out_n",
+             "ibias_half": "ibias"}
+    first = ["xhalf.first_p", "xhalf.first_n"]
+    return [
+        stage("half buffer 2", HALF_GROUP, HALFBUF_CELL, "xhalf", ports, ["out_half_p", "out_half_n"],
+              first + ["ibias_half"], rate="half"),
+        stage("half buffer 1", HALF_GROUP, HALFBUF_CELL, "xhalf", ports, first,
+              ["divide2_p", "divide2_n", "ibias_half"], rate="half"),
     ]
 
 
@@ -767,7 +803,8 @@ def edge_points(table, stages, vdd, start, first_edge="rise"):
 BIAS_LOADS = """* consumer diodes on the bias outputs that no block here takes
 Xvco_diode ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcml_diode ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xbuf_diode ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58"""
+Xbuf_diode ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhalf_diode ibias_half ibias_half 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58"""
 
 DETECTOR_SAVED = ["v(ibias_pump)", "v(up)", "v(dn)", "v(up_b)", "v(dn_b)", "v(ref)", "v(fb)",
                   "v(xrefbuf.in_ac)", "v(xrefbuf.stage1)", "v(xrefbuf.stage2)", "v(xrefbuf.stage3)",
@@ -786,7 +823,7 @@ def detector_deck(header, netlist, vdd, vctrl, reference_hz):
 .include "{header}"
 .include "{netlist}"
 Vdd vdd 0 {vdd}
-Xbias ibias_vco ibias_cml ibias_pump ibias_buf vdd 0 bias
+Xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd 0 bias
 {BIAS_LOADS}
 
 * reference through 50 ohm with 100 ps edges
@@ -888,7 +925,7 @@ def loop_deck(header, netlist, vdd, vctrl):
 .include "{header}"
 .include "{netlist}"
 Vdd vdd 0 {vdd}
-Xbias ibias_vco ibias_cml ibias_pump ibias_buf vdd 0 bias
+Xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd 0 bias
 {BIAS_LOADS}
 
 * both switches on, as during the detector pulse in lock
@@ -966,12 +1003,14 @@ def white_level(frequency, density):
 
 
 def oscillator_part(device):
+    """Group and part of a device in the held runs; an element at the top level (halfbuf's enable resistor) has no dots."""
     parts = device.split(".")
-    top, name = parts[1], parts[2] if len(parts) > 2 else ""
+    top = parts[1] if len(parts) > 1 else parts[0]
+    name = parts[2] if len(parts) > 2 else ""
     if top == "xbias":
         return "bias_comparators", "bias block (through the tail)"
     if top != "xdut":
-        return "oscillator", "tank loads (dividers, buffer)"
+        return "oscillator", "tank loads (dividers, buffers)"
     if name in ("xm1", "xm2"):
         return "oscillator", "cross-coupled pair"
     if name in ("xm3", "xm4", "xr3"):
@@ -1036,6 +1075,84 @@ def pulse_share(table, vdd, period):
     return share
 
 
+# Referral to the outputs
+
+def edge_hz(rate, loop):
+    """Edge rate in Hz of a stage's rate name: the carrier, half of it or the reference."""
+    carrier_hz = loop["divide"] * loop["reference_hz"]
+    rates = {"carrier": carrier_hz, "half": carrier_hz / 2, "reference": loop["reference_hz"]}
+    if rate not in rates:
+        raise MeasureError(f"unknown edge rate {rate!r}")
+    return rates[rate]
+
+
+def edge_timing(item, point, frequency, density, current, grid, rate_hz):
+    """Timing spectrum (s^2/Hz) on grid of one stage's edges at rate_hz."""
+    if item.kind == "input":
+        return on_grid(grid, frequency, input_edge_spectrum(frequency, density, point["slew"], rate_hz))
+    if current < 1e-9:
+        raise MeasureError(f"{item.name}: no current charges the node at its crossing")
+    return held_edge_spectrum(on_grid(grid, frequency, density), white_level(frequency, density),
+                              current, point["tau"], rate_hz)
+
+
+def edge_timings(folder, stages, points, figures, grid, loop):
+    """Timing spectrum of every stage at its own rate, and of the first divider stage at the half rate."""
+    timings, direct = [], None
+    for index, (item, point) in enumerate(zip(stages, points)):
+        tag = f"s{index}"
+        frequency, density = total_density(Path(folder) / f"{tag}.txt")
+        current = abs(figures.get(f"current_{tag}", 0.0))
+        timings.append(edge_timing(item, point, frequency, density, current, grid, edge_hz(item.rate, loop)))
+        if item.name == DIRECT_STAGE:
+            direct = edge_timing(item, point, frequency, density, current, grid, edge_hz("half", loop))
+    if direct is None:
+        raise MeasureError(f"no {DIRECT_STAGE} stage among the edges")
+    return timings, direct
+
+
+def referred(grid, loop, stages, timings):
+    """Output phase spectrum (rad^2/Hz at the carrier) of each stage's timing spectrum.
+
+    A feedback or reference edge reaches the output through the loop's
+    low-pass, and an edge on an output path adds directly.
+    """
+    carrier_hz = loop["divide"] * loop["reference_hz"]
+    low2 = np.abs(low_pass(grid, loop)) ** 2
+    gain = (2 * math.pi * carrier_hz) ** 2
+    return {(item.group, item.name): gain * np.asarray(timing) * (low2 if item.rate == "reference" else 1)
+            for item, timing in zip(stages, timings)}
+
+
+# out_half's edges are the first divider stage's edges, which follow the
+# tank, so everything that reaches the main output through the loop reaches
+# out_half unchanged in time. The main output buffer is left out. The first
+# stage's own edge noise lands on every out_half edge, so its timing spectrum
+# at the half rate is added again unfiltered, while its share through the loop
+# stays. One edge in eight of that stage reaches fb, and the correlation
+# between the two parts is neglected. halfbuf's own stages add directly.
+def output_pieces(pieces, direct, carrier_hz):
+    """Phase pieces (rad^2/Hz at carrier_hz) at out and at out_half, given every piece and the direct timing spectrum."""
+    main = {key: spectrum for key, spectrum in pieces.items() if key[0] != HALF_GROUP}
+    half = {key: spectrum for key, spectrum in pieces.items() if key[0] != "output_buffer"}
+    half[DIRECT] = (2 * math.pi * carrier_hz) ** 2 * np.asarray(direct, dtype=float)
+    return main, half
+
+
+def group_spectra(pieces, groups, grid):
+    spectra = {group: np.zeros_like(grid) for group in groups}
+    for (group, part), spectrum in pieces.items():
+        if group not in spectra:
+            raise MeasureError(f"{part} belongs to {group}, which is not a source here")
+        spectra[group] = spectra[group] + spectrum
+    return spectra
+
+
+def at_carrier(phase_spectrum, from_hz, to_hz):
+    """A phase spectrum in radians of one carrier taken to another for the same time jitter."""
+    return np.asarray(phase_spectrum, dtype=float) * (to_hz / from_hz) ** 2
+
+
 # The estimate
 
 def in_parallel(*jobs):
@@ -1074,8 +1191,8 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
     # edge stages at their crossings
     # The UP pulse starts as up_on_b falls and the DN pulse as dn_on rises.
     chains = [(feedback_stages(), reference, 10e-9, "rise"), (buffer_stages(), reference, SETTLE, "rise"),
-              (reference_stages(), detector, 2e-9, "rise"), (detector_stages("up"), detector, 2e-9, "fall"),
-              (detector_stages("dn"), detector, 2e-9, "rise")]
+              (half_stages(), reference, SETTLE, "rise"), (reference_stages(), detector, 2e-9, "rise"),
+              (detector_stages("up"), detector, 2e-9, "fall"), (detector_stages("dn"), detector, 2e-9, "rise")]
     stages, points = [], []
     for chain, table, start, edge in chains:
         stages += chain
@@ -1123,7 +1240,6 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
     # referral to the output
     low2 = np.abs(low_pass(grid, loop)) ** 2
     high2 = np.abs(high_pass(grid, loop)) ** 2
-    timing_gain = (2 * math.pi * carrier_hz) ** 2
     current_gain = (divide * 2 * math.pi / loop["icp_a"]) ** 2 * low2
     pieces = {}
 
@@ -1134,19 +1250,8 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
         pieces[key] = high2 * spectrum
         free = free + spectrum
 
-    for index, (item, point) in enumerate(zip(stages, points)):
-        tag = f"s{index}"
-        frequency, density = total_density(runs / "blocks" / f"{tag}.txt")
-        rate = carrier_hz if item.rate == "carrier" else reference_hz
-        if item.kind == "input":
-            timing = on_grid(grid, frequency, input_edge_spectrum(frequency, density, point["slew"], rate))
-        else:
-            current = abs(block_figures.get(f"current_{tag}", 0.0))
-            if current < 1e-9:
-                raise MeasureError(f"{item.name}: no current charges the node at its crossing")
-            timing = held_edge_spectrum(on_grid(grid, frequency, density), white_level(frequency, density),
-                                        current, point["tau"], rate)
-        pieces[(item.group, item.name)] = timing_gain * timing * (1 if item.rate == "carrier" else low2)
+    timings, direct = edge_timings(runs / "blocks", stages, points, block_figures, grid, loop)
+    pieces.update(referred(grid, loop, stages, timings))
 
     frequency, devices = device_densities(runs / "blocks" / "pump.txt")
     for name, density in devices.items():
@@ -1159,16 +1264,22 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
         frequency, density = total_density(runs / "blocks" / f"{name}.txt")
         pieces[(group, label)] = current_gain * on_grid(grid, frequency, density) ** 2
 
-    spectra = {group: np.zeros_like(grid) for group in BUDGET_PS}
-    for (group, _), spectrum in pieces.items():
-        spectra[group] = spectra[group] + spectrum
+    # both outputs, in radians of the main carrier
+    pieces, half_pieces = output_pieces(pieces, direct, carrier_hz)
+    spectra = group_spectra(pieces, BUDGET_PS, grid)
+    half_spectra = group_spectra(half_pieces, HALF_GROUPS, grid)
     total = sum(spectra.values())
+    half_total = sum(half_spectra.values())
     cpu = run.seconds + clock.thread_time() - own
     result = {
         "total_s": rms_jitter(grid, total, carrier_hz),
         "sources": {group: rms_jitter(grid, spectrum, carrier_hz) for group, spectrum in spectra.items()},
+        "half_total_s": rms_jitter(grid, half_total, carrier_hz),
+        "half_sources": {group: rms_jitter(grid, spectrum, carrier_hz) for group, spectrum in half_spectra.items()},
+        "half_direct_s": rms_jitter(grid, half_pieces[DIRECT], carrier_hz),
         "frequency_hz": grid,
-        "phase_noise_dbc_hz": {**{group: dbc_hz(spectrum) for group, spectrum in spectra.items()}, "total": dbc_hz(total)},
+        "phase_noise_dbc_hz": {**{group: dbc_hz(spectrum) for group, spectrum in spectra.items()}, "total": dbc_hz(total),
+                               "half_total": dbc_hz(at_carrier(half_total, carrier_hz, carrier_hz / 2))},
         "cpu_s": cpu,
     }
     notes = {
@@ -1182,13 +1293,13 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
         "cpu_by_run": ", ".join(f"{name} {seconds:.0f} s" for name, seconds in run.by_run.items()),
     }
     result["figures"] = {name: value for name, value in notes.items() if isinstance(value, (int, float))}
-    write_results(folder, result, pieces, notes, grid, free, carrier_hz)
+    write_results(folder, result, pieces, half_pieces, notes, grid, free, carrier_hz)
     return result
 
 
 # Results and figure
 
-def write_results(folder, result, pieces, notes, grid, free, carrier_hz):
+def write_results(folder, result, pieces, half_pieces, notes, grid, free, carrier_hz):
     rows = ["| Source | Jitter (ps rms) | Budget (ps rms) |", "|---|---|---|"]
     for group, budget in BUDGET_PS.items():
         rows.append(f"| {group} | {result['sources'][group] * 1e12:.3f} | {budget} |")
@@ -1196,11 +1307,27 @@ def write_results(folder, result, pieces, notes, grid, free, carrier_hz):
     rows += ["", "| Source | Part | Jitter (fs rms) |", "|---|---|---|"]
     for (group, part), spectrum in sorted(pieces.items(), key=lambda item: -rms_jitter(grid, item[1], carrier_hz)):
         rows.append(f"| {group} | {part} | {rms_jitter(grid, spectrum, carrier_hz) * 1e15:.1f} |")
+    rows += ["", "| Source at out_half | Jitter (ps rms) |", "|---|---|"]
+    for group in HALF_GROUPS:
+        rows.append(f"| {group} | {result['half_sources'][group] * 1e12:.3f} |")
+    rows.append(f"| {DIRECT[1]} (in divider_refbuf) | {result['half_direct_s'] * 1e12:.3f} |")
+    rows.append(f"| total at out_half | {result['half_total_s'] * 1e12:.3f} |")
+    rows += ["", "| Part at out_half, not at out | Jitter (fs rms) |", "|---|---|"]
+    for key, spectrum in half_pieces.items():
+        if key not in pieces:
+            rows.append(f"| {key[1]} | {rms_jitter(grid, spectrum, carrier_hz) * 1e15:.1f} |")
     corner = notes["flicker_corner_hz"]
     rows += [
         "",
         "Model estimate from ngspice .noise at bias points and the impulse sensitivity of "
         f"{notes['kicks']} charge kicks, integrated from 10 kHz to 100 MHz. The reference source is noiseless.",
+        "",
+        "The half-rate output (out_half, 2.0 GHz) takes its edges from the first divider stage, which follows the "
+        "tank, so every source that reaches out through the loop reaches out_half with the same time jitter. "
+        "The output buffer is left out there. The first stage's own edge noise is added again directly, at the "
+        "half rate and unfiltered, beside its share through the loop, and the correlation between the two "
+        "(one edge in eight reaches fb) is neglected. halfbuf's two stages are held at their crossings in the "
+        "oscillator transient and add directly at the half rate.",
         "",
         "| Figure | Value |", "|---|---|",
         f"| Oscillator frequency (GHz) | {notes['oscillator_hz'] / 1e9:.4f} |",
@@ -1225,6 +1352,7 @@ def write_results(folder, result, pieces, notes, grid, free, carrier_hz):
 
 LABELS = {
     "total": "total",
+    "half_total": "total at out_half, 2.0 GHz carrier (6.02 dB under 4 GHz for the same jitter)",
     "oscillator": "oscillator, after the loop",
     "pump_pfd": "pump and PFD",
     "divider_refbuf": "dividers and reference buffer",
@@ -1241,10 +1369,11 @@ def plot(folder, output):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    table = measure.read_table(Path(folder) / "phase_noise.txt", ["frequency", "total", *BUDGET_PS, "oscillator_free"])
+    table = measure.read_table(Path(folder) / "phase_noise.txt", ["frequency", *LABELS])
     figure, axes = plt.subplots(figsize=(8, 5))
     for name, label in LABELS.items():
-        style = {"total": dict(color="black", linewidth=2.2), "oscillator_free": dict(color="grey", linestyle="--")}
+        style = {"total": dict(color="black", linewidth=2.2), "half_total": dict(color="black", linestyle=":", linewidth=2.2),
+                 "oscillator_free": dict(color="grey", linestyle="--")}
         axes.semilogx(table["frequency"], table[name], label=label, **style.get(name, {}))
     axes.set_xlabel("Offset frequency (Hz)")
     axes.set_ylabel("Phase noise (dBc/Hz)")
@@ -1252,7 +1381,8 @@ def plot(folder, output):
     axes.set_ylim(-180, max(-60, float(np.max(table["oscillator_free"])) + 5))
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="upper right")
-    axes.set_title("Output phase noise by source (model estimate from schematic .noise and kicks)", fontsize=10)
+    axes.set_title("Phase noise at out by source, and the total at out_half (model estimate from schematic .noise and kicks)",
+                   fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
     plt.close(figure)
@@ -1276,6 +1406,9 @@ def nominal(header, netlist, folder):
     for group, value in result["sources"].items():
         print(f"jitter_{group}_ps = {value * 1e12:.4f}")
     print(f"jitter_ps = {result['total_s'] * 1e12:.4f}")
+    print(f"jitter_half_ps = {result['half_total_s'] * 1e12:.4f}")
+    print(f"jitter_half_buffer_ps = {result['half_sources'][HALF_GROUP] * 1e12:.4f}")
+    print(f"jitter_half_divider1_ps = {result['half_direct_s'] * 1e12:.4f}")
     print(f"noise_cpu_min = {result['cpu_s'] / 60:.2f}")
     return result
 

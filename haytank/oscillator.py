@@ -72,7 +72,7 @@ def circuit(header, netlist, vdd, driven=(), ramp=True, settle=SETTLE, stop=STOP
 * supplies and bias block
 Vdd_source vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
-Xbias ibias ibias_cml ibias_pump ibias_buffer vdd_load 0 bias
+Xbias ibias ibias_cml ibias_pump ibias_buffer ibias_half vdd_load 0 bias
 XRpump_load ibias_pump 0 0 sky130_fd_pr__res_high_po w=0.35 l=20
 
 * control voltage with a slow ramp over the measurement window
@@ -85,7 +85,7 @@ Vramp vctrl vctrl_base {ramp_text}
 Xcoil tank_p tank_n vdd 0 coil
 Xdut tank_p tank_n vctrl coarse0 coarse1 coarse2 {fines} force_mid ibias vdd 0 vco
 
-* next stages as in pll_top: both CML dividers and the output buffer into the converter
+* next stages as in pll_top: both CML dividers, the output buffer and the half-rate output into the converters
 Xcml_bias ibias_cml nbias1 nbias2 vdd_load 0 cml_bias
 Xdivider1 tank_p tank_n divide2_p divide2_n nbias1 vdd_load 0 div_cml
 Xdivider2 divide2_p divide2_n divide4_p divide4_n nbias2 vdd_load 0 div_cml
@@ -96,6 +96,19 @@ Cdivide4_n divide4_n 0 10f
 Xbuffer tank_p tank_n out_p out_n ibias_buffer vdd_load 0 outbuf
 Cout_p out_p 0 150f
 Cout_n out_n 0 150f
+
+* half-rate output on the first stage, enabled through the driver's 2 kohm, on its own supply
+Vhalf vdd_half 0 {vdd}
+Vhalf_en half_en_set 0 {vdd}
+Rhalf_en half_en_set half_en 2k
+Xhalf divide2_p divide2_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf
+Cw_half_in_p divide2_p 0 6f
+Cw_half_in_n divide2_n 0 6f
+Cw_half_en half_en 0 5f
+Cw_out_half_p out_half_p 0 40f
+Cw_out_half_n out_half_n 0 40f
+Cout_half_p out_half_p 0 150f
+Cout_half_n out_half_n 0 150f
 """
 
 

@@ -24,6 +24,10 @@ AGREEMENT = 1e-3
 COIL_LINE = "xcoil tank_p tank_n vdd 0 coil"
 COIL_NODE = "vdd_coil"
 
+# supply pins of the top level and the loop deck's source on each own pin
+INSTANCE_SUPPLIES = "clk_count vdd vdd_half 0"
+OWN_SOURCES = {"vdd_half": loop_deck.HALF_SUPPLY}
+
 
 class SplitError(ValueError):
     pass
@@ -70,9 +74,12 @@ def instance_nodes(words):
 def split_supplies(text, ports, top=TOP, split=SPLIT, supply=SUPPLY):
     """The top subcircuit with each block's supply port on its own node, which becomes a new port.
 
-    Returns the new subcircuit and {instance: node}. Every instance must tie
-    its cell's supply port, and only that port, to the top's supply, and no
-    other element may touch it, so the block currents add up to the whole.
+    Returns the new subcircuit, {instance: node} and {instance: pin} of the
+    blocks that sit on a supply pin of their own (a top port named like
+    vdd_half), which the deck's own source already measures. Every other
+    instance must tie its cell's supply port, and only that port, to the top's
+    supply, and no other element may touch either, so the block currents add
+    up to the whole.
     """
     lines = logical_lines(text)
     starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", top]]
@@ -85,13 +92,16 @@ def split_supplies(text, ports, top=TOP, split=SPLIT, supply=SUPPLY):
     header = lines[start].split()
     if supply not in header[2:]:
         raise SplitError(f"{top} has no {supply} port")
+    pins = [port for port in header[2:] if port.startswith(f"{supply}_")]
+    rails = [supply, *pins]
 
-    body, nodes = [], {}
+    body, nodes, own = [], {}, {}
     for line in lines[start + 1:ends[0]]:
         words = line.split()
         if not words[0].startswith("x"):
-            if supply in words[1:]:
-                raise SplitError(f"{words[0]} sits on {supply} outside any block")
+            touched = [rail for rail in rails if rail in words[1:]]
+            if touched:
+                raise SplitError(f"{words[0]} sits on {touched[0]} outside any block")
             body.append(line)
             continue
         connected, cell = instance_nodes(words)
@@ -99,14 +109,20 @@ def split_supplies(text, ports, top=TOP, split=SPLIT, supply=SUPPLY):
             raise SplitError(f"{words[0]}: no subcircuit {cell}")
         if len(connected) != len(ports[cell]):
             raise SplitError(f"{words[0]} has {len(connected)} nodes, {cell} has {len(ports[cell])} ports")
-        tied = [index for index, node in enumerate(connected) if node == supply]
+        tied = [index for index, node in enumerate(connected) if node in rails]
         if supply not in ports[cell]:
             if tied:
-                raise SplitError(f"{words[0]} ties {supply} to a port of {cell} that is not its supply")
+                raise SplitError(f"{words[0]} ties {connected[tied[0]]} to a port of {cell} that is not its supply")
             body.append(line)
             continue
         if tied != [ports[cell].index(supply)]:
-            raise SplitError(f"{words[0]} does not tie the {supply} port of {cell} to {supply}, and only it")
+            raise SplitError(f"{words[0]} does not tie the {supply} port of {cell} to a supply, and only it")
+        if connected[tied[0]] != supply:
+            if connected[tied[0]] in own.values():
+                raise SplitError(f"two blocks share the supply pin {connected[tied[0]]}")
+            own[words[0]] = connected[tied[0]]
+            body.append(line)
+            continue
         node = f"{supply}_{words[0][1:]}"
         if node in nodes.values() or node in header:
             raise SplitError(f"two blocks would share the node {node}")
@@ -116,8 +132,12 @@ def split_supplies(text, ports, top=TOP, split=SPLIT, supply=SUPPLY):
     if not nodes:
         raise SplitError(f"no block of {top} draws from {supply}")
 
+    unused = [pin for pin in pins if pin not in own.values()]
+    if unused:
+        raise SplitError(f"no block of {top} draws from {unused[0]}")
+
     lines = [" ".join([".subckt", split, *header[2:], *nodes.values()]), *body, f".ends {split}"]
-    return "\n".join(lines) + "\n", nodes
+    return "\n".join(lines) + "\n", nodes, own
 
 
 # Deck
@@ -137,7 +157,9 @@ def supply_deck(text, split_file, nodes):
     every = [*nodes.values(), COIL_NODE]
     currents = " ".join(f"i({ammeter(node)})" for node in every)
     text = replace_once(text, f".include {TOP_FILE}", f".include {split_file}")
-    text = replace_once(text, f"clk_count vdd 0 {TOP}\n", f"clk_count vdd 0\n+ {' '.join(nodes.values())} {SPLIT}\n")
+    text = replace_once(
+        text, f"{INSTANCE_SUPPLIES} {TOP}\n", f"{INSTANCE_SUPPLIES}\n+ {' '.join(nodes.values())} {SPLIT}\n"
+    )
     meters = "\n".join(f"{ammeter(node)} vdd {node} 0" for node in every)
     text = replace_once(text, COIL_LINE, f"xcoil tank_p tank_n {COIL_NODE} 0 coil\n\n* block supplies\n{meters}")
     text = replace_once(text, f".save {loop_deck.SAVED}", f".save {loop_deck.SAVED} {currents}")
@@ -154,10 +176,12 @@ def whole_cycles(ref_edges, cycles):
     return float(ref_edges[-cycles - 1]), float(ref_edges[-1])
 
 
-def block_powers(table, nodes, vdd, start, stop):
-    """{block: W} from each ammeter, the sum and the single supply's power over [start, stop].
+def block_powers(table, nodes, vdd, start, stop, own=None):
+    """{block: W}, their sum and the power of every supply source over [start, stop].
 
-    The block ammeters and the supply source must agree within AGREEMENT.
+    nodes are the ammetered blocks on vdd, which must agree with the vdd
+    source within AGREEMENT. own maps each block on a supply pin of its own to
+    the current column of that pin's source.
     """
     powers = {}
     for node in nodes:
@@ -167,10 +191,20 @@ def block_powers(table, nodes, vdd, start, stop):
         powers[node[len(SUPPLY) + 1:]] = vdd * measure.mean_over(table["time"], table[column], start, stop)
     if "i(vdd)" not in table:
         raise measure.MeasureError("the run has no i(vdd)")
-    total = measure.supply_power(table["time"], table["i(vdd)"], vdd, start, stop)
+    shared = measure.supply_power(table["time"], table["i(vdd)"], vdd, start, stop)
     added = sum(powers.values())
-    if not total > 0 or abs(added - total) > AGREEMENT * total:
-        raise measure.MeasureError(f"blocks add up to {added * 1e3:.4f} mW against {total * 1e3:.4f} mW at the supply")
+    if not shared > 0 or abs(added - shared) > AGREEMENT * shared:
+        raise measure.MeasureError(f"blocks add up to {added * 1e3:.4f} mW against {shared * 1e3:.4f} mW at vdd")
+
+    total = shared
+    for block, column in (own or {}).items():
+        if column not in table:
+            raise measure.MeasureError(f"the run has no {column}")
+        if block in powers:
+            raise measure.MeasureError(f"{block} is measured on two supplies")
+        powers[block] = measure.supply_power(table["time"], table[column], vdd, start, stop)
+        added += powers[block]
+        total += powers[block]
     return powers, added, total
 
 
@@ -180,7 +214,11 @@ def main():
     figures = {}
 
     # Top level with a supply node per block
-    split_text, nodes = split_supplies(TOP_FILE.read_text(), subcircuit_ports(netlist.read_text()))
+    split_text, nodes, own = split_supplies(TOP_FILE.read_text(), subcircuit_ports(netlist.read_text()))
+    missing = [pin for pin in own.values() if pin not in OWN_SOURCES]
+    if missing:
+        raise SplitError(f"the loop deck has no source on {missing[0]}")
+    own_columns = {instance[1:]: OWN_SOURCES[pin] for instance, pin in own.items()}
     split_file = folder / f"{SPLIT}.spice"
     split_file.write_text(f"* Written by haytank/power_bench.py from cells/pll_top.spice\n{split_text}")
 
@@ -200,11 +238,12 @@ def main():
     stop_ns = loop_deck.ENABLE_NS + (RUN_CYCLES + 1) * loop_deck.REFERENCE_PERIOD * 1e9
     text = loop_deck.deck(header, netlist, top, vdd, vctrl, coarse, ref_delay, stop_ns, loop_deck.ENABLE_NS)
     spice.run(supply_deck(text, split_file, nodes), folder / "loop", "loop")
-    table = measure.read_table(folder / "loop" / "loop.txt", ["time", "v(xtop.ref)", "v(xtop.fb)", "i(vdd)"])
+    names = ["time", "v(xtop.ref)", "v(xtop.fb)", "i(vdd)", *own_columns.values()]
+    table = measure.read_table(folder / "loop" / "loop.txt", names)
 
     lock, ref, _ = loop_deck.lock_figures(table, vdd, RUN_CYCLES)
     start, stop = whole_cycles(ref, MEASURE_CYCLES)
-    powers, added, total = block_powers(table, [*nodes.values(), COIL_NODE], vdd, start, stop)
+    powers, added, total = block_powers(table, [*nodes.values(), COIL_NODE], vdd, start, stop, own_columns)
     figures["lock_error_ps"] = lock["lock_error_ps"]
     figures["vctrl_final_v"] = lock["vctrl_final_v"]
     for block, power in powers.items():

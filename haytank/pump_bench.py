@@ -186,7 +186,7 @@ def preamble(header, netlist, title):
 def static_deck(header, netlist, folder, vdd):
     return preamble(header, netlist, "pump bench: mismatch and filter resistance") + f"""
 Vdd vdd 0 {vdd}
-Xbias ibias_vco ibias_cml ibias_pump ibias_buf vdd 0 bias
+Xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd 0 bias
 {LOADS}
 * pump with one direction held on, vctrl from the bench
 Vup up 0 {vdd}
@@ -288,7 +288,7 @@ Vdd_refbuf vdd_refbuf 0 {vdd}
 Vdd_pfd vdd_pfd 0 {vdd}
 Vdd_pump vdd_pump 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
-Xbias ibias_vco ibias_cml ibias_pump ibias_buf vdd_bias 0 bias
+Xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd_bias 0 bias
 {LOADS}
 {clock_sources(vdd, fb_delay)}
 Vforce force_mid 0 0
@@ -430,7 +430,7 @@ def move_deck(header, netlist, folder, vdd, fb_delay):
 Vdd vdd 0 {vdd}
 Vdd_refbuf vdd_refbuf 0 {vdd}
 Vdd_pfd vdd_pfd 0 {vdd}
-Xbias ibias_vco ibias_cml ibias_pump ibias_buf vdd 0 bias
+Xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd 0 bias
 {LOADS}
 {clock_sources(vdd, fb_delay, skewed_fb(vdd, fb_delay, cycles))}
 Vforce force_mid 0 0

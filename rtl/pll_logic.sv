@@ -15,6 +15,7 @@ module pll_logic (
   output logic [15:0] fine,        // thermometer: fine[i] = (i < fine_code), fine_code 0..16; a higher code is slower
   output logic        force_mid,   // holds vctrl at vdd/2 during settle and search
   output logic        pump_en,
+  output logic        half_en,     // tails of the half-rate output buffer
   input  logic [3:0]  reg_addr,    // register port on clk_logic
   input  logic        reg_write,
   input  logic [7:0]  reg_wdata,
@@ -30,7 +31,7 @@ module pll_logic (
   logic                   window_start, window_stop;
   logic [7:0]             count, last_count;
   logic                   stalled, stall_seen;
-  logic                   enable, auto_restart, track_enable, force_codes;
+  logic                   enable, auto_restart, track_enable, force_codes, half_enable;
   logic [2:0]             coarse_force;
   logic [4:0]             fine_force;
   logic [4:0]             fine_code;
@@ -133,6 +134,7 @@ module pll_logic (
     .auto_restart  (auto_restart),
     .track_enable  (track_enable),
     .force_codes   (force_codes),
+    .half_enable   (half_enable),
     .coarse_force  (coarse_force),
     .fine_force    (fine_force),
     .coarse        (coarse),
@@ -149,5 +151,7 @@ module pll_logic (
     .ref_lost_set  (ref_lost_set),
     .stalled       (stalled)
   );
+
+  assign half_en = half_enable;
 
 endmodule

@@ -19,6 +19,7 @@ module registers (
   output logic       auto_restart,
   output logic       track_enable,
   output logic       force_codes,
+  output logic       half_enable,
   output logic [2:0] coarse_force,
   output logic [4:0] fine_force,
 
@@ -63,6 +64,7 @@ module registers (
       auto_restart <= 1'b1;
       track_enable <= 1'b1;
       force_codes  <= 1'b0;
+      half_enable  <= 1'b0;
       coarse_force <= 3'd4;
       fine_force   <= 5'd8;
     end else begin
@@ -71,6 +73,7 @@ module registers (
         auto_restart <= reg_wdata[1];
         track_enable <= reg_wdata[2];
         force_codes  <= reg_wdata[3];
+        half_enable  <= reg_wdata[4];
       end
 
       if (write_ctrl && reg_wdata[3] && !force_codes) begin
@@ -106,7 +109,7 @@ module registers (
   // Read
   always_comb
     case (reg_addr)
-      ADDR_CTRL:         reg_rdata = {4'b0, force_codes, track_enable, auto_restart, enable};
+      ADDR_CTRL:         reg_rdata = {3'b0, half_enable, force_codes, track_enable, auto_restart, enable};
       ADDR_COARSE_FORCE: reg_rdata = {5'b0, coarse_force};
       ADDR_FINE_FORCE:   reg_rdata = {3'b0, fine_force};
       ADDR_STATUS:       reg_rdata = status;

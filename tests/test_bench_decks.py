@@ -227,6 +227,8 @@ BUFFER = """buffer control on stand-in outputs
 Vsupply vdd 0 {{vdd}}
 Vout_p out_p 0 {positive}
 Vout_n out_n 0 {negative}
+Vout_half_p out_half_p 0 {half_positive}
+Vout_half_n out_half_n 0 {half_negative}
 {tran}
 {control}
 .end
@@ -244,9 +246,25 @@ def square(high, cycles=12, edge=10e-12, start=0.1e-9):
     return step_wave(0, edges, edge), step_wave(VDD, edges, edge)
 
 
-def buffer_figures(tmp_path, positive, negative):
+def half_square(high, swing=0.6, cycles=6, edge=10e-12, start=0.1e-9):
+    """out_half_p high for `high` of each 500 ps period, swinging down from VDD, and its complement."""
+    low = VDD - swing
+    edges = []
+    for cycle in range(cycles):
+        rise = start + cycle * 2 * PERIOD
+        edges += [rise, rise + high]
+    positive, negative = [(0.0, low)], [(0.0, VDD)]
+    for index, time in enumerate(edges):
+        before, after = (low, VDD) if index % 2 == 0 else (VDD, low)
+        positive += [(time, before), (time + edge, after)]
+        negative += [(time, after), (time + edge, before)]
+    return pwl(positive), pwl(negative)
+
+
+def buffer_figures(tmp_path, positive, negative, half=None):
+    half_positive, half_negative = half or half_square(250e-12)
     deck = BUFFER.format(
-        vdd=VDD, positive=positive, negative=negative,
+        vdd=VDD, positive=positive, negative=negative, half_positive=half_positive, half_negative=half_negative,
         tran=statement("buffer.sp", ".tran"), control=control("buffer.sp"),
     )
     return figures(run(deck, tmp_path, "buffer"))
@@ -261,6 +279,29 @@ def test_buffer_known_duty(tmp_path, high, duty):
 def test_buffer_swapped_outputs_read_the_complement(tmp_path):
     positive, negative = square(100e-12)
     assert buffer_figures(tmp_path, negative, positive)["duty_pct"] == pytest.approx(60.0, abs=0.05)
+
+
+@pytest.mark.parametrize("high, duty", [(200e-12, 40.0), (300e-12, 60.0)])
+def test_half_output_known_duty_and_swing(tmp_path, high, duty):
+    found = buffer_figures(tmp_path, *square(125e-12), half=half_square(high, swing=0.6))
+    assert found["half_duty_pct"] == pytest.approx(duty, abs=0.05)
+    assert found["half_swing_v"] == pytest.approx(0.6, abs=0.005)
+    assert found["duty_pct"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_half_output_swapped_reads_the_complement(tmp_path):
+    positive, negative = half_square(200e-12, swing=0.45)
+    found = buffer_figures(tmp_path, *square(125e-12), half=(negative, positive))
+    assert found["half_duty_pct"] == pytest.approx(60.0, abs=0.05)
+    assert found["half_swing_v"] == pytest.approx(0.45, abs=0.005)
+
+
+def test_half_output_without_edges_prints_no_figure(tmp_path):
+    try:
+        found = buffer_figures(tmp_path, *square(125e-12), half=(str(VDD), str(VDD - 0.6)))
+    except SimulationError:
+        return
+    assert "half_duty_pct" not in found and "half_swing_v" not in found
 
 
 def buffer_fails(tmp_path, positive, negative):

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from haytank.divider_bench import (
-    GRID_MV, ROUNDS, SETTLE, band_margin, bisect, divides, least_amplitude, least_amplitudes, least_swing,
-    compares_schematic, replace_subcircuits, schematic_netlist,
+    GRID_MV, ROUNDS, SETTLE, TOGGLE_EDGES, TOGGLE_SETTLE, TOGGLE_VECTORS, band_margin, bisect, chain_delays,
+    compares_schematic, delay_change, divides, input_capacitance, least_amplitude, least_amplitudes, least_swing, off_current,
+    replace_subcircuits, schematic_netlist, toggle_delays,
 )
 from haytank.measure import MeasureError
 
@@ -233,3 +234,143 @@ def test_comparison_runs_at_the_slow_corner_only(monkeypatch):
         assert not compares_schematic(True)
     monkeypatch.delenv("SIGNOFF_CORNER")
     assert not compares_schematic(True)
+
+
+# fb delay step when half_en toggles
+
+TOGGLE_HZ = 4.0e9
+TOGGLE_TIME = np.arange(0, TOGGLE_SETTLE + 8e-9, 0.5e-12)
+LEVEL = 0.9
+
+
+def tank(time=TOGGLE_TIME):
+    return 0.8 * np.sin(2 * np.pi * TOGGLE_HZ * time)
+
+
+def converted(delay, ratio=4, time=TOGGLE_TIME):
+    """Rail-to-rail square at TOGGLE_HZ / ratio whose rising edges sit delay after a tank rising crossing."""
+    return LEVEL + LEVEL * np.tanh(20 * np.sin(2 * np.pi * TOGGLE_HZ / ratio * (time - delay)))
+
+
+def test_chain_delays_read_the_known_delay():
+    delays, period = chain_delays(TOGGLE_TIME, tank(), converted(165e-12), LEVEL, TOGGLE_SETTLE)
+    assert delays.size == TOGGLE_EDGES
+    assert period == pytest.approx(250e-12, rel=1e-6)
+    assert delays == pytest.approx(165e-12, abs=0.01e-12)
+    # past a whole input period the delay counts from the later crossing
+    delays, _ = chain_delays(TOGGLE_TIME, tank(), converted(415e-12), LEVEL, TOGGLE_SETTLE)
+    assert delays == pytest.approx(165e-12, abs=0.01e-12)
+
+
+def test_known_shift_gives_that_change_with_its_sign():
+    enabled, period = chain_delays(TOGGLE_TIME, tank(), converted(165.0e-12), LEVEL, TOGGLE_SETTLE)
+    disabled, _ = chain_delays(TOGGLE_TIME, tank(), converted(163.6e-12), LEVEL, TOGGLE_SETTLE)
+    assert delay_change(enabled, disabled, period) == pytest.approx(-1.4e-12, abs=0.02e-12)
+    assert delay_change(disabled, enabled, period) == pytest.approx(1.4e-12, abs=0.02e-12)
+
+
+def test_change_across_a_whole_input_period():
+    enabled, period = chain_delays(TOGGLE_TIME, tank(), converted(249.2e-12), LEVEL, TOGGLE_SETTLE)
+    disabled, _ = chain_delays(TOGGLE_TIME, tank(), converted(251.7e-12), LEVEL, TOGGLE_SETTLE)
+    assert disabled == pytest.approx(1.7e-12, abs=0.01e-12)
+    assert delay_change(enabled, disabled, period) == pytest.approx(2.5e-12, abs=0.02e-12)
+    assert delay_change(disabled, enabled, period) == pytest.approx(-2.5e-12, abs=0.02e-12)
+
+
+def test_unsettled_change_fails():
+    enabled = np.full(TOGGLE_EDGES, 165e-12)
+    drifting = 163e-12 + 0.05e-12 * np.arange(TOGGLE_EDGES)
+    with pytest.raises(MeasureError, match="not settled"):
+        delay_change(enabled, drifting, 250e-12)
+    assert delay_change(enabled, drifting, 250e-12, spread=0.3e-12) == pytest.approx(-1.875e-12)
+
+
+def test_wrong_division_or_missing_edges_fail():
+    with pytest.raises(MeasureError, match="not 4"):
+        chain_delays(TOGGLE_TIME, tank(), converted(165e-12, ratio=2), LEVEL, TOGGLE_SETTLE)
+    with pytest.raises(MeasureError, match="output edges"):
+        chain_delays(TOGGLE_TIME, tank(), np.full(TOGGLE_TIME.size, 1.8), LEVEL, TOGGLE_SETTLE)
+    with pytest.raises(MeasureError, match="output edges"):
+        chain_delays(TOGGLE_TIME, tank(), converted(165e-12), LEVEL, TOGGLE_TIME[-1] - 2e-9)
+    stuck = tank()
+    stuck[TOGGLE_TIME > 1e-9] = -0.1
+    with pytest.raises(MeasureError, match="no input edge"):
+        chain_delays(TOGGLE_TIME, stuck, converted(165e-12), LEVEL, TOGGLE_SETTLE)
+
+
+def test_garbled_or_unequal_delays_fail():
+    delays = np.full(TOGGLE_EDGES, 165e-12)
+    with pytest.raises(MeasureError):
+        delay_change(delays, delays[:-1], 250e-12)
+    with pytest.raises(MeasureError):
+        delay_change([], [], 250e-12)
+    broken = delays.copy()
+    broken[2] = np.nan
+    with pytest.raises(MeasureError):
+        delay_change(delays, broken, 250e-12)
+    with pytest.raises(MeasureError):
+        delay_change(delays, delays, float("nan"))
+    garbled = converted(165e-12)
+    garbled[garbled.size // 2] = np.inf
+    with pytest.raises(MeasureError):
+        chain_delays(TOGGLE_TIME, tank(), garbled, LEVEL, TOGGLE_SETTLE)
+
+
+def write_toggle_run(path, delay, first_p=1.6, first_n=1.2):
+    time = TOGGLE_TIME[::4]
+    columns = [time, 1.8 + tank(time) / 2, 1.8 - tank(time) / 2, converted(delay, time=time),
+               np.full(time.size, first_p), np.full(time.size, first_n)]
+    names = ["time"] + TOGGLE_VECTORS.split()
+    rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_toggle_run_files(tmp_path):
+    write_toggle_run(tmp_path / "enabled", 165.0e-12)
+    write_toggle_run(tmp_path / "disabled", 166.2e-12)
+    enabled, period, common = toggle_delays(tmp_path, "enabled", LEVEL)
+    disabled, _, _ = toggle_delays(tmp_path, "disabled", LEVEL)
+    assert common == pytest.approx(1.4)
+    assert delay_change(enabled, disabled, period) == pytest.approx(1.2e-12, abs=0.05e-12)
+
+
+def test_missing_or_garbled_toggle_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        toggle_delays(tmp_path, "enabled", LEVEL)
+    write_toggle_run(tmp_path / "enabled", 165e-12)
+    lines = (tmp_path / "enabled").read_text().splitlines()
+    (tmp_path / "short").write_text("\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="v\\(first_n\\)"):
+        toggle_delays(tmp_path, "short", LEVEL)
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    (tmp_path / "garbled").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        toggle_delays(tmp_path, "garbled", LEVEL)
+
+
+def test_input_capacitance_from_the_susceptances():
+    # 10 and 12 fF at 2 GHz
+    log = "No. of Data Rows : 1\nsusceptance_p = 1.2566370614e-04\nsusceptance_n = 1.5079644737e-04\n"
+    assert input_capacitance(log) == pytest.approx(11e-15, rel=1e-6)
+    assert input_capacitance(log, frequency=1e9) == pytest.approx(22e-15, rel=1e-6)
+
+
+def test_input_capacitance_missing_or_negative_fails():
+    with pytest.raises(MeasureError, match="susceptance_n"):
+        input_capacitance("susceptance_p = 1.2566370614e-04\n")
+    with pytest.raises(MeasureError, match="not positive"):
+        input_capacitance("susceptance_p = 1.2566370614e-04\nsusceptance_n = -1.2566370614e-04\n")
+
+
+def test_off_current_read_from_the_log():
+    log = "susceptance_p = 1.2566370614e-04\noff_current = 4.3e-11\n"
+    assert off_current(log) == pytest.approx(43e-12, rel=1e-9)
+
+
+def test_off_current_missing_or_garbled_fails():
+    with pytest.raises(MeasureError, match="off_current"):
+        off_current("susceptance_p = 1.2566370614e-04\n")
+    with pytest.raises(MeasureError, match="off_current"):
+        off_current("off_current = nan\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        off_current("off_current = 1e999\n")

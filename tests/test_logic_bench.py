@@ -92,3 +92,19 @@ def test_a_module_that_cannot_load_is_an_error(tmp_path):
     results, error = logic_bench.run_module(tmp_path, "logic_broken", benches="tests/cases")
     assert error
     assert [item["passed"] for item in results["never_runs"]] == [False]
+
+
+def test_half_en_reads_the_port():
+    from types import SimpleNamespace
+
+    from cocotb.types import Logic
+
+    def stub(level):
+        return SimpleNamespace(dut=SimpleNamespace(dut=SimpleNamespace(half_en=SimpleNamespace(value=Logic(level)))))
+
+    assert logic_bench.half_en(stub("1")) == 1
+    assert logic_bench.half_en(stub("0")) == 0
+    assert logic_bench.half_en(stub("X")) is None
+    assert logic_bench.half_en(stub("Z")) is None
+    with pytest.raises(AttributeError):
+        logic_bench.half_en(SimpleNamespace(dut=SimpleNamespace(dut=SimpleNamespace())))

@@ -126,6 +126,7 @@ def synthetic_run(errors):
         "v(xtop.vctrl)": np.full_like(time, 0.95),
         "v(in_window)": np.full_like(time, 1.8),
         "i(vdd)": np.full_like(time, -14e-3),
+        "i(vhalf)": np.full_like(time, -3e-3),
     }
 
 
@@ -137,7 +138,41 @@ def test_lock_figures_of_a_known_record():
     assert figures["lock_error_ps"] == pytest.approx(12, abs=1)
     assert figures["lock_error_before_ps"] == pytest.approx(30, abs=1)
     assert figures["static_offset_ps"] == pytest.approx(-12, abs=1)
-    assert figures["power_mw"] == pytest.approx(25.2, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(30.6, rel=1e-6)
+    assert figures["power_half_off_mw"] == pytest.approx(25.2, rel=1e-6)
+    assert figures["power_half_mw"] == pytest.approx(5.4, rel=1e-6)
+
+
+def supplies(main, half):
+    time = np.linspace(0, 100e-9, 1001)
+    ripple = 2e-3 * np.sin(2 * np.pi * 250e6 * time)
+    return {"time": time, "i(vdd)": main + ripple, "i(vhalf)": np.full_like(time, half)}
+
+
+def test_supply_powers_of_known_currents():
+    power, half_off, half = loop_deck.supply_powers(supplies(-14e-3, -3e-3), 1.8, 20e-9, 100e-9)
+    assert power == pytest.approx(30.6e-3, rel=1e-6)
+    assert half_off == pytest.approx(25.2e-3, rel=1e-6)
+    assert half == pytest.approx(5.4e-3, rel=1e-6)
+
+    # swapped supplies keep the sum and move the split
+    power, half_off, half = loop_deck.supply_powers(supplies(-3e-3, -14e-3), 1.8, 20e-9, 100e-9)
+    assert power == pytest.approx(30.6e-3, rel=1e-6)
+    assert half_off == pytest.approx(5.4e-3, rel=1e-6)
+    assert half == pytest.approx(25.2e-3, rel=1e-6)
+
+
+def test_supply_powers_need_both_currents():
+    for column in ("i(vdd)", "i(vhalf)"):
+        table = supplies(-14e-3, -3e-3)
+        del table[column]
+        with pytest.raises(MeasureError):
+            loop_deck.supply_powers(table, 1.8, 20e-9, 100e-9)
+    errors = np.full(45, -12e-12)
+    table = synthetic_run(errors)
+    del table["i(vhalf)"]
+    with pytest.raises(MeasureError):
+        loop_deck.lock_figures(table, 1.8, 40)
 
 
 def test_lock_figures_fail_on_a_short_or_garbled_run():
@@ -185,11 +220,36 @@ def test_lock_figures_at_another_period():
         "v(xtop.vctrl)": np.full_like(time, 1.0),
         "v(in_window)": np.full_like(time, 1.8),
         "i(vdd)": np.full_like(time, -14e-3),
+        "i(vhalf)": np.full_like(time, -3e-3),
     }
     figures, _, record = loop_deck.lock_figures(table, 1.8, 40, period)
     assert record == pytest.approx(errors, abs=1.5e-12)
     assert figures["lock_error_ps"] == pytest.approx(8, abs=1)
     assert figures["lock_error_before_ps"] == pytest.approx(25, abs=1)
+
+
+def test_deck_runs_the_half_rate_output():
+    top = {"name": "pll_top", "coarse": 3}
+    text = loop_deck.deck("h.spice", "n.spice", top, 1.8, 1.0, 3, 9e-9, 400.0, 15.0)
+    lines = text.splitlines()
+    assert "xtop ref_in out_p out_n out_half_p out_half_n tank_p tank_n coarse0 coarse1 coarse2" in lines
+    assert "+ force_mid pump_en half_en above below in_window clk_logic clk_count vdd vdd_half 0 pll_top" in lines
+    assert "vhalf vdd_half 0 {vdd}" in lines
+    assert "vhalf_en half_en_set 0 {vdd}" in lines and "rhalf_en half_en_set half_en 2k" in lines
+    assert "cout_half_p out_half_p 0 150f" in lines and "cout_half_n out_half_n 0 150f" in lines
+    assert text.count("i(vhalf)") == 2
+
+
+def test_behavioural_subcircuit_takes_the_same_ports():
+    behavioural = (loop_deck.ROOT / "benches" / "pll_behavioural.spice").read_text()
+    transistors = (loop_deck.ROOT / "cells" / "pll_top.spice").read_text()
+
+    def ports(text, name):
+        joined = text.replace("\n+", " ")
+        line = next(line for line in joined.splitlines() if line.startswith(f".subckt {name} "))
+        return [word for word in line.split()[2:] if word != "params:" and "=" not in word]
+
+    assert ports(behavioural, "pll_behavioural") == ports(transistors, "pll_top")
 
 
 def test_sparse_solver_only_when_asked():

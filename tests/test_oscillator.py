@@ -315,3 +315,20 @@ def test_window_band_runs_fail_a_decay_or_a_missing_run(monkeypatch, tmp_path):
     monkeypatch.setattr(oscillator.spice, "run", missing)
     with pytest.raises(MeasureError, match="missing"):
         oscillator.window_band_runs("h.spice", "n.spice", tmp_path / "other", (0.45, 1.35), 2e-9, 4.1e-9, coarses=[0])
+
+
+def test_circuit_loads_the_first_stage_with_halfbuf_on_its_own_supply():
+    lines = oscillator.circuit("header.spice", "cells.spice", 1.71).splitlines()
+    assert "Xbias ibias ibias_cml ibias_pump ibias_buffer ibias_half vdd_load 0 bias" in lines
+    assert "Xhalf divide2_p divide2_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf" in lines
+    assert "Xdivider1 tank_p tank_n divide2_p divide2_n nbias1 vdd_load 0 div_cml" in lines
+    expected = {
+        "Vhalf vdd_half 0 1.71", "Vhalf_en half_en_set 0 1.71", "Rhalf_en half_en_set half_en 2k",
+        "Cw_half_in_p divide2_p 0 6f", "Cw_half_in_n divide2_n 0 6f",
+        "Cw_out_half_p out_half_p 0 40f", "Cw_out_half_n out_half_n 0 40f",
+        "Cout_half_p out_half_p 0 150f", "Cout_half_n out_half_n 0 150f",
+    }
+    assert expected <= set(lines)
+    # the oscillator's own supply feeds only the core and the coil tap
+    on_vdd = [line.split()[0] for line in lines if line.startswith("X") and " vdd 0 " in line]
+    assert on_vdd == ["Xcoil", "Xdut"]

@@ -40,14 +40,40 @@ def test_ports_of_every_subcircuit():
 
 
 def test_two_blocks_split_exactly():
-    text, nodes = split(TWO_BLOCKS)
+    text, nodes, own = split(TWO_BLOCKS)
     assert text == SPLIT
     assert nodes == {"xfirst": "vdd_first", "xsecond": "vdd_second"}
+    assert own == {}
+
+
+OWN_PIN = TWO_BLOCKS.replace(".subckt top a b vdd vss", ".subckt top a b c vdd vdd_out vss").replace(
+    "xfilter b vss filter", "xfilter b vss filter\nxthird b c vdd_out vss buffer"
+)
+
+
+def test_block_on_its_own_pin_stays_there():
+    text, nodes, own = split(OWN_PIN)
+    assert nodes == {"xfirst": "vdd_first", "xsecond": "vdd_second"}
+    assert own == {"xthird": "vdd_out"}
+    assert "xthird b c vdd_out vss buffer" in text.splitlines()
+    assert text.splitlines()[0] == ".subckt top_supplies a b c vdd vdd_out vss vdd_first vdd_second"
+
+
+def test_own_pin_misused_fails():
+    # unused, shared by two blocks, touched outside a block, or on a port that is not the supply
+    with pytest.raises(SplitError):
+        split(OWN_PIN.replace("xthird b c vdd_out vss buffer", "xthird b c vdd vss buffer"))
+    with pytest.raises(SplitError):
+        split(OWN_PIN.replace("+ vdd vss buffer", "+ vdd_out vss buffer"))
+    with pytest.raises(SplitError):
+        split(OWN_PIN.replace("cwire middle vss", "cwire middle vdd_out"))
+    with pytest.raises(SplitError):
+        split(OWN_PIN.replace("xthird b c vdd_out vss buffer", "xthird vdd_out c vdd vss buffer"))
 
 
 def test_supply_port_found_by_position():
     ports = {**PORTS, "inverter": ["vdd", "in", "out", "vss"]}
-    text, nodes = split(TWO_BLOCKS.replace("a middle vdd vss buffer", "vdd a middle vss inverter"), ports)
+    text, nodes, _ = split(TWO_BLOCKS.replace("a middle vdd vss buffer", "vdd a middle vss inverter"), ports)
     assert "xfirst vdd_first a middle vss inverter" in text
     assert nodes == {"xfirst": "vdd_first", "xsecond": "vdd_second"}
     with pytest.raises(SplitError):
@@ -78,8 +104,11 @@ def test_garbled_lines_fail():
 
 def test_project_top_level_splits_every_supplied_block():
     netlist = "".join(path.read_text() for path in sorted((power_bench.ROOT / "cells").glob("*.spice")))
-    text, nodes = power_bench.split_supplies(power_bench.TOP_FILE.read_text(), power_bench.subcircuit_ports(netlist))
-    assert len(nodes) == 18 and "xfilter" not in nodes
+    text, nodes, own = power_bench.split_supplies(
+        power_bench.TOP_FILE.read_text(), power_bench.subcircuit_ports(netlist)
+    )
+    assert len(nodes) == 18 and "xfilter" not in nodes and "xhalfbuf" not in nodes
+    assert own == {"xhalfbuf": "vdd_half"} and set(own.values()) <= set(power_bench.OWN_SOURCES)
     assert " vdd " not in "".join(line + " " for line in text.splitlines()[1:])
 
 
@@ -89,7 +118,7 @@ def test_deck_gets_an_ammeter_per_block():
     nodes = {"xfirst": "vdd_first", "xsecond": "vdd_second"}
     deck = power_bench.supply_deck(text, "split.spice", nodes)
     assert "vsupply_first vdd vdd_first 0" in deck and "vsupply_coil vdd vdd_coil 0" in deck
-    assert "+ vdd_first vdd_second pll_top_supplies" in deck
+    assert "clk_count vdd vdd_half 0\n+ vdd_first vdd_second pll_top_supplies\n" in deck
     assert deck.count("i(vsupply_second)") == 2
     with pytest.raises(SplitError):
         power_bench.supply_deck(text.replace("xcoil", "xwinding"), "split.spice", nodes)
@@ -113,6 +142,24 @@ def test_block_powers_of_known_currents():
     assert powers == pytest.approx({"first": 3.6e-3, "second": 5.4e-3}, rel=1e-6)
     assert added == pytest.approx(9e-3, rel=1e-6)
     assert total == pytest.approx(9e-3, rel=1e-6)
+
+
+def test_own_supply_is_its_own_line():
+    table = run()
+    table["i(vhalf)"] = np.full_like(table["time"], -3e-3)
+    powers, added, total = power_bench.block_powers(
+        table, ["vdd_first", "vdd_second"], 1.8, 20e-9, 100e-9, {"halfbuf": "i(vhalf)"}
+    )
+    assert powers == pytest.approx({"first": 3.6e-3, "second": 5.4e-3, "halfbuf": 5.4e-3}, rel=1e-6)
+    assert added == pytest.approx(14.4e-3, rel=1e-6)
+    assert total == pytest.approx(14.4e-3, rel=1e-6)
+
+    # the vdd blocks still answer to vdd alone
+    table["i(vhalf)"], table["i(vdd)"] = table["i(vdd)"], table["i(vhalf)"]
+    with pytest.raises(MeasureError):
+        power_bench.block_powers(table, ["vdd_first", "vdd_second"], 1.8, 20e-9, 100e-9, {"halfbuf": "i(vhalf)"})
+    with pytest.raises(MeasureError):
+        power_bench.block_powers(run(), ["vdd_first", "vdd_second"], 1.8, 20e-9, 100e-9, {"halfbuf": "i(vhalf)"})
 
 
 def test_disagreeing_supply_fails_either_way():

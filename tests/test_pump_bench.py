@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from haytank import pump_bench
+from haytank import blocks, pump_bench
 from haytank.measure import MeasureError
 
 
@@ -181,3 +182,24 @@ def test_move_results_fail_without_pulses_after_a_move():
     table["v(dn)"][late] = 0.0
     with pytest.raises(MeasureError):
         pump_bench.move_results(table, 1.8)
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_every_bias_output_is_taken():
+    ports = (ROOT / "cells" / "bias.spice").read_text().splitlines()[1].split()[2:]
+    outputs = [port for port in ports if port.startswith("ibias_")]
+    decks = [
+        pump_bench.static_deck("h.spice", "n.spice", "run", 1.8),
+        pump_bench.lock_deck("h.spice", "n.spice", "run", 1.8, 1e-9),
+        pump_bench.move_deck("h.spice", "n.spice", "run", 1.8, 1e-9),
+        blocks.passives_deck("h.spice", "n.spice", 1.8, 27, blocks.PUMP_SWEEP),
+        (ROOT / "benches" / "pump_dc.sp").read_text(),
+    ]
+    for deck in decks:
+        lines = [line.split() for line in deck.splitlines() if line.strip() and not line.startswith("*")]
+        bias = [words for words in lines if words[0].lower() == "xbias"]
+        assert len(bias) == 1 and len(bias[0]) == len(ports) + 2 and bias[0][1:len(outputs) + 1] == outputs
+        for output in outputs:
+            assert sum(output in words[1:] for words in lines) >= 2, output

@@ -170,6 +170,13 @@ def test_band_deck_runs_every_band_then_the_gentle_start_up():
     assert "startup.txt" not in without and without.count(band_run) == 40
 
 
+def test_band_deck_carries_halfbuf_and_every_supply_follows_the_pushed_one():
+    lines = vco_bench.band_deck("header.spice", "cells.spice", 1.89).splitlines()
+    assert "Xhalf divide2_p divide2_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf" in lines
+    for source in ("Vdd_source vdd 0", "Vload vdd_load 0", "Vhalf vdd_half 0", "Vhalf_en half_en_set 0"):
+        assert f"{source} 1.89" in lines
+
+
 def test_run_oscillation_reads_load_and_frequency_over_the_short_window():
     result = vco_bench.run_oscillation(run_table(length=2.1e-9))
     assert result["vctrl_cap"] == pytest.approx(2e-6 * 2.1e-9 / oscillator.RAMP)
