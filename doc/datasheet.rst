@@ -34,6 +34,13 @@ Pins
    * - out_p, out_n
      - output
      - 4.0 GHz CML clock to the converter (150 fF a side plus wire)
+   * - out_half_p, out_half_n
+     - output
+     - 2.0 GHz CML clock to a second converter at half the rate (150 fF a
+       side plus 40 fF of wire); both rest at vdd_half while half_en is low
+   * - half_en
+     - input
+     - turns the half-rate buffer on; low opens its tails and bias leg
    * - tank_p, tank_n
      - analog
      - external coil; its centre tap goes to vdd
@@ -63,6 +70,10 @@ Pins
    * - vdd, vss
      - supply
      - 1.8 V +/- 5 %, -40 to 125 C
+   * - vdd_half
+     - supply
+     - the half-rate buffer's own supply, at vdd, so that its current is
+       measured apart
 
 Performance
 -----------
@@ -606,15 +617,12 @@ Power by block
 ``make power`` gives every block instance of ``cells/pll_top.spice`` its own
 supply and ammeter and runs the whole transistor loop from the loop bench's
 preset band and vctrl for 40 reference cycles, measuring over the last 20.
-The blocks add up to the single-supply power of the same run within 1e-10 %.
-The runs were made on commit 1c10d4b (schematic with the extracted divider),
-before the lock flop was redesigned. The new lock flop draws 35.1, 40.6 and
-35.8 uA at typical, slow and fast on the lockflop bench of the CI run named
-above, against about 26 uA for the old one, and ``make power`` has not been
-run on it. The loop bench's total in the same CI run is 25.55, 19.41 and
-33.60 mW.
-The oscillator's core current flows through the coil's centre tap, so it is
-given on that line.
+halfbuf keeps its own vdd_half and is on (half_en high). The blocks add up to
+the power of both supplies of the same run. The runs were made on the cells
+of commit 6894dde (schematic with the extracted divider). The oscillator's
+core current flows through the coil's centre tap, so it is given on that
+line. With half_en low, halfbuf's tails and bias leg are off, and the IP draws
+the sum less its line.
 
 .. list-table::
    :header-rows: 1
@@ -631,10 +639,10 @@ given on that line.
      - 8.09
      - 6.11
      - 10.61
-   * - vco, its own vdd (fine-gate slewing)
-     - 0.02
-     - 0.02
-     - 0.03
+   * - halfbuf, its own vdd_half
+     - 5.48
+     - 4.13
+     - 7.20
    * - div_cml, first stage
      - 2.89
      - 2.13
@@ -642,15 +650,15 @@ given on that line.
    * - div_cml, second stage
      - 1.46
      - 1.08
-     - 1.99
+     - 1.98
    * - pump
      - 0.66
      - 0.53
      - 0.86
    * - bias
-     - 0.34
-     - 0.26
-     - 0.45
+     - 0.43
+     - 0.32
+     - 0.56
    * - cml2cmos
      - 0.20
      - 0.18
@@ -672,21 +680,26 @@ given on that line.
      - 0.10
      - 0.12
    * - lock_flop
-     - 0.05
-     - 0.05
-     - 0.05
+     - 0.07
+     - 0.06
+     - 0.08
    * - window_cmp
      - 0.03
      - 0.02
      - 0.04
+   * - vco, its own vdd (fine-gate slewing)
+     - 0.02
+     - 0.02
+     - 0.03
    * - Sum
-     - 25.60
-     - 19.43
-     - 33.67
+     - 31.18
+     - 23.64
+     - 41.01
 
 The control logic is not in the deck; the architecture budgets about 0.3 mW
 for it at 62.5 MHz. Against the architecture's table the oscillator core
-draws about 4.5 mA (3.0 budgeted) and the buffer about 6.3 mA (6.5).
+draws about 4.5 mA (3.0 budgeted), the buffer about 6.3 mA (6.5) and halfbuf
+about 3.0 mA (about 3).
 
 Area
 ----

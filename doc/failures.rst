@@ -142,6 +142,14 @@ False divider failures after a resolved start
    their 4 ns recovery drifted the edges by up to 0.04 cycle. The bias
    resistors are now 10 kohm and the check starts after 6 ns.
 
+fb delay change read before the chain settled
+   The first fb delay measure for the half_en toggle judged each run's own
+   delays from 6 ns and found them still moving. The converter's coupled
+   inputs drift the chain's delay for about 20 ns after the start, and at
+   slow the change still moved 0.07 ps at 16 ns. The bench now compares the
+   half_en high and low runs edge by edge, where that drift cancels, from
+   24 ns on, within 0.01 ps of the change at 60 ns at every corner.
+
 Drawn divider
 -------------
 
@@ -477,6 +485,36 @@ Buffer bench over its CPU budget
    every sample at every corner lies within 0.01 points of the old figure,
    and the run stops at 10 ns, about 0.19 CPU-minutes a sample.
 
+Half-rate output
+----------------
+
+Swing short at the slow corner
+   The first halfbuf drove 275 Ohm loads from a 2.0 mA tail and read 0.40 V
+   differential peak at typical and 0.37 V at slow. Its first stage gave only
+   0.33 V at slow, too little to switch the output pair fully, and the 2 um
+   bias switch dropped 0.31 V at 50 uA, which starved the stand-in feed. A
+   940 Ohm first stage, 350 Ohm output loads, a 2.4 mA output tail and a 4 um
+   switch give 0.68, 0.53 and 0.80 V at typical, slow and fast.
+
+Duty spread of the half-rate output
+   The half-rate duty spreads far more than the main output's: 48.14 to
+   53.88 % over the typical samples with a 4 um input pair, against 49.70 to
+   50.37 % at the main output. div2's differential edge is only about 4 V/ns,
+   so each millivolt of offset moves the duty by about 0.1 point. div2 itself
+   spreads with a sigma of 0.59 points, because the divider's 880 Ohm loads
+   mismatch by 2.4 %, and a pair within the 12 fF that halfbuf may add to div2
+   brings at least 6 mV of offset. Three attempts (a plain pair, a coupled
+   input with an offset loop, and the largest pair under 12 fF) are recorded
+   with the rows, which stay open in ``signoff/pending``. The kept 5 by 0.2 um
+   pair meets both rows at the fast corner only.
+
+Offset loop held the start-up
+   Coupling the input through 50 fF and feeding each gate from the opposite
+   output through 50 kOhm moved even the nominal duty, to 52.47 % at slow. The
+   loop's 2.5 ns time constant kept whatever the divider did in its first
+   cycles, and once the stages limit, its gain for the output's average is
+   only about 1.3. The loop was taken out.
+
 Whole loop
 ----------
 
@@ -653,6 +691,13 @@ One noise deck for every edge stage
    copy sent each analysis through gmin stepping, so the deck took 8
    CPU-minutes. The stages now run in one deck for each cell, about 13 s in
    all.
+
+halfbuf's enable resistor broke the noise grouping
+   The first model run with halfbuf stopped while grouping the held
+   oscillator noise. The 2 kOhm half_en driver sits at the top level, so its
+   .noise name has no instance path, and the grouping took every device to
+   sit inside an instance. Top-level elements now count with the tank's
+   loads.
 
 Held tank left the extracted dividers without an operating point
    With the tank held at DC, the two divider stages sit balanced, and at the

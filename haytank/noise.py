@@ -12,6 +12,7 @@ import numpy as np
 
 from haytank import measure, spice
 from haytank.blocks import Runner
+from haytank.oscillator import half_rate_load
 from haytank.measure import MeasureError
 
 BAND = (1e4, 100e6)
@@ -448,18 +449,7 @@ Xbuffer tank_p tank_n out_p out_n ibias_buffer vdd_load 0 outbuf
 Cout_p out_p 0 150f
 Cout_n out_n 0 150f
 
-* half-rate output on the first stage, enabled through the driver's 2 kohm, on its own supply
-Vhalf vdd_half 0 {vdd}
-Vhalf_en half_en_set 0 {vdd}
-Rhalf_en half_en_set half_en 2k
-Xhalf divide2_p divide2_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf
-Cw_half_in_p divide2_p 0 6f
-Cw_half_in_n divide2_n 0 6f
-Cw_half_en half_en 0 5f
-Cw_out_half_p out_half_p 0 40f
-Cw_out_half_n out_half_n 0 40f
-Cout_half_p out_half_p 0 150f
-Cout_half_n out_half_n 0 150f
+{half_rate_load(vdd)}\
 """
 
 

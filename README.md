@@ -3,22 +3,24 @@
 haytank-clock is an integer-N charge-pump PLL IP for SKY130 at 1.8 V. It multiplies a 250 MHz reference by 16 and drives the 4.0 GHz sampling clock of a data converter through a CML buffer. The oscillator is an LC type with an NMOS cross-coupled pair whose source degeneration is bypassed by MIM capacitors (after "Single-Chip 20-GHz VCO and Frequency Divider in SiGe Technology", section II.A), tuned by MOS varactors, a 3-bit coarse MIM bank and a 16-unit fine bank. The coil is a centre-tapped pi model outside the IP.
 
 ```
-                 +------------------- fb 250 MHz <- div_tspc <- div_tspc <- cml2cmos <- div_cml <- div_cml <-+
-                 v                                                                                         |
- ref_in -> refbuf -> pfd -> pump -> loop_filter --vctrl--> vco <--> coil (tank_p, tank_n, centre tap to vdd) +
-    |               |       ^                  |                                                           +-> outbuf -> out_p, out_n
+                                                    out_half_p, out_half_n (2.0 GHz) <- halfbuf <-+
+                                                                                                  |
+                 +------------------- fb 250 MHz <- div_tspc <- div_tspc <- cml2cmos <- div_cml <-+- div_cml <-+
+                 v                                                                                             |
+ ref_in -> refbuf -> pfd -> pump -> loop_filter --vctrl--> vco <--> coil (tank_p, tank_n, centre tap to vdd)   +
+    |               |       ^                  |                                                               +-> outbuf -> out_p, out_n (4.0 GHz)
     |               |       | force_mid        +-> window_cmp -- above, below --+
-    |               |       | pump_en                                           |
+    |               |       | pump_en, half_en                                  |
     |               +-> lock_flop -- in_window -------------------------------->+
     +-> div_tspc -> div_tspc -- clk_logic (62.5 MHz) -------------------------->+-> control logic -> coarse[2:0], fine[15:0],
-    fb -> div_tspc -> div_tspc -- clk_count (62.5 MHz) ------------------------>+                   force_mid, pump_en, registers
+    fb -> div_tspc -> div_tspc -- clk_count (62.5 MHz) ------------------------>+                   force_mid, pump_en, half_en, registers
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, built from the PDK's transistors, `res_high_po` and `cap_mim_m3_1` (the PFD also uses `sky130_fd_sc_hd` flip-flops and gates). `cells/pll_top.spice` wires them together with estimated wire loads. The block ports follow the architecture's table with one addition: `vco` also takes `force_mid`, which bypasses the fine-gate slewing so that a preset code settles before the band search counts (SR-1 in `doc/design_review.rst`). `lock_flop` keeps its `ref` port unused: the first of UP and DN starts a resistor ramp, and a comparator clocked by the second edge compares it with a second, alike ramp that rests at 0.32 of vdd, so the window is a resistor and gate-oxide time constant alone.
 
 The control logic is synthesisable SystemVerilog in `rtl/` with `pll_logic` as its top. It settles the preset codes, searches the coarse band by counting fb against the reference, closes the loop with one coarse correction if vctrl rails during acquire, and then tracks temperature with the fine bank. `doc/logic.rst` describes it with its ports, registers and states.
 
-The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C through `haytank/blocks.py`, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The control logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (`flow/config.mk`, `flow/constraints.sdc`), and the flow bench reads its slack and routing from the flow's reports. Benches share code only through measurement modules (`blocks.py` for the block runs and the plant, `loop_deck.py` for the whole transistor deck, `oscillator.py`, `measure.py` and `spice.py`), and no bench module imports another. The half-rate second output is later work, not built; `signoff/pending` lists it with every row that is still open.
+The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C through `haytank/blocks.py`, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The control logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (`flow/config.mk`, `flow/constraints.sdc`), and the flow bench reads its slack and routing from the flow's reports. Benches share code only through measurement modules (`blocks.py` for the block runs and the plant, `loop_deck.py` for the whole transistor deck, `oscillator.py`, `measure.py` and `spice.py`), and no bench module imports another. The half-rate output (`cells/halfbuf.spice`) is a two-stage CML buffer on the first divider stage's outputs, so its 2.0 GHz edges keep one phase against the reference after every start. It has its own supply pin (`vdd_half`) and is switched by `half_en`, which comes from the ctrl bit `half_enable` of the logic (reset 0). `signoff/pending` lists every row that is still open.
 
 ## Results
 
