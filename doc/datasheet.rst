@@ -16,7 +16,7 @@ loop. "Extracted" marks a figure of the divider configuration, which
 simulates the drawn cells alone. "Model" means the phase-domain model of
 ``haytank/model.py``, fed by block runs at the same corner and at -40, 27 and
 125 C. Unless a row says otherwise, figures come from ``.ci/run`` on a clean
-clone of commit 0762a60 with an empty HOME, pinned to two cores. Rows marked
+clone of commit a8b79a6 with an empty HOME, pinned to two cores. Rows marked
 open are listed in ``signoff/pending``.
 
 Pins
@@ -137,36 +137,48 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - model with the RTL in Icarus
    * - Temperature ramps, -40 to 125 C and back in 2 ms each way
      - no loss of lock; at most 40 ps at a fine move
-     - no loss; 5.75 ps (fast), from the tracker's own moves
+     - no loss; 5.22 ps (typical), from the tracker's own moves
      - model with the RTL in Icarus
    * - Output duty cycle, untrimmed
      - 48 to 52 %
-     - 49.45 to 50.10 % over 60 mismatch samples
+     - 49.58 to 50.53 % over 60 mismatch samples
      - buffer bench, schematic
-   * - Divider sensitivity at 4.1 GHz
+   * - Half-rate output duty cycle, untrimmed
+     - 48 to 52 %
+     - 47.36 to 55.36 % over 60 mismatch samples, open
+     - buffer bench, schematic
+   * - Half-rate output jitter, 10 kHz to 100 MHz
+     - at most 1.5 ps rms
+     - 0.554 ps rms (slow)
+     - model, estimate from .noise and impulse sensitivity
+   * - Divider sensitivity at 4.1 GHz, halfbuf on the first stage
      - at most 200 mV
-     - 70 mV (fast)
+     - 60 mV (fast)
      - divider bench, extracted
    * - Lock, transistor loop from preset codes with fb 400 ps ahead
      - at most 50 ps over the last 20 reference cycles
-     - 23.5 ps (fast), 9.6 ps at typical
+     - 23.0 ps (fast), 9.8 ps at typical
      - loop bench, schematic, 105 cycles
    * - Model against transistors on that step
      - at most 20 % of 400 ps
      - 10.4 % (slow)
      - loop bench, model and schematic
-   * - Supply power in lock
-     - at most 36 mW at typical (stretch 28 mW)
-     - 25.5 mW at typical (19.4 slow, 33.6 fast)
+   * - Supply power in lock, both outputs running
+     - at most 36 mW at typical
+     - 31.1 mW at typical (23.6 slow, 40.9 fast)
+     - loop bench, schematic
+   * - The same less halfbuf's own supply (half_en low)
+     - stretch 28 mW at typical
+     - 25.6 mW at typical (19.5 slow, 33.7 fast)
      - loop bench, schematic
    * - Control logic slack and routing
      - no negative slack at slow and fast with 5 % derate; no violation
-     - setup 2.288 ns, hold 0.106 ns, 0 violations
+     - setup 2.570 ns, hold 0.103 ns, 0 violations
      - flow bench, OpenROAD on sky130hd
    * - Area
      - none set
-     - about 0.149 mm2, of which 0.0073 mm2 drawn, 0.0327 mm2 routed and
-       the rest estimated (``make area`` on commit 0762a60)
+     - about 0.154 mm2, of which 0.0073 mm2 drawn, 0.0328 mm2 routed and
+       the rest estimated (``make area`` on commit a8b79a6)
      - ``make area``, GDS of the drawn cells and the routed logic
 
 Jitter budget
@@ -203,7 +215,7 @@ own temperature (model bench in the run named above).
      - 0.3
      - 0.206
      - 0.281
-     - 0.160
+     - 0.161
    * - Filter resistor
      - 0.2
      - 0.081
@@ -218,7 +230,7 @@ own temperature (model bench in the run named above).
      - 0.1
      - 0.044
      - 0.032
-     - 0.069
+     - 0.068
    * - Total
      - 0.77
      - 0.365
@@ -235,6 +247,42 @@ oscillator and bias lines are the least certain of the table. A bias point on
 a zero crossing of the tank takes no sign, because the pair splits the tail
 current evenly there (see the design failures).
 
+The half-rate output's edges are the first divider stage's, which follow the
+tank, so every source above except the output buffer reaches out_half with
+the same time jitter. The first stage's own edge noise is added again at
+every half-rate edge, unfiltered, beside its share through the loop (the
+correlation between the two, one edge in eight reaching fb, is neglected),
+and halfbuf's two stages add directly. ``doc/phase_noise.png`` shows the
+half-rate total at its own 2.0 GHz carrier, 6.02 dB under the same time
+jitter at 4 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At out_half (ps rms)
+     - Typical
+     - Slow
+     - Fast
+   * - Sources through the loop, as at out
+     - 0.365
+     - 0.493
+     - 0.335
+   * - First divider stage, direct at the half rate
+     - 0.039
+     - 0.049
+     - 0.032
+   * - halfbuf, first stage and output stage
+     - 0.157
+     - 0.244
+     - 0.101
+   * - Total (limit 1.5)
+     - 0.399
+     - 0.554
+     - 0.352
+
+halfbuf's first stage is most of its line (0.150 of the 0.157 ps at
+typical), because its edge is slow, about 100 ps, on div2's own slow edge.
+
 Lock and drift
 --------------
 
@@ -242,8 +290,8 @@ After reset the logic settles the preset codes for 1 us, searches the coarse
 band in four count windows (9.2 us), closes the loop and acquires. The model
 runs this cold start with the RTL in Icarus, from every fine gate at 0 V and
 again from fine 16, at the worst target within 3.9 to 4.1 GHz. That target is
-found by cold starts around every place where the kept band changes (3900,
-4026 and 3900 MHz at typical, slow and fast). Lock asserts after 12.14, 12.39
+found by cold starts around every place where the kept band changes (3960,
+4026 and 3900 MHz at typical, slow and fast). Lock asserts after 11.87, 12.39
 and 12.04 us, searches and any coarse correction included.
 
 The temperature ramps run from -40 to 125 C in 2 ms and back after one
@@ -272,19 +320,22 @@ back at any corner) and the largest output phase excursion at a move.
    * - From 125 C, upper edge
      - 3923 MHz, 1.097 V, 1 move, 5.22 ps
      - 3932 MHz, 1.066 V, 1 move, 2.96 ps
-     - 4085 MHz, 1.149 V, 1 move, 5.75 ps
+     - 4076 MHz, 1.098 V, no move
    * - From 125 C, lower edge
      - 3997 MHz, 0.618 V, no move
      - 4034 MHz, 0.615 V, no move
      - 3995 MHz, 0.641 V, no move
 
-At every corner the drift on the way out carries vctrl past a window edge
-on two of the four ramps, from -40 C at the lower edge and from 125 C at the
-upper edge, and the tracker answers each crossing with one unit at a time.
-The largest excursion, 5.75 ps at fast, is well inside 40 ps, because each
-unit's frequency moves over 5 to 14 us (10 to 90 %). A forced one-unit
-move stands in for the phase figure only at a corner where no ramp moves,
-which none of the three is.
+At typical and slow the drift on the way out carries vctrl past a window
+edge on two of the four ramps, from -40 C at the lower edge and from 125 C at
+the upper edge, and at fast on the first of these. The tracker answers each
+crossing with one unit at a time. The largest excursion, 5.22 ps at typical,
+is well inside 40 ps, because each unit's frequency moves over 5 to 14 us
+(10 to 90 %). A forced one-unit move stands in for the phase figure only at
+a corner where no ramp moves, which none of the three is. At fast the upper
+ramp from 125 C no longer crosses the edge: halfbuf's load moved the tuning
+data slightly, and the calibration there now leaves vctrl at 1.098 V instead
+of 1.149 V.
 
 Settling from a vctrl offset
 ----------------------------
@@ -318,7 +369,9 @@ outputs carry 19.06 and 19.11 fF (master_p, master_n) and 19.44 and 19.46 fF
 
 The divider bench of the same configuration runs both stages at 4.1 GHz on
 the extracted netlist at every corner, and at the slow corner also on the
-bare schematic, which carries no wire loads once the cells are drawn.
+bare schematic, which carries no wire loads once the cells are drawn. Every
+deck of the bench loads the first stage with halfbuf, as in pll_top, with
+half_en high.
 
 .. list-table::
    :header-rows: 1
@@ -328,20 +381,20 @@ bare schematic, which carries no wire loads once the cells are drawn.
      - Extracted
      - Difference
    * - First-stage self-oscillation
-     - 2.580 GHz
-     - 1.913 GHz
-     - -25.9 %
+     - 2.416 GHz
+     - 1.819 GHz
+     - -24.7 %
    * - Sensitivity at 4.1 GHz, differential peak
-     - 50 mV
-     - 20 mV
-     - -30 mV
+     - 40 mV
+     - 40 mV
+     - 0 mV
 
-The wiring lowers the self-oscillation by a quarter, which brings half the
-input frequency (2.05 GHz) close to it, so the extracted stage divides from a
-smaller input. At typical and fast the extracted sensitivity is 40 and 70 mV
-and the self-oscillation 2.457 and 3.082 GHz. At 4.6 GHz, above the tank's
-range, the slow corner needs 70 mV, and the least tank swing over the bands
-(0.577 V) is 8.2 times the largest input the divider needs anywhere in 3.5 to
+The wiring lowers the self-oscillation by a quarter. At typical and fast the
+extracted sensitivity is 30 and 60 mV and the self-oscillation 2.332 and
+2.927 GHz. halfbuf's load lowered every self-oscillation by about 5 %
+(2.457, 1.913 and 3.082 GHz without it). At 4.6 GHz, above the tank's range,
+the slow corner needs 80 mV, and the least tank swing over the bands
+(0.577 V) is 7.2 times the largest input the divider needs anywhere in 3.5 to
 4.6 GHz (``divider_band_margin``, divider bench of ``haytank.toml``).
 
 Mismatch
@@ -359,13 +412,21 @@ every sample must hold. The figures are from the CI run named above
      - Slow
      - Fast
    * - Output duty cycle, buffer (48 to 52 %)
-     - 49.62 to 50.06
-     - 49.45 to 50.10
-     - 49.72 to 50.04
+     - 49.70 to 50.37
+     - 49.58 to 50.53
+     - 49.77 to 50.27
+   * - Half-rate output duty cycle, buffer (48 to 52 %), open
+     - 48.39 to 53.17
+     - 47.36 to 55.36
+     - 48.97 to 51.90
+   * - Half-rate output swing, differential peak, buffer (at least 0.4 V)
+     - 0.650 to 0.714
+     - 0.490 to 0.564
+     - 0.773 to 0.835
    * - Pump up/down mismatch over vctrl 0.45 to 1.35 V, pump_dc (at most 5 %)
-     - 0.29 to 3.48
-     - 0.50 to 3.29
-     - 0.17 to 3.48
+     - 0.21 to 4.06
+     - 0.53 to 3.88
+     - 0.34 to 4.27
    * - above asserts, rising vctrl (1.1 to 1.3 V)
      - 1.203 to 1.218
      - 1.142 to 1.158
@@ -394,9 +455,95 @@ own window varies with a sigma of about 6 ps at typical, against the PFD's
 13 ps, and its window over the 20 typical samples runs from 114 to 182 ps
 (scratch skew sweeps of the lockwindow samples, not a bench).
 
-The buffer's duty now starts from a current kick on the tank instead of an
-initial condition, which read 0.13 to 0.16 points high (see the design
-failures), so its figures sit about 0.1 point lower than before.
+Adding halfbuf to the buffer bench and its bias leg to the bias block changed
+the order of the devices in those decks, so each sample draws other
+mismatch values than before, and the samples' spread (not the nominal
+figures) moved. The pump's worst sample went from 3.48 to 4.27 %.
+
+Half-rate output
+----------------
+
+A second converter at half the sampling rate takes its 2.0 GHz clock from
+out_half_p and out_half_n. halfbuf (``cells/halfbuf.spice``) is a two-stage
+CML buffer whose input pair sits on div2, the first divider stage's outputs,
+so its edges are the same edges that the feedback path divides. Its phase
+against the reference is therefore the same after every start, which a
+separate divide-by-2 on the tank would not give. The first stage (0.8 mA,
+940 Ohm) limits div2's slow edge, and the second (2.4 mA, 350 Ohm) drives
+150 fF and 40 fF of wire a side. half_en switches both tails and opens the
+50 uA bias leg, so with it low the outputs rest at vdd_half and only leakage
+flows. Figures are from the CI run named above unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Typical
+     - Slow
+     - Fast
+     - Source
+   * - Duty cycle, 20 mismatch samples (48 to 52 %), open
+     - 48.39 to 53.17
+     - 47.36 to 55.36
+     - 48.97 to 51.90
+     - buffer bench, schematic
+   * - Duty cycle, nominal
+     - 50.01
+     - 49.88
+     - 50.03
+     - buffer bench without mismatch (``--samples 0``), schematic, on the
+       cells of a8b79a6
+   * - Differential peak swing, least sample (at least 0.4 V)
+     - 0.650
+     - 0.490
+     - 0.773
+     - buffer bench, schematic
+   * - Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps)
+     - 0.399
+     - 0.554
+     - 0.352
+     - model, estimate
+   * - Load added to div2 a side, differential drive at 2 GHz (at most 12 fF)
+     - 9.2
+     - 8.8
+     - 9.6
+     - divider bench, halfbuf alone
+   * - fb delay change when half_en toggles (at most 5 ps)
+     - 0.81
+     - 0.09
+     - 1.17
+     - divider bench, extracted
+   * - Supply current, half_en high
+     - 2.92 mA
+     - 2.22 mA
+     - 3.77 mA
+     - divider bench, extracted
+   * - Supply current, half_en low
+     - 0.04 nA
+     - 3.99 nA
+     - 0.02 nA
+     - divider bench, halfbuf alone
+   * - Power in the locked loop, half_en high
+     - 5.48 mW
+     - 4.13 mW
+     - 7.20 mW
+     - loop bench, schematic
+
+The fb delay moves by about 0.17 ps for each femtofarad on div2, not the
+0.6 ps that the plan expected, because the second stage and the converter
+take back most of the first stage's own shift.
+
+The duty cycle misses at the typical and slow corners. div2's differential
+edge is only about 4 V/ns, because the divider's 880 Ohm loads drive 110 to
+130 fF, so each millivolt of offset at halfbuf's input moves the duty by
+about 0.1 point. div2 itself already spreads with a sigma of 0.59 points at
+typical (0.81 at slow), from the divider's own load mismatch, and the
+largest input pair that stays within 12 fF on div2 adds about 0.7 points of
+sigma at typical. Three attempts are recorded with the rows: a plain pair,
+a coupled input with an offset loop, and the largest pair under 12 fF.
+Meeting 48 to 52 % in every sample needs either a faster, better matched
+first divider stage or a duty-correcting loop with a bench long enough to
+judge it.
 
 Range in closed loop
 --------------------
@@ -711,9 +858,10 @@ its schematic's devices, with transistors, resistors and standard cells
 taken at 8.81 times their area and MIM plates at 1.20 times, the two factors
 that reproduce both drawn cells. Resistors share the transistors' factor, so
 the estimate is likely high for blocks with long resistors (the vco's bias
-and grounding resistors hold 4161 um2 of the 5802 um2 of resistor in the
+and grounding resistors hold 4161 um2 of the 6073 um2 of resistor in the
 table of ``make area``). The coil is outside the IP and is not counted. The
-figures are from ``make area`` on commit 0762a60.
+figures are from ``make area`` on commit a8b79a6, and the control logic's
+die from the flow bench of the CI run named above.
 
 .. list-table::
    :header-rows: 1
@@ -727,6 +875,9 @@ figures are from ``make area`` on commit 0762a60.
    * - outbuf
      - 11127
      - estimated
+   * - halfbuf
+     - 4545
+     - estimated
    * - loop_filter
      - 10138
      - estimated
@@ -737,7 +888,7 @@ figures are from ``make area`` on commit 0762a60.
      - 6832 (3416 each, 33.2 by 102.8 um)
      - drawn
    * - bias
-     - 3727
+     - 4014
      - estimated
    * - window_cmp
      - 1820
@@ -761,10 +912,10 @@ figures are from ``make area`` on commit 0762a60.
      - 350
      - estimated
    * - Control logic (pll_logic)
-     - 32705 (180.8 by 180.8 um die)
+     - 32786 (181.1 by 181.1 um die)
      - routed, OpenROAD flow
    * - IP
-     - 149288
+     - 154200
      - sum
 
 Control logic
@@ -782,16 +933,16 @@ on sky130hd with ``flow/run.sh``, at the slow and fast Liberty corners with a
      - Value
    * - Worst setup slack, slow and fast
      - at least 0 ns
-     - 2.288 ns (slow), 4.881 ns (fast)
+     - 2.570 ns (slow), 5.071 ns (fast)
    * - Worst hold slack, slow and fast
      - at least 0 ns
-     - 0.271 ns (slow), 0.106 ns (fast)
+     - 0.281 ns (slow), 0.103 ns (fast)
    * - Violations after detailed routing, antenna nets included
      - 0
      - 0, with no antenna net
    * - Die
      - none set
-     - 180.8 by 180.8 um, 1656 cells (182 flops, 390 taps), 12127 um2 of cells
+     - 181.1 by 181.1 um, 1617 cells (183 flops, 390 taps), 12332 um2 of cells
 
 ``doc/logic.rst`` describes the constraints and the floorplan, and
 ``doc/logic_layout.png`` shows the routed block.
@@ -804,10 +955,10 @@ Open items
 against the architecture's 170 MHz/V; three attempts are recorded with the
 row, and the model judges the loop at the measured gain of every operating
 point, where bandwidth and margin hold. The lockwindow case at the slow cold
-crossing is described under Corner crossings. The half-rate second output is
-later work and is not built, so its rows (``half_duty_cycle_min``,
-``half_duty_cycle_max``, ``half_jitter``) are pending, and the stretch row
-``power_stretch``, which gates nothing, has no figure yet.
+crossing is described under Corner crossings. The half-rate output's duty
+cycle (``half_duty_cycle_min`` and ``half_duty_cycle_max``) misses 48 to
+52 % at the typical and slow corners and holds at fast; three attempts are
+recorded with the rows (see Half-rate output).
 
 In the CI run named above three CPU lines of the architecture's budget sit
 at or just over their share, the model bench, the faults and the unit tests

@@ -270,8 +270,12 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - A half-rate output hung on the first CML stage after sign-off,
        unreviewed.
      - serious
-     - It stays later work, reviewed before it is built.
-     - ``second_output`` in ``signoff/pending``.
+     - It stayed later work until the architecture's Half-rate output
+       section was reviewed (HR-1 to HR-3), and was then built to it.
+     - halfbuf's rows on the buffer, divider, loop and model benches (see
+       HR-1 to HR-3); the duty rows ``half_duty_cycle_min`` and
+       ``half_duty_cycle_max`` are open in ``signoff/pending`` with three
+       recorded attempts.
    * - TR-1
      - CI cost about 13 typical loop runs of CPU on a fast machine and a slow
        one alike, so a 2-core machine at the slow speed would pass the
@@ -282,15 +286,16 @@ Benches named below are those of ``signoff/haytank.toml``, run by
        decks ``cpu_s`` through ``haytank/process_cpu.py``) and is held to
        its line of the architecture's budget in typical loop runs of the same
        run. The model fault fails the own row ``nominal_bandwidth``, judged
-       at typical alone. The divider search bisects, the vco bench runs in
+       at typical alone on the model's own ``nominal`` bench
+       (``python3 -m haytank.model nominal``), which runs only the block
+       runs at 27 C that the design point rests on, so the fault costs a
+       sixth of a model run. The divider search bisects, the vco bench runs in
        three ngspice processes a temperature, the pump, buffer, pump_dc,
        window and lockflop decks were shortened where their figures did not
        move, and the model's transients run on KLU with fewer kicks and gate
        points.
      - README run-time table in typical loop runs, from a clean clone run
-       pinned to two cores (``taskset -c 0,1 bash .ci/run``): 8.88 in all,
-       with the model, the faults and the unit tests at or just over their
-       lines.
+       pinned to two cores (``taskset -c 0,1 bash .ci/run``).
    * - TR-2
      - At tt devices with low passives and 1.71 V, in_window read 0 at
        100 ps of skew, because the window was an RC delay less two inverter
@@ -359,4 +364,5 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - loop bench rows ``power`` (both outputs running) and
        ``power_stretch`` (less halfbuf's own supply), at typical. halfbuf's
        bias switch also opens its 50 uA leg, so with half_en low only
-       leakage flows (43 pA at typical in a DC run of the cell).
+       leakage flows (at most 4.0 nA, at slow, ``halfbuf_off_na`` of the
+       divider bench).

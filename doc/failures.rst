@@ -811,6 +811,17 @@ Model bench over its CPU line
    limits fix the number of time points, so the remaining runs each measure a
    figure that a row rests on.
 
+Half-rate output took CI past 10 loop runs
+   The first two clean-clone runs with halfbuf came to 10.04 and 10.02
+   typical loop runs, the first with a ``make power`` run on the other cores
+   and the second alone. halfbuf made the typical loop run about 12 %
+   dearer, but every other bench grew with it, and the model fault still
+   reran the whole model bench (211 s) to judge one figure at typical. The
+   fault's row now sits on the model's own nominal bench, which runs only
+   the block runs at 27 C that the design point rests on (31 s), and the
+   half_en toggle runs only in the divider configuration, which simulates
+   the same extracted chain as the divider bench of the IP.
+
 Area estimate
 -------------
 

@@ -635,6 +635,18 @@ class Bench:
             if any(pending.values()):
                 raise ModelError(f"bands still missing after three rounds: {pending}")
 
+    def measure_reference(self, temp):
+        """Only what the reference band's loop needs at temp: the scan, that band's runs and the pump and filter."""
+        sweep, step = (COMPLIANCE_SWEEP, SWEEP_STEP) if temp == self.corner_temp else (PUMP_SWEEP, PUMP_STEP)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            side = pool.submit(passives, self.header, self.netlist, self.folder / f"passives_{temp:g}", self.vdd, temp,
+                               sweep, run=self.runner, step=step)
+            self.scan_runs()
+            self.reference = min(self.scan, key=lambda coarse: abs(self.scan[coarse] - LOCK_HZ))
+            self.tunings[temp].bend_band = self.reference
+            self.reference_runs(temp, self.reference)
+            self.passives = {temp: side.result()}
+
 
 # Plant file
 

@@ -535,7 +535,7 @@ def compares_schematic(requested):
     return requested and os.environ.get("SIGNOFF_CORNER") == COMPARE_CORNER
 
 
-def main(with_oscillator=False, compare_schematic=False):
+def main(with_oscillator=False, compare_schematic=False, toggle=False):
     header, netlist, folder = spice.signoff_inputs()
     schematic = schematic_netlist(netlist, folder) if compares_schematic(compare_schematic) else None
 
@@ -546,13 +546,13 @@ def main(with_oscillator=False, compare_schematic=False):
         if schematic:
             schematic_searched = pool.submit(search, header, schematic, folder / "schematic", (SENSITIVITY_HZ,))
         swing = pool.submit(tank_swing, header, netlist, folder / "swing") if with_oscillator else None
-        toggle = pool.submit(fb_toggle, header, netlist, folder / "toggle")
+        toggled = pool.submit(fb_toggle, header, netlist, folder / "toggle") if toggle else None
         results = searched.result()
         swing = swing.result() if swing else None
         if schematic:
             schematic_least, _ = least_amplitudes(schematic_searched.result(), (SENSITIVITY_HZ,))
             schematic_frequency = self_oscillation(folder / "schematic")
-        toggle_change, first_stage_load, half_off = toggle.result()
+        toggled = toggled.result() if toggled else None
 
     self_frequency = self_oscillation(folder)
 
@@ -587,10 +587,12 @@ def main(with_oscillator=False, compare_schematic=False):
         print(f"schematic_self_osc_ghz = {schematic_frequency / 1e9:.3f}")
         print(f"sensitivity_change_mv = {(sensitivity - schematic_sensitivity) * 1000:.0f}")
         print(f"self_osc_change_pct = {100 * (self_frequency / schematic_frequency - 1):.2f}")
-    print(f"fb_toggle_ps = {abs(toggle_change) * 1e12:.2f}")
-    print(f"fb_toggle_signed_ps = {toggle_change * 1e12:.2f}")
-    print(f"first_stage_load_ff = {first_stage_load * 1e15:.1f}")
-    print(f"halfbuf_off_na = {half_off * 1e9:.3f}")
+    if toggled:
+        toggle_change, first_stage_load, half_off = toggled
+        print(f"fb_toggle_ps = {abs(toggle_change) * 1e12:.2f}")
+        print(f"fb_toggle_signed_ps = {toggle_change * 1e12:.2f}")
+        print(f"first_stage_load_ff = {first_stage_load * 1e15:.1f}")
+        print(f"halfbuf_off_na = {half_off * 1e9:.3f}")
     for name, value in currents.items():
         print(f"{name} = {value:.3f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
@@ -603,9 +605,11 @@ def entry(arguments):
                         help="also run the oscillator at this corner and print band_margin on its least swing")
     parser.add_argument("--compare-schematic", action="store_true",
                         help=f"at the {COMPARE_CORNER} corner, also run the bare schematic cells and print the change")
+    parser.add_argument("--toggle", action="store_true",
+                        help="also print the fb delay change when half_en toggles, halfbuf's input load and its off current")
     options = parser.parse_args(arguments)
     try:
-        return main(options.with_oscillator, options.compare_schematic)
+        return main(options.with_oscillator, options.compare_schematic, options.toggle)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1

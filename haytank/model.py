@@ -419,12 +419,30 @@ def model():
     return 0
 
 
+def nominal():
+    """The typical corner's own design point alone, from the block runs that it rests on."""
+    header, netlist, folder = spice.signoff_inputs()
+    corner, vdd, corner_temp = spice.corner()
+    bench = Bench(header, netlist, folder, vdd, corner_temp)
+    bench.measure_reference(NOMINAL_TEMP)
+    point = nominal_point(bench.tunings[NOMINAL_TEMP], bench.reference, bench.passives[NOMINAL_TEMP])
+    print(describe(point))
+    emit("bandwidth_mhz", point["bandwidth_hz"] / 1e6, 4)
+    emit("phase_margin_deg", point["phase_margin_deg"], 4)
+    emit("cpu_min", cpu_minutes(), 3)
+    return 0
+
+
+COMMANDS = {"model": model, "nominal": nominal}
+
+
 def entry(arguments):
-    if list(arguments) != ["model"]:
-        print("usage: python3 -m haytank.model model", file=sys.stderr)
+    arguments = list(arguments)
+    if len(arguments) != 1 or arguments[0] not in COMMANDS:
+        print("usage: python3 -m haytank.model model|nominal", file=sys.stderr)
         return 2
     try:
-        return model()
+        return COMMANDS[arguments[0]]()
     except (RuntimeError, ValueError, KeyError, OSError, ImportError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

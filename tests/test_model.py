@@ -239,12 +239,15 @@ def test_entry_rejects_an_unknown_command(capsys):
     assert model.entry(["nope"]) == 2
     assert model.entry([]) == 2
     assert model.entry(["loop"]) == 2
+    assert model.entry(["model", "nominal"]) == 2
 
 
 def test_model_fails_outside_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert model.entry(["model"]) == 1
+    assert "model bench failed" in capsys.readouterr().err
+    assert model.entry(["nominal"]) == 1
     assert "model bench failed" in capsys.readouterr().err
 
 

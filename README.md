@@ -24,7 +24,7 @@ The phase-domain model (`haytank/model.py`) measures the blocks at the corner an
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit 0762a60 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), except where a line names another run. That run exited 0: `signoff/divider.toml` ended SIGNOFF PASS and `signoff/haytank.toml` SIGNOFF OPEN, with every failing item on the pending list. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
+Figures come from `.ci/run` on a clean clone of commit a8b79a6 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), except where a line names another run. That run exited 0: `signoff/divider.toml` ended SIGNOFF PASS and `signoff/haytank.toml` SIGNOFF OPEN, with every failing item on the pending list. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
 
 | Row (limit) | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
@@ -34,22 +34,25 @@ Figures come from `.ci/run` on a clean clone of commit 0762a60 with an empty HOM
 | Closed-loop bandwidth over every operating point (3 to 8 MHz) | 3.86 to 5.93 | 3.98 to 6.23 | 3.62 to 5.65 | model, blocks with extracted divider |
 | Phase margin, least over every operating point (at least 50 deg) | 54.6 | 54.6 | 53.3 | model, blocks with extracted divider |
 | Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps; stretch 1.1) | 0.365 | 0.494 | 0.335 | model, estimate, extracted divider |
-| Lock from cold start at the worst target (at most 20 us) | 12.14 | 12.39 | 12.04 | model with the RTL |
+| Lock from cold start at the worst target (at most 20 us) | 11.87 | 12.39 | 12.04 | model with the RTL |
 | Losses of lock over the temperature ramps (0) | 0 | 0 | 0 | model with the RTL, four ramps a corner |
-| Phase excursion at a fine-bank move during the ramps (at most 40 ps) | 5.22 | 2.96 | 5.75 | model with the RTL, moves made by the tracker |
+| Phase excursion at a fine-bank move during the ramps (at most 40 ps) | 5.22 | 2.96 | 5.07 | model with the RTL, moves made by the tracker |
 | Reference spur, pump bench (at most -45 dBc) | -79.0 | -74.3 | -68.1 | pump, schematic, with the measured Kvco (extracted divider) |
-| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.62 to 50.06 | 49.45 to 50.10 | 49.72 to 50.04 | buffer, schematic, extracted divider |
-| Divider sensitivity at 4.1 GHz (at most 200 mV) | 40 | 20 | 70 | divider, extracted (both configurations) |
-| Divider self-oscillation, first stage (stretch, GHz) | 2.457 | 1.913 | 3.082 | divider, extracted |
-| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 9.6 | 7.1 | 23.5 | loop, schematic, extracted divider |
-| Model against transistors on the 400 ps step (at most 20 %) | 6.8 | 10.4 | 10.3 | loop, model and schematic, extracted divider |
-| Supply power in lock (at most 36 mW at typical; stretch 28 mW) | 25.5 | 19.4 | 33.6 | loop, schematic, extracted divider |
-| Logic bench failures, of 221 checks (0) | 0 | | | logic, RTL in Icarus |
+| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.70 to 50.37 | 49.58 to 50.53 | 49.77 to 50.27 | buffer, schematic, extracted divider |
+| Half-rate output duty cycle, 20 mismatch samples (48 to 52 %), open | 48.39 to 53.17 | 47.36 to 55.36 | 48.97 to 51.90 | buffer, schematic, extracted divider |
+| Integrated jitter at the half-rate output, 10 kHz to 100 MHz (at most 1.5 ps) | 0.399 | 0.554 | 0.352 | model, estimate, extracted divider |
+| Divider sensitivity at 4.1 GHz with halfbuf on the first stage (at most 200 mV) | 30 | 40 | 60 | divider, extracted (both configurations) |
+| Divider self-oscillation, first stage (stretch, GHz) | 2.332 | 1.819 | 2.927 | divider, extracted |
+| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 9.8 | 7.0 | 23.0 | loop, schematic, extracted divider |
+| Model against transistors on the 400 ps step (at most 20 %) | 6.9 | 10.4 | 10.3 | loop, model and schematic, extracted divider |
+| Supply power in lock, both outputs running (at most 36 mW at typical) | 31.1 | 23.6 | 40.9 | loop, schematic, extracted divider |
+| The same less halfbuf's own supply (stretch, at most 28 mW at typical) | 25.6 | 19.5 | 33.7 | loop, schematic, extracted divider |
+| Logic bench failures, of 276 checks (0) | 0 | | | logic, RTL in Icarus |
 | Outputs unknown after reset (0) | 0 | | | logic, RTL in Icarus |
-| Worst setup and hold slack at slow and fast, 5 % derate (at least 0 ns) | 2.288 and 0.106 | | | flow, OpenROAD on sky130hd |
+| Worst setup and hold slack at slow and fast, 5 % derate (at least 0 ns) | 2.570 and 0.103 | | | flow, OpenROAD on sky130hd |
 | Violations after detailed routing (0) | 0 | | | flow, OpenROAD on sky130hd |
 
-The bandwidth rows judge 102, 70 and 109 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C. The temperature ramps start from the targets that leave vctrl nearest each window edge after calibration at -40 and at 125 C. At every corner the tracker moved the fine code on two of the four ramps (two units from -40 C at the lower edge, one from 125 C at the upper edge), so the phase row is the tracker's own moves, not a forced one. The power row is the whole loop at typical. The half-rate output's stretch power row (`power_stretch`) has no figure until that output is built, and as a stretch row it gates nothing.
+The bandwidth rows judge 102, 70 and 109 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C. The temperature ramps start from the targets that leave vctrl nearest each window edge after calibration at -40 and at 125 C. At typical and slow the tracker moved the fine code on two of the four ramps (two units from -40 C at the lower edge, one from 125 C at the upper edge), and at fast on the first of them, so the phase row is the tracker's own moves, not a forced one. The power rows are judged on the whole loop at typical, with half_en high from the start at every corner. The stretch row takes the same run's power less halfbuf's own supply, since halfbuf's tails and its bias leg are off with half_en low (at most 4.0 nA into vdd_half, at slow, `halfbuf_off_na` of the divider bench).
 
 The project's own rows guard the findings of the design review, the crossings and the mismatch runs. They hold at every corner except where noted.
 
@@ -65,7 +68,7 @@ The project's own rows guard the findings of the design review, the crossings an
 | Kvco over bands and window (170 to 270 MHz/V) | 125.6 (slow, 125 C), open, and 244.4 (slow, -40 C) | vco |
 | Pair and tail stress (at most 1.98 V) | 1.52 V (fast) | vco |
 | Pump up/down mismatch over vctrl 0.45 to 1.35 V (at most 5 %) | 0.53 % (fast) | pump |
-| The same, 20 fixed-seed mismatch samples a corner (at most 5 %) | 3.48 % (fast) | pump_dc |
+| The same, 20 fixed-seed mismatch samples a corner (at most 5 %) | 4.27 % (fast) | pump_dc |
 | The same at the slow corner at -40 C (at most 5 %) | 0.66 % | pump_dc |
 | Pump mismatch 200 ns after vctrl crosses the window in 100 ns (at most 5 %) | 1.04 % (fast) | pump |
 | Dump to vctrl between pulses after the same move (at most 50 mV) | 26.6 mV (fast) | pump |
@@ -73,16 +76,18 @@ The project's own rows guard the findings of the design review, the crossings an
 | Window thresholds under 20 mismatch samples, above 1.1 to 1.3 V and below 0.5 to 0.7 V | above 1.127 to 1.278 V, below 0.538 to 0.660 V | window |
 | Window hysteresis under 20 mismatch samples (10 to 25 mV) | 12.89 to 17.06 mV | window |
 | Reference spur from the loop's own vctrl (at most -45 dBc) | -68.0 dBc (slow) | loop |
-| Least tank swing over the largest divider input needed (at least 2) | 8.24 (slow) | divider, extracted divider |
+| Least tank swing over the largest divider input needed (at least 2) | 7.21 (slow) | divider, extracted divider |
+| Differential peak swing at the half-rate output into 150 fF and 40 fF of wire, 20 mismatch samples a corner (at least 0.4 V) | 0.490 V (slow) | buffer |
+| Change of the divider chain's delay when half_en toggles (at most 5 ps) | 1.17 ps (fast) | divider, extracted (both configurations) |
 | in_window at 0 and 100 ps of skew, either sign (1) | 1, also at fast 125 C 1.71 V | lockflop |
 | in_window at 200 ps of skew, either sign (0) | 0, also at slow -40 C | lockflop |
 | in_window stepped 100, 200, -100, -200 ps, 20 mismatch samples at typical | 1, 0, 1, 0 in every sample | lockwindow |
-| Checks made by the logic bench (at least 200) | 221 | logic |
+| Checks made by the logic bench (at least 200) | 276 | logic |
 | Latch output capacitance, master_p against master_n and out_p against out_n (at most 2 %) | 0.27 % | symmetry, extracted |
 
-Four planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `nominal_bandwidth`, the model's closed-loop bandwidth at the typical corner's own operating point (band, fine code 8 and vctrl that hold 4.0 GHz at 27 C, held to 3.9 to 7.0 MHz), `tests/faults/fault_circuit.patch` puts the above comparator's reference on the lower ladder tap and fails `window_above_rising`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct`.
+Four planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `nominal_bandwidth`, the model's closed-loop bandwidth at the typical corner's own operating point (band, fine code 8 and vctrl that hold 4.0 GHz at 27 C, held to 3.9 to 7.0 MHz) on the model's `nominal` bench, which runs only the block runs at 27 C that point rests on, `tests/faults/fault_circuit.patch` puts the above comparator's reference on the lower ladder tap and fails `window_above_rising`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct`.
 
-The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. `make crossings` also lists one case in `signoff/pending`: at the slow cold crossing one of two mismatch samples of the lockwindow bench keeps in_window high at 200 ps late (see the datasheet's Corner crossings), while every lockflop row holds at all four crossings. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
+The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The half-rate output's duty cycle misses 48 to 52 % at the typical and slow corners: div2's edge is only about 4 V/ns, div2 itself spreads with a sigma of 0.59 points, and an input pair within the 12 fF that halfbuf may add to div2 adds about 0.7 more. Three attempts are recorded in `doc/attempts/` and the rows stay in `signoff/pending` (see the datasheet's Half-rate output). `make crossings` also lists one case in `signoff/pending`: at the slow cold crossing one of two mismatch samples of the lockwindow bench keeps in_window high at 200 ps late (see the datasheet's Corner crossings), while every lockflop row holds at all four crossings. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
 
 ![Tuning curves](doc/tuning_curves.png)
 ![Lock transient](doc/lock_transient.png)
@@ -118,16 +123,17 @@ Each target first builds `build/venv` with the Python packages of `requirements.
 
 | Bench | Cells | Prints |
 |---|---|---|
-| vco | vco, coil, with both CML dividers, the output buffer and the bias block as its loads | range, band overlap, Kvco, signed coarse and fine steps, fine-unit transition (quasi-static), vctrl load, settled swing, start-up from a 50 uA kick on the slowest band, device stress |
-| divider | div_cml and cml_bias (extracted), cml2cmos as their load, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz, margin to the least tank swing, and in `divider.toml` at slow the same sensitivity and self-oscillation of the bare schematic |
+| vco | vco, coil, with both CML dividers, both output buffers and the bias block as its loads | range, band overlap, Kvco, signed coarse and fine steps, fine-unit transition (quasi-static), vctrl load, settled swing, start-up from a 50 uA kick on the slowest band, device stress |
+| divider | div_cml and cml_bias (extracted), cml2cmos and halfbuf as their loads, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz, margin to the least tank swing, the fb delay change when half_en toggles, halfbuf's input load and its current with half_en high and low, and in `divider.toml` at slow the same sensitivity and self-oscillation of the bare schematic |
 | pump | refbuf, pfd, pump, loop_filter, bias, and the vco for its gain | up/down mismatch over vctrl 0.45 to 1.35 V, mismatch and dump error after vctrl crosses the window in 100 ns, compliance, Icp, Icp*R, PFD pulse, vctrl ripple, reference spur |
 | lockflop | pfd, lock_flop | in_window at 0, 100 and 200 ps of skew, both signs (DR-2), also at the slow corner at -40 C and the fast corner at 125 C and 1.71 V |
 | lockwindow | pfd, lock_flop | in_window with the skew stepped 100 ps late, 200 ps late, 100 ps early, 200 ps early in one run, 20 fixed-seed mismatch samples at typical |
 | pump_dc | bias, pump | largest up/down current mismatch over vctrl 0.45 to 1.35 V (DC sweeps), 20 fixed-seed mismatch samples a corner, and nominal at the slow corner at -40 C |
 | window | window_cmp | rising and falling thresholds of above and below and their hysteresis on a slow vctrl ramp, 20 fixed-seed mismatch samples a corner |
-| buffer | vco, coil, outbuf, div_cml, cml_bias, cml2cmos | output duty cycle, 20 fixed-seed mismatch samples a corner |
-| model | every block | bandwidth and phase margin at every operating point and at the typical corner's own operating point, jitter by source, lock time at the worst target, temperature ramps from the targets that leave vctrl nearest each window edge (fine moves, losses and phase of each), and the plant it measured |
-| loop | every block | lock error over the last 20 reference cycles, the model's error on the same step, loop spur, supply power |
+| buffer | vco, coil, outbuf, div_cml, cml_bias, cml2cmos, halfbuf | duty cycle of both outputs and the half-rate output's swing, 20 fixed-seed mismatch samples a corner |
+| model | every block | bandwidth and phase margin at every operating point and at the typical corner's own operating point, jitter by source at both outputs, lock time at the worst target, temperature ramps from the targets that leave vctrl nearest each window edge (fine moves, losses and phase of each), and the plant it measured |
+| nominal | every block, from the model's block runs at 27 C alone | closed-loop bandwidth and phase margin at the typical corner's own operating point (the model fault's row) |
+| loop | every block, half_en high from the start | lock error over the last 20 reference cycles, the model's error on the same step, loop spur, supply power of both supplies and of halfbuf's own |
 | symmetry | div_cml, extracted (`divider.toml`) | wiring capacitance of master_p, master_n, out_p and out_n from the extracted netlist, and the mismatch of each pair |
 | logic | the RTL, in Icarus | failed checks of the self-checking bench around the plant, its number of checks, outputs unknown after reset |
 | flow | the RTL through the stock OpenROAD flow on sky130hd | worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, violations after detailed routing (with antenna nets), die and cell area, read from the flow's reports |
