@@ -16,7 +16,7 @@ loop. "Extracted" marks a figure of the divider configuration, which
 simulates the drawn cells alone. "Model" means the phase-domain model of
 ``haytank/model.py``, fed by block runs at the same corner and at -40, 27 and
 125 C. Unless a row says otherwise, figures come from ``.ci/run`` on a clean
-clone of commit a8b79a6 with an empty HOME, pinned to two cores. Rows marked
+clone of commit 4275ea3 with an empty HOME, pinned to two cores. Rows marked
 open are listed in ``signoff/pending``.
 
 Pins
@@ -178,7 +178,7 @@ the oscillator rows also taken at -40 and 125 C at each corner.
    * - Area
      - none set
      - about 0.154 mm2, of which 0.0073 mm2 drawn, 0.0328 mm2 routed and
-       the rest estimated (``make area`` on commit a8b79a6)
+       the rest estimated (``make area`` on commit 4275ea3)
      - ``make area``, GDS of the drawn cells and the routed logic
 
 Jitter budget
@@ -860,7 +860,7 @@ that reproduce both drawn cells. Resistors share the transistors' factor, so
 the estimate is likely high for blocks with long resistors (the vco's bias
 and grounding resistors hold 4161 um2 of the 6073 um2 of resistor in the
 table of ``make area``). The coil is outside the IP and is not counted. The
-figures are from ``make area`` on commit a8b79a6, and the control logic's
+figures are from ``make area`` on commit 4275ea3, and the control logic's
 die from the flow bench of the CI run named above.
 
 .. list-table::
@@ -961,6 +961,6 @@ cycle (``half_duty_cycle_min`` and ``half_duty_cycle_max``) misses 48 to
 recorded with the rows (see Half-rate output).
 
 In the CI run named above three CPU lines of the architecture's budget sit
-at or just over their share, the model bench, the faults and the unit tests
-with their set-up (see the README's run times); the whole run came to 8.88
-typical loop runs against 10.
+over their share, the model with its nominal bench, logic and flow, and the
+unit tests with their set-up (see the README's run times); the whole run came
+to 9.66 typical loop runs against 10.

@@ -354,7 +354,8 @@ Benches named below are those of ``signoff/haytank.toml``, run by
        judged by a divider bench row on the fb delay.
      - loop bench rows at every corner, run with half_en high from the
        start, and the divider bench row ``half_toggle_fb_delay`` (at most
-       5 ps) in both configurations.
+       5 ps) at every corner in ``signoff/divider.toml``, whose bench
+       simulates the same extracted chain as the IP's.
    * - HR-3
      - With the first stage still biased, half_en low draws about 1 mA, and
        both modes miss the 28 mW stretch row.

@@ -24,7 +24,7 @@ The phase-domain model (`haytank/model.py`) measures the blocks at the corner an
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit a8b79a6 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), except where a line names another run. That run exited 0: `signoff/divider.toml` ended SIGNOFF PASS and `signoff/haytank.toml` SIGNOFF OPEN, with every failing item on the pending list. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
+Figures come from `.ci/run` on a clean clone of commit 4275ea3 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), except where a line names another run. That run exited 0: `signoff/divider.toml` ended SIGNOFF PASS and `signoff/haytank.toml` SIGNOFF OPEN, with every failing item on the pending list. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
 
 | Row (limit) | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ The project's own rows guard the findings of the design review, the crossings an
 | Reference spur from the loop's own vctrl (at most -45 dBc) | -68.0 dBc (slow) | loop |
 | Least tank swing over the largest divider input needed (at least 2) | 7.21 (slow) | divider, extracted divider |
 | Differential peak swing at the half-rate output into 150 fF and 40 fF of wire, 20 mismatch samples a corner (at least 0.4 V) | 0.490 V (slow) | buffer |
-| Change of the divider chain's delay when half_en toggles (at most 5 ps) | 1.17 ps (fast) | divider, extracted (both configurations) |
+| Change of the divider chain's delay when half_en toggles (at most 5 ps) | 1.17 ps (fast) | divider, extracted (`divider.toml`) |
 | in_window at 0 and 100 ps of skew, either sign (1) | 1, also at fast 125 C 1.71 V | lockflop |
 | in_window at 200 ps of skew, either sign (0) | 0, also at slow -40 C | lockflop |
 | in_window stepped 100, 200, -100, -200 ps, 20 mismatch samples at typical | 1, 0, 1, 0 in every sample | lockwindow |
@@ -93,7 +93,7 @@ The Kvco row is a design target of the plan that the oscillator misses: Kvco gro
 ![Lock transient](doc/lock_transient.png)
 ![Phase noise by source](doc/phase_noise.png)
 
-`doc/tuning_curves.png` is drawn by `haytank/plots.py` from the vco bench's band runs at the typical corner (`make vco`), `doc/lock_transient.png` from the loop bench's phase-error records of the transistors and the model at the typical corner (`make lock`), and `doc/phase_noise.png` by `haytank/noise.py` from the model bench's noise estimate at the typical corner (`make model`). All three were drawn from runs of the cells and benches of commit 0762a60.
+`doc/tuning_curves.png` is drawn by `haytank/plots.py` from the vco bench's band runs at the typical corner (`make vco`), `doc/lock_transient.png` from the loop bench's phase-error records of the transistors and the model at the typical corner (`make lock`), and `doc/phase_noise.png` by `haytank/noise.py` from the model bench's noise estimate at the typical corner (`make model`). All three were drawn from the typical runs of the clean-clone CI run of commit 4275ea3, and the phase-noise plot shows the half-rate output's total beside the main one's.
 
 ## Set-up and commands
 
@@ -124,7 +124,7 @@ Each target first builds `build/venv` with the Python packages of `requirements.
 | Bench | Cells | Prints |
 |---|---|---|
 | vco | vco, coil, with both CML dividers, both output buffers and the bias block as its loads | range, band overlap, Kvco, signed coarse and fine steps, fine-unit transition (quasi-static), vctrl load, settled swing, start-up from a 50 uA kick on the slowest band, device stress |
-| divider | div_cml and cml_bias (extracted), cml2cmos and halfbuf as their loads, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz, margin to the least tank swing, the fb delay change when half_en toggles, halfbuf's input load and its current with half_en high and low, and in `divider.toml` at slow the same sensitivity and self-oscillation of the bare schematic |
+| divider | div_cml and cml_bias (extracted), cml2cmos and halfbuf as their loads, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz, margin to the least tank swing, halfbuf's current, and in `divider.toml` the fb delay change when half_en toggles, halfbuf's input load and its current with half_en low, and at slow the same sensitivity and self-oscillation of the bare schematic |
 | pump | refbuf, pfd, pump, loop_filter, bias, and the vco for its gain | up/down mismatch over vctrl 0.45 to 1.35 V, mismatch and dump error after vctrl crosses the window in 100 ns, compliance, Icp, Icp*R, PFD pulse, vctrl ripple, reference spur |
 | lockflop | pfd, lock_flop | in_window at 0, 100 and 200 ps of skew, both signs (DR-2), also at the slow corner at -40 C and the fast corner at 125 C and 1.71 V |
 | lockwindow | pfd, lock_flop | in_window with the skew stepped 100 ps late, 200 ps late, 100 ps early, 200 ps early in one run, 20 fixed-seed mismatch samples at typical |
@@ -156,25 +156,23 @@ The control logic is placed and routed by the stock OpenROAD flow (`flow/run.sh`
 
 ## Run times
 
-A CI machine may have two cores and cuts a run at 120 minutes, and the same runs cost up to 2.7 times more CPU on one machine than on another, so every bench is budgeted as a multiple of the typical loop run's own CPU time in the same run. The whole of `.ci/run` must stay within 10 of them. The figures below come from the clean-clone run named above, pinned to two cores with an empty HOME: it took 43.1 minutes of wall time and 84.0 CPU-minutes (user plus sys), and its typical loop run took 9.46 CPU-minutes, so the whole came to 8.88 typical loop runs. Each command bench prints `cpu_min` for its run, and each plain deck prints `cpu_s`, the CPU time of its own ngspice process (`haytank/process_cpu.py`); the rows below add them up over every corner and sample.
+A CI machine may have two cores and cuts a run at 120 minutes, and the same runs cost up to 2.7 times more CPU on one machine than on another, so every bench is budgeted as a multiple of the typical loop run's own CPU time in the same run. The whole of `.ci/run` must stay within 10 of them. The figures below come from the clean-clone run named above, of commit 4275ea3, pinned to two cores with an empty HOME: it took 28.7 minutes of wall time and 55.9 CPU-minutes (user plus sys), and its typical loop run took 5.78 CPU-minutes, so the whole came to 9.66 typical loop runs. Each command bench prints `cpu_min` for its run, and each plain deck prints `cpu_s`, the CPU time of its own ngspice process (`haytank/process_cpu.py`); the rows below add them up over every corner and sample.
 
 | Item | CPU-minutes | Typical loop runs | Budget |
 |---|---|---|---|
-| loop, three corners (typical, slow, fast) | 28.53 (9.46, 9.13, 9.94) | 3.02 | 3.2 |
-| model, three corners | 15.15 (5.07, 4.67, 5.41) | 1.60 | 1.6 |
-| vco, three corners at -40 and 125 C | 11.02 | 1.17 | 1.5 |
-| pump, three corners | 5.37 | 0.57 | 0.7 |
-| divider in `haytank.toml`, three corners, and all of `signoff/divider.toml` (its bench, the drawn checks, the symmetry row and the layout fault) | 4.53 and 2.66 | 0.76 | 1.0 |
-| buffer (60 runs), pump_dc (61), window (60), lockflop (5), lockwindow (20) | 1.78, 0.90, 0.76, 1.16, 1.08 | 0.60 | 0.8 |
-| logic with its reset test, and flow | 0.14 and 4.11 | 0.45 | 0.5 |
-| faults in `haytank.toml` (model at typical, logic, window at three corners) and the sign-off command's own work | 5.71 | 0.60 | 0.6 |
-| unit tests, RTL lint and synthesis, venv and GDS | 1.11 | 0.12 | 0.1 |
-| whole of `.ci/run` | 84.0 | 8.88 | 10.0 |
+| loop, three corners (typical, slow, fast) | 17.85 (5.78, 5.57, 6.49) | 3.09 | 3.2 |
+| model, three corners (3.53, 3.29, 3.91), and its nominal bench at typical (0.49) | 11.22 | 1.94 | 1.6 |
+| vco, three corners at -40 and 125 C | 7.68 | 1.33 | 1.5 |
+| pump, three corners | 3.93 | 0.68 | 0.7 |
+| divider in `haytank.toml`, three corners, and all of `signoff/divider.toml` (its bench with the half_en toggle, the drawn checks, the symmetry row and the layout fault) | 3.03 and 2.49 | 0.96 | 1.0 |
+| buffer (60 runs), pump_dc (61), window (60), lockflop (5), lockwindow (20) | 1.40, 0.69, 0.54, 0.89, 0.76 | 0.74 | 0.8 |
+| logic with its reset test, and flow | 0.11 and 2.93 | 0.53 | 0.5 |
+| faults in `haytank.toml` (model nominal bench at typical, logic, window at three corners) and the sign-off command's own work | 1.65 | 0.28 | 0.6 |
+| unit tests, RTL lint and synthesis, venv and GDS | 0.69 | 0.12 | 0.1 |
+| whole of `.ci/run` | 55.9 | 9.66 | 10.0 |
 
-The faults line is what `signoff run signoff/haytank.toml` cost beyond the benches' own figures, and the last line but one is what `.ci/run` cost beyond both configurations. Three lines sit at or just over their budget: the model (1.602 against 1.6), the faults (0.604 against 0.6) and the unit tests with their set-up (0.117 against 0.1). The model bench now runs four temperature ramps a corner where it ran two, and its remaining oscillator runs each measure a figure that a row rests on (see `doc/failures.rst`). The sum holds with 1.12 loop runs to spare. Scaled by arithmetic alone, the 43.1 minutes of this two-core run would become about 116 minutes on a machine 2.7 times slower, inside the 120-minute cut; that slower machine was not available here.
+The faults line is what `signoff run signoff/haytank.toml` cost beyond the benches' own figures, and the last line but one is what `.ci/run` cost beyond both configurations. Three lines sit over their budget: the model with its nominal bench (1.94 against 1.6), logic and flow (0.53 against 0.5) and the unit tests with their set-up (0.12 against 0.1). The faults line sits well under its 0.6, because the model fault now runs the model's nominal bench (0.5 CPU-minutes) instead of the whole model bench (3.5), so the model and faults lines together come to 2.22 against 2.2. The sum holds with 0.34 loop runs to spare. Scaled by arithmetic alone, the 28.7 minutes of this two-core run would become about 78 minutes on a machine 2.7 times slower, inside the 120-minute cut; that slower machine was not available here.
 
-A second clean-clone run, of commit 0b09803 (which adds to 0762a60 only documents, plots, the tuning plot's reader and the model plot target), pinned to two cores with an empty HOME, also exited 0 with the same verdicts, in 44.3 minutes of wall time and 86.6 CPU-minutes. Its typical loop run took 9.76 CPU-minutes and the whole came to 8.88 typical loop runs again: loop 2.90, model 1.59, vco 1.18, pump 0.57, divider 0.78, the mismatch decks 0.64, logic and flow 0.39, faults and the sign-off command's own work 0.70, unit tests and set-up 0.12. The faults line, which is the remainder of the configuration's CPU beyond its benches, came out over its 0.6 in that run.
-
-A third clean-clone run, of commit b99b598 (README wording only beyond 0b09803), with the same command, also exited 0 with the same verdicts, in 38.0 minutes of wall time and 74.0 CPU-minutes. Its typical loop run was the cheapest of the three, 7.72 CPU-minutes against 9.46 and 9.76, so the other benches weighed more against it and the whole came to 9.58 typical loop runs, still within 10: loop 2.70, model 2.14, vco 1.34, pump 0.80, divider 0.87, the mismatch decks 0.65, logic and flow 0.38, faults and the sign-off command's own work 0.56, unit tests and set-up 0.15. In that run the model (2.14 against 1.6), the pump (0.80 against 0.7) and the unit tests with set-up (0.15 against 0.1) are over their lines, which shows how far a single typical loop run moves the multiples from one run to the next; the margin on the whole was 0.42 loop runs.
+halfbuf made the typical loop run dearer (about 12 %, estimated from a typical loop run before and after on one machine), and on this machine every other bench weighed more against the loop than in the earlier runs on other machines (8.88, 8.88 and 9.58 typical loop runs for commits 0762a60, 0b09803 and b99b598, with the model at 1.60, 1.59 and 2.14). The first two clean-clone runs with the half-rate output, of commits 6894dde and a8b79a6 on this machine, came to 10.04 and 10.02 typical loop runs (the first with a `make power` run on the other cores), over the limit; the design failures note what was changed. Both gave the same figures as the run of 4275ea3 for every row that all three judge.
 
 Outside CI, `make crossings` took 28.5 CPU-minutes (6.3 minutes of wall time with the four crossings side by side). Earlier records, from before the budget was set in loop runs: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
