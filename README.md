@@ -173,6 +173,8 @@ A CI machine may have two cores and cuts a run at 120 minutes, and the same runs
 
 The faults line is what `signoff run signoff/haytank.toml` cost beyond the benches' own figures, and the last line but one is what `.ci/run` cost beyond both configurations. Three lines sit over their budget: the model with its nominal bench (1.94 against 1.6), logic and flow (0.53 against 0.5) and the unit tests with their set-up (0.12 against 0.1). The faults line sits well under its 0.6, because the model fault now runs the model's nominal bench (0.5 CPU-minutes) instead of the whole model bench (3.5), so the model and faults lines together come to 2.22 against 2.2. The sum holds with 0.34 loop runs to spare. Scaled by arithmetic alone, the 28.7 minutes of this two-core run would become about 78 minutes on a machine 2.7 times slower, inside the 120-minute cut; that slower machine was not available here.
 
+A later clean-clone run of commit d245bb3, which adds to 4275ea3 only documents and the three plots, with the same command, also exited 0 with the same verdicts and the same figure for every row, in 29.6 minutes of wall time and 57.8 CPU-minutes. Its typical loop run took 6.17 CPU-minutes and the whole came to 9.37 typical loop runs: loop 3.01, model with its nominal bench 1.84, vco 1.32, pump 0.66, divider 0.91, the mismatch decks 0.72, logic and flow 0.52, faults and the sign-off command's own work 0.28, unit tests and set-up 0.11.
+
 halfbuf made the typical loop run dearer (about 12 %, estimated from a typical loop run before and after on one machine), and on this machine every other bench weighed more against the loop than in the earlier runs on other machines (8.88, 8.88 and 9.58 typical loop runs for commits 0762a60, 0b09803 and b99b598, with the model at 1.60, 1.59 and 2.14). The first two clean-clone runs with the half-rate output, of commits 6894dde and a8b79a6 on this machine, came to 10.04 and 10.02 typical loop runs (the first with a `make power` run on the other cores), over the limit; the design failures note what was changed. Both gave the same figures as the run of 4275ea3 for every row that all three judge.
 
 Outside CI, `make crossings` took 28.5 CPU-minutes (6.3 minutes of wall time with the four crossings side by side). Earlier records, from before the budget was set in loop runs: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
