@@ -175,6 +175,8 @@ The faults line is what `signoff run signoff/haytank.toml` cost beyond the bench
 
 A later clean-clone run of commit d245bb3, which adds to 4275ea3 only documents and the three plots, with the same command, also exited 0 with the same verdicts and the same figure for every row, in 29.6 minutes of wall time and 57.8 CPU-minutes. Its typical loop run took 6.17 CPU-minutes and the whole came to 9.37 typical loop runs: loop 3.01, model with its nominal bench 1.84, vco 1.32, pump 0.66, divider 0.91, the mismatch decks 0.72, logic and flow 0.52, faults and the sign-off command's own work 0.28, unit tests and set-up 0.11.
 
+A last clean-clone run, of commit 15287f2 (README only beyond d245bb3), with the hook's exact command, also exited 0 with the same verdicts and the same figure for every row, in 36.1 minutes of wall time and 70.8 CPU-minutes. Its typical loop run took 8.57 CPU-minutes and the whole came to 8.26 typical loop runs, with every line within its budget: loop 2.90, model with its nominal bench 1.60, vco 1.08, pump 0.53, divider 0.75, the mismatch decks 0.62, logic and flow 0.45, faults and the sign-off command's own work 0.24, unit tests and set-up 0.09. The three runs of the final code on one machine thus came to 9.66, 9.37 and 8.26 typical loop runs, which shows how far the typical loop run's own cost moves the multiples.
+
 halfbuf made the typical loop run dearer (about 12 %, estimated from a typical loop run before and after on one machine), and on this machine every other bench weighed more against the loop than in the earlier runs on other machines (8.88, 8.88 and 9.58 typical loop runs for commits 0762a60, 0b09803 and b99b598, with the model at 1.60, 1.59 and 2.14). The first two clean-clone runs with the half-rate output, of commits 6894dde and a8b79a6 on this machine, came to 10.04 and 10.02 typical loop runs (the first with a `make power` run on the other cores), over the limit; the design failures note what was changed. Both gave the same figures as the run of 4275ea3 for every row that all three judge.
 
 Outside CI, `make crossings` took 28.5 CPU-minutes (6.3 minutes of wall time with the four crossings side by side). Earlier records, from before the budget was set in loop runs: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
