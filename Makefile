@@ -23,9 +23,13 @@ test: unit rtl signoff
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# Drawn divider cells; a clean clone has no GDS
-gds: $(VENV)/installed
+# Drawn divider cells; a clean clone has no GDS, and every simulating target needs them
+DRAWN := build/gds/div_cml.gds build/gds/cml_bias.gds
+
+$(DRAWN) &: layout/divider.py $(VENV)/installed
 	$(PYTHON) layout/divider.py build/gds
+
+gds: $(DRAWN)
 
 # Plot of the drawn cells, through the klayout module of the kit's Python
 layout-plot: gds
@@ -57,43 +61,43 @@ signoff: gds
 	done; exit $$status
 
 # Transistor loop at the typical corner, with its lock transient
-lock: $(VENV)/installed
+lock: gds
 	$(SIM) loop --corner typical
 	$(PYTHON) -m haytank.plots lock $(LOOP_RUN) doc/lock_transient.png
 
 # Loop with a behavioural oscillator and dividers
-behavioural: $(VENV)/installed
+behavioural: gds
 	signoff sim benches/behavioural.toml behavioural --corner typical
 
 # Transistor loop at the slow corner from vctrl 0.2 V below its lock point
-settle: $(VENV)/installed
+settle: gds
 	signoff sim benches/settle.toml settle --corner slow
 
 # Model bench at the typical corner, with its phase noise by source
-model: $(VENV)/installed
+model: gds
 	$(SIM) model --corner typical
 	$(PYTHON) -m haytank.noise plot build/signoff/haytank.sim.model/spec/model/typical/noise doc/phase_noise.png
 
 # Oscillator bench at the typical corner, both temperature ends, with its tuning curves
 # The sim exits non-zero on the open Kvco and fine-step rows, so the plot goes on
-vco: $(VENV)/installed
+vco: gds
 	-$(SIM) vco --corner typical --at temp=-40,125
 	$(PYTHON) -m haytank.plots tuning $(VCO_RUN)/typical_temp_-40.0 $(VCO_RUN)/typical_temp_125.0 doc/tuning_curves.png
 
 # Oscillator supply pushing at the operating band, vdd 5 % low and high
-pushing: $(VENV)/installed
+pushing: gds
 	for corner in typical slow fast; do signoff sim benches/pushing.toml pushing --corner $$corner || exit 1; done
 
 # Transistor loop at 3.9 and 4.1 GHz, slow and fast corners, from the model's calibration codes
 # Every run goes ahead when one fails, so its failure is recorded too
-range-loop: $(VENV)/installed
+range-loop: gds
 	-signoff sim benches/range.toml range_low --corner slow --out build/range/range_low_slow
 	-signoff sim benches/range.toml range_high --corner slow --out build/range/range_high_slow
 	-signoff sim benches/range.toml range_low --corner fast --out build/range/range_low_fast
 	-signoff sim benches/range.toml range_high --corner fast --out build/range/range_high_fast
 
 # Supply power of every block of the transistor loop at the three corners
-power: $(VENV)/installed
+power: gds
 	signoff sim benches/power.toml power --corner typical --out build/power/typical
 	signoff sim benches/power.toml power --corner slow --out build/power/slow
 	signoff sim benches/power.toml power --corner fast --out build/power/fast

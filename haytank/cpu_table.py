@@ -1,0 +1,154 @@
+"""CPU of a whole CI run by budget line, in units of the reference deck run in the same CI run."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# Budget lines: (name, budget in reference units, (configuration, bench) pairs).
+# A pair with bench None is the whole configuration's own time.
+LINES = (
+    ("loop", 24.0, (("haytank", "loop"),)),
+    ("model and nominal", 12.5, (("haytank", "model"), ("haytank", "nominal"))),
+    ("vco", 9.0, (("haytank", "vco"),)),
+    ("pump", 4.5, (("haytank", "pump"),)),
+    ("divider, both configurations", 6.5, (("haytank", "divider"), ("divider", None))),
+    ("buffer, pump_dc, window, lockflop, lockwindow", 5.5,
+     tuple(("haytank", bench) for bench in ("buffer", "pump_dc", "window", "lockflop", "lockwindow"))),
+    ("logic and flow", 3.5, (("haytank", "logic"), ("haytank", "flow"))),
+)
+FAULTS_BUDGET = 1.5
+REST_BUDGET = 0.5
+WHOLE_BUDGET = 70.0
+
+COMMAND_CPU = re.compile(r"^cpu_min = (\S+)\s*$", re.M)
+DECK_CPU = re.compile(r"^cpu_s = (\S+)\s*$", re.M)
+REFERENCE = re.compile(r"^reference_cpu_s = (\S+)\s*$", re.M)
+CONFIG_TIME = re.compile(r"^\S+: (\S+) s wall, (\S+) s user, (\S+) s sys\s*$", re.M)
+SHELL_TIMES = re.compile(r"^(\d+)m([\d.]+)s (\d+)m([\d.]+)s\s*$", re.M)
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise TableError(f"garbled {what}: {text!r}") from error
+    if value < 0:
+        raise TableError(f"negative {what}: {value}")
+    return value
+
+
+def read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path} cannot be read: {error}") from error
+
+
+def reference_seconds(logs):
+    """Mean CPU seconds of the reference runs before and after sign-off."""
+    values = []
+    for name in ("reference_before.txt", "reference_after.txt"):
+        found = REFERENCE.findall(read(Path(logs) / name))
+        if len(found) != 1:
+            raise TableError(f"{name} holds {len(found)} reference lines, not one")
+        values.append(number(found[0], name))
+    if min(values) <= 0:
+        raise TableError("a reference run took no CPU time")
+    return sum(values) / len(values)
+
+
+def run_seconds(log):
+    """CPU seconds that one bench run printed: cpu_min of a command, cpu_s of a deck."""
+    text = read(log)
+    pattern, scale = (COMMAND_CPU, 60.0) if log.name == "command.log" else (DECK_CPU, 1.0)
+    found = pattern.findall(text)
+    if not found:
+        raise TableError(f"{log} prints no CPU time")
+    # a command prints its running total last
+    return number(found[-1], str(log)) * scale
+
+
+def bench_seconds(signoff, config, bench):
+    """CPU seconds of every run of one bench of one configuration's sign-off."""
+    folder = Path(signoff) / config / "spec" / bench
+    logs = sorted(folder.rglob("command.log")) + sorted(folder.rglob("run.log"))
+    if not logs:
+        raise TableError(f"{folder} holds no run of the bench")
+    return sum(run_seconds(log) for log in logs)
+
+
+def config_seconds(logs, config):
+    """User plus system seconds of one configuration's whole sign-off run."""
+    found = CONFIG_TIME.findall(read(Path(logs) / f"{config}.time"))
+    if len(found) != 1:
+        raise TableError(f"{config}.time holds {len(found)} time lines, not one")
+    _, user, system = found[0]
+    return number(user, f"{config} user time") + number(system, f"{config} system time")
+
+
+def shell_seconds(logs):
+    """Children's user plus system seconds from the shell's `times` at the end of CI."""
+    found = SHELL_TIMES.findall(read(Path(logs) / "ci_times.txt"))
+    if len(found) != 2:
+        raise TableError(f"ci_times.txt holds {len(found)} time lines, not two")
+    minutes_user, user, minutes_system, system = found[1]
+    return 60 * (number(minutes_user, "minutes") + number(minutes_system, "minutes")) + number(
+        user, "user time") + number(system, "system time")
+
+
+def table(build):
+    """Rows of (line, CPU seconds, reference units, budget) and the reference seconds."""
+    logs = Path(build) / "logs"
+    signoff = Path(build) / "signoff"
+    reference = reference_seconds(logs)
+    rows = []
+    benches_in = {"haytank": 0.0}
+    configs = {name: config_seconds(logs, name) for name in ("haytank", "divider")}
+    for name, budget, parts in LINES:
+        seconds = 0.0
+        for config, bench in parts:
+            if bench is None:
+                seconds += configs[config]
+            else:
+                part = bench_seconds(signoff, config, bench)
+                seconds += part
+                benches_in[config] = benches_in.get(config, 0.0) + part
+        rows.append((name, seconds, budget))
+
+    faults = configs["haytank"] - benches_in["haytank"]
+    if faults < 0:
+        raise TableError("the haytank benches printed more CPU than the whole configuration took")
+    rows.append(("faults and the sign-off command's own work", faults, FAULTS_BUDGET))
+    whole = shell_seconds(logs)
+    rest = whole - sum(configs.values())
+    if rest < 0:
+        raise TableError("the configurations took more CPU than the whole of CI")
+    rows.append(("unit tests, reference runs and set-up", rest, REST_BUDGET))
+    rows.append(("whole of .ci/run", whole, WHOLE_BUDGET))
+    return [(name, seconds, seconds / reference, budget) for name, seconds, budget in rows], reference
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("build", type=Path, help="the build folder of the CI run")
+    args = parser.parse_args(argv)
+    try:
+        rows, reference = table(args.build)
+    except TableError as error:
+        print(f"cpu_table: {error}", file=sys.stderr)
+        return 1
+    print(f"CPU by budget line, reference deck {reference:.1f} s (mean of the runs before and after sign-off)")
+    print(f"{'line':<48} {'CPU min':>8} {'units':>7} {'budget':>7}")
+    for name, seconds, units, budget in rows:
+        mark = "  over" if units > budget else ""
+        print(f"{name:<48} {seconds / 60:8.2f} {units:7.2f} {budget:7.1f}{mark}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
