@@ -1,5 +1,6 @@
 * outbuf and halfbuf duty cycle, driven from the oscillator
-.options method=trap
+* KLU gives the same figures as the default solver for about half the CPU
+.options method=trap klu
 
 * supply
 Vsupply vdd 0 {vdd}
@@ -18,7 +19,7 @@ XRbias_buffer vdd ibias_buffer 0 sky130_fd_pr__res_high_po w=0.35 l=18
 XRbias_divider vdd ibias_divider 0 sky130_fd_pr__res_high_po w=0.35 l=37
 XRbias_half vdd ibias_half 0 sky130_fd_pr__res_high_po w=0.35 l=18
 
-Xbuffer tank_p tank_n out_p out_n ibias_buffer vdd 0 outbuf
+Xbuffer tank_p tank_n out_p out_n half_clock_p half_clock_n ibias_buffer vdd 0 outbuf
 
 * converter input
 Cload_p out_p 0 150f
@@ -32,7 +33,9 @@ Xquarter half_p half_n quarter_p quarter_n nbias2 vdd 0 div_cml
 * half-rate buffer on the first stage, its own supply, enabled through a driver's resistance
 Vhalf vdd_half 0 {vdd}
 Rhalf_en vdd half_en 2k
-Xhalf_buffer half_p half_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf
+Xhalf_buffer half_p half_n half_clock_p half_clock_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf
+Cwire_half_clock_p half_clock_p 0 10f
+Cwire_half_clock_n half_clock_n 0 10f
 Cwire_half_p out_half_p 0 40f
 Cwire_half_n out_half_n 0 40f
 Cload_half_p out_half_p 0 150f
@@ -101,6 +104,32 @@ meas tran half_top max half_difference from=$&half_first_rise to=$&half_last_ris
 meas tran half_bottom min half_difference from=$&half_first_rise to=$&half_last_rise
 let half_swing = (half_top - half_bottom) / 2
 echo half_swing_v = $&half_swing
+
+* Retiming margin: time from each rising edge of halfbuf's flop clock, where
+* the master latches, to the nearer div2 crossing. div2 and the clock both
+* cross once a tank period, so each clock edge lies between two consecutive
+* div2 crossings.
+let clock_difference = v(xhalf_buffer.clock_p) - v(xhalf_buffer.clock_n)
+let divider_difference = v(half_p) - v(half_n)
+meas tran divider_before when divider_difference=0 cross=1 td=$&from_time
+let margin = 1
+let k = 0
+while k < 4
+  meas tran clock_edge when clock_difference=0 rise=1 td=$&divider_before
+  meas tran divider_after when divider_difference=0 cross=1 td=$&clock_edge
+  let setup = clock_edge - divider_before
+  let hold = divider_after - clock_edge
+  if setup < margin
+    let margin = setup
+  end
+  if hold < margin
+    let margin = hold
+  end
+  let divider_before = divider_after
+  let k = k + 1
+end
+let margin_ps = 1e12 * margin
+echo half_margin_ps = $&margin_ps
 
 * CPU time of this run
 shell python3 $ROOT/haytank/process_cpu.py

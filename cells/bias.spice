@@ -51,7 +51,7 @@ Xout_cml ibias_cml pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.8 l=1 nf=12 ad=1.8
 Xout_pump ibias_pump pgate vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06
 * 50 uA
 Xout_buf ibias_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=25 ad=3.77 as=3.77 pd=33.54 ps=33.54
-* 50 uA, into triode when halfbuf opens its leg
+* 50 uA, kept flowing by halfbuf when it is disabled
 Xout_half ibias_half pgate vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=25 ad=3.77 as=3.77 pd=33.54 ps=33.54
 
 * runs to the consumers, wire estimate

@@ -38,16 +38,18 @@ xwindow vctrl above below vdd vss window_cmp
 xlock ref up dn in_window vdd vss lock_flop
 
 * output buffer
-xoutbuf tank_p tank_n out_p out_n ibias_buf vdd vss outbuf
+xoutbuf tank_p tank_n out_p out_n half_clock_p half_clock_n ibias_buf vdd vss outbuf
 
-* half-rate output from the first divider stage, on its own supply pin
-xhalfbuf div2_p div2_n out_half_p out_half_n ibias_half half_en vdd_half vss halfbuf
+* half-rate output from the first divider stage, retimed by outbuf's second stage, on its own supply pin
+xhalfbuf div2_p div2_n half_clock_p half_clock_n out_half_p out_half_n ibias_half half_en vdd_half vss halfbuf
 
 * wire estimates between blocks
 cw_div2_p div2_p vss 8f
 cw_div2_n div2_n vss 8f
 cw_half_in_p div2_p vss 6f
 cw_half_in_n div2_n vss 6f
+cw_half_clock_p half_clock_p vss 10f
+cw_half_clock_n half_clock_n vss 10f
 cw_out_half_p out_half_p vss 40f
 cw_out_half_n out_half_n vss 40f
 cw_half_en half_en vss 5f

@@ -1,5 +1,6 @@
 """CML divider pair under halfbuf's load: sensitivity, band edges, self-oscillation, supply currents, margin
-on the tank's swing, the fb delay step when half_en toggles and the drawn cells against their schematic."""
+on the tank's swing, the fb delay and oscillator steps when half_en toggles, halfbuf's loads and the drawn
+cells against their schematic."""
 
 import argparse
 import math
@@ -73,8 +74,30 @@ TOGGLE_SPREAD = 0.05e-12
 # by edge.
 TOGGLE_RUNS = {"enabled": 1, "disabled": 0}
 
-# halfbuf's input capacitance, from a small-signal run of halfbuf alone
+# halfbuf's clock, as outbuf's second stage gives it at every corner within
+# 15 mV of common mode and 20 mV of swing. The whole outbuf cost each search
+# round a third more CPU.
+CLOCK_DROP = 0.24
+CLOCK_SWING = 0.25
+CLOCK_OHMS = 229
+CLOCK_DELAY = 40e-12
+
+# halfbuf's loads on div2 and on outbuf's second stage, from small-signal runs of halfbuf alone
 LOAD_HZ = 2e9
+CLOCK_LOAD_HZ = 4e9
+
+# Oscillator frequency step when half_en toggles, at the band and vctrl that
+# hold about 4.0 GHz at fine 8 (linear between the swing runs' window ends).
+# A steady run and one that toggles half_en low and high again share their
+# start, so the kick's slow settling cancels window by window. The old
+# enable opened the bias leg and its 1.3 MHz step peaked 6 to 14 ns after
+# the edge, so each state is held 12 ns.
+STEP_TOGGLES = (4e-9, 16e-9)
+STEP_STOP = 28e-9
+# 2 ns windows of eight cycles read the step within 0.01 MHz
+STEP_SPAN = 2e-9
+STEP_LEAST_EDGES = 6
+STEP_EDGE = 100e-12
 
 CIRCUIT = """\
 .param amplitude=0.1 frequency=4.1e9 kick=0 half_enable=1
@@ -99,6 +122,15 @@ rtank_n tank_n clk_n {ohms}
 xreference vdd ibias vss sky130_fd_pr__res_high_po w=0.35 l=39
 
 xbias ibias nbias1 nbias2 vdd_bias vss cml_bias
+
+* outbuf's second stage, which clocks halfbuf: its common mode, swing and
+* 229 Ohm load, behind the tank by its delay
+vclock_p clock_source_p 0 sin({{vdd-{clock_drop}}} {clock_swing} {{frequency}} 0 0 {{-360*frequency*{clock_delay_ps}e-12}})
+vclock_n clock_source_n 0 sin({{vdd-{clock_drop}}} -{clock_swing} {{frequency}} 0 0 {{-360*frequency*{clock_delay_ps}e-12}})
+rclock_p clock_source_p half_clock_p {clock_ohms}
+rclock_n clock_source_n half_clock_n {clock_ohms}
+cw_half_clock_p half_clock_p vss 10f
+cw_half_clock_n half_clock_n vss 10f
 xfirst clk_p clk_n first_p first_n nbias1 vdd_first vss div_cml
 xsecond first_p first_n second_p second_n nbias2 vdd_second vss div_cml
 xconverter second_p second_n converted vdd_converter vss cml2cmos
@@ -123,7 +155,7 @@ vhalf vdd_half 0 {vdd}
 xreference_half vdd ibias_half vss sky130_fd_pr__res_high_po w=0.35 l=18
 vhalf_enable half_enable_drive 0 {half_enable*vdd}
 rhalf_enable half_enable_drive half_en 2k
-xhalf first_p first_n half_p half_n ibias_half half_en vdd_half vss halfbuf
+xhalf first_p first_n half_clock_p half_clock_n half_p half_n ibias_half half_en vdd_half vss halfbuf
 cw_half_p half_p vss 40f
 cw_half_n half_n vss 40f
 * converter input
@@ -134,12 +166,14 @@ cconverter_half_n half_n vss 150f
 VECTORS = "v(clk_p) v(clk_n) v(first_p) v(first_n) v(second_p) v(second_n)"
 TOGGLE_VECTORS = "v(tank_p) v(tank_n) v(converted) v(first_p) v(first_n)"
 
-# halfbuf alone between two sources at the first stage's common mode, without its input wire
+# halfbuf alone between sources at the first stage's and outbuf's common modes, without its input wires
 LOAD_CIRCUIT = """\
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vinput_p first_p 0 dc {common:.6g} ac 0.5
 vinput_n first_n 0 dc {common:.6g} ac 0.5 180
+vclock_p half_clock_p 0 dc {clock_common:.6g} ac 0
+vclock_n half_clock_n 0 dc {clock_common:.6g} ac 0 180
 """
 
 
@@ -148,7 +182,8 @@ def stop_time(frequency):
 
 
 def circuit():
-    return CIRCUIT.format(ohms=SOURCE_OHMS, halfbuf=HALFBUF)
+    return CIRCUIT.format(ohms=SOURCE_OHMS, halfbuf=HALFBUF, clock_drop=CLOCK_DROP, clock_swing=CLOCK_SWING,
+                          clock_ohms=CLOCK_OHMS, clock_delay_ps=CLOCK_DELAY * 1e12)
 
 
 def deck(header, netlist, points, names, free_running=True):
@@ -349,24 +384,44 @@ def toggle_deck(header, netlist):
     return "\n".join(lines)
 
 
-def load_deck(header, netlist, common):
+def clock_drive():
+    """alter lines that move the small signal from the input sources to the clock sources."""
+    lines = [f"alter @vinput_{side}[acmag] = 0" for side in "pn"]
+    return lines + [f"alter @vclock_{side}[acmag] = 0.5" for side in "pn"]
+
+
+def clock_susceptances(state):
+    """Lines that run the clock load at CLOCK_LOAD_HZ and print its susceptances for state."""
+    return [
+        f"ac lin 1 {CLOCK_LOAD_HZ:g} {CLOCK_LOAD_HZ:g}",
+        f"let clock_{state}_p = imag(-i(vclock_p) / v(half_clock_p))",
+        f"let clock_{state}_n = imag(-i(vclock_n) / v(half_clock_n))",
+        f"print clock_{state}_p clock_{state}_n",
+    ]
+
+
+def load_deck(header, netlist, common, clock_common):
     lines = [
-        "halfbuf input capacitance",
+        "halfbuf loads on div2 and on outbuf",
         f".include {header}",
         f".include {netlist}",
         ".param half_enable=1",
-        LOAD_CIRCUIT.format(common=common),
+        LOAD_CIRCUIT.format(common=common, clock_common=clock_common),
         HALFBUF,
         ".control",
         f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
         "let susceptance_p = imag(-i(vinput_p) / v(first_p))",
         "let susceptance_n = imag(-i(vinput_n) / v(first_n))",
         "print susceptance_p susceptance_n",
+        *clock_drive(),
+        *clock_susceptances("on"),
         "alterparam half_enable=0",
         "reset",
         "op",
         "let off_current = -i(vhalf)",
         "print off_current",
+        *clock_drive(),
+        *clock_susceptances("off"),
         ".endc",
         ".end",
         "",
@@ -454,15 +509,32 @@ def off_current(log):
     return float(current)
 
 
+def clock_loads(log, frequency=CLOCK_LOAD_HZ):
+    """{"on": F, "off": F}: the larger side's capacitance on halfbuf's clock pins with half_en high and low."""
+    figures = spice.figures(log)
+    loads = {}
+    for state in ("on", "off"):
+        names = [f"clock_{state}_{side}" for side in "pn"]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise measure.MeasureError(f"{', '.join(missing)} missing from the log")
+        capacitance = np.array([figures[name] for name in names]) / (2 * np.pi * frequency)
+        if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+            raise measure.MeasureError(f"clock load {capacitance} with half_en {state} is not positive")
+        loads[state] = float(capacitance.max())
+    return loads
+
+
 def fb_toggle(header, netlist, folder):
-    """fb delay change in s when half_en toggles, halfbuf's input capacitance a side in F and its current in A with half_en low."""
+    """fb delay change in s when half_en toggles, halfbuf's input capacitance a side in F, its current in A with
+    half_en low, and its clock loads from clock_loads()."""
     _, vdd, _ = spice.corner()
     spice.run(toggle_deck(header, netlist), folder, "divider_toggle")
     enabled, period, common = toggle_delays(folder, "enabled", vdd / 2)
     disabled, _, _ = toggle_delays(folder, "disabled", vdd / 2)
     change = delay_change(enabled, disabled, period)
-    log = spice.run(load_deck(header, netlist, common), folder, "halfbuf_load")
-    return change, input_capacitance(log), off_current(log)
+    log = spice.run(load_deck(header, netlist, common, vdd - CLOCK_DROP), folder, "halfbuf_load")
+    return change, input_capacitance(log), off_current(log), clock_loads(log)
 
 
 def subcircuit_span(lines, name, source):
@@ -524,18 +596,95 @@ def band_margin(swing, least):
     return swing / max(least.values())
 
 
-def tank_swing(header, netlist, folder):
-    _, details = oscillator.window_band_runs(
+def tank_swing(header, netlist, folder, step=False):
+    """Least settled swing with its (coarse, vctrl), and with step the oscillator's step from half_step()."""
+    table, details = oscillator.window_band_runs(
         header, netlist, folder, SWING_VCTRL, oscillator.SETTLE, SWING_STOP, fine=SWING_FINE
     )
-    return least_swing(details, 8 * len(SWING_VCTRL))
+    swing = least_swing(details, 8 * len(SWING_VCTRL))
+    if not step:
+        return swing, None
+    coarse, vctrl = oscillator.preset(table)
+    return swing, half_step(header, netlist, folder / "step", coarse, vctrl)
+
+
+# Oscillator step when half_en toggles
+
+def step_points(vdd, toggles=STEP_TOGGLES, edge=STEP_EDGE):
+    """PWL points of half_en's source: high, then low from the first toggle and high again from the second."""
+    fall, rise = toggles
+    return [0, vdd, fall, vdd, fall + edge, 0, rise, 0, rise + edge, vdd]
+
+
+def step_deck(header, netlist, vdd, coarse, vctrl):
+    """The oscillator at one band and vctrl, a run with half_en held high and one that toggles it."""
+    held = [0, vdd, STEP_STOP, vdd]
+    enable = "pwl(" + " ".join(f"{value:.10g}" for value in held) + ")"
+    lines = ["* oscillator step when half_en toggles",
+             oscillator.circuit(header, netlist, vdd, ramp=False, half_enable=enable),
+             "* start-up kick",
+             f"Ikick tank_n tank_p pulse(0 {oscillator.KICK:g} 0 20p 20p 100p 1)",
+             ".options method=trap klu",
+             ".save v(tank_p) v(tank_n)",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += oscillator.codes(vdd, coarse, SWING_FINE)
+    lines.append(f"alter vctrl dc = {vctrl:.6g}")
+    for name, points in (("steady", held), ("toggled", step_points(vdd))):
+        lines.append("alter @vhalf_en[pwl] = [ " + " ".join(f"{value:.10g}" for value in points) + " ]")
+        lines.append(f"tran {oscillator.STEP:g} {STEP_STOP:g} 0 {oscillator.STEP:g}")
+        lines.append(f"wrdata step_{name}.txt v(tank_p) v(tank_n)")
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window_frequencies(time, swing, start, stop, span=STEP_SPAN, least_edges=STEP_LEAST_EDGES):
+    """Frequency of the rising zero crossings in each window of span from start to stop, by a straight-line fit."""
+    time, swing = measure.waveform(time, swing)
+    count = int(round((stop - start) / span))
+    if count < 1 or time[0] > start or time[-1] < start + count * span - 1e-15:
+        raise measure.MeasureError(f"the run from {time[0]:.4g} to {time[-1]:.4g} s holds no whole window "
+                                   f"of {span:.3g} s from {start:.4g} s")
+    edges = measure.crossings(time, swing, 0.0, "rise")
+    frequencies = []
+    for index in range(count):
+        low = start + index * span
+        inside = edges[(edges >= low) & (edges < low + span)]
+        if inside.size < least_edges:
+            raise measure.MeasureError(f"{inside.size} rising edges from {low:.4g} s, {least_edges} needed")
+        period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+        frequencies.append(1 / period)
+    return np.array(frequencies)
+
+
+def frequency_step(steady, toggled, start=STEP_TOGGLES[0], stop=STEP_STOP, span=STEP_SPAN):
+    """Change of the toggled run's frequency from the steady run's, window by window; the largest, with its sign.
+
+    steady and toggled are (time, differential tank voltage) pairs.
+    """
+    changes = window_frequencies(*toggled, start, stop, span) - window_frequencies(*steady, start, stop, span)
+    return float(changes[np.argmax(np.abs(changes))])
+
+
+def step_run(folder, name):
+    table = measure.read_table(folder / f"step_{name}.txt", ["time", "v(tank_p)", "v(tank_n)"])
+    return table["time"], table["v(tank_p)"] - table["v(tank_n)"]
+
+
+def half_step(header, netlist, folder, coarse, vctrl):
+    """Oscillator step in Hz when half_en toggles at (coarse, vctrl), with the steady run's frequency and the point."""
+    vdd = spice.corner()[1]
+    spice.run(step_deck(header, netlist, vdd, coarse, vctrl), folder, "half_step")
+    steady, toggled = step_run(folder, "steady"), step_run(folder, "toggled")
+    frequency = window_frequencies(*steady, STEP_TOGGLES[0], STEP_STOP).mean()
+    return {"step": frequency_step(steady, toggled), "frequency": float(frequency), "coarse": coarse, "vctrl": vctrl}
 
 
 def compares_schematic(requested):
     return requested and os.environ.get("SIGNOFF_CORNER") == COMPARE_CORNER
 
 
-def main(with_oscillator=False, compare_schematic=False, toggle=False):
+def main(with_oscillator=False, compare_schematic=False, toggle=False, step=False):
     header, netlist, folder = spice.signoff_inputs()
     schematic = schematic_netlist(netlist, folder) if compares_schematic(compare_schematic) else None
 
@@ -545,10 +694,10 @@ def main(with_oscillator=False, compare_schematic=False, toggle=False):
         searched = pool.submit(search, header, netlist, folder, FREQUENCIES_HZ, [key])
         if schematic:
             schematic_searched = pool.submit(search, header, schematic, folder / "schematic", (SENSITIVITY_HZ,))
-        swing = pool.submit(tank_swing, header, netlist, folder / "swing") if with_oscillator else None
+        swing = pool.submit(tank_swing, header, netlist, folder / "swing", step) if with_oscillator else None
         toggled = pool.submit(fb_toggle, header, netlist, folder / "toggle") if toggle else None
         results = searched.result()
-        swing = swing.result() if swing else None
+        swing, stepped = swing.result() if swing else (None, None)
         if schematic:
             schematic_least, _ = least_amplitudes(schematic_searched.result(), (SENSITIVITY_HZ,))
             schematic_frequency = self_oscillation(folder / "schematic")
@@ -581,6 +730,12 @@ def main(with_oscillator=False, compare_schematic=False, toggle=False):
         print(f"tank_swing_coarse = {coarse}")
         print(f"tank_swing_vctrl_v = {vctrl:.2f}")
         print(f"band_margin = {band_margin(amplitude, least):.2f}")
+    if stepped:
+        print(f"half_step_mhz = {abs(stepped['step']) / 1e6:.3f}")
+        print(f"half_step_signed_mhz = {stepped['step'] / 1e6:.3f}")
+        print(f"half_step_ghz = {stepped['frequency'] / 1e9:.4f}")
+        print(f"half_step_coarse = {stepped['coarse']}")
+        print(f"half_step_vctrl_v = {stepped['vctrl']:.3f}")
     if schematic:
         schematic_sensitivity = schematic_least[SENSITIVITY_HZ]
         print(f"schematic_sensitivity_mv = {schematic_sensitivity * 1000:.0f}")
@@ -588,11 +743,13 @@ def main(with_oscillator=False, compare_schematic=False, toggle=False):
         print(f"sensitivity_change_mv = {(sensitivity - schematic_sensitivity) * 1000:.0f}")
         print(f"self_osc_change_pct = {100 * (self_frequency / schematic_frequency - 1):.2f}")
     if toggled:
-        toggle_change, first_stage_load, half_off = toggled
+        toggle_change, first_stage_load, half_off, clock = toggled
         print(f"fb_toggle_ps = {abs(toggle_change) * 1e12:.2f}")
         print(f"fb_toggle_signed_ps = {toggle_change * 1e12:.2f}")
         print(f"first_stage_load_ff = {first_stage_load * 1e15:.1f}")
         print(f"halfbuf_off_na = {half_off * 1e9:.3f}")
+        print(f"clock_load_on_ff = {clock['on'] * 1e15:.2f}")
+        print(f"clock_load_off_ff = {clock['off'] * 1e15:.2f}")
     for name, value in currents.items():
         print(f"{name} = {value:.3f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
@@ -605,11 +762,15 @@ def entry(arguments):
                         help="also run the oscillator at this corner and print band_margin on its least swing")
     parser.add_argument("--compare-schematic", action="store_true",
                         help=f"at the {COMPARE_CORNER} corner, also run the bare schematic cells and print the change")
+    parser.add_argument("--half-step", action="store_true",
+                        help="with --with-oscillator, also print the oscillator's frequency step when half_en toggles")
     parser.add_argument("--toggle", action="store_true",
                         help="also print the fb delay change when half_en toggles, halfbuf's input load and its off current")
     options = parser.parse_args(arguments)
     try:
-        return main(options.with_oscillator, options.compare_schematic, options.toggle)
+        if options.half_step and not options.with_oscillator:
+            parser.error("--half-step needs --with-oscillator")
+        return main(options.with_oscillator, options.compare_schematic, options.toggle, options.half_step)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1

@@ -411,7 +411,7 @@ def model():
     emit("jitter_ps", total * 1e12, 4)
     emit("jitter_half_ps", result["half_total_s"] * 1e12, 4)
     emit("jitter_half_buffer_ps", result["half_sources"][noise.HALF_GROUP] * 1e12, 4)
-    emit("jitter_half_divider1_ps", result["half_direct_s"] * 1e12, 4)
+    emit("jitter_half_clock_ps", result["half_clock_s"] * 1e12, 4)
     emit("cpu_noise_min", result["cpu_s"] / 60, 3)
     for name, value in figures.items():
         emit(name, value, 5)

@@ -52,9 +52,9 @@ BUDGET_PS = {
 }
 # half-rate output
 HALF_GROUP = "half_buffer"
-HALF_GROUPS = tuple(group for group in BUDGET_PS if group != "output_buffer") + (HALF_GROUP,)
-DIRECT_STAGE = "divider 1"
-DIRECT = ("divider_refbuf", "divider 1, direct at the half rate")
+HALF_GROUPS = tuple(BUDGET_PS) + (HALF_GROUP,)
+# outbuf's stages that also carry halfbuf's retiming clock, and halfbuf's own clock stage
+HALF_CLOCK_PARTS = (("output_buffer", "buffer 1"), ("output_buffer", "buffer 2"), (HALF_GROUP, "half clock follower"))
 LOOP_KEYS = ("icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_v", "divide", "reference_hz")
 
 # ngspice noise vectors that split one device's noise into parts
@@ -445,7 +445,7 @@ Cw_fb fb 0 15f
 Cw_count2 count2 0 3f
 
 * output buffer into the converter
-Xbuffer tank_p tank_n out_p out_n ibias_buffer vdd_load 0 outbuf
+Xbuffer tank_p tank_n out_p out_n half_clock_p half_clock_n ibias_buffer vdd_load 0 outbuf
 Cout_p out_p 0 150f
 Cout_n out_n 0 150f
 
@@ -461,8 +461,9 @@ CHAIN_SAVED = [
     "v(xdivider2.clock_p)", "v(xdivider2.clock_n)", "v(xdivider2.master_p)", "v(xdivider2.master_n)",
     "v(divide4_p)", "v(divide4_n)", "v(xcml2cmos.gate_p)", "v(xcml2cmos.amp_p)", "v(div4)",
     "v(xdiv8.second)", "v(xdiv8.state_b)", "v(div8)", "v(xdiv16.second)", "v(xdiv16.state_b)", "v(fb)",
-    "v(xbuffer.first_p)", "v(xbuffer.first_n)", "v(xbuffer.second_p)", "v(xbuffer.second_n)", "v(out_p)", "v(out_n)",
-    "v(ibias_half)", "v(xhalf.first_p)", "v(xhalf.first_n)", "v(out_half_p)", "v(out_half_n)",
+    "v(xbuffer.first_p)", "v(xbuffer.first_n)", "v(half_clock_p)", "v(half_clock_n)", "v(out_p)", "v(out_n)",
+    "v(ibias_half)", "v(xhalf.clock_p)", "v(xhalf.clock_n)", "v(xhalf.master_p)", "v(xhalf.master_n)",
+    "v(xhalf.slave_p)", "v(xhalf.slave_n)", "v(out_half_p)", "v(out_half_n)",
 ]
 
 
@@ -624,12 +625,14 @@ V{tag}_in_p {tag}_in_p 0 dc {vdd} ac 1
 V{tag}_in_n {tag}_in_n 0 dc {vdd}"""
 TSPC_CELL = """X{tag} {tag}_clk {tag}_out vdd 0 div_tspc
 V{tag}_clk {tag}_clk 0 dc 0"""
-BUFFER_CELL = """X{tag} {tag}_in_p {tag}_in_n {tag}_out_p {tag}_out_n {tag}_ibias vdd 0 outbuf
+BUFFER_CELL = """X{tag} {tag}_in_p {tag}_in_n {tag}_out_p {tag}_out_n {tag}_tap_p {tag}_tap_n {tag}_ibias vdd 0 outbuf
 V{tag}_in_p {tag}_in_p 0 dc {vdd}
 V{tag}_in_n {tag}_in_n 0 dc {vdd}"""
-HALFBUF_CELL = """X{tag} {tag}_in_p {tag}_in_n {tag}_out_p {tag}_out_n {tag}_ibias {tag}_half_en vdd 0 halfbuf
+HALFBUF_CELL = """X{tag} {tag}_in_p {tag}_in_n {tag}_clk_p {tag}_clk_n {tag}_out_p {tag}_out_n {tag}_ibias {tag}_half_en vdd 0 halfbuf
 V{tag}_in_p {tag}_in_p 0 dc {vdd}
 V{tag}_in_n {tag}_in_n 0 dc {vdd}
+V{tag}_clk_p {tag}_clk_p 0 dc {vdd}
+V{tag}_clk_n {tag}_clk_n 0 dc {vdd}
 V{tag}_half_en {tag}_half_en 0 dc {vdd}"""
 REFBUF_CELL = """X{tag} {tag}_in {tag}_ref vdd 0 refbuf
 * off-chip source impedance
@@ -670,10 +673,11 @@ def feedback_stages():
 
 
 def buffer_stages():
-    ports = {"tank_p": "in_p", "tank_n": "in_n", "out_p": "out_p", "out_n": "out_n", "ibias_buffer": "ibias"}
+    ports = {"tank_p": "in_p", "tank_n": "in_n", "out_p": "out_p", "out_n": "out_n", "half_clock_p": "tap_p",
+             "half_clock_n": "tap_n", "ibias_buffer": "ibias"}
     group = "output_buffer"
     first = ["xbuffer.first_p", "xbuffer.first_n"]
-    second = ["xbuffer.second_p", "xbuffer.second_n"]
+    second = ["half_clock_p", "half_clock_n"]
     return [
         stage("buffer 3", group, BUFFER_CELL, "xbuffer", ports, ["out_p", "out_n"], second + ["ibias_buffer"], rate="carrier"),
         stage("buffer 2", group, BUFFER_CELL, "xbuffer", ports, second, first + ["ibias_buffer"], rate="carrier"),
@@ -682,15 +686,19 @@ def buffer_stages():
 
 
 def half_stages():
-    """halfbuf's output and first stages, whose edges reach out_half directly at the half rate."""
-    ports = {"divide2_p": "in_p", "divide2_n": "in_n", "out_half_p": "out_p", "out_half_n": "out_n",
-             "ibias_half": "ibias"}
-    first = ["xhalf.first_p", "xhalf.first_n"]
+    """halfbuf's output stage, flop slave and clock followers, whose edges reach out_half directly."""
+    ports = {"divide2_p": "in_p", "divide2_n": "in_n", "half_clock_p": "clk_p", "half_clock_n": "clk_n",
+             "out_half_p": "out_p", "out_half_n": "out_n", "ibias_half": "ibias"}
+    slave = ["xhalf.slave_p", "xhalf.slave_n"]
+    master = ["xhalf.master_p", "xhalf.master_n"]
+    clock = ["xhalf.clock_p", "xhalf.clock_n"]
     return [
-        stage("half buffer 2", HALF_GROUP, HALFBUF_CELL, "xhalf", ports, ["out_half_p", "out_half_n"],
-              first + ["ibias_half"], rate="half"),
-        stage("half buffer 1", HALF_GROUP, HALFBUF_CELL, "xhalf", ports, first,
-              ["divide2_p", "divide2_n", "ibias_half"], rate="half"),
+        stage("half buffer output", HALF_GROUP, HALFBUF_CELL, "xhalf", ports, ["out_half_p", "out_half_n"],
+              slave + ["ibias_half"], rate="half"),
+        stage("half flop slave", HALF_GROUP, HALFBUF_CELL, "xhalf", ports, slave, master + clock + ["ibias_half"],
+              rate="half"),
+        stage("half clock follower", HALF_GROUP, HALFBUF_CELL, "xhalf", ports, clock,
+              ["half_clock_p", "half_clock_n", "ibias_half"], rate="carrier"),
     ]
 
 
@@ -1087,18 +1095,14 @@ def edge_timing(item, point, frequency, density, current, grid, rate_hz):
 
 
 def edge_timings(folder, stages, points, figures, grid, loop):
-    """Timing spectrum of every stage at its own rate, and of the first divider stage at the half rate."""
-    timings, direct = [], None
+    """Timing spectrum of every stage at its own rate."""
+    timings = []
     for index, (item, point) in enumerate(zip(stages, points)):
         tag = f"s{index}"
         frequency, density = total_density(Path(folder) / f"{tag}.txt")
         current = abs(figures.get(f"current_{tag}", 0.0))
         timings.append(edge_timing(item, point, frequency, density, current, grid, edge_hz(item.rate, loop)))
-        if item.name == DIRECT_STAGE:
-            direct = edge_timing(item, point, frequency, density, current, grid, edge_hz("half", loop))
-    if direct is None:
-        raise MeasureError(f"no {DIRECT_STAGE} stage among the edges")
-    return timings, direct
+    return timings
 
 
 def referred(grid, loop, stages, timings):
@@ -1114,18 +1118,15 @@ def referred(grid, loop, stages, timings):
             for item, timing in zip(stages, timings)}
 
 
-# out_half's edges are the first divider stage's edges, which follow the
-# tank, so everything that reaches the main output through the loop reaches
-# out_half unchanged in time. The main output buffer is left out. The first
-# stage's own edge noise lands on every out_half edge, so its timing spectrum
-# at the half rate is added again unfiltered, while its share through the loop
-# stays. One edge in eight of that stage reaches fb, and the correlation
-# between the two parts is neglected. halfbuf's own stages add directly.
-def output_pieces(pieces, direct, carrier_hz):
-    """Phase pieces (rad^2/Hz at carrier_hz) at out and at out_half, given every piece and the direct timing spectrum."""
+# halfbuf's flop retimes div2 on the 4 GHz clock, which comes from the tank
+# through outbuf's first two stages and halfbuf's followers. Everything that
+# reaches the main output through the loop reaches out_half unchanged in time,
+# outbuf's third stage is left out, and halfbuf's followers, flop slave and
+# output stage add directly. div2's own edges no longer reach out_half.
+def output_pieces(pieces):
+    """Phase pieces (rad^2/Hz at the carrier) at out and at out_half, given every piece."""
     main = {key: spectrum for key, spectrum in pieces.items() if key[0] != HALF_GROUP}
-    half = {key: spectrum for key, spectrum in pieces.items() if key[0] != "output_buffer"}
-    half[DIRECT] = (2 * math.pi * carrier_hz) ** 2 * np.asarray(direct, dtype=float)
+    half = {key: spectrum for key, spectrum in pieces.items() if key[0] != "output_buffer" or key in HALF_CLOCK_PARTS}
     return main, half
 
 
@@ -1240,7 +1241,7 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
         pieces[key] = high2 * spectrum
         free = free + spectrum
 
-    timings, direct = edge_timings(runs / "blocks", stages, points, block_figures, grid, loop)
+    timings = edge_timings(runs / "blocks", stages, points, block_figures, grid, loop)
     pieces.update(referred(grid, loop, stages, timings))
 
     frequency, devices = device_densities(runs / "blocks" / "pump.txt")
@@ -1255,7 +1256,7 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
         pieces[(group, label)] = current_gain * on_grid(grid, frequency, density) ** 2
 
     # both outputs, in radians of the main carrier
-    pieces, half_pieces = output_pieces(pieces, direct, carrier_hz)
+    pieces, half_pieces = output_pieces(pieces)
     spectra = group_spectra(pieces, BUDGET_PS, grid)
     half_spectra = group_spectra(half_pieces, HALF_GROUPS, grid)
     total = sum(spectra.values())
@@ -1266,7 +1267,7 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
         "sources": {group: rms_jitter(grid, spectrum, carrier_hz) for group, spectrum in spectra.items()},
         "half_total_s": rms_jitter(grid, half_total, carrier_hz),
         "half_sources": {group: rms_jitter(grid, spectrum, carrier_hz) for group, spectrum in half_spectra.items()},
-        "half_direct_s": rms_jitter(grid, half_pieces[DIRECT], carrier_hz),
+        "half_clock_s": rms_jitter(grid, sum(half_pieces[key] for key in HALF_CLOCK_PARTS), carrier_hz),
         "frequency_hz": grid,
         "phase_noise_dbc_hz": {**{group: dbc_hz(spectrum) for group, spectrum in spectra.items()}, "total": dbc_hz(total),
                                "half_total": dbc_hz(at_carrier(half_total, carrier_hz, carrier_hz / 2))},
@@ -1300,7 +1301,8 @@ def write_results(folder, result, pieces, half_pieces, notes, grid, free, carrie
     rows += ["", "| Source at out_half | Jitter (ps rms) |", "|---|---|"]
     for group in HALF_GROUPS:
         rows.append(f"| {group} | {result['half_sources'][group] * 1e12:.3f} |")
-    rows.append(f"| {DIRECT[1]} (in divider_refbuf) | {result['half_direct_s'] * 1e12:.3f} |")
+    rows.append(f"| retiming clock: outbuf 1 and 2, halfbuf's followers (in output_buffer and {HALF_GROUP}) | "
+                f"{result['half_clock_s'] * 1e12:.3f} |")
     rows.append(f"| total at out_half | {result['half_total_s'] * 1e12:.3f} |")
     rows += ["", "| Part at out_half, not at out | Jitter (fs rms) |", "|---|---|"]
     for key, spectrum in half_pieces.items():
@@ -1312,12 +1314,11 @@ def write_results(folder, result, pieces, half_pieces, notes, grid, free, carrie
         "Model estimate from ngspice .noise at bias points and the impulse sensitivity of "
         f"{notes['kicks']} charge kicks, integrated from 10 kHz to 100 MHz. The reference source is noiseless.",
         "",
-        "The half-rate output (out_half, 2.0 GHz) takes its edges from the first divider stage, which follows the "
-        "tank, so every source that reaches out through the loop reaches out_half with the same time jitter. "
-        "The output buffer is left out there. The first stage's own edge noise is added again directly, at the "
-        "half rate and unfiltered, beside its share through the loop, and the correlation between the two "
-        "(one edge in eight reaches fb) is neglected. halfbuf's two stages are held at their crossings in the "
-        "oscillator transient and add directly at the half rate.",
+        "The half-rate output (out_half, 2.0 GHz) is div2 retimed by a flop on the 4 GHz clock, which comes from "
+        "the tank through outbuf's first two stages and halfbuf's followers, so every source that reaches out "
+        "through the loop reaches out_half with the same time jitter. outbuf's third stage is left out there. "
+        "halfbuf's followers, flop slave and output stage are held at their crossings in the oscillator "
+        "transient and add directly.",
         "",
         "| Figure | Value |", "|---|---|",
         f"| Oscillator frequency (GHz) | {notes['oscillator_hz'] / 1e9:.4f} |",
@@ -1398,7 +1399,7 @@ def nominal(header, netlist, folder):
     print(f"jitter_ps = {result['total_s'] * 1e12:.4f}")
     print(f"jitter_half_ps = {result['half_total_s'] * 1e12:.4f}")
     print(f"jitter_half_buffer_ps = {result['half_sources'][HALF_GROUP] * 1e12:.4f}")
-    print(f"jitter_half_divider1_ps = {result['half_direct_s'] * 1e12:.4f}")
+    print(f"jitter_half_clock_ps = {result['half_clock_s'] * 1e12:.4f}")
     print(f"noise_cpu_min = {result['cpu_s'] / 60:.2f}")
     return result
 

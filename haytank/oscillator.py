@@ -47,16 +47,21 @@ SAVED = (
 )
 
 
-def half_rate_load(vdd):
-    """halfbuf on the first divider stage with its wire, converter load, own supply and enable, as in pll_top."""
+def half_rate_load(vdd, enable=None):
+    """halfbuf on the first divider stage, clocked from outbuf, with its wires, converter load, own supply and enable, as in pll_top.
+
+    enable is the value of half_en's source, held at vdd unless given.
+    """
     return f"""\
 * half-rate output on the first stage, enabled through the driver's 2 kohm, on its own supply
 Vhalf vdd_half 0 {vdd}
-Vhalf_en half_en_set 0 {vdd}
+Vhalf_en half_en_set 0 {vdd if enable is None else enable}
 Rhalf_en half_en_set half_en 2k
-Xhalf divide2_p divide2_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf
+Xhalf divide2_p divide2_n half_clock_p half_clock_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf
 Cw_half_in_p divide2_p 0 6f
 Cw_half_in_n divide2_n 0 6f
+Cw_half_clock_p half_clock_p 0 10f
+Cw_half_clock_n half_clock_n 0 10f
 Cw_half_en half_en 0 5f
 Cw_out_half_p out_half_p 0 40f
 Cw_out_half_n out_half_n 0 40f
@@ -65,12 +70,12 @@ Cout_half_n out_half_n 0 150f
 """
 
 
-def circuit(header, netlist, vdd, driven=(), ramp=True, settle=SETTLE, stop=STOP):
+def circuit(header, netlist, vdd, driven=(), ramp=True, settle=SETTLE, stop=STOP, half_enable=None):
     """Oscillator with its coil, the bias block, code sources and its next stages.
 
     The code source of each pin in driven sits on top of a node PIN_drive.
     Without ramp, vctrl holds still. With it, vctrl ramps by RAMP from settle
-    to stop.
+    to stop. half_enable is the value of half_en's source, vdd by default.
     """
     fines = " ".join(f"fine{index}" for index in range(16))
 
@@ -111,11 +116,11 @@ Cdivide2_p divide2_p 0 8f
 Cdivide2_n divide2_n 0 8f
 Cdivide4_p divide4_p 0 10f
 Cdivide4_n divide4_n 0 10f
-Xbuffer tank_p tank_n out_p out_n ibias_buffer vdd_load 0 outbuf
+Xbuffer tank_p tank_n out_p out_n half_clock_p half_clock_n ibias_buffer vdd_load 0 outbuf
 Cout_p out_p 0 150f
 Cout_n out_n 0 150f
 
-{half_rate_load(vdd)}\
+{half_rate_load(vdd, half_enable)}\
 """
 
 

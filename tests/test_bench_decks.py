@@ -229,6 +229,10 @@ Vout_p out_p 0 {positive}
 Vout_n out_n 0 {negative}
 Vout_half_p out_half_p 0 {half_positive}
 Vout_half_n out_half_n 0 {half_negative}
+Vdivider_p half_p 0 {divider_positive}
+Vdivider_n half_n 0 {divider_negative}
+Vclock_p xhalf_buffer.clock_p 0 {clock_positive}
+Vclock_n xhalf_buffer.clock_n 0 {clock_negative}
 {tran}
 {control}
 .end
@@ -261,11 +265,23 @@ def half_square(high, swing=0.6, cycles=6, edge=10e-12, start=0.1e-9):
     return pwl(positive), pwl(negative)
 
 
-def buffer_figures(tmp_path, positive, negative, half=None):
+def retiming(delay, edge=10e-12, start=0.1e-9, cycles=12):
+    """div2 toggling every 250 ps and the flop's clock rising delay after each div2 crossing, each with its complement."""
+    crossings = [start + cycle * PERIOD for cycle in range(cycles)]
+    divider = (step_wave(0, crossings, edge), step_wave(VDD, crossings, edge))
+    clock_edges = []
+    for crossing in crossings:
+        clock_edges += [crossing + delay, crossing + delay + PERIOD / 2]
+    return divider + (step_wave(0, clock_edges, edge), step_wave(VDD, clock_edges, edge))
+
+
+def buffer_figures(tmp_path, positive, negative, half=None, flop=None):
     half_positive, half_negative = half or half_square(250e-12)
+    divider_positive, divider_negative, clock_positive, clock_negative = flop or retiming(125e-12)
     deck = BUFFER.format(
         vdd=VDD, positive=positive, negative=negative, half_positive=half_positive, half_negative=half_negative,
-        tran=statement("buffer.sp", ".tran"), control=control("buffer.sp"),
+        divider_positive=divider_positive, divider_negative=divider_negative, clock_positive=clock_positive,
+        clock_negative=clock_negative, tran=statement("buffer.sp", ".tran"), control=control("buffer.sp"),
     )
     return figures(run(deck, tmp_path, "buffer"))
 
@@ -302,6 +318,22 @@ def test_half_output_without_edges_prints_no_figure(tmp_path):
     except SimulationError:
         return
     assert "half_duty_pct" not in found and "half_swing_v" not in found
+
+
+@pytest.mark.parametrize("delay, margin", [(70e-12, 70.0), (125e-12, 125.0), (190e-12, 60.0), (30e-12, 30.0)])
+def test_retiming_margin_to_the_nearer_crossing(tmp_path, delay, margin):
+    # the clock's step edges cross zero half way through their 10 ps
+    found = buffer_figures(tmp_path, *square(125e-12), flop=retiming(delay))
+    assert found["half_margin_ps"] == pytest.approx(margin, abs=0.05)
+
+
+def test_retiming_margin_without_clock_edges_prints_no_figure(tmp_path):
+    divider_positive, divider_negative, _, _ = retiming(70e-12)
+    try:
+        found = buffer_figures(tmp_path, *square(125e-12), flop=(divider_positive, divider_negative, "0", str(VDD)))
+    except SimulationError:
+        return
+    assert "half_margin_ps" not in found
 
 
 def buffer_fails(tmp_path, positive, negative):

@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from haytank.divider_bench import (
-    GRID_MV, ROUNDS, SETTLE, TOGGLE_EDGES, TOGGLE_SETTLE, TOGGLE_VECTORS, band_margin, bisect, chain_delays,
-    compares_schematic, delay_change, divides, input_capacitance, least_amplitude, least_amplitudes, least_swing, off_current,
-    replace_subcircuits, schematic_netlist, toggle_delays,
+    GRID_MV, ROUNDS, SETTLE, STEP_STOP, STEP_TOGGLES, TOGGLE_EDGES, TOGGLE_SETTLE, TOGGLE_VECTORS, band_margin, bisect,
+    chain_delays, clock_loads, compares_schematic, delay_change, divides, frequency_step, input_capacitance,
+    least_amplitude, least_amplitudes, least_swing, load_deck, off_current, replace_subcircuits, schematic_netlist,
+    step_deck, step_run, toggle_delays, window_frequencies,
 )
 from haytank.measure import MeasureError
 
@@ -374,3 +375,100 @@ def test_off_current_missing_or_garbled_fails():
         off_current("off_current = nan\n")
     with pytest.raises(MeasureError, match="not finite"):
         off_current("off_current = 1e999\n")
+
+
+def test_clock_loads_take_the_larger_side():
+    # 6 and 7 fF with half_en high, 7.5 and 7 fF low, at 4 GHz
+    omega = 2 * np.pi * 4e9
+    log = (f"clock_on_p = {6e-15 * omega:.10e}\nclock_on_n = {7e-15 * omega:.10e}\n"
+           f"clock_off_p = {7.5e-15 * omega:.10e}\nclock_off_n = {7e-15 * omega:.10e}\n")
+    loads = clock_loads(log)
+    assert loads["on"] == pytest.approx(7e-15, rel=1e-6)
+    assert loads["off"] == pytest.approx(7.5e-15, rel=1e-6)
+    assert clock_loads(log, frequency=2e9)["on"] == pytest.approx(14e-15, rel=1e-6)
+
+
+def test_clock_loads_missing_or_negative_fail():
+    with pytest.raises(MeasureError, match="clock_off_n"):
+        clock_loads("clock_on_p = 1e-4\nclock_on_n = 1e-4\nclock_off_p = 1e-4\n")
+    with pytest.raises(MeasureError, match="not positive"):
+        clock_loads("clock_on_p = 1e-4\nclock_on_n = -1e-4\nclock_off_p = 1e-4\nclock_off_n = 1e-4\n")
+
+
+def test_load_deck_drives_the_clock_pins_with_half_en_high_and_low():
+    lines = load_deck("h.spice", "n.spice", 1.42, 1.56).splitlines()
+    assert "vclock_p half_clock_p 0 dc 1.56 ac 0" in lines and "vinput_n first_n 0 dc 1.42 ac 0.5 180" in lines
+    off = lines.index("alterparam half_enable=0")
+    for part in (lines[:off], lines[off:]):
+        assert "alter @vinput_p[acmag] = 0" in part and "alter @vclock_n[acmag] = 0.5" in part
+        assert "ac lin 1 4e+09 4e+09" in part
+    assert "print clock_on_p clock_on_n" in lines[:off] and "print clock_off_p clock_off_n" in lines[off:]
+
+
+STEP_HZ = 4.0e9
+STEP_TIME = np.arange(0, STEP_STOP + 0.5e-9, 1e-12)
+
+
+def tank_with_step(change, toggles=STEP_TOGGLES, time=STEP_TIME):
+    """Differential tank at STEP_HZ whose frequency moves by each of change over its interval between toggles."""
+    frequency = np.full(time.size, STEP_HZ)
+    bounds = (*toggles, np.inf)
+    for delta, start, stop in zip(change, bounds[:-1], bounds[1:]):
+        frequency[(time >= start) & (time < stop)] += delta
+    phase = np.concatenate([[0], np.cumsum(frequency[:-1] * np.diff(time))])
+    return time, 0.8 * np.sin(2 * np.pi * phase)
+
+
+def test_frequency_step_reads_the_known_step_with_its_sign():
+    steady = tank_with_step((0, 0))
+    assert frequency_step(steady, tank_with_step((0.3e6, 0))) == pytest.approx(0.3e6, abs=0.02e6)
+    assert frequency_step(tank_with_step((0.3e6, 0)), steady) == pytest.approx(-0.3e6, abs=0.02e6)
+    assert frequency_step(steady, tank_with_step((0.1e6, -0.15e6))) == pytest.approx(-0.15e6, abs=0.02e6)
+    assert frequency_step(steady, steady) == 0
+    frequencies = window_frequencies(*steady, STEP_TOGGLES[0], STEP_STOP)
+    assert frequencies.size == 12 and frequencies == pytest.approx(STEP_HZ, rel=1e-6)
+
+
+def test_frequency_step_of_short_garbled_or_stopped_runs_fails():
+    steady = tank_with_step((0, 0))
+    time, swing = tank_with_step((0.3e6, 0))
+    with pytest.raises(MeasureError, match="no whole window"):
+        frequency_step(steady, (time[time < STEP_STOP - 1e-9], swing[time < STEP_STOP - 1e-9]))
+    garbled = swing.copy()
+    garbled[garbled.size // 2] = np.nan
+    with pytest.raises(MeasureError):
+        frequency_step(steady, (time, garbled))
+    stopped = np.where(time < 10e-9, swing, 0.01)
+    with pytest.raises(MeasureError, match="rising edges"):
+        frequency_step(steady, (time, stopped))
+
+
+def write_step_run(path, time, swing):
+    rows = ["time v(tank_p) v(tank_n)"] + [f"{moment:.12e} {1.8 + value / 2:.12e} {1.8 - value / 2:.12e}"
+                                           for moment, value in zip(time[::2], swing[::2])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_step_run_files(tmp_path):
+    write_step_run(tmp_path / "step_steady.txt", *tank_with_step((0, 0)))
+    write_step_run(tmp_path / "step_toggled.txt", *tank_with_step((0, 0.25e6)))
+    found = frequency_step(step_run(tmp_path, "steady"), step_run(tmp_path, "toggled"))
+    assert found == pytest.approx(0.25e6, abs=0.02e6)
+    with pytest.raises(MeasureError, match="missing"):
+        step_run(tmp_path, "other")
+    lines = (tmp_path / "step_toggled.txt").read_text().splitlines()
+    (tmp_path / "step_short.txt").write_text("\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="v\\(tank_n\\)"):
+        step_run(tmp_path, "short")
+
+
+def test_step_deck_holds_half_en_then_toggles_it():
+    deck = step_deck("h.spice", "n.spice", 1.8, 3, 0.8)
+    lines = deck.splitlines()
+    assert any(line.startswith("Vhalf_en half_en_set 0 pwl(0 1.8 ") for line in lines)
+    alters = [line for line in lines if line.startswith("alter @vhalf_en[pwl]")]
+    assert alters[0] == f"alter @vhalf_en[pwl] = [ 0 1.8 {STEP_STOP:.10g} 1.8 ]"
+    assert alters[1] == "alter @vhalf_en[pwl] = [ 0 1.8 4e-09 1.8 4.1e-09 0 1.6e-08 0 1.61e-08 1.8 ]"
+    assert "alter vctrl dc = 0.8" in lines and "alter vcoarse0 dc = 1.8" in lines and "alter vcoarse2 dc = 0" in lines
+    assert [line for line in lines if line.startswith("wrdata")] == ["wrdata step_steady.txt v(tank_p) v(tank_n)",
+                                                                    "wrdata step_toggled.txt v(tank_p) v(tank_n)"]

@@ -317,10 +317,13 @@ def flat_noise_file(path, white):
 
 
 def half_rate_case(folder):
-    """Divider 1, buffer 1 and halfbuf's first stage with white noise, each with its own current."""
-    stages = [noise.feedback_stages()[-1], noise.buffer_stages()[-1], noise.half_stages()[-1]]
-    assert [item.name for item in stages] == ["divider 1", "buffer 1", "half buffer 1"]
-    whites, currents, taus = (4e-12, 3e-12, 5e-12), (200e-6, -100e-6, 150e-6), (20e-12, 15e-12, 30e-12)
+    """Divider 1, outbuf's three stages and halfbuf's output stage and followers with white noise, each with its own current."""
+    stages = [noise.feedback_stages()[-1], *noise.buffer_stages(), noise.half_stages()[0], noise.half_stages()[-1]]
+    assert [item.name for item in stages] == ["divider 1", "buffer 3", "buffer 2", "buffer 1", "half buffer output",
+                                              "half clock follower"]
+    whites = (4e-12, 3e-12, 2e-12, 3.5e-12, 5e-12, 2.5e-12)
+    currents = (200e-6, -100e-6, 300e-6, 120e-6, 150e-6, -80e-6)
+    taus = (20e-12, 15e-12, 10e-12, 12e-12, 30e-12, 18e-12)
     for index, white in enumerate(whites):
         flat_noise_file(folder / f"s{index}.txt", white)
     figures = {f"current_s{index}": current for index, current in enumerate(currents)}
@@ -329,45 +332,47 @@ def half_rate_case(folder):
     return stages, points, figures, timing
 
 
-def test_half_rate_total_adds_the_direct_and_halfbuf_parts(tmp_path):
+def test_half_rate_total_takes_the_clock_path_and_halfbuf_parts(tmp_path):
     stages, points, figures, timing = half_rate_case(tmp_path)
     grid = noise.frequency_grid()
     divider = timing[0] / 250e6
-    buffer = timing[1] / 4e9
-    half_buffer = timing[2] / 2e9
-    direct = timing[0] / 2e9
+    third, second, first = (value / 4e9 for value in timing[1:4])
+    half_output = timing[4] / 2e9
+    follower = timing[5] / 4e9
 
-    timings, found = noise.edge_timings(tmp_path, stages, points, figures, grid, LOOP)
-    assert found == pytest.approx(np.full(grid.size, direct), rel=1e-9)
-    main, half = noise.output_pieces(noise.referred(grid, LOOP, stages, timings), found, CARRIER)
+    timings = noise.edge_timings(tmp_path, stages, points, figures, grid, LOOP)
+    main, half = noise.output_pieces(noise.referred(grid, LOOP, stages, timings))
     gain = (2 * math.pi * CARRIER) ** 2
     low2 = np.abs(noise.low_pass(grid, LOOP)) ** 2
 
     # the divider's share goes through the low-pass: all of it at 10 kHz, little at 100 MHz
     assert main[("divider_refbuf", "divider 1")][0] == pytest.approx(gain * divider, rel=1e-3)
     assert main[("divider_refbuf", "divider 1")][-1] < 0.01 * gain * divider
-    assert set(main) == {("divider_refbuf", "divider 1"), ("output_buffer", "buffer 1")}
-    assert half[("half_buffer", "half buffer 1")] == pytest.approx(np.full(grid.size, gain * half_buffer), rel=1e-9)
-    assert half[noise.DIRECT] == pytest.approx(np.full(grid.size, gain * direct), rel=1e-9)
+    assert set(main) == {("divider_refbuf", "divider 1")} | {("output_buffer", f"buffer {index}") for index in (1, 2, 3)}
+    assert set(half) == {("divider_refbuf", "divider 1"), ("output_buffer", "buffer 1"), ("output_buffer", "buffer 2"),
+                         ("half_buffer", "half buffer output"), ("half_buffer", "half clock follower")}
+    assert half[("half_buffer", "half buffer output")] == pytest.approx(np.full(grid.size, gain * half_output), rel=1e-9)
+    assert half[("half_buffer", "half clock follower")] == pytest.approx(np.full(grid.size, gain * follower), rel=1e-9)
 
     main_total = sum(main.values())
     half_total = sum(half.values())
-    assert main_total == pytest.approx(gain * (divider * low2 + buffer), rel=1e-9)
-    assert half_total == pytest.approx(main_total - gain * buffer + gain * (half_buffer + direct), rel=1e-9)
+    assert main_total == pytest.approx(gain * (divider * low2 + third + second + first), rel=1e-9)
+    assert half_total == pytest.approx(main_total - gain * third + gain * (half_output + follower), rel=1e-9)
 
     # a flat timing spectrum integrates in closed form, whatever the carrier
-    seconds = noise.rms_jitter(grid, half[noise.DIRECT], CARRIER)
-    assert seconds == pytest.approx(math.sqrt(direct * (1e8 - 1e4)), rel=1e-6)
+    clock = sum(half[key] for key in noise.HALF_CLOCK_PARTS)
+    seconds = noise.rms_jitter(grid, clock, CARRIER)
+    assert seconds == pytest.approx(math.sqrt((first + second + follower) * (1e8 - 1e4)), rel=1e-6)
 
 
 def test_half_rate_sources_group_apart_from_the_main_output(tmp_path):
     stages, points, figures, _ = half_rate_case(tmp_path)
     grid = noise.frequency_grid()
-    timings, direct = noise.edge_timings(tmp_path, stages, points, figures, grid, LOOP)
-    main, half = noise.output_pieces(noise.referred(grid, LOOP, stages, timings), direct, CARRIER)
+    timings = noise.edge_timings(tmp_path, stages, points, figures, grid, LOOP)
+    main, half = noise.output_pieces(noise.referred(grid, LOOP, stages, timings))
     spectra = noise.group_spectra(half, noise.HALF_GROUPS, grid)
-    assert "output_buffer" not in spectra
-    assert spectra["divider_refbuf"] == pytest.approx(main[("divider_refbuf", "divider 1")] + half[noise.DIRECT])
+    assert spectra["divider_refbuf"] == pytest.approx(main[("divider_refbuf", "divider 1")])
+    assert spectra["output_buffer"] == pytest.approx(main[("output_buffer", "buffer 1")] + main[("output_buffer", "buffer 2")])
     with pytest.raises(MeasureError):
         noise.group_spectra(half, noise.BUDGET_PS, grid)
 
@@ -375,19 +380,19 @@ def test_half_rate_sources_group_apart_from_the_main_output(tmp_path):
 def test_missing_or_garbled_stage_file_fails(tmp_path):
     stages, points, figures, _ = half_rate_case(tmp_path)
     grid = noise.frequency_grid()
-    (tmp_path / "s2.txt").unlink()
+    (tmp_path / "s4.txt").unlink()
     with pytest.raises(MeasureError, match="missing"):
         noise.edge_timings(tmp_path, stages, points, figures, grid, LOOP)
-    (tmp_path / "s2.txt").write_text(" frequency onoise_spectrum\n 1e4 garbled\n 1e5 1e-12\n")
+    (tmp_path / "s4.txt").write_text(" frequency onoise_spectrum\n 1e4 garbled\n 1e5 1e-12\n")
     with pytest.raises(MeasureError):
         noise.edge_timings(tmp_path, stages, points, figures, grid, LOOP)
 
 
-def test_edges_without_the_first_divider_stage_fail(tmp_path):
+def test_edges_without_current_or_with_an_unknown_rate_fail(tmp_path):
     stages, points, figures, _ = half_rate_case(tmp_path)
     grid = noise.frequency_grid()
-    with pytest.raises(MeasureError, match="divider 1"):
-        noise.edge_timings(tmp_path, stages[1:], points[1:], {"current_s0": 1e-4, "current_s1": 1e-4}, grid, LOOP)
+    with pytest.raises(MeasureError, match="no current"):
+        noise.edge_timings(tmp_path, stages, points, {**figures, "current_s4": 0.0}, grid, LOOP)
     with pytest.raises(MeasureError):
         noise.edge_hz("double", LOOP)
     assert [noise.edge_hz(rate, LOOP) for rate in ("carrier", "half", "reference")] == [4e9, 2e9, 250e6]
@@ -410,24 +415,32 @@ def test_halfbuf_copies_hold_their_stage_with_half_en_high():
         points.append({"holds": holds, "tau": 20e-12})
     deck = noise.stage_deck("h.spice", "n.spice", 1.8, 0.7, stages, points, 7)
     lines = deck.splitlines()
-    assert "Xs7 s7_in_p s7_in_n s7_out_p s7_out_n s7_ibias s7_half_en vdd 0 halfbuf" in lines
-    assert "Vs7_half_en s7_half_en 0 dc 1.8" in lines and "Vs8_half_en s8_half_en 0 dc 1.8" in lines
-    # the output stage holds both outputs, the first stage's outputs and the bias, and drives the first output
+    assert "Xs7 s7_in_p s7_in_n s7_clk_p s7_clk_n s7_out_p s7_out_n s7_ibias s7_half_en vdd 0 halfbuf" in lines
+    assert all(f"Vs{tag}_half_en s{tag}_half_en 0 dc 1.8" in lines for tag in (7, 8, 9))
+    # the output stage holds both outputs, the slave's outputs and the bias, and drives the first output
     assert "Vs7_h0 s7_out_p 0 dc 1.200000 ac 1" in lines
-    assert {"Vs7_h2 xs7.first_p 0 dc 1.220000", "Vs7_h4 s7_ibias 0 dc 1.240000"} <= set(lines)
-    assert "Vs7_in_p s7_in_p 0 dc 1.8" in lines
-    # the first stage holds its inputs in place of their sources
-    assert "Vs8_h2 s8_in_p 0 dc 1.220000" in lines and "Vs8_in_p s8_in_p 0 dc 1.8" not in lines
-    assert all(item.rate == "half" and item.group == noise.HALF_GROUP for item in stages)
+    assert {"Vs7_h2 xs7.slave_p 0 dc 1.220000", "Vs7_h4 s7_ibias 0 dc 1.240000"} <= set(lines)
+    assert "Vs7_in_p s7_in_p 0 dc 1.8" in lines and "Vs7_clk_p s7_clk_p 0 dc 1.8" in lines
+    # the slave holds the master and the clock, which the latch takes in at its edge
+    assert {"Vs8_h0 xs8.slave_p 0 dc 1.200000 ac 1", "Vs8_h2 xs8.master_p 0 dc 1.220000",
+            "Vs8_h4 xs8.clock_p 0 dc 1.240000", "Vs8_h6 s8_ibias 0 dc 1.260000"} <= set(lines)
+    # the followers hold the clock pins in place of their sources
+    assert "Vs9_h2 s9_clk_p 0 dc 1.220000" in lines and "Vs9_clk_p s9_clk_p 0 dc 1.8" not in lines
+    assert [(item.rate, item.group) for item in stages] == [("half", noise.HALF_GROUP), ("half", noise.HALF_GROUP),
+                                                            ("carrier", noise.HALF_GROUP)]
 
 
 def test_oscillator_circuit_loads_the_first_stage_with_halfbuf():
     lines = noise.oscillator_circuit("h.spice", "n.spice", 1.71, 2, 0.8).splitlines()
     assert "Xbias ibias ibias_cml ibias_pump ibias_buffer ibias_half vdd_load 0 bias" in lines
-    assert "Xhalf divide2_p divide2_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf" in lines
+    assert ("Xhalf divide2_p divide2_n half_clock_p half_clock_n out_half_p out_half_n ibias_half half_en vdd_half 0 "
+            "halfbuf") in lines
+    assert "Xbuffer tank_p tank_n out_p out_n half_clock_p half_clock_n ibias_buffer vdd_load 0 outbuf" in lines
     assert {"Vhalf vdd_half 0 1.71", "Vhalf_en half_en_set 0 1.71", "Rhalf_en half_en_set half_en 2k",
-            "Cout_half_p out_half_p 0 150f", "Cw_out_half_n out_half_n 0 40f", "Cw_half_in_p divide2_p 0 6f"} <= set(lines)
-    for name in ("v(xhalf.first_p)", "v(xhalf.first_n)", "v(out_half_p)", "v(out_half_n)", "v(ibias_half)"):
+            "Cout_half_p out_half_p 0 150f", "Cw_out_half_n out_half_n 0 40f", "Cw_half_in_p divide2_p 0 6f",
+            "Cw_half_clock_p half_clock_p 0 10f"} <= set(lines)
+    for name in ("v(xhalf.slave_p)", "v(xhalf.master_n)", "v(xhalf.clock_p)", "v(half_clock_n)", "v(out_half_p)",
+                 "v(out_half_n)", "v(ibias_half)"):
         assert name in noise.CHAIN_SAVED
     for deck in (noise.detector_deck("h.spice", "n.spice", 1.8, 0.8, 250e6), noise.loop_deck("h.spice", "n.spice", 1.8, 0.8)):
         assert "Xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd 0 bias" in deck

@@ -320,11 +320,14 @@ def test_window_band_runs_fail_a_decay_or_a_missing_run(monkeypatch, tmp_path):
 def test_circuit_loads_the_first_stage_with_halfbuf_on_its_own_supply():
     lines = oscillator.circuit("header.spice", "cells.spice", 1.71).splitlines()
     assert "Xbias ibias ibias_cml ibias_pump ibias_buffer ibias_half vdd_load 0 bias" in lines
-    assert "Xhalf divide2_p divide2_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf" in lines
+    assert ("Xhalf divide2_p divide2_n half_clock_p half_clock_n out_half_p out_half_n ibias_half half_en vdd_half 0 "
+            "halfbuf") in lines
+    assert "Xbuffer tank_p tank_n out_p out_n half_clock_p half_clock_n ibias_buffer vdd_load 0 outbuf" in lines
     assert "Xdivider1 tank_p tank_n divide2_p divide2_n nbias1 vdd_load 0 div_cml" in lines
     expected = {
         "Vhalf vdd_half 0 1.71", "Vhalf_en half_en_set 0 1.71", "Rhalf_en half_en_set half_en 2k",
         "Cw_half_in_p divide2_p 0 6f", "Cw_half_in_n divide2_n 0 6f",
+        "Cw_half_clock_p half_clock_p 0 10f", "Cw_half_clock_n half_clock_n 0 10f",
         "Cw_out_half_p out_half_p 0 40f", "Cw_out_half_n out_half_n 0 40f",
         "Cout_half_p out_half_p 0 150f", "Cout_half_n out_half_n 0 150f",
     }

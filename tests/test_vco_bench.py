@@ -172,7 +172,8 @@ def test_band_deck_runs_every_band_then_the_gentle_start_up():
 
 def test_band_deck_carries_halfbuf_and_every_supply_follows_the_pushed_one():
     lines = vco_bench.band_deck("header.spice", "cells.spice", 1.89).splitlines()
-    assert "Xhalf divide2_p divide2_n out_half_p out_half_n ibias_half half_en vdd_half 0 halfbuf" in lines
+    assert ("Xhalf divide2_p divide2_n half_clock_p half_clock_n out_half_p out_half_n ibias_half half_en vdd_half 0 "
+            "halfbuf") in lines
     for source in ("Vdd_source vdd 0", "Vload vdd_load 0", "Vhalf vdd_half 0", "Vhalf_en half_en_set 0"):
         assert f"{source} 1.89" in lines
 
