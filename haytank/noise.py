@@ -462,7 +462,8 @@ CHAIN_SAVED = [
     "v(divide4_p)", "v(divide4_n)", "v(xcml2cmos.gate_p)", "v(xcml2cmos.amp_p)", "v(div4)",
     "v(xdiv8.second)", "v(xdiv8.state_b)", "v(div8)", "v(xdiv16.second)", "v(xdiv16.state_b)", "v(fb)",
     "v(xbuffer.first_p)", "v(xbuffer.first_n)", "v(half_clock_p)", "v(half_clock_n)", "v(out_p)", "v(out_n)",
-    "v(ibias_half)", "v(xhalf.clock_p)", "v(xhalf.clock_n)", "v(xhalf.master_p)", "v(xhalf.master_n)",
+    "v(ibias_half)", "v(xhalf.follow_gate_p)", "v(xhalf.follow_gate_n)", "v(xhalf.clock_p)", "v(xhalf.clock_n)",
+    "v(xhalf.master_p)", "v(xhalf.master_n)",
     "v(xhalf.slave_p)", "v(xhalf.slave_n)", "v(out_half_p)", "v(out_half_n)",
 ]
 
@@ -697,8 +698,12 @@ def half_stages():
               slave + ["ibias_half"], rate="half"),
         stage("half flop slave", HALF_GROUP, HALFBUF_CELL, "xhalf", ports, slave, master + clock + ["ibias_half"],
               rate="half"),
+        # The followers' gates are held, not the clock pins. Through the coupling
+        # capacitors a held pin would leave both gates at vdd and the outputs
+        # balanced, with no current to charge them. The gates' 19 kOhm bias
+        # noise, about 0.04 ps, is left out with them.
         stage("half clock follower", HALF_GROUP, HALFBUF_CELL, "xhalf", ports, clock,
-              ["half_clock_p", "half_clock_n", "ibias_half"], rate="carrier"),
+              ["xhalf.follow_gate_p", "xhalf.follow_gate_n", "ibias_half"], rate="carrier"),
     ]
 
 

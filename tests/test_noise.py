@@ -424,8 +424,8 @@ def test_halfbuf_copies_hold_their_stage_with_half_en_high():
     # the slave holds the master and the clock, which the latch takes in at its edge
     assert {"Vs8_h0 xs8.slave_p 0 dc 1.200000 ac 1", "Vs8_h2 xs8.master_p 0 dc 1.220000",
             "Vs8_h4 xs8.clock_p 0 dc 1.240000", "Vs8_h6 s8_ibias 0 dc 1.260000"} <= set(lines)
-    # the followers hold the clock pins in place of their sources
-    assert "Vs9_h2 s9_clk_p 0 dc 1.220000" in lines and "Vs9_clk_p s9_clk_p 0 dc 1.8" not in lines
+    # the followers hold their own gates behind the coupling capacitors, and the clock pins keep their sources
+    assert "Vs9_h2 xs9.follow_gate_p 0 dc 1.220000" in lines and "Vs9_clk_p s9_clk_p 0 dc 1.8" in lines
     assert [(item.rate, item.group) for item in stages] == [("half", noise.HALF_GROUP), ("half", noise.HALF_GROUP),
                                                             ("carrier", noise.HALF_GROUP)]
 
@@ -439,7 +439,7 @@ def test_oscillator_circuit_loads_the_first_stage_with_halfbuf():
     assert {"Vhalf vdd_half 0 1.71", "Vhalf_en half_en_set 0 1.71", "Rhalf_en half_en_set half_en 2k",
             "Cout_half_p out_half_p 0 150f", "Cw_out_half_n out_half_n 0 40f", "Cw_half_in_p divide2_p 0 6f",
             "Cw_half_clock_p half_clock_p 0 10f"} <= set(lines)
-    for name in ("v(xhalf.slave_p)", "v(xhalf.master_n)", "v(xhalf.clock_p)", "v(half_clock_n)", "v(out_half_p)",
+    for name in ("v(xhalf.slave_p)", "v(xhalf.master_n)", "v(xhalf.clock_p)", "v(xhalf.follow_gate_n)", "v(half_clock_n)", "v(out_half_p)",
                  "v(out_half_n)", "v(ibias_half)"):
         assert name in noise.CHAIN_SAVED
     for deck in (noise.detector_deck("h.spice", "n.spice", 1.8, 0.8, 250e6), noise.loop_deck("h.spice", "n.spice", 1.8, 0.8)):
