@@ -40,7 +40,8 @@ Pins
        side plus 40 fF of wire); both rest at vdd_half while half_en is low
    * - half_en
      - input
-     - turns the half-rate buffer on; low opens its tails and bias leg
+     - turns the half-rate buffer on; low turns its tails off and steers its
+       50 uA bias leg into a dummy diode
    * - tank_p, tank_n
      - analog
      - external coil; its centre tap goes to vdd
@@ -145,11 +146,13 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - buffer bench, schematic
    * - Half-rate output duty cycle, untrimmed
      - 48 to 52 %
-     - 47.36 to 55.36 % over 60 mismatch samples, open
-     - buffer bench, schematic
+     - 49.37 to 50.36 % over 60 mismatch samples, sigma at most 0.25 point
+     - buffer bench, schematic (signoff sim on the cells of commit 4ec98d3,
+       see Half-rate output)
    * - Half-rate output jitter, 10 kHz to 100 MHz
      - at most 1.5 ps rms
-     - 0.554 ps rms (slow)
+     - 0.507 ps rms (slow; model bench on the retiming halfbuf, see
+       Half-rate output)
      - model, estimate from .noise and impulse sensitivity
    * - Divider sensitivity at 4.1 GHz, halfbuf on the first stage
      - at most 200 mV
@@ -247,41 +250,32 @@ oscillator and bias lines are the least certain of the table. A bias point on
 a zero crossing of the tank takes no sign, because the pair splits the tail
 current evenly there (see the design failures).
 
-The half-rate output's edges are the first divider stage's, which follow the
-tank, so every source above except the output buffer reaches out_half with
-the same time jitter. The first stage's own edge noise is added again at
-every half-rate edge, unfiltered, beside its share through the loop (the
-correlation between the two, one edge in eight reaching fb, is neglected),
-and halfbuf's two stages add directly. ``doc/phase_noise.png`` shows the
-half-rate total at its own 2.0 GHz carrier, 6.02 dB under the same time
-jitter at 4 GHz.
+The half-rate output is div2 retimed by halfbuf's flop on the 4 GHz clock,
+which comes from the tank through outbuf's first two stages and halfbuf's
+followers. Every source above except outbuf's third stage therefore reaches
+out_half with the same time jitter, and halfbuf's followers, flop slave and
+output stage add directly. div2's own edge noise no longer reaches out_half.
+``doc/phase_noise.png`` shows the half-rate total at its own 2.0 GHz carrier,
+6.02 dB under the same time jitter at 4 GHz. The table below is from the
+model bench at the slow corner, where the first halfbuf had its largest
+figure, on commit c129d66; the other corners were not run again.
 
 .. list-table::
    :header-rows: 1
 
    * - At out_half (ps rms)
-     - Typical
      - Slow
-     - Fast
    * - Sources through the loop, as at out
-     - 0.365
-     - 0.493
-     - 0.335
-   * - First divider stage, direct at the half rate
-     - 0.039
-     - 0.049
-     - 0.032
-   * - halfbuf, first stage and output stage
-     - 0.157
-     - 0.244
-     - 0.101
+     - 0.494
+   * - outbuf's first two stages, which carry the retiming clock
+     - 0.023
+   * - halfbuf: followers, flop slave and output stage
+     - 0.108
    * - Total (limit 1.5)
-     - 0.399
-     - 0.554
-     - 0.352
+     - 0.507
 
-halfbuf's first stage is most of its line (0.150 of the 0.157 ps at
-typical), because its edge is slow, about 100 ps, on div2's own slow edge.
+The followers' gates are held at their crossing values, so the noise of
+their 19 kOhm bias resistors, about 0.04 ps, is left out of the estimate.
 
 Lock and drift
 --------------
@@ -415,10 +409,10 @@ every sample must hold. The figures are from the CI run named above
      - 49.70 to 50.37
      - 49.58 to 50.53
      - 49.77 to 50.27
-   * - Half-rate output duty cycle, buffer (48 to 52 %), open
-     - 48.39 to 53.17
-     - 47.36 to 55.36
-     - 48.97 to 51.90
+   * - Half-rate output duty cycle, buffer (48 to 52 %)
+     - 49.70 to 50.18
+     - 49.37 to 50.36
+     - 49.78 to 50.14
    * - Half-rate output swing, differential peak, buffer (at least 0.4 V)
      - 0.650 to 0.714
      - 0.490 to 0.564
@@ -464,15 +458,43 @@ Half-rate output
 ----------------
 
 A second converter at half the sampling rate takes its 2.0 GHz clock from
-out_half_p and out_half_n. halfbuf (``cells/halfbuf.spice``) is a two-stage
-CML buffer whose input pair sits on div2, the first divider stage's outputs,
-so its edges are the same edges that the feedback path divides. Its phase
-against the reference is therefore the same after every start, which a
-separate divide-by-2 on the tank would not give. The first stage (0.8 mA,
-940 Ohm) limits div2's slow edge, and the second (2.4 mA, 350 Ohm) drives
-150 fF and 40 fF of wire a side. half_en switches both tails and opens the
-50 uA bias leg, so with it low the outputs rest at vdd_half and only leakage
-flows. Figures are from the CI run named above unless a row names another.
+out_half_p and out_half_n. halfbuf (``cells/halfbuf.spice``) retimes div2,
+the first divider stage's output, with a CML master-slave flop clocked at
+4.0 GHz, and drives the converter from a 2.4 mA output stage (350 Ohm,
+150 fF and 40 fF of wire a side). The flop's master takes div2 directly
+(about 3 fF a side) and latches it on the rising edge of the clock, half a
+tank period after div2 moved on the falling edge. Both edges of out_half
+therefore come from rising edges of the 4 GHz clock, one tank period apart,
+and the duty cycle no longer depends on div2's slow, 4 V/ns edge or on the
+offsets of the divider and of the master. What is left is the slave's own
+rise-to-fall asymmetry and the output stage's offset against the slave's
+fast edge.
+
+The clock is taken from outbuf's second stage (``tap_p``, ``tap_n``), which
+is always biased, so halfbuf never switches a pair on the tank. Two source
+followers (0.2 mA a side) bring it down from outbuf's common mode, about
+1.55 V, to about 1.05 V, where the flop's clock pairs leave their tails
+saturated. Each follower's gate is coupled to outbuf through 35 fF of MIM
+and biased from vdd through 19 kOhm, which keeps outbuf's load to about
+7 fF a side with half_en high or low. The flop draws 0.9 mA at typical
+(master 0.3 mA, slave 0.6 mA) and the whole block about 3.4 mA.
+
+half_en turns every tail off through the shared mirror. The 50 uA bias leg
+is not opened but steered into a dummy diode, because an opened leg drove
+the bias block's output device into triode, kicked the shared pgate by
+9 mV and stepped the oscillator by 1.3 MHz for some 40 ns (about 14 ps at
+the PFD in lock). With the leg steered, the oscillator moves by at most
+0.07 MHz. The leg's 50 uA (0.09 mW) still flows with half_en low.
+
+The flop samples div2, the feedback path's own signal, so out_half keeps
+one phase against the reference after every start. A divide-by-2 of its
+own on the tank would start in either of two phases, and the clock alone
+cannot tell the two apart.
+
+Figures are schematic runs (with the extracted divider where the bench
+holds it) of ``signoff sim`` at each corner on the cells of commit 4ec98d3,
+and the jitter is the model bench on commit c129d66, unless a row names
+another source.
 
 .. list-table::
    :header-rows: 1
@@ -482,68 +504,92 @@ flows. Figures are from the CI run named above unless a row names another.
      - Slow
      - Fast
      - Source
-   * - Duty cycle, 20 mismatch samples (48 to 52 %), open
-     - 48.39 to 53.17
-     - 47.36 to 55.36
-     - 48.97 to 51.90
-     - buffer bench, schematic
-   * - Duty cycle, nominal
-     - 50.01
-     - 49.88
-     - 50.03
-     - buffer bench without mismatch (``--samples 0``), schematic, on the
-       cells of a8b79a6
+   * - Duty cycle, 20 mismatch samples (48 to 52 %)
+     - 49.70 to 50.18
+     - 49.37 to 50.36
+     - 49.78 to 50.14
+     - buffer bench
+   * - Sigma of the duty cycle over the samples (at most 0.6 point)
+     - 0.13
+     - 0.25
+     - 0.10
+     - buffer bench
+   * - Retiming margin, least sample (at least 60 ps)
+     - 105.9
+     - 109.1
+     - 102.6
+     - buffer bench
+   * - Retiming margin, nominal, at -40 and 125 C (at least 60 ps)
+     - 112.3, 109.6
+     - 127.5, 115.1
+     - 106.9, 106.2
+     - buffer bench
    * - Differential peak swing, least sample (at least 0.4 V)
-     - 0.650
-     - 0.490
-     - 0.773
-     - buffer bench, schematic
+     - 0.675
+     - 0.557
+     - 0.764
+     - buffer bench
    * - Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps)
-     - 0.399
-     - 0.554
-     - 0.352
+     - not run
+     - 0.507
+     - not run
      - model, estimate
-   * - Load added to div2 a side, differential drive at 2 GHz (at most 12 fF)
-     - 9.2
-     - 8.8
-     - 9.6
-     - divider bench, halfbuf alone
+   * - Load added to div2 a side, differential drive at 2 GHz
+     - 3.0 fF
+     - 3.7 fF
+     - 2.2 fF
+     - divider bench of ``signoff/divider.toml``, halfbuf alone
+   * - Clock load on outbuf a side at 4 GHz, half_en high (at most 10 fF)
+     - 6.56
+     - 7.30
+     - 6.06
+     - divider bench of ``signoff/divider.toml``, halfbuf alone
+   * - The same with half_en low (at most 10 fF)
+     - 7.32
+     - 7.71
+     - 7.10
+     - divider bench of ``signoff/divider.toml``, halfbuf alone
+   * - Oscillator step when half_en toggles (at most 0.4 MHz)
+     - 0.046
+     - 0.070
+     - 0.061
+     - divider bench of ``haytank.toml``, with the oscillator
    * - fb delay change when half_en toggles (at most 5 ps)
-     - 0.81
-     - 0.09
-     - 1.17
-     - divider bench, extracted
+     - 0.47
+     - 0.34
+     - 0.34
+     - divider bench of ``signoff/divider.toml``, extracted
    * - Supply current, half_en high
-     - 2.92 mA
-     - 2.22 mA
-     - 3.77 mA
-     - divider bench, extracted
-   * - Supply current, half_en low
-     - 0.04 nA
-     - 3.99 nA
-     - 0.02 nA
+     - 3.39 mA
+     - 2.56 mA
+     - 4.38 mA
+     - divider bench
+   * - Supply current on vdd_half, half_en low
+     - 0.09 nA
+     - 5.97 nA
+     - 0.06 nA
      - divider bench, halfbuf alone
    * - Power in the locked loop, half_en high
-     - 5.48 mW
-     - 4.13 mW
-     - 7.20 mW
-     - loop bench, schematic
+     - 6.36 mW
+     -
+     -
+     - loop bench
 
-The fb delay moves by about 0.17 ps for each femtofarad on div2, not the
-0.6 ps that the plan expected, because the second stage and the converter
-take back most of the first stage's own shift.
+The retiming margin is the time from each rising edge of the flop's clock,
+where the master latches, to the nearer crossing of div2. Half a tank
+period, 125 ps, is the most it can be. The oscillator step is read in a
+running oscillator at the band and vctrl that hold about 4.0 GHz at fine 8,
+as the largest change of the frequency in 2 ns windows over the 12 ns after
+half_en falls and after it rises, against a run with half_en held high.
+halfbuf's clock in the divider benches is a stand-in for outbuf's second
+stage (its common mode, swing, 229 Ohm and 40 ps delay), because the whole
+outbuf made each search round a third dearer. The flop's current follows the
+bias tree, so at the fast corner it is about 1.16 mA.
 
-The duty cycle misses at the typical and slow corners. div2's differential
-edge is only about 4 V/ns, because the divider's 880 Ohm loads drive 110 to
-130 fF, so each millivolt of offset at halfbuf's input moves the duty by
-about 0.1 point. div2 itself already spreads with a sigma of 0.59 points at
-typical (0.81 at slow), from the divider's own load mismatch, and the
-largest input pair that stays within 12 fF on div2 adds about 0.7 points of
-sigma at typical. Three attempts are recorded with the rows: a plain pair,
-a coupled input with an offset loop, and the largest pair under 12 fF.
-Meeting 48 to 52 % in every sample needs either a faster, better matched
-first divider stage or a duty-correcting loop with a bench long enough to
-judge it.
+The first halfbuf, a two-stage buffer on div2, spread from 47.36 to 55.36 %
+over the same samples, because div2 alone spreads with a sigma of 0.59
+points at its slow edge. Three attempts on that design are recorded in the
+design failures.
 
 Range in closed loop
 --------------------
@@ -768,8 +814,10 @@ halfbuf keeps its own vdd_half and is on (half_en high). The blocks add up to
 the power of both supplies of the same run. The runs were made on the cells
 of commit 6894dde (schematic with the extracted divider). The oscillator's
 core current flows through the coil's centre tap, so it is given on that
-line. With half_en low, halfbuf's tails and bias leg are off, and the IP draws
-the sum less its line.
+line. With half_en low, halfbuf's tails are off and its 50 uA bias leg flows
+into a dummy diode, and the IP draws the sum less its line. The retiming
+halfbuf draws 6.36 mW at typical in the loop bench (cells of commit
+4ec98d3).
 
 .. list-table::
    :header-rows: 1
@@ -876,8 +924,8 @@ die from the flow bench of the CI run named above.
      - 11127
      - estimated
    * - halfbuf
-     - 4545
-     - estimated
+     - 5951
+     - estimated, retiming halfbuf (``make area`` on commit 4ec98d3)
    * - loop_filter
      - 10138
      - estimated
@@ -955,10 +1003,7 @@ Open items
 against the architecture's 170 MHz/V; three attempts are recorded with the
 row, and the model judges the loop at the measured gain of every operating
 point, where bandwidth and margin hold. The lockwindow case at the slow cold
-crossing is described under Corner crossings. The half-rate output's duty
-cycle (``half_duty_cycle_min`` and ``half_duty_cycle_max``) misses 48 to
-52 % at the typical and slow corners and holds at fast; three attempts are
-recorded with the rows (see Half-rate output).
+crossing is described under Corner crossings.
 
 In the CI run named above three CPU lines of the architecture's budget sit
 over their share, the model with its nominal bench, logic and flow, and the

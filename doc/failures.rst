@@ -505,8 +505,8 @@ Duty spread of the half-rate output
    mismatch by 2.4 %, and a pair within the 12 fF that halfbuf may add to div2
    brings at least 6 mV of offset. Three attempts (a plain pair, a coupled
    input with an offset loop, and the largest pair under 12 fF) are recorded
-   with the rows, which stay open in ``signoff/pending``. The kept 5 by 0.2 um
-   pair meets both rows at the fast corner only.
+   in the half_duty_cycle attempt notes. The kept 5 by 0.2 um pair met both
+   rows at the fast corner only, and the retiming flop below replaced it.
 
 Offset loop held the start-up
    Coupling the input through 50 fF and feeding each gate from the opposite
@@ -514,6 +514,41 @@ Offset loop held the start-up
    loop's 2.5 ns time constant kept whatever the divider did in its first
    cycles, and once the stages limit, its gain for the output's average is
    only about 1.3. The loop was taken out.
+
+Toggling half_en stepped the oscillator
+   With half_en falling in a running oscillator at typical, the frequency
+   rose by up to 1.3 MHz and took some 40 ns to come back, while two runs
+   from their own operating points differed by only 0.02 MHz. halfbuf opened
+   its 50 uA bias leg, which drove the bias block's output device into
+   triode. Its channel charge kicked the shared pgate by 9 mV, and the
+   amplifier's 4 uA tail restored it slowly, so the oscillator's tail
+   current moved with it. The leg is now steered into a dummy diode, a copy
+   of the tail diode behind a copy of the switch, so ibias stays where it
+   was. The step is 0.05 to 0.07 MHz at every corner.
+
+Retiming flop starved at the bottom of its latches
+   The first flop took its clock through source followers straight from
+   outbuf's second stage. Its common mode of 1.55 V came down to 0.74 V, which
+   left the latch tails at 0.11 to 0.15 V, in triode. The master swung
+   0.25 V and the slave 0.15 V, and out_half gave 0.29 V. Wider clock pairs
+   and followers brought the tails to 0.25 V, but a 16 um follower loaded
+   outbuf with 10.6 fF with half_en low. The followers' gates are now coupled
+   through 35 fF of MIM and biased from vdd, so the clock sits near 1.05 V,
+   and a 10 um follower loads outbuf with 6.6 to 7.7 fF.
+
+Half-rate duty spread at the slow corner
+   With 4 um slave pairs carrying 0.5 to 0.6 mA and a master swing of 0.34 V
+   at slow, the retimed duty spread with a sigma of 0.78 to 0.90 points at
+   the slow corner (0.24 at typical). Neither latch switched its pairs fully,
+   so the slave's edges followed the master's held level and the clock's
+   own duty. 8 um slave pairs and larger loads (0.48 V on the master, 0.73 V
+   on the slave at typical) bring the sigma to 0.25 at slow, 0.13 at typical
+   and 0.10 at fast.
+
+Buffer bench dearer with the flop
+   The retiming flop made each buffer run 60 % dearer. The deck now runs on
+   KLU, which gives the same figures to four digits for about 30 % less CPU
+   than before the flop.
 
 Whole loop
 ----------

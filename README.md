@@ -39,13 +39,13 @@ Figures come from `.ci/run` on a clean clone of commit 4275ea3 with an empty HOM
 | Phase excursion at a fine-bank move during the ramps (at most 40 ps) | 5.22 | 2.96 | 5.07 | model with the RTL, moves made by the tracker |
 | Reference spur, pump bench (at most -45 dBc) | -79.0 | -74.3 | -68.1 | pump, schematic, with the measured Kvco (extracted divider) |
 | Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.70 to 50.37 | 49.58 to 50.53 | 49.77 to 50.27 | buffer, schematic, extracted divider |
-| Half-rate output duty cycle, 20 mismatch samples (48 to 52 %), open | 48.39 to 53.17 | 47.36 to 55.36 | 48.97 to 51.90 | buffer, schematic, extracted divider |
-| Integrated jitter at the half-rate output, 10 kHz to 100 MHz (at most 1.5 ps) | 0.399 | 0.554 | 0.352 | model, estimate, extracted divider |
+| Half-rate output duty cycle, 20 mismatch samples (48 to 52 %), retimed halfbuf of 4ec98d3 | 49.70 to 50.18 | 49.37 to 50.36 | 49.78 to 50.14 | buffer, schematic, extracted divider |
+| Integrated jitter at the half-rate output, 10 kHz to 100 MHz (at most 1.5 ps), retimed halfbuf of c129d66 at slow only | | 0.507 | | model, estimate, extracted divider |
 | Divider sensitivity at 4.1 GHz with halfbuf on the first stage (at most 200 mV) | 30 | 40 | 60 | divider, extracted (both configurations) |
 | Divider self-oscillation, first stage (stretch, GHz) | 2.332 | 1.819 | 2.927 | divider, extracted |
 | Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 9.8 | 7.0 | 23.0 | loop, schematic, extracted divider |
 | Model against transistors on the 400 ps step (at most 20 %) | 6.9 | 10.4 | 10.3 | loop, model and schematic, extracted divider |
-| Supply power in lock, both outputs running (at most 36 mW at typical) | 31.1 | 23.6 | 40.9 | loop, schematic, extracted divider |
+| Supply power in lock, both outputs running (at most 36 mW at typical); 32.0 at typical with the retimed halfbuf of 4ec98d3 | 31.1 | 23.6 | 40.9 | loop, schematic, extracted divider |
 | The same less halfbuf's own supply (stretch, at most 28 mW at typical) | 25.6 | 19.5 | 33.7 | loop, schematic, extracted divider |
 | Logic bench failures, of 276 checks (0) | 0 | | | logic, RTL in Icarus |
 | Outputs unknown after reset (0) | 0 | | | logic, RTL in Icarus |
