@@ -10,8 +10,10 @@ and run logs (LR-1 to LR-8), and the plan for the logic, model, layout and flow
 was read against the specification and the sign-off command's documentation
 (PR-1 to PR-5). The built logic, model, drawn divider and flow were read with a
 clean-clone CI run (TR-1 to TR-6), and the plan of the half-rate output was
-read before it is built (HR-1 to HR-3). Every finding is listed here with the
-run that covers it. Where
+read before it is built (HR-1 to HR-3). The built half-rate output, the lock
+window, the supply behaviour and the CI budget were then read with the
+transistor loop's supply and toggle runs (VR-1 to VR-7). Every finding is
+listed here with the run that covers it. Where
 the part that would cover it is not built yet, the row says so and the part
 stands in ``signoff/pending``.
 
@@ -367,3 +369,79 @@ Benches named below are those of ``signoff/haytank.toml``, run by
        bias switch also opens its 50 uA leg, so with half_en low only
        leakage flows (at most 4.0 nA, at slow, ``halfbuf_off_na`` of the
        divider bench).
+   * - VR-1
+     - On a fresh clone ``make lock`` stopped at once, because the loop bench
+       needs the drawn divider's GDS and only ``make signoff`` drew it. Every
+       simulating target had the same gap.
+     - moderate
+     - Every simulating make target depends on the drawn cells, which are
+       drawn once when missing or older than their script.
+     - ``make lock`` run whole on a fresh clone with an empty HOME; ``make
+       vco`` whole, and ``make behavioural``, ``settle``, ``model``,
+       ``pushing``, ``range-loop`` and ``power`` each until their first
+       simulation ran.
+   * - VR-2
+     - A 5 % vdd step in 10 ns moves the transistor loop's phase by 146 to
+       161 ps, and at fast in_window stays low for 34 cycles, so the logic
+       clears lock. The varactor and fine-bank biases are fractions of vdd,
+       which pushes the oscillator by -117 to -130 MHz/V.
+     - serious
+     - Varactor biases from a reference that does not follow vdd and fine
+       diffusions at a fixed drop below vdd, with the pushing, supply-step
+       and ripple-spur rows.
+     - not built yet: the locked rows ``supply_pushing``, ``supply_step`` and
+       ``supply_ripple_spur`` stand in ``signoff/pending`` until the
+       supply-immune oscillator is built.
+   * - VR-3
+     - With only the diffusions on a fixed reference, an enabled fine unit's
+       gate stays at its 1.8 V code level, so each unit still pushes by 6 to
+       7.5 MHz/V (up to 120 MHz/V at fine 16).
+     - serious
+     - The fine diffusions follow vdd at a fixed drop, or the gates are
+       pulled up to the reference, and pushing is judged at fine 0 and 16
+       too.
+     - not built yet: part of the supply-immune oscillator, with own
+       pushing rows at fine 0 and 16.
+   * - VR-4
+     - half_en falling in lock moved vctrl by 6 mV and the loop's phase by
+       14 ps, while the fb delay row read 0.81 ps. A retiming flop clocked
+       from a pair on the tank would add a 5 to 7 MHz step.
+     - serious
+     - halfbuf no longer opens its 50 uA bias leg, which had kicked the bias
+       block's shared gate, but steers it into a dummy diode. The retiming
+       flop is clocked from outbuf's always-biased second stage through two
+       coupled followers, never from the tank.
+     - divider bench rows ``half_toggle_oscillator_step`` (at most 0.4 MHz,
+       with the oscillator, the bias block and halfbuf) at every corner, and
+       ``half_clock_load_on`` and ``half_clock_load_off`` (at most 10 fF a
+       side) in ``signoff/divider.toml``.
+   * - VR-5
+     - The lock window benches counted skew from zero at the PFD's pins,
+       which adds the PFD's own offset that the loop removes and leaves out
+       the pump's offset at lock that the loop keeps. One mismatch sample of
+       the slow cold crossing failed by it.
+     - moderate
+     - The lockflop and lockwindow decks load the PFD with the pump into a
+       held vctrl, find each run's own point of zero net pump charge first,
+       and count skew from it.
+     - lockflop and lockwindow rows at every corner and in 20 typical
+       samples; ``make crossings`` with two samples a crossing (see the
+       datasheet's Corner crossings for what is still listed).
+   * - VR-6
+     - The CPU budget in typical loop runs grows with the loop deck, so nine
+       or ten loop runs could pass on a slow 2-core machine only past the
+       120-minute cut.
+     - serious
+     - A fixed reference deck (``tests/cases/cpu_reference.sp``) runs before
+       and after sign-off in ``.ci/run``, and ``haytank/cpu_table.py`` gives
+       every budget line as a multiple of their mean, 70 in all.
+     - the CPU table that ``.ci/run`` prints, and the README's run-time
+       table from a clean clone pinned to two cores.
+   * - VR-7
+     - C2 is 1.83 pF at fast, most of it the varactors' load, so the best
+       margin any pump current gives is 53.5 degrees and stepping the current
+       with the band cannot reach 58.
+     - moderate
+     - Later work doubles the pump current with half the filter resistor and
+       twice C1 before stepping the current with the band.
+     - not built yet: later model rows.
