@@ -117,6 +117,13 @@ Oscillator bench over its CPU budget again
    scale with it, and every deck uses KLU. Side by side on the same load that
    is 23 % less CPU.
 
+Device bypass read the vctrl load four times high
+   ngspice's bypass option cut a band run's CPU by 28 %, but it skips
+   devices whose terminals move less than the tolerances, and the varactors
+   under the 20 mV vctrl ramp were skipped. The vctrl load read 2.58 pF
+   against 0.61 pF and the frequency moved 1 MHz, so bypass stays off.
+   Looser reltol, vntol and abstol saved under 2 % of the iterations.
+
 Dividers
 --------
 
@@ -298,6 +305,21 @@ Pump bench over its CPU budget
    With the move run added the fast corner took 5.5 CPU-minutes. The
    oscillator now takes 12 runs instead of 40 (every band at 0.9 V, then the
    chosen band at four more points) and the ripple window is 30 cycles.
+
+Pump bench over its CPU budget again
+   The pump bench took 5.4 CPU-minutes for three corners, 5.8 reference
+   units against 4.5. The oscillator band is now found by bisection over the
+   coarse codes in one ngspice process (three or four runs at 0.9 V in place
+   of eight), the window sweeps were dropped because the compliance sweeps
+   hold the same points, and the alignment and lock runs step at 20 ps in
+   place of 10 ps. That brought it to 3.8 CPU-minutes, 4.2 units, which is
+   still over the line. The move run is about 40 % of what is left.
+
+   The 20 ps step moved the aligned edges by about 1.7 ps. The 250 MHz
+   ripple tone is the small remainder of nearly equal UP and DN charges and
+   follows that skew, so it moved by 7 to 19 % and the reference spur by up
+   to 1.7 dB, against a margin of 23 dB or more. The PFD pulse moved by at
+   most 2 % and the move mismatch by 0.05 points.
 
 
 Pump mismatch under device mismatch

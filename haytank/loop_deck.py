@@ -118,13 +118,6 @@ def deck(header, netlist, top, vdd, vctrl, coarse, ref_delay, stop_ns, enable_ns
 
 # Preset band
 
-def nearest_band(table, target_hz):
-    """Coarse code of {(coarse, vctrl): frequency} nearest the target; a tie goes to the lower code."""
-    if not table:
-        raise measure.MeasureError("no band was measured")
-    return min(sorted(table), key=lambda key: abs(table[key] - target_hz))[0]
-
-
 def band_points(bands, coarse):
     points = sorted((voltage, frequency) for (code, voltage), frequency in bands.items() if code == coarse)
     if len(points) < 3:
@@ -138,13 +131,14 @@ def slope_at(bands, coarse, vctrl):
 
 
 def preset_band(header, netlist, folder, target_hz=TARGET_HZ):
-    """Every code at mid-window picks the band, which is then measured across the window."""
-    middle, middle_details = oscillator.band_runs(header, netlist, folder / "middle", (MIDDLE,), fine=PRESET_FINE)
-    coarse = nearest_band(middle, target_hz)
-    side, side_details = oscillator.band_runs(
-        header, netlist, folder / "sides", SIDE_POINTS, fine=PRESET_FINE, coarses=(coarse,)
+    """Every code at mid-window picks the band, which is then measured across the window, in one ngspice process.
+
+    Every code is run, not a bisection, because the model's plant for the
+    phase step must hold all eight.
+    """
+    return oscillator.preset_band_runs(
+        header, netlist, folder, target_hz, SIDE_POINTS, MIDDLE, fine=PRESET_FINE, every_code=True
     )
-    return {**middle, **side}, {**middle_details, **side_details}
 
 
 # Edge timing

@@ -380,6 +380,84 @@ def window_band_runs(header, netlist, folder, vctrl_points, settle, stop, fine=8
     return table, details
 
 
+# Preset band by bisection
+
+def nearest_code(frequency_of, target_hz, codes=8):
+    """Coarse code whose frequency lies nearest the target, and {code: frequency} of the codes run.
+
+    A higher code is slower (the coarse-step rows hold this at every corner),
+    so bisection finds the two codes either side of the target in three or
+    four runs, and the nearer one is the nearest of all eight. A tie goes to
+    the lower code. Measured codes out of order fail.
+    """
+    measured = {}
+    low, high = -1, codes
+    while high - low > 1:
+        middle = (low + high) // 2
+        measured[middle] = frequency_of(middle)
+        if measured[middle] >= target_hz:
+            low = middle
+        else:
+            high = middle
+    order = sorted(measured)
+    if any(measured[lower] <= measured[upper] for lower, upper in zip(order[:-1], order[1:])):
+        raise MeasureError(f"coarse codes do not fall in frequency as they rise: {measured}")
+    sides = [code for code in (low, high) if 0 <= code < codes]
+    return min(sides, key=lambda code: (abs(measured[code] - target_hz), code)), measured
+
+
+def session_deck(header, netlist, vdd, settle=SETTLE, stop=STOP, solver=""):
+    """oscillator_deck()'s circuit, kick and options, for runs sent one by one through a spice.Session."""
+    lines = ["* vco runs", circuit(header, netlist, vdd, settle=settle, stop=stop)]
+    lines.append("* start-up kick")
+    lines.append(f"Ikick tank_n tank_p pulse(0 {KICK:g} 0 20p 20p 100p 1)")
+    lines += [".options method=trap" + (f" {solver}" if solver else ""), f".save {SAVED}", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_commands(vdd, name, coarse, fine, vctrl, settle=SETTLE, stop=STOP):
+    """Commands of one oscillator_deck() run."""
+    lines = codes(vdd, coarse, fine)
+    lines += [f"alter vctrl dc = {vctrl}", f"tran {STEP} {stop} {settle} {STEP}", f"wrdata {name}.txt {SAVED}", "destroy all"]
+    return lines
+
+
+def preset_band_runs(header, netlist, folder, target_hz, side_points, middle=0.9, settle=SETTLE, stop=STOP,
+                     solver="", fine=8, every_code=False):
+    """Frequency table and each run's figures: the codes that bisection runs at mid-window, or every code
+    with every_code, then the nearest band at the side points, all in one ngspice process.
+
+    Each run is the one that band_runs() or window_band_runs() would make, so
+    the chosen band's figures are theirs.
+    """
+    options = window_options(stop - settle)
+    vdd = spice.corner()[1]
+    table, details = {}, {}
+
+    def measure_run(session, coarse, index, vctrl):
+        name = f"band_{coarse}_{index}"
+        session.send(run_commands(vdd, name, coarse, fine, vctrl, settle, stop))
+        run = read_run(folder, name)
+        result = oscillation(run, **options)
+        result["stress"] = stress(run)
+        table[(coarse, vctrl)] = result["frequency"]
+        details[(coarse, vctrl)] = result
+        return result["frequency"]
+
+    deck = session_deck(header, netlist, vdd, settle, stop, solver)
+    with spice.Session(deck, folder, "vco_bands") as session:
+        session.send(["set wr_singlescale", "set wr_vecnames"])
+        if every_code:
+            for code in range(8):
+                measure_run(session, code, 0, middle)
+            coarse, _ = nearest_code(lambda code: table[(code, middle)], target_hz)
+        else:
+            coarse, _ = nearest_code(lambda code: measure_run(session, code, 0, middle), target_hz)
+        for index, vctrl in enumerate(side_points, start=1):
+            measure_run(session, coarse, index, vctrl)
+    return table, details
+
+
 # Fine-unit slew
 
 def transition_time(time, value):

@@ -25,7 +25,10 @@ RIPPLE_CYCLES = 12
 ALIGN_CYCLES = 30
 ENABLE_CYCLES = 20
 REFERENCE_DELAY = 2e-9
-MAX_STEP = 10e-12
+# Alignment and lock runs at 20 ps, 200 steps a cycle. Against 10 ps the
+# aligned edges moved about 1.7 ps and the spur at most 1.7 dB (Design
+# failures, Pump bench over its CPU budget again).
+MAX_STEP = 20e-12
 RESISTOR_PROBE_HZ = 100e6
 
 # vctrl moves across the window with the detector running, counted in reference cycles.
@@ -205,9 +208,6 @@ Xfilter probe 0 loop_filter
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vctrl {WINDOW_LOW} {WINDOW_HIGH} {WINDOW_STEP}
-let current = i(Vctrl)
-wrdata {folder}/up.txt v(vctrl) current
 dc Vctrl {COMPLIANCE_STEP} {vdd - COMPLIANCE_STEP:.4g} {COMPLIANCE_STEP}
 let current = i(Vctrl)
 wrdata {folder}/up_wide.txt v(vctrl) current
@@ -215,9 +215,6 @@ alter Vup dc = 0
 alter Vup_b dc = {vdd}
 alter Vdn dc = {vdd}
 alter Vdn_b dc = 0
-dc Vctrl {WINDOW_LOW} {WINDOW_HIGH} {WINDOW_STEP}
-let current = i(Vctrl)
-wrdata {folder}/down.txt v(vctrl) current
 dc Vctrl {COMPLIANCE_STEP} {vdd - COMPLIANCE_STEP:.4g} {COMPLIANCE_STEP}
 let current = i(Vctrl)
 wrdata {folder}/down_wide.txt v(vctrl) current
@@ -271,7 +268,7 @@ Vdd_pfd vdd_pfd 0 {vdd}
 {clock_sources(vdd, REFERENCE_DELAY)}
 .options method=trap
 .control
-tran 5p {ALIGN_CYCLES * PERIOD:g} 0 10p
+tran 5p {ALIGN_CYCLES * PERIOD:g} 0 {MAX_STEP:g}
 meas tran ref_edge when v(ref)={vdd / 2} rise={last}
 meas tran fb_edge when v(fb)={vdd / 2} rise={last}
 print ref_edge fb_edge
@@ -315,19 +312,27 @@ wrdata {folder}/lock.txt v(ref) v(fb) v(up) v(dn) v(vctrl) i_refbuf i_pfd i_pump
 """
 
 
+def window_points(table):
+    """Rows of a compliance sweep at every window point, 0.45 to 1.35 V in 50 mV steps."""
+    targets = WINDOW_LOW + WINDOW_STEP * np.arange(round((WINDOW_HIGH - WINDOW_LOW) / WINDOW_STEP) + 1)
+    voltage = np.asarray(table["v(vctrl)"], dtype=float)
+    rows = []
+    for target in targets:
+        found = np.flatnonzero(np.abs(voltage - target) < 1e-6)
+        if found.size != 1:
+            raise BenchError(f"the compliance sweep holds {found.size} points at {target:.2f} V, not one")
+        rows.append(found[0])
+    return {name: np.asarray(values)[rows] for name, values in table.items()}
+
+
 def static_figures(header, netlist, folder, vdd):
     log = spice.run(static_deck(header, netlist, folder, vdd), folder, "pump_static")
     found = spice.figures(log)
     if "conductance" not in found:
         raise BenchError("filter probe missing from the static run")
-    up = measure.read_table(folder / "up.txt", ["v(vctrl)", "current"])
-    down = measure.read_table(folder / "down.txt", ["v(vctrl)", "current"])
-    points = round((WINDOW_HIGH - WINDOW_LOW) / WINDOW_STEP) + 1
-    for table in (up, down):
-        if table["v(vctrl)"].size != points:
-            raise BenchError(f"sweep holds {table['v(vctrl)'].size} points, not {points}")
-        if abs(table["v(vctrl)"][0] - WINDOW_LOW) > 1e-6 or abs(table["v(vctrl)"][-1] - WINDOW_HIGH) > 1e-6:
-            raise BenchError("sweep does not span the window")
+    up_wide = measure.read_table(folder / "up_wide.txt", ["v(vctrl)", "current"])
+    down_wide = measure.read_table(folder / "down_wide.txt", ["v(vctrl)", "current"])
+    up, down = window_points(up_wide), window_points(down_wide)
 
     # vctrl source absorbs the up current and delivers the down current
     up_current = up["current"]
@@ -338,8 +343,6 @@ def static_figures(header, netlist, folder, vdd):
         raise BenchError("filter probe gave no real current")
     resistance = 1 / found["conductance"]
 
-    up_wide = measure.read_table(folder / "up_wide.txt", ["v(vctrl)", "current"])
-    down_wide = measure.read_table(folder / "down_wide.txt", ["v(vctrl)", "current"])
     if up_wide["v(vctrl)"].shape != down_wide["v(vctrl)"].shape:
         raise BenchError("compliance sweeps differ in length")
     low, high = compliance(up_wide["v(vctrl)"], up_wide["current"], -down_wide["current"])
@@ -504,13 +507,11 @@ def gain_at(table, coarse, vctrl):
 
 
 def oscillator_gain(header, netlist, folder):
-    """Kvco of the preset band at its preset vctrl, from every band at mid-window and then that band alone."""
-    window = {"settle": GAIN_SETTLE, "stop": GAIN_STOP}
-    middle, _ = oscillator.window_band_runs(header, netlist, folder / "bands", (MID_WINDOW,), **window)
-    nearest = min(middle, key=lambda key: abs(middle[key] - TARGET_HZ))[0]
+    """Kvco of the preset band at its preset vctrl, from the band nearest 4.0 GHz at mid-window across the window."""
     others = [vctrl for vctrl in oscillator.VCTRL_POINTS if vctrl != MID_WINDOW]
-    table, _ = oscillator.window_band_runs(header, netlist, folder / "gain", others, coarses=[nearest], **window)
-    table[(nearest, MID_WINDOW)] = middle[(nearest, MID_WINDOW)]
+    table, _ = oscillator.preset_band_runs(
+        header, netlist, folder / "bands", TARGET_HZ, others, MID_WINDOW, GAIN_SETTLE, GAIN_STOP, solver="klu"
+    )
     coarse, vctrl = oscillator.preset(table, TARGET_HZ)
     return gain_at(table, coarse, vctrl)
 

@@ -76,6 +76,86 @@ def run(deck, folder, name):
     return log
 
 
+class Session:
+    """One ngspice process that loads a deck once and then takes commands a batch at a time.
+
+    A bench can pick its next runs from the last ones' results without
+    paying for the netlist and models again. The deck must hold no control
+    block. Any ngspice error in a batch raises, and the whole log is written
+    to NAME.log when the session closes.
+    """
+
+    def __init__(self, deck, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        if re.search(r"(?im)^\s*\.control\b", deck):
+            raise SimulationError("a session deck takes its commands from the bench, not from a control block")
+        self.path = self.folder / f"{name}.sp"
+        self.path.write_text(deck)
+        self.log = []
+        self.batches = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.path.name], cwd=self.folder, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+        )
+        self.send([])
+
+    def send(self, commands):
+        """Run the commands and return their part of the log."""
+        self.batches += 1
+        marker = f"@@ batch {self.batches} done @@"
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError) as error:
+            self._fail(f"ngspice stopped taking commands: {error}")
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self._fail("ngspice ended in the middle of a batch")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.append(text)
+        match = FATAL.search(text)
+        if match:
+            self._fail(f"ngspice failed: {text[max(0, match.start() - 200):match.end() + 200].strip()}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            self.log.append(self.process.stdout.read())
+        code = self.process.wait()
+        (self.folder / f"{self.path.stem}.log").write_text("".join(self.log))
+        if code != 0:
+            raise SimulationError(f"ngspice exited {code} on {self.path}")
+
+    def _fail(self, message):
+        self.process.kill()
+        self.process.wait()
+        (self.folder / f"{self.path.stem}.log").write_text("".join(self.log))
+        raise SimulationError(f"{message} ({self.path})")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            self.close()
+        elif self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        return False
+
+
 def figures(log):
     """Values printed as 'name = number' in a log."""
     found = {}

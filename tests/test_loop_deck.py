@@ -29,14 +29,6 @@ def test_slope_needs_a_measured_band():
         loop_deck.slope_at({(3, 0.9): 4.0e9}, 3, 0.9)
 
 
-def test_nearest_band_either_side_and_ties():
-    assert loop_deck.nearest_band({(3, 0.9): 4.03e9, (4, 0.9): 3.95e9}, 4.0e9) == 3
-    assert loop_deck.nearest_band({(4, 0.9): 3.95e9, (3, 0.9): 4.06e9}, 4.0e9) == 4
-    assert loop_deck.nearest_band({(5, 0.9): 3.95e9, (4, 0.9): 4.05e9}, 4.0e9) == 4
-    with pytest.raises(MeasureError):
-        loop_deck.nearest_band({}, 4.0e9)
-
-
 def test_preset_levels_follow_the_codes():
     levels = loop_deck.preset_levels(5, 1.8)
     assert [levels[f"coarse{bit}"] for bit in range(3)] == [1.8, 0.0, 1.8]

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -332,3 +334,99 @@ def test_circuit_loads_the_first_stage_with_halfbuf_on_its_own_supply():
     # the oscillator's own supply feeds only the core and the coil tap
     on_vdd = [line.split()[0] for line in lines if line.startswith("X") and " vdd 0 " in line]
     assert on_vdd == ["Xcoil", "Xdut"]
+
+
+# Preset band by bisection
+
+def ladder(step=-90e6, top=4.3e9):
+    return {code: top + step * code for code in range(8)}
+
+
+@pytest.mark.parametrize("target, nearest", [(4.0e9, 3), (4.02e9, 3), (3.98e9, 4), (4.5e9, 0), (3.0e9, 7)])
+def test_nearest_code_by_bisection(target, nearest):
+    frequencies = ladder()
+    asked = []
+
+    def frequency_of(code):
+        asked.append(code)
+        return frequencies[code]
+
+    code, measured = oscillator.nearest_code(frequency_of, target)
+    assert code == nearest
+    assert len(asked) <= 4 and len(set(asked)) == len(asked)
+    assert code in measured
+    assert code == min(frequencies, key=lambda other: abs(frequencies[other] - target))
+
+
+def test_nearest_code_tie_goes_to_the_lower_code():
+    frequencies = ladder()
+    target = (frequencies[2] + frequencies[3]) / 2
+    assert oscillator.nearest_code(frequencies.get, target)[0] == 2
+
+
+def test_nearest_code_fails_on_codes_out_of_order():
+    frequencies = ladder()
+    frequencies[4], frequencies[5] = frequencies[5], frequencies[4]
+    with pytest.raises(MeasureError, match="do not fall"):
+        oscillator.nearest_code(frequencies.get, 4.0e9)
+
+
+class FakeSession:
+    """Writes each band run that a spice.Session would make, at a frequency that falls 90 MHz a code."""
+
+    def __init__(self, deck, folder, name):
+        self.deck, self.folder = deck, Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.sent = []
+        FakeSession.last = self
+
+    def send(self, commands):
+        self.sent.append(commands)
+        names = [command.split()[1][:-4] for command in commands if command.startswith("wrdata")]
+        for name in names:
+            coarse = int(name.split("_")[1])
+            vctrl = float(next(c for c in commands if c.startswith("alter vctrl")).split("=")[1])
+            frequency = 4.3e9 - 90e6 * coarse + 200e6 * (vctrl - 0.9)
+            write_window_run(self.folder, name, 2e-9, 4.1e-9, frequency)
+        return ""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+
+def test_preset_band_runs_measure_the_nearest_band_across_the_window(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(oscillator.spice, "Session", FakeSession)
+    sides = (0.45, 0.675, 1.125, 1.35)
+    table, details = oscillator.preset_band_runs(
+        "h.spice", "n.spice", tmp_path, 4.0e9, sides, 0.9, 2e-9, 4.1e-9, solver="klu"
+    )
+    session = FakeSession.last
+    assert ".control" not in session.deck
+    assert ".options method=trap klu" in session.deck
+    assert "pwl(0 -0.01 2e-09 -0.01 4.1e-09 0.01)" in session.deck
+    assert "tran 5e-12 4.1e-09 2e-09 5e-12" in session.sent[1]
+    middles = {code for code, vctrl in table if vctrl == 0.9}
+    assert 3 in middles and len(middles) <= 4
+    assert sorted(vctrl for code, vctrl in table if code == 3) == [0.45, 0.675, 0.9, 1.125, 1.35]
+    assert table[(3, 0.45)] == pytest.approx(4.3e9 - 270e6 - 90e6, rel=1e-4)
+    assert details[(3, 1.35)]["amplitude"] == pytest.approx(0.8, rel=1e-3)
+    assert oscillator.preset(table, 4.0e9) == (3, pytest.approx(0.75, abs=1e-3))
+
+
+def test_preset_band_runs_every_code_when_asked(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(oscillator.spice, "Session", FakeSession)
+    table, _ = oscillator.preset_band_runs(
+        "h.spice", "n.spice", tmp_path, 4.0e9, (0.45, 1.35), 0.9, 2e-9, 4.1e-9, every_code=True
+    )
+    assert sorted(code for code, vctrl in table if vctrl == 0.9) == list(range(8))
+    assert sorted(vctrl for code, vctrl in table if code == 3) == [0.45, 0.9, 1.35]
+    assert ".options method=trap\n" in FakeSession.last.deck

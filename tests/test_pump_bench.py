@@ -203,3 +203,27 @@ def test_every_bias_output_is_taken():
         assert len(bias) == 1 and len(bias[0]) == len(ports) + 2 and bias[0][1:len(outputs) + 1] == outputs
         for output in outputs:
             assert sum(output in words[1:] for words in lines) >= 2, output
+
+
+def test_window_points_pick_the_window_from_the_compliance_sweep():
+    voltage = 0.05 + 0.05 * np.arange(33)
+    table = {"v(vctrl)": voltage, "current": 130e-6 + 1e-6 * voltage}
+    window = pump_bench.window_points(table)
+    assert window["v(vctrl)"] == pytest.approx(np.linspace(0.45, 1.35, 19))
+    assert window["current"][0] == pytest.approx(130e-6 + 0.45e-6)
+    assert window["current"][-1] == pytest.approx(130e-6 + 1.35e-6)
+
+
+def test_window_points_fail_on_a_short_or_doubled_sweep():
+    voltage = 0.05 + 0.05 * np.arange(20)
+    with pytest.raises(pump_bench.BenchError, match="not one"):
+        pump_bench.window_points({"v(vctrl)": voltage, "current": np.ones(20)})
+    voltage = np.concatenate([0.05 + 0.05 * np.arange(33), [0.9]])
+    with pytest.raises(pump_bench.BenchError, match="2 points at 0.90"):
+        pump_bench.window_points({"v(vctrl)": voltage, "current": np.ones(34)})
+
+
+def test_static_deck_sweeps_each_direction_once():
+    deck = pump_bench.static_deck("h.spice", "n.spice", "run", 1.8)
+    assert deck.count("dc Vctrl 0.05 1.75 0.05") == 2
+    assert "wrdata run/up_wide.txt" in deck and "wrdata run/down_wide.txt" in deck

@@ -138,7 +138,9 @@ Each target first builds `build/venv` with the Python packages of `requirements.
 | logic | the RTL, in Icarus | failed checks of the self-checking bench around the plant, its number of checks, outputs unknown after reset |
 | flow | the RTL through the stock OpenROAD flow on sky130hd | worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, violations after detailed routing (with antenna nets), die and cell area, read from the flow's reports |
 
-The loop bench measures every band at vctrl 0.9 V and the band nearest 4.0 GHz across the window. A 25 ns probe with the pump off gives the open-loop frequency, fb timing and the reference buffer's delay, and vctrl is trimmed by the band's slope. The whole transistor deck then runs 105 reference cycles after the pump is enabled at 15 ns (trap, 5 ps steps, one ngspice thread), with fb 400 ps ahead of the reference at the PFD. The model's loop parameters are measured beside it and the model's discrete-time loop starts from the same error, vctrl and frequency. The reference starts two periods late, so the detector starts from a clean state.
+The loop bench measures every band at vctrl 0.9 V and the band nearest 4.0 GHz across the window, in one ngspice process. A 25 ns probe with the pump off gives the open-loop frequency, fb timing and the reference buffer's delay, and vctrl is trimmed by the band's slope. The whole transistor deck then runs 105 reference cycles after the pump is enabled at 15 ns (trap, 5 ps steps, one ngspice thread), with fb 400 ps ahead of the reference at the PFD. The model's loop parameters are measured beside it and the model's discrete-time loop starts from the same error, vctrl and frequency. The reference starts two periods late, so the detector starts from a clean state.
+
+The pump bench finds its oscillator band for the gain by bisection over the coarse codes, which takes three or four runs at 0.9 V because a higher code is always slower, with 2 ns of settling and a 2.1 ns window, and reads the up/down mismatch over the window from the compliance sweeps, whose 50 mV points include every window point. Its alignment and lock runs step at 20 ps and its move run at 40 ps.
 
 The logic bench closes the RTL around the plant of each corner in `tests/cases/plant_{typical,slow,fast}.json`. These were made by `python3 -m haytank.plant_cases runs` from the `plant.json` that the model bench wrote at each corner in `.ci/run` on commit 9d907b1 (schematic), as each file's `source` says. `tests/cases/plant_provisional_*.json` are fixed plants for the unit tests, made by `python3 -m haytank.plant_cases provisional` from figures typed into the generator.
 
