@@ -819,8 +819,10 @@ Pump lock and alignment runs at a 20 ps step
    A 20 ps maximum step in the lock run read the 250 MHz vctrl tone 6 % high
    and lifted the spur by 0.5 dB. In the alignment run it set fb 1.3 ps off,
    which raised the tone by 13 % and the spur by 1 dB, so the spur depends on
-   the alignment to within a picosecond. Both runs keep their 10 ps step, and
-   the pump's savings come from its shorter Kvco, ripple and move windows.
+   the alignment to within a picosecond. Both runs kept their 10 ps step then,
+   and the pump's savings came from its shorter Kvco, ripple and move
+   windows. They were moved to 20 ps later, when the bench was over its line
+   again (see the pump entry under Detector, pump and bias).
 
 Divider judged over six output cycles
    At fast, a 50 mV input at 4.6 GHz held phase until about 11 ns and then
