@@ -881,6 +881,18 @@ Half-rate output took CI past 10 loop runs
    half_en toggle runs only in the divider configuration, which simulates
    the same extracted chain as the divider bench of the IP.
 
+Budget unit grew with the loop deck
+   The budget was set in typical loop runs of the same CI run, so when
+   halfbuf made the loop run about 12 % dearer every other line looked
+   cheaper against it, and nine or ten loop runs could still mean over 120
+   minutes on a slow 2-core machine. The unit is now a fixed deck of kit
+   devices (``tests/cases/cpu_reference.sp``, a 31-stage ring run for
+   700 ns), sized at an eighth of the typical loop run of the time, and
+   ``.ci/run`` runs it alone before and after sign-off. It reads about 51 s
+   on a quiet machine here and 58 to 65 s with five other simulations
+   running, so a bench and the reference must be measured in the same
+   period to be compared.
+
 Area estimate
 -------------
 
