@@ -1,72 +1,147 @@
-* lock_flop window under mismatch, fb skew stepped through 100 and 200 ps late and early
-.param edge=80p
+* lock_flop window under mismatch, fb stepped through 100 and 200 ps late and early of the loop's lock point
+.param edge=80p lock=0 steps=0
+.param late_100={(lock+100*steps)*1p} late_200={(lock+200*steps)*1p}
+.param early_100={(lock-100*steps)*1p} early_200={(lock-200*steps)*1p}
 .options method=trap
 
 * supplies, the lock flop on its own
 Vsupply vdd 0 {vdd}
 Vlock vdd_lock 0 {vdd}
 
+* bias block, consumer diodes on the outputs the pump does not use
+Xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd 0 bias
+Xvco_diode ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xcml_diode ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbuf_diode ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhalf_diode ibias_half ibias_half 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * ref at 250 MHz
 Vref ref_source 0 pulse(0 {vdd} 1n {edge} {edge} {2n-edge} 4n)
 
-* fb 100 ps late for three cycles, then 200 ps late, 100 ps early and 200 ps
-* early for two cycles each, so the verdict must change at every step
+* fb at lock ps for the trials of the lock point (steps 0). Then, counted
+* from the lock point, 100 ps late for three cycles, 200 ps late, 100 ps
+* early and 200 ps early for two cycles each, so the verdict must change at
+* every step.
 Vfb fb_source 0 pwl(0 0
-+ 1.1n 0 1.18n {vdd} 3.1n {vdd} 3.18n 0
-+ 5.1n 0 5.18n {vdd} 7.1n {vdd} 7.18n 0
-+ 9.1n 0 9.18n {vdd} 11.1n {vdd} 11.18n 0
-+ 13.2n 0 13.28n {vdd} 15.2n {vdd} 15.28n 0
-+ 17.2n 0 17.28n {vdd} 19.2n {vdd} 19.28n 0
-+ 20.9n 0 20.98n {vdd} 22.9n {vdd} 22.98n 0
-+ 24.9n 0 24.98n {vdd} 26.9n {vdd} 26.98n 0
-+ 28.8n 0 28.88n {vdd} 30.8n {vdd} 30.88n 0
-+ 32.8n 0 32.88n {vdd} 34.8n {vdd} 34.88n 0)
++ {1n+late_100} 0 {1.08n+late_100} {vdd} {3n+late_100} {vdd} {3.08n+late_100} 0
++ {5n+late_100} 0 {5.08n+late_100} {vdd} {7n+late_100} {vdd} {7.08n+late_100} 0
++ {9n+late_100} 0 {9.08n+late_100} {vdd} {11n+late_100} {vdd} {11.08n+late_100} 0
++ {13n+late_200} 0 {13.08n+late_200} {vdd} {15n+late_200} {vdd} {15.08n+late_200} 0
++ {17n+late_200} 0 {17.08n+late_200} {vdd} {19n+late_200} {vdd} {19.08n+late_200} 0
++ {21n+early_100} 0 {21.08n+early_100} {vdd} {23n+early_100} {vdd} {23.08n+early_100} 0
++ {25n+early_100} 0 {25.08n+early_100} {vdd} {27n+early_100} {vdd} {27.08n+early_100} 0
++ {29n+early_200} 0 {29.08n+early_200} {vdd} {31n+early_200} {vdd} {31.08n+early_200} 0
++ {33n+early_200} 0 {33.08n+early_200} {vdd} {35n+early_200} {vdd} {35.08n+early_200} 0)
 Rref ref_source ref 100
 Rfb fb_source fb 100
-* ref and fb runs, wire estimates
-Cref ref 0 15f
-Cfb fb 0 15f
 
+* detector, pump and lock flop as in the loop, vctrl held at the window's middle
+Vforce force_mid 0 0
+Venable pump_en 0 {vdd}
+Vctrl vctrl 0 0.9
 Xpfd ref fb up up_b dn dn_b vdd 0 pfd
+Xpump up up_b dn dn_b vctrl ibias_pump force_mid pump_en vdd 0 pump
 Xlock ref up dn in_window vdd_lock 0 lock_flop
 
-* pump switch gates
-Xup_load 0 up 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdn_load 0 dn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire estimates, as in pll_top
+Cw_ref ref 0 15f
+Cw_fb fb 0 15f
+Cw_up up 0 5f
+Cw_up_b up_b 0 5f
+Cw_dn dn 0 5f
+Cw_dn_b dn_b 0 5f
+Cw_ibias_pump ibias_pump 0 10f
 
 * D input of the first synchroniser flop, as drawn in sky130_fd_sc_hd__dfrtp_1
 Xsync_n sync in_window 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsync_p sync in_window vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* 200 steps a cycle. The step stays at its limit throughout, so the run's
-* cost follows it.
-.tran 5p 37n 0 20p
-
 .control
 set num_threads=1
-run
 
-* Each step is judged over the second of its cycles, which holds the first
-* cycle's verdict until its own, and ends before the next step's first edge.
-compose starts values 9n 17n 25n 33n
-let supply = v(vdd)[0]
-let index = 0
-foreach label 100 200 lead_100 lead_200
-  let from = starts[index]
-  let to = from + 3.5n
-  meas tran low min v(in_window) from=$&from to=$&to
-  meas tran high max v(in_window) from=$&from to=$&to
-  meas tran mean avg v(in_window) from=$&from to=$&to
-  let level = mean / supply
-  if high < 0.1 * supply
-    let level = 0
+* lock point
+* The net pump charge into vctrl over the first cycle from the DC state is
+* within 0.05 fC of the settled cycles' charge, so each trial is one 2.5 ns
+* run. Its step is held at 10 ps, since at 20 ps the charge read 2 ps of
+* skew off. The first trial aims at the lock point with the nominal 130 uA.
+* The charge moves faster than that with skew (about 180 uA at typical), so
+* the trial overshoots a little and the lock point is interpolated between
+* the two. A gain under 65 uA, no sign change within three steps or a lock
+* point over 100 ps from zero skew gives no figures. Each run opens a new
+* plot, so values carried between runs are kept as variables.
+set previous_skew = 0
+tran 1p 2.5n 0 10p
+meas tran charge integ i(Vctrl) from=0 to=2.5n
+set previous_charge = $&charge
+let step = -charge / 130e-6 * 1e12
+if abs(step) < 5
+  let step = 5
+  if charge > 0
+    let step = -5
   end
-  if low > 0.9 * supply
-    let level = 1
+end
+set step = $&step
+set lock_found = 0
+set tries = 0
+while $tries < 3
+  let trial = $previous_skew + $step
+  set trial = $&trial
+  alterparam lock = $trial
+  reset
+  tran 1p 2.5n 0 10p
+  meas tran charge integ i(Vctrl) from=0 to=2.5n
+  let gain = (charge - $previous_charge) / (($trial - $previous_skew) * 1e-12)
+  if charge * $previous_charge <= 0
+    if gain > 65e-6
+      let lock = $previous_skew - $previous_charge / gain * 1e12
+      if abs(lock) <= 100
+        set lock = $&lock
+        set lock_found = 1
+      end
+    end
+    break
   end
-  set name = in_window_{$label}ps
-  echo $name = $&level
-  let index = index + 1
+  set previous_skew = $trial
+  set previous_charge = $&charge
+  let tries = $tries + 1
+  set tries = $&tries
+end
+
+if $lock_found = 1
+  echo lock_point_ps = $lock
+
+  * stepped skew
+  * At 100 steps a cycle the window's edges sit within 2 ps of their place
+  * at 400. The step stays at its limit between edges, so the run's cost
+  * follows it.
+  alterparam lock = $lock
+  alterparam steps = 1
+  reset
+  tran 5p 37n 0 40p
+
+  * Each step is judged over the second of its cycles, which holds the first
+  * cycle's verdict until its own, and ends before the next step's first edge.
+  let supply = v(vdd)[0]
+  let index = 0
+  foreach label 100 200 lead_100 lead_200
+    let from = 9n + 8n * index
+    let to = from + 3.5n
+    meas tran low min v(in_window) from=$&from to=$&to
+    meas tran high max v(in_window) from=$&from to=$&to
+    meas tran mean avg v(in_window) from=$&from to=$&to
+    let level = mean / supply
+    if high < 0.1 * supply
+      let level = 0
+    end
+    if low > 0.9 * supply
+      let level = 1
+    end
+    set name = in_window_{$label}ps
+    echo $name = $&level
+    let index = index + 1
+  end
+else
+  echo no lock point found, no figures
 end
 
 * CPU time of this run

@@ -439,7 +439,8 @@ every sample must hold. The figures are from the CI run named above
      - 14.1 to 16.4
      - 12.9 to 15.4
      - 14.9 to 17.1
-   * - Lock window: in at 100 ps, out at 200 ps, either sign, skew stepped
+   * - Lock window: in at 100 ps, out at 200 ps, either sign, from the lock
+       point, skew stepped
      - every sample
      - not sampled
      - not sampled
@@ -447,13 +448,22 @@ every sample must hold. The figures are from the CI run named above
 The window limits follow from the pump's window: the two-thirds and one-third
 taps move 5 % with vdd, and the thresholds must stay 50 mV inside 0.45 and
 1.35 V. The hysteresis must be at least twice the 5 mV vctrl ripple at slow
-and at most a third of the 73 mV that one fine step moves vctrl. The lock
-window is sampled at typical alone. The earlier lock flop failed one sample
-of 20 at slow, because the PFD's own up-to-dn offset in that sample is 62 ps,
-more than any window between 100 and 200 ps can absorb. The present flop's
-own window varies with a sigma of about 6 ps at typical, against the PFD's
-13 ps, and its window over the 20 typical samples runs from 114 to 182 ps
-(scratch skew sweeps of the lockwindow samples, not a bench).
+and at most a third of the 73 mV that one fine step moves vctrl.
+
+The lock window is judged from the loop's own lock point. The lockflop and
+lockwindow benches load the PFD with the pump, its bias block and the wire
+loads of pll_top, hold vctrl at 0.9 V, and first find the ref-to-fb skew at
+which the pump's net charge per cycle is zero in that sample. Every skew is
+counted from there, so the PFD's own offset drops out, while the pump's
+offset at lock stays in, as it does in the loop. The lock point is -8.3 ps
+(fb early) at typical, -3.5 ps at slow, -16.6 ps at fast, 0.8 ps at slow
+and -40 C, and -16.8 ps at fast, 125 C and 1.71 V (lockflop, schematic). Over
+the 20 typical samples it runs from -29.3 to 17.8 ps, and every sample holds
+(lockwindow, typical, schematic). The window is sampled at typical alone.
+Scratch bisection on the same samples puts its late edge 128 to 177 ps and
+its early edge 109 to 176 ps from the lock point. At lock, dn leads up by
+8.6 ps at typical and by up to 23 ps in a typical sample, and the flop reads
+that offset as phase error.
 
 Adding halfbuf to the buffer bench and its bias leg to the bias block changed
 the order of the devices in those decks, so each sample draws other
@@ -697,24 +707,34 @@ those of the CI run named above, and took 28.5 CPU-minutes.
      - held
      - held
      - held
-   * - Lock window, lockwindow: the same, skew stepped, two mismatch samples
-     - 200 ps late reads in, sample 1
-     - held
-     - held
-     - held
+   * - Lock window, lockwindow: the same from each sample's lock point, skew
+       stepped, two mismatch samples
+     - 200 ps late reads 1, sample 1
+     - 100 ps early reads 0, both samples
+     - 200 ps late reads 0.32, sample 1
+     - 100 ps early reads 0, sample 1
+   * - Lock point, nominal (ps)
+     - 0.8
+     - -16.8
+     - -8.3
+     - -8.3
 
-Every lockflop row holds at all four crossings, the tt_rc_low case at 1.71 V
-included, which the earlier lock flop missed (in_window 0 at 100 ps,
-``make crossings`` on commit 1c10d4b). The redesigned window is 121 to
-181 ps over the corners, crossings and supplies, and 161 ps at ss_cold. One
-case misses and is listed in ``signoff/pending``: at ss_cold the first
-mismatch sample of the lockwindow bench keeps in_window high at 200 ps late,
-so that sample moves the window by 39 ps or more. The mismatch rows of the
-lock window are judged at typical, where every one of 20 samples holds, and
-at typical the largest such move (34 ps) comes mostly from the PFD's own
-up-to-dn offset, which no window between 100 and 200 ps can absorb at every
-corner. The kvco_min row is open at every crossing as at the sign-off
-corners.
+The two lock-window rows come from a later ``make crossings``-style run of
+lockflop and lockwindow alone, on the working tree of the benches that count
+skew from the lock point (schematic, two fixed-seed samples). Every lockflop
+row holds at all four crossings, the tt_rc_low case at 1.71 V included,
+which the earlier lock flop missed (in_window 0 at 100 ps, ``make
+crossings`` on commit 1c10d4b). The lockwindow bench misses in five of its
+eight sample runs, listed in ``signoff/pending``. Scratch bisection on the
+same decks shows why. The window's half-width, the mean of its late and
+early edges, runs from 117 ps at tt_rc_low to 184 ps at slow and 125 C,
+because res_high_po moves about 14 % with the resistor corner. Sample 1 puts
+dn 22 to 28 ps ahead of up at its lock point at every crossing, which moves
+the window by that much. With a half-width of 171 ps at ss_cold the late
+edge lands at 201 ps, and with 114 to 132 ps at ff_hot and 123 ps at
+tt_rc_low the early edge falls under 100 ps. The mismatch rows of the lock
+window are judged at typical, where every one of 20 samples holds. The
+kvco_min row is open at every crossing as at the sign-off corners.
 
 Two earlier crossing runs missed rows that were then mended, and each case
 is now a row at the sign-off corner nearest it. The MIM fine unit missed
@@ -954,8 +974,8 @@ Open items
 (``kvco_min``) is 125.6 MHz/V at the slow corner's lowest band at 125 C
 against the architecture's 170 MHz/V; three attempts are recorded with the
 row, and the model judges the loop at the measured gain of every operating
-point, where bandwidth and margin hold. The lockwindow case at the slow cold
-crossing is described under Corner crossings. The half-rate output's duty
+point, where bandwidth and margin hold. The lockwindow cases at the
+crossings are described under Corner crossings. The half-rate output's duty
 cycle (``half_duty_cycle_min`` and ``half_duty_cycle_max``) misses 48 to
 52 % at the typical and slow corners and holds at fast; three attempts are
 recorded with the rows (see Half-rate output).

@@ -449,6 +449,39 @@ Lock window under mismatch at the slow cold crossing
    PFD's offset together exceed 100 to 200 ps, and the case is listed in
    ``signoff/pending``.
 
+Lock window judged from zero skew at the pins
+   The lockflop and lockwindow benches counted skew from ref and fb aligned
+   at the PFD's pins and loaded up and dn with two gates. That added the
+   PFD's own up-to-dn offset, which the loop removes, and left out the
+   pump's, which the loop keeps. Both benches now load the PFD with the
+   pump and its bias block, hold vctrl at 0.9 V, and count skew from each
+   sample's lock point, the skew of zero net pump charge per cycle.
+
+Lock point read off with coarse steps
+   Trial runs with 20 ps steps read the net charge 0.4 fC off, 2 ps of skew,
+   and 50 ps steps 7 ps off, because the switch edges put short current
+   spikes into the held vctrl. The trials run at 10 ps steps, within 0.1 ps
+   of 5 ps steps, and only the window runs keep 40 ps.
+
+Vector set up inside a block of the lockwindow deck
+   Signoff refused the deck once its ``compose`` line sat indented inside an
+   ``if`` block, reading it as an element that loads nothing. The judged
+   windows are now computed from the step's index.
+
+Lock window from the lock point misses at the crossings
+   Counted from the lock point, the flop sees the pump's up-to-dn offset at
+   zero net charge: dn leads up by 8.6 ps at typical, 17 ps at fast and ff_hot
+   and up to 28 ps in a mismatch sample. The window's half-width, the mean of
+   its late and early edges, runs from 117 ps at tt_rc_low to 184 ps at slow
+   and 125 C, because res_high_po moves 14 % with the resistor corner and 5 %
+   from 27 to 125 C, and every kit resistor moves the same way. Together they
+   put mismatch sample 1 at 201 ps late at ss_cold and under 100 ps early at
+   ff_hot and tt_rc_low (scratch bisection on the lockflop decks of those
+   runs). A fixed shift of the flop's centre by 16 ps towards dn first would
+   leave 5 ps of margin over the 42 cases measured, and a shift made of gate
+   delays grows at slow, where the early edge already sits at 183 ps. No fix
+   went in. The cases are listed in ``signoff/pending``.
+
 A DC sweep cannot show the comparators' hysteresis
    ngspice left the latched branch at the first point past the threshold, so
    up and down sweeps read the same. The window bench ramps vctrl slowly

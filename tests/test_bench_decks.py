@@ -181,24 +181,137 @@ def test_window_inverted_output_prints_no_figure(tmp_path):
     assert not any(name.startswith(("above_", "below_")) for name in found)
 
 
-# lockwindow
+# lockflop and lockwindow
 
-LOCK = """lockwindow control on a stand-in verdict
+# The stand-in pump's charge over the first cycle is gain times the skew of
+# fb's rising edge behind ref's, less a charge that puts its zero at
+# lock_point (ps) and is delivered before the first edge. The falling edges
+# lie outside the trials' 2.5 ns.
+LOCK_PUMP = """Vsupply vdd 0 {{vdd}}
+Vlock vdd_lock 0 {{vdd}}
+Rlock vdd_lock 0 50k
+{params}
+{ref}
+{fb}
+Vctrl vctrl 0 0.9
+Bpump 0 vctrl I = (time < 2.4n) * {gain} * (v(ref_source) - v(fb_source)) / {vdd} - (time > 0.2n) * (time < 0.5n) * {gain} * {lock_point}p / 0.3n
+"""
+
+LOCKFLOP = """lockflop control on a stand-in pump and verdict
 .param vdd={vdd}
-Vsupply vdd 0 {{vdd}}
-Vverdict in_window 0 {verdict}
-{tran}
+{pump}
+Vverdict in_window 0 {{abs(lock + lag - {lock_point}) < 150 ? {vdd} : 0}}
 {control}
 .end
 """
 
+LOCKWINDOW = """lockwindow control on a stand-in pump and verdict
+.param vdd={vdd}
+{pump}
+Vverdict in_window 0 {verdict}
+{control}
+.end
+"""
+
+FLOP_NAMES = ["in_window_0ps", "in_window_100ps", "in_window_200ps", "in_window_lead_100ps", "in_window_lead_200ps"]
 JUDGED = [9e-9, 17e-9, 25e-9, 33e-9]
 NAMES = ["in_window_100ps", "in_window_200ps", "in_window_lead_100ps", "in_window_lead_200ps"]
 
 
-def lock_figures(tmp_path, verdict):
-    deck = LOCK.format(vdd=VDD, verdict=verdict, tran=statement("lockwindow.sp", ".tran"), control=control("lockwindow.sp"))
+def lock_pump(name, gain, lock_point):
+    params = "\n".join(line for line in (BENCHES / name).read_text().splitlines() if line.startswith(".param"))
+    return LOCK_PUMP.format(
+        vdd=VDD, params=params, ref=statement(name, "Vref"), fb=statement(name, "Vfb"), gain=gain, lock_point=lock_point,
+    )
+
+
+def lockflop_figures(tmp_path, gain="180u", lock_point=37):
+    deck = LOCKFLOP.format(
+        vdd=VDD, pump=lock_pump("lockflop.sp", gain, lock_point), lock_point=lock_point, control=control("lockflop.sp"),
+    )
+    return figures(run(deck, tmp_path, "lockflop"))
+
+
+def lockwindow_figures(tmp_path, verdict, gain="180u", lock_point=-23):
+    deck = LOCKWINDOW.format(
+        vdd=VDD, pump=lock_pump("lockwindow.sp", gain, lock_point), verdict=verdict, control=control("lockwindow.sp"),
+    )
     return figures(run(deck, tmp_path, "lockwindow"))
+
+
+def search_block(name):
+    text = control(name)
+    return text[text.index("* lock point"):text.index("if $lock_found = 1")]
+
+
+def test_lock_point_search_is_the_same_in_both_decks():
+    assert search_block("lockflop.sp") == search_block("lockwindow.sp")
+
+
+@pytest.mark.parametrize(
+    "gain, lock_point",
+    [("180u", 37), ("180u", -61.5), ("100u", 23), ("130u", 0), ("260u", 95)],
+    ids=["late", "early", "weak pump, two steps", "at zero", "near the limit"],
+)
+def test_lockflop_counts_skew_from_the_lock_point(tmp_path, gain, lock_point):
+    found = lockflop_figures(tmp_path, gain, lock_point)
+    assert found["lock_point_ps"] == pytest.approx(lock_point, abs=0.2)
+    assert [found[name] for name in FLOP_NAMES] == [1, 1, 0, 1, 0]
+
+
+@pytest.mark.parametrize(
+    "gain, lock_point",
+    [("30u", 20), ("-180u", 20), ("180u", 140), ("0", 0)],
+    ids=["weak pump", "swapped pump", "lock point too far", "no pump current"],
+)
+def test_lockflop_without_a_lock_point_prints_no_window(tmp_path, gain, lock_point):
+    found = lockflop_figures(tmp_path, gain, lock_point)
+    assert "lock_point_ps" not in found
+    assert not any(name in found for name in FLOP_NAMES)
+
+
+def test_lockwindow_fb_steps_from_the_lock_point(tmp_path):
+    # rising fb edges less ref's, in ps, at steps 0 and 1
+    params = "\n".join(line for line in (BENCHES / "lockwindow.sp").read_text().splitlines() if line.startswith(".param"))
+    deck = f"""lockwindow fb edges
+.param vdd={VDD}
+{params}
+{statement("lockwindow.sp", "Vref")}
+{statement("lockwindow.sp", "Vfb")}
+.tran 5p 37n 0 20p
+.control
+foreach steps 0 1
+  alterparam lock = -42
+  alterparam steps = $steps
+  reset
+  run
+  let cycle = 0
+  while cycle < 9
+    let edge = cycle + 1
+    meas tran reference when v(ref_source)={VDD / 2} rise=$&edge
+    meas tran feedback when v(fb_source)={VDD / 2} rise=$&edge
+    let skew = (feedback - reference) * 1e12
+    echo skew_{{$steps}}_$&cycle = $&skew
+    let cycle = cycle + 1
+  end
+end
+.endc
+.end
+"""
+    found = figures(run(deck, tmp_path, "edges"))
+    for cycle in range(9):
+        assert found[f"skew_0_{cycle}"] == pytest.approx(-42, abs=0.01)
+    offsets = [100, 100, 100, 200, 200, -100, -100, -200, -200]
+    for cycle, offset in enumerate(offsets):
+        assert found[f"skew_1_{cycle}"] == pytest.approx(-42 + offset, abs=0.01)
+
+
+def test_lockwindow_steps_only_from_the_lock_point():
+    text = control("lockwindow.sp")
+    stepped = text.index("tran 5p 37n")
+    assert "alterparam steps" not in search_block("lockwindow.sp")
+    assert text.index("alterparam lock = $lock") < stepped
+    assert text.index("alterparam steps = 1") < stepped
 
 
 @pytest.mark.parametrize("levels", [(1, 0, 1, 0), (0, 1, 0, 1), (1, 1, 0, 0)])
@@ -209,15 +322,23 @@ def test_lockwindow_known_verdicts(tmp_path, levels):
         if wanted != level:
             edges.append(start - 1e-9)
             level = wanted
-    found = lock_figures(tmp_path, step_wave(0, edges, edge=50e-12))
+    found = lockwindow_figures(tmp_path, step_wave(0, edges, edge=50e-12))
+    assert found["lock_point_ps"] == pytest.approx(-23, abs=0.2)
     assert [found[name] for name in NAMES] == list(levels)
 
 
 def test_lockwindow_glitch_is_neither_in_nor_out(tmp_path):
     # in_window drops for 1 ns inside the first judged cycle
-    found = lock_figures(tmp_path, step_wave(VDD, [10e-9, 11e-9], edge=50e-12))
+    found = lockwindow_figures(tmp_path, step_wave(VDD, [10e-9, 11e-9], edge=50e-12))
     assert 0 < found["in_window_100ps"] < 1
     assert found["in_window_200ps"] == 1
+
+
+@pytest.mark.parametrize("gain, lock_point", [("-180u", 10), ("180u", -130)], ids=["swapped pump", "lock point too far"])
+def test_lockwindow_without_a_lock_point_prints_no_window(tmp_path, gain, lock_point):
+    found = lockwindow_figures(tmp_path, str(VDD), gain, lock_point)
+    assert "lock_point_ps" not in found
+    assert not any(name in found for name in NAMES)
 
 
 # buffer

@@ -87,7 +87,7 @@ The project's own rows guard the findings of the design review, the crossings an
 
 Four planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `nominal_bandwidth`, the model's closed-loop bandwidth at the typical corner's own operating point (band, fine code 8 and vctrl that hold 4.0 GHz at 27 C, held to 3.9 to 7.0 MHz) on the model's `nominal` bench, which runs only the block runs at 27 C that point rests on, `tests/faults/fault_circuit.patch` puts the above comparator's reference on the lower ladder tap and fails `window_above_rising`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct`.
 
-The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The half-rate output's duty cycle misses 48 to 52 % at the typical and slow corners: div2's edge is only about 4 V/ns, div2 itself spreads with a sigma of 0.59 points, and an input pair within the 12 fF that halfbuf may add to div2 adds about 0.7 more. Three attempts are recorded in `doc/attempts/` and the rows stay in `signoff/pending` (see the datasheet's Half-rate output). `make crossings` also lists one case in `signoff/pending`: at the slow cold crossing one of two mismatch samples of the lockwindow bench keeps in_window high at 200 ps late (see the datasheet's Corner crossings), while every lockflop row holds at all four crossings. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
+The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The half-rate output's duty cycle misses 48 to 52 % at the typical and slow corners: div2's edge is only about 4 V/ns, div2 itself spreads with a sigma of 0.59 points, and an input pair within the 12 fF that halfbuf may add to div2 adds about 0.7 more. Three attempts are recorded in `doc/attempts/` and the rows stay in `signoff/pending` (see the datasheet's Half-rate output). `make crossings` also lists four cases in `signoff/pending`: counted from each sample's lock point, the lockwindow bench keeps in_window high at 200 ps late in one of two mismatch samples at ss_cold and tt_rc_high and drops it at 100 ps early at ff_hot and tt_rc_low, because the pump puts dn up to 28 ps ahead of up at lock while the window's half-width runs from 117 to 184 ps over the corners and crossings (see the datasheet's Corner crossings). Every lockflop row holds at all four crossings. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
 
 ![Tuning curves](doc/tuning_curves.png)
 ![Lock transient](doc/lock_transient.png)
@@ -126,8 +126,8 @@ Each target first builds `build/venv` with the Python packages of `requirements.
 | vco | vco, coil, with both CML dividers, both output buffers and the bias block as its loads | range, band overlap, Kvco, signed coarse and fine steps, fine-unit transition (quasi-static), vctrl load, settled swing, start-up from a 50 uA kick on the slowest band, device stress |
 | divider | div_cml and cml_bias (extracted), cml2cmos and halfbuf as their loads, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz, margin to the least tank swing, halfbuf's current, and in `divider.toml` the fb delay change when half_en toggles, halfbuf's input load and its current with half_en low, and at slow the same sensitivity and self-oscillation of the bare schematic |
 | pump | refbuf, pfd, pump, loop_filter, bias, and the vco for its gain | up/down mismatch over vctrl 0.45 to 1.35 V, mismatch and dump error after vctrl crosses the window in 100 ns, compliance, Icp, Icp*R, PFD pulse, vctrl ripple, reference spur |
-| lockflop | pfd, lock_flop | in_window at 0, 100 and 200 ps of skew, both signs (DR-2), also at the slow corner at -40 C and the fast corner at 125 C and 1.71 V |
-| lockwindow | pfd, lock_flop | in_window with the skew stepped 100 ps late, 200 ps late, 100 ps early, 200 ps early in one run, 20 fixed-seed mismatch samples at typical |
+| lockflop | bias, pfd, pump, lock_flop, vctrl held at 0.9 V | lock point (the ref-to-fb skew of zero net pump charge per cycle), then in_window at 0, 100 and 200 ps from it, both signs (DR-2), also at the slow corner at -40 C and the fast corner at 125 C and 1.71 V |
+| lockwindow | bias, pfd, pump, lock_flop, vctrl held at 0.9 V | each sample's own lock point, then in_window with the skew stepped 100 ps late, 200 ps late, 100 ps early and 200 ps early from it in one run, 20 fixed-seed mismatch samples at typical |
 | pump_dc | bias, pump | largest up/down current mismatch over vctrl 0.45 to 1.35 V (DC sweeps), 20 fixed-seed mismatch samples a corner, and nominal at the slow corner at -40 C |
 | window | window_cmp | rising and falling thresholds of above and below and their hysteresis on a slow vctrl ramp, 20 fixed-seed mismatch samples a corner |
 | buffer | vco, coil, outbuf, div_cml, cml_bias, cml2cmos, halfbuf | duty cycle of both outputs and the half-rate output's swing, 20 fixed-seed mismatch samples a corner |
