@@ -12,24 +12,30 @@
 * the comparator's timing cancel between the two sides, and only the
 * comparator's offset is left.
 
+* dn held back
+* In lock the pump's switching puts dn ahead of up by up to 17 ps (fast), and
+* the flop would read that as phase error. dn therefore reaches the flop
+* through a small resistor, which centres the window on the lock point.
+XRdn_delay dn dn_late vss sky130_fd_pr__res_high_po w=0.35 l=2.5  $ 3.5 kOhm into the six dn_late gates, 15 to 18 ps
+
 * first edge of up or dn
 Xfirst_up_n first_b up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls down as the both stacks do
-Xfirst_dn_n first_b dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xfirst_up_n
+Xfirst_dn_n first_b dn_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xfirst_up_n
 * stacked both ways so that up and dn see the same
 Xfirst_up_p vdd up first_up_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ restores only, minimum
-Xfirst_up_dn_p first_up_stack dn first_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ restores only, minimum
-Xfirst_dn_p vdd dn first_dn_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xfirst_up_p
+Xfirst_up_dn_p first_up_stack dn_late first_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ restores only, minimum
+Xfirst_dn_p vdd dn_late first_dn_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xfirst_up_p
 Xfirst_dn_up_p first_dn_stack up first_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xfirst_up_dn_p
 Xfirst_on_p first_on first_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 5 % of the ramp's 29.8 kOhm
 Xfirst_on_n first_on first_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ empties the ramp after the pulse
 
 * second edge of up and dn, stacked both ways
 Xboth_up_n both_b up both_up_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two stacks of two pull down as Xfirst_up_n
-Xboth_up_dn_n both_up_stack dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xboth_up_n
-Xboth_dn_n both_b dn both_dn_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xboth_up_n
+Xboth_up_dn_n both_up_stack dn_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xboth_up_n
+Xboth_dn_n both_b dn_late both_dn_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xboth_up_n
 Xboth_dn_up_n both_dn_stack up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xboth_up_n
 Xboth_up_p both_b up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ restores only, minimum
-Xboth_dn_p both_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xboth_up_p
+Xboth_dn_p both_b dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches Xboth_up_p
 * both_ramp sees the resistance of Xboth_on_p through the divider, scaled by
 * the square of 0.68, so Xboth_on_p is that fraction of Xfirst_on_p.
 Xboth_on_p both_on both_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5  $ 0.46 of Xfirst_on_p
@@ -82,6 +88,7 @@ Xout_p in_window verdict_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 Xout_n in_window verdict_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 
 * wire estimates
+Cdn_late dn_late vss 0.5f
 Cfirst_b first_b vss 1f
 Cfirst_on first_on vss 1f
 Cfirst_ramp first_ramp vss 1f

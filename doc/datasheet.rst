@@ -455,15 +455,20 @@ lockwindow benches load the PFD with the pump, its bias block and the wire
 loads of pll_top, hold vctrl at 0.9 V, and first find the ref-to-fb skew at
 which the pump's net charge per cycle is zero in that sample. Every skew is
 counted from there, so the PFD's own offset drops out, while the pump's
-offset at lock stays in, as it does in the loop. The lock point is -8.3 ps
-(fb early) at typical, -3.5 ps at slow, -16.6 ps at fast, 0.8 ps at slow
-and -40 C, and -16.8 ps at fast, 125 C and 1.71 V (lockflop, schematic). Over
-the 20 typical samples it runs from -29.3 to 17.8 ps, and every sample holds
+offset at lock stays in, as it does in the loop. The lock point is -8.7 ps
+(fb early) at typical, -4.2 ps at slow, -16.8 ps at fast, -0.8 ps at slow
+and -40 C, and -17.1 ps at fast, 125 C and 1.71 V (lockflop, schematic). Over
+the 20 typical samples it runs from -29.7 to 17.5 ps, and every sample holds
 (lockwindow, typical, schematic). The window is sampled at typical alone.
-Scratch bisection on the same samples puts its late edge 128 to 177 ps and
-its early edge 109 to 176 ps from the lock point. At lock, dn leads up by
-8.6 ps at typical and by up to 23 ps in a typical sample, and the flop reads
-that offset as phase error.
+
+At the lock point the pump's switching puts dn ahead of up by up to 17 ps,
+most at fast, and the flop would read that offset as phase error. The flop
+therefore takes dn through a 3.5 kOhm res_high_po into its six dn gates,
+which holds dn back by 15 to 18 ps and centres the window on the lock point
+to within 19 ps at every corner. Scratch bisection of the lockflop decks on
+the 20 typical samples puts the late edge 117 to 149 ps and the early edge
+130 to 190 ps from the lock point, with the window's half-width 129 to
+162 ps.
 
 Adding halfbuf to the buffer bench and its bias leg to the bias block changed
 the order of the devices in those decks, so each sample draws other
@@ -709,31 +714,35 @@ those of the CI run named above, and took 28.5 CPU-minutes.
      - held
    * - Lock window, lockwindow: the same from each sample's lock point, skew
        stepped, two mismatch samples
-     - 200 ps late reads 1, sample 1
-     - 100 ps early reads 0, both samples
-     - 200 ps late reads 0.32, sample 1
-     - 100 ps early reads 0, sample 1
+     - held
+     - held
+     - held
+     - held
    * - Lock point, nominal (ps)
-     - 0.8
-     - -16.8
-     - -8.3
-     - -8.3
+     - -0.8
+     - -17.1
+     - -8.5
+     - -8.8
+   * - Late and early edge from the lock point, nominal and both samples
+       (ps, scratch bisection)
+     - 147 to 160, 162 to 186
+     - 129 to 136, 106 to 130
+     - 151 to 164, 166 to 176
+     - 120 to 136, 118 to 123
 
-The two lock-window rows come from a later ``make crossings``-style run of
-lockflop and lockwindow alone, on the working tree of the benches that count
-skew from the lock point (schematic, two fixed-seed samples). Every lockflop
-row holds at all four crossings, the tt_rc_low case at 1.71 V included,
-which the earlier lock flop missed (in_window 0 at 100 ps, ``make
-crossings`` on commit 1c10d4b). The lockwindow bench misses in five of its
-eight sample runs, listed in ``signoff/pending``. Scratch bisection on the
-same decks shows why. The window's half-width, the mean of its late and
-early edges, runs from 117 ps at tt_rc_low to 184 ps at slow and 125 C,
-because res_high_po moves about 14 % with the resistor corner. Sample 1 puts
-dn 22 to 28 ps ahead of up at its lock point at every crossing, which moves
-the window by that much. With a half-width of 171 ps at ss_cold the late
-edge lands at 201 ps, and with 114 to 132 ps at ff_hot and 123 ps at
-tt_rc_low the early edge falls under 100 ps. The mismatch rows of the lock
-window are judged at typical, where every one of 20 samples holds. The
+The lock-window rows come from a ``make crossings``-style run of lockflop and
+lockwindow alone on the flop that holds dn back through 3.5 kOhm (schematic,
+two fixed-seed samples). Every lockflop and lockwindow row holds at all four
+crossings, the tt_rc_low case at 1.71 V included. The edges come from
+bisecting the skew in copies of the same lockflop decks, and the closest
+cases are the early edge of ff_hot sample 2 at 106 ps and, at the sign-off
+corners, the early edge at slow at 192 ps. The window's half-width still
+runs from 121 ps at ff_hot to 179 ps at slow, because res_high_po moves
+about 14 % with the resistor corner, so only 6 to 8 ps is left at each end for
+the spread of the lock point between samples. The earlier flop, which saw dn
+straight from the PFD, missed in five of its eight sample runs: at ss_cold
+sample 1 read 1 at 200 ps late, at ff_hot both samples read 0 at 100 ps
+early, and tt_rc_high and tt_rc_low missed in sample 1 in the same way. The
 kvco_min row is open at every crossing as at the sign-off corners.
 
 Two earlier crossing runs missed rows that were then mended, and each case
@@ -974,8 +983,7 @@ Open items
 (``kvco_min``) is 125.6 MHz/V at the slow corner's lowest band at 125 C
 against the architecture's 170 MHz/V; three attempts are recorded with the
 row, and the model judges the loop at the measured gain of every operating
-point, where bandwidth and margin hold. The lockwindow cases at the
-crossings are described under Corner crossings. The half-rate output's duty
+point, where bandwidth and margin hold. The half-rate output's duty
 cycle (``half_duty_cycle_min`` and ``half_duty_cycle_max``) misses 48 to
 52 % at the typical and slow corners and holds at fast; three attempts are
 recorded with the rows (see Half-rate output).

@@ -479,8 +479,21 @@ Lock window from the lock point misses at the crossings
    ff_hot and tt_rc_low (scratch bisection on the lockflop decks of those
    runs). A fixed shift of the flop's centre by 16 ps towards dn first would
    leave 5 ps of margin over the 42 cases measured, and a shift made of gate
-   delays grows at slow, where the early edge already sits at 183 ps. No fix
-   went in. The cases are listed in ``signoff/pending``.
+   delays grows at slow, where the early edge already sits at 183 ps. The
+   flop now takes dn through a 3.5 kOhm res_high_po into its six dn gates,
+   which holds dn back by 15 to 18 ps at the sign-off corners. The delay is
+   an RC of the same resistor type, so it grows at slow by about as much as
+   the window does there, and the slow early edge stays at 192 ps.
+
+Crossing samples redrawn by the delay resistor
+   The resistor added a device to the flop, so every mismatch sample now
+   draws other values for the flop's own devices, while the PFD and pump,
+   placed earlier in the decks, keep theirs (the lock points moved by under
+   2 ps). Sample 1, whose window sat 25 to 35 ps late of nominal at every
+   crossing, now sits within 15 ps of nominal, so part of its offset was the
+   flop's own mismatch. The crossing figures under the new draw are not a
+   rerun of the old samples, and the bisected edges in the datasheet's
+   Corner crossings are the better guide to margin.
 
 A DC sweep cannot show the comparators' hysteresis
    ngspice left the latched branch at the first point past the threshold, so

@@ -16,7 +16,7 @@ haytank-clock is an integer-N charge-pump PLL IP for SKY130 at 1.8 V. It multipl
     fb -> div_tspc -> div_tspc -- clk_count (62.5 MHz) ------------------------>+                   force_mid, pump_en, half_en, registers
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`, built from the PDK's transistors, `res_high_po` and `cap_mim_m3_1` (the PFD also uses `sky130_fd_sc_hd` flip-flops and gates). `cells/pll_top.spice` wires them together with estimated wire loads. The block ports follow the architecture's table with one addition: `vco` also takes `force_mid`, which bypasses the fine-gate slewing so that a preset code settles before the band search counts (SR-1 in `doc/design_review.rst`). `lock_flop` keeps its `ref` port unused: the first of UP and DN starts a resistor ramp, and a comparator clocked by the second edge compares it with a second, alike ramp that rests at 0.32 of vdd, so the window is a resistor and gate-oxide time constant alone.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, built from the PDK's transistors, `res_high_po` and `cap_mim_m3_1` (the PFD also uses `sky130_fd_sc_hd` flip-flops and gates). `cells/pll_top.spice` wires them together with estimated wire loads. The block ports follow the architecture's table with one addition: `vco` also takes `force_mid`, which bypasses the fine-gate slewing so that a preset code settles before the band search counts (SR-1 in `doc/design_review.rst`). `lock_flop` keeps its `ref` port unused: the first of UP and DN starts a resistor ramp, and a comparator clocked by the second edge compares it with a second, alike ramp that rests at 0.32 of vdd, so the window is a resistor and gate-oxide time constant alone. dn reaches the flop through 3.5 kOhm, which holds it back by 15 to 18 ps against the lead of up to 17 ps that the pump gives dn at lock.
 
 The control logic is synthesisable SystemVerilog in `rtl/` with `pll_logic` as its top. It settles the preset codes, searches the coarse band by counting fb against the reference, closes the loop with one coarse correction if vctrl rails during acquire, and then tracks temperature with the fine bank. `doc/logic.rst` describes it with its ports, registers and states.
 
@@ -87,7 +87,7 @@ The project's own rows guard the findings of the design review, the crossings an
 
 Four planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `nominal_bandwidth`, the model's closed-loop bandwidth at the typical corner's own operating point (band, fine code 8 and vctrl that hold 4.0 GHz at 27 C, held to 3.9 to 7.0 MHz) on the model's `nominal` bench, which runs only the block runs at 27 C that point rests on, `tests/faults/fault_circuit.patch` puts the above comparator's reference on the lower ladder tap and fails `window_above_rising`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct`.
 
-The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The half-rate output's duty cycle misses 48 to 52 % at the typical and slow corners: div2's edge is only about 4 V/ns, div2 itself spreads with a sigma of 0.59 points, and an input pair within the 12 fF that halfbuf may add to div2 adds about 0.7 more. Three attempts are recorded in `doc/attempts/` and the rows stay in `signoff/pending` (see the datasheet's Half-rate output). `make crossings` also lists four cases in `signoff/pending`: counted from each sample's lock point, the lockwindow bench keeps in_window high at 200 ps late in one of two mismatch samples at ss_cold and tt_rc_high and drops it at 100 ps early at ff_hot and tt_rc_low, because the pump puts dn up to 28 ps ahead of up at lock while the window's half-width runs from 117 to 184 ps over the corners and crossings (see the datasheet's Corner crossings). Every lockflop row holds at all four crossings. The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
+The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The half-rate output's duty cycle misses 48 to 52 % at the typical and slow corners: div2's edge is only about 4 V/ns, div2 itself spreads with a sigma of 0.59 points, and an input pair within the 12 fF that halfbuf may add to div2 adds about 0.7 more. Three attempts are recorded in `doc/attempts/` and the rows stay in `signoff/pending` (see the datasheet's Half-rate output). Every lockflop and lockwindow row holds at all four crossings of `make crossings`, counted from each sample's lock point. The pump puts dn up to 17 ps ahead of up at lock, so lock_flop sees dn through a small resistor that centres its window on the lock point (see the datasheet's Corner crossings). The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
 
 ![Tuning curves](doc/tuning_curves.png)
 ![Lock transient](doc/lock_transient.png)
