@@ -734,16 +734,20 @@ The lock-window rows come from a ``make crossings``-style run of lockflop and
 lockwindow alone on the flop that holds dn back through 3.5 kOhm (schematic,
 two fixed-seed samples). Every lockflop and lockwindow row holds at all four
 crossings, the tt_rc_low case at 1.71 V included. The edges come from
-bisecting the skew in copies of the same lockflop decks, and the closest
-cases are the early edge of ff_hot sample 2 at 106 ps and, at the sign-off
-corners, the early edge at slow at 192 ps. The window's half-width still
-runs from 121 ps at ff_hot to 179 ps at slow, because res_high_po moves
-about 14 % with the resistor corner, so only 6 to 8 ps is left at each end for
-the spread of the lock point between samples. The earlier flop, which saw dn
-straight from the PFD, missed in five of its eight sample runs: at ss_cold
-sample 1 read 1 at 200 ps late, at ff_hot both samples read 0 at 100 ps
-early, and tt_rc_high and tt_rc_low missed in sample 1 in the same way. The
-kvco_min row is open at every crossing as at the sign-off corners.
+bisecting the skew in copies of the same lockflop decks, and the closest cases
+are the early edge of ff_hot sample 2 at 106 ps and, at the sign-off corners,
+the early edge at slow at 192 ps. The window's half-width still runs from 121
+ps at ff_hot to 179 ps at slow, because res_high_po moves about 14 % with the
+resistor corner, so only 6 to 8 ps is left at each end for the spread of the
+lock point between samples. That is too little for every draw. On four samples
+of another draw (``--seed 7``) the same runs miss in 4 of 16 sample runs, at
+200 ps early at ss_cold and at 100 ps early at ff_hot and tt_rc_low, against 5
+of 16 for the flop without the resistor. A window set by the reference period,
+not by res_high_po, is what would hold such draws. The earlier flop, which saw
+dn straight from the PFD, missed in five of its eight sample runs: at ss_cold
+sample 1 read 1 at 200 ps late, at ff_hot both samples read 0 at 100 ps early,
+and tt_rc_high and tt_rc_low missed in sample 1 in the same way. The kvco_min
+row is open at every crossing as at the sign-off corners.
 
 Two earlier crossing runs missed rows that were then mended, and each case
 is now a row at the sign-off corner nearest it. The MIM fine unit missed

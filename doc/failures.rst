@@ -495,6 +495,20 @@ Crossing samples redrawn by the delay resistor
    rerun of the old samples, and the bisected edges in the datasheet's
    Corner crossings are the better guide to margin.
 
+Lock window under another draw of samples
+   With the same crossings run on four samples of another draw (``--seed
+   7``), the flop with dn held back missed in 4 of 16 sample runs, and the
+   flop without the resistor in 5 of 16 on the same PFD and pump draws. At
+   ss_cold two samples read 1 at 200 ps early, and at ff_hot and tt_rc_low
+   one sample each read 0 or 0.25 at 100 ps early. In that draw the lock
+   point spreads from -26 to 26 ps at ss_cold, and a centre that moves this
+   far cannot be held by a window whose nominal half-width runs from 121 to
+   179 ps over the corners. The resistor centres the window, but only a
+   window that follows the reference period rather than res_high_po leaves
+   room for that spread. Two of 20 typical samples of the same draw find no
+   lock point, because their pump puts about 180 fC a cycle into vctrl at
+   every skew tried.
+
 A DC sweep cannot show the comparators' hysteresis
    ngspice left the latched branch at the first point past the threshold, so
    up and down sweeps read the same. The window bench ramps vctrl slowly

@@ -87,7 +87,7 @@ The project's own rows guard the findings of the design review, the crossings an
 
 Four planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `nominal_bandwidth`, the model's closed-loop bandwidth at the typical corner's own operating point (band, fine code 8 and vctrl that hold 4.0 GHz at 27 C, held to 3.9 to 7.0 MHz) on the model's `nominal` bench, which runs only the block runs at 27 C that point rests on, `tests/faults/fault_circuit.patch` puts the above comparator's reference on the lower ladder tap and fails `window_above_rising`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct`.
 
-The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The half-rate output's duty cycle misses 48 to 52 % at the typical and slow corners: div2's edge is only about 4 V/ns, div2 itself spreads with a sigma of 0.59 points, and an input pair within the 12 fF that halfbuf may add to div2 adds about 0.7 more. Three attempts are recorded in `doc/attempts/` and the rows stay in `signoff/pending` (see the datasheet's Half-rate output). Every lockflop and lockwindow row holds at all four crossings of `make crossings`, counted from each sample's lock point. The pump puts dn up to 17 ps ahead of up at lock, so lock_flop sees dn through a small resistor that centres its window on the lock point (see the datasheet's Corner crossings). The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
+The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The half-rate output's duty cycle misses 48 to 52 % at the typical and slow corners: div2's edge is only about 4 V/ns, div2 itself spreads with a sigma of 0.59 points, and an input pair within the 12 fF that halfbuf may add to div2 adds about 0.7 more. Three attempts are recorded in `doc/attempts/` and the rows stay in `signoff/pending` (see the datasheet's Half-rate output). Every lockflop and lockwindow row holds at all four crossings of `make crossings` on its fixed-seed samples, counted from each sample's lock point, although another draw of samples still misses in 4 of 16 runs. The pump puts dn up to 17 ps ahead of up at lock, so lock_flop sees dn through a small resistor that centres its window on the lock point (see the datasheet's Corner crossings). The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
 
 ![Tuning curves](doc/tuning_curves.png)
 ![Lock transient](doc/lock_transient.png)
