@@ -16,7 +16,7 @@
 * In lock the pump's switching puts dn ahead of up by up to 17 ps (fast), and
 * the flop would read that as phase error. dn therefore reaches the flop
 * through a small resistor, which centres the window on the lock point.
-XRdn_delay dn dn_late vss sky130_fd_pr__res_high_po w=0.35 l=2.5  $ 3.5 kOhm into the six dn_late gates, 15 to 18 ps
+XRdn_delay dn dn_late vss sky130_fd_pr__res_high_po w=0.35 l=2.5  $ 3.5 kOhm into the six dn_late gates, about 15 ps
 
 * first edge of up or dn
 Xfirst_up_n first_b up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls down as the both stacks do

@@ -454,17 +454,17 @@ The lock window is judged from the loop's own lock point. The lockflop and
 lockwindow benches load the PFD with the pump, its bias block and the wire
 loads of pll_top, hold vctrl at 0.9 V, and first find the ref-to-fb skew at
 which the pump's net charge per cycle is zero in that sample. Every skew is
-counted from there, so the PFD's own offset drops out, while the pump's
-offset at lock stays in, as it does in the loop. The lock point is -8.7 ps
-(fb early) at typical, -4.2 ps at slow, -16.8 ps at fast, -0.8 ps at slow
-and -40 C, and -17.1 ps at fast, 125 C and 1.71 V (lockflop, schematic). Over
+counted from there, so the PFD's own offset drops out, while the pump's offset
+at lock stays in, as it does in the loop. The lock point is -8.7 ps (fb early)
+at typical, -4.2 ps at slow, -16.8 ps at fast, -0.8 ps at slow and -40 C, and
+-17.1 ps at fast, 125 C and 1.71 V (lockflop, schematic, commit 4d6e38b). Over
 the 20 typical samples it runs from -29.7 to 17.5 ps, and every sample holds
 (lockwindow, typical, schematic). The window is sampled at typical alone.
 
 At the lock point the pump's switching puts dn ahead of up by up to 17 ps,
 most at fast, and the flop would read that offset as phase error. The flop
 therefore takes dn through a 3.5 kOhm res_high_po into its six dn gates,
-which holds dn back by 15 to 18 ps and centres the window on the lock point
+which holds dn back by about 15 ps and centres the window on the lock point
 to within 19 ps at every corner. Scratch bisection of the lockflop decks on
 the 20 typical samples puts the late edge 117 to 149 ps and the early edge
 130 to 190 ps from the lock point, with the window's half-width 129 to
@@ -731,23 +731,24 @@ those of the CI run named above, and took 28.5 CPU-minutes.
      - 120 to 136, 118 to 123
 
 The lock-window rows come from a ``make crossings``-style run of lockflop and
-lockwindow alone on the flop that holds dn back through 3.5 kOhm (schematic,
-two fixed-seed samples). Every lockflop and lockwindow row holds at all four
-crossings, the tt_rc_low case at 1.71 V included. The edges come from
-bisecting the skew in copies of the same lockflop decks, and the closest cases
-are the early edge of ff_hot sample 2 at 106 ps and, at the sign-off corners,
-the early edge at slow at 192 ps. The window's half-width still runs from 121
-ps at ff_hot to 179 ps at slow, because res_high_po moves about 14 % with the
-resistor corner, so only 6 to 8 ps is left at each end for the spread of the
-lock point between samples. That is too little for every draw. On four samples
-of another draw (``--seed 7``) the same runs miss in 4 of 16 sample runs, at
-200 ps early at ss_cold and at 100 ps early at ff_hot and tt_rc_low, against 5
-of 16 for the flop without the resistor. A window set by the reference period,
-not by res_high_po, is what would hold such draws. The earlier flop, which saw
-dn straight from the PFD, missed in five of its eight sample runs: at ss_cold
-sample 1 read 1 at 200 ps late, at ff_hot both samples read 0 at 100 ps early,
-and tt_rc_high and tt_rc_low missed in sample 1 in the same way. The kvco_min
-row is open at every crossing as at the sign-off corners.
+lockwindow alone on the flop that holds dn back through 3.5 kOhm (commit
+4d6e38b, schematic, two fixed-seed samples). Every lockflop and lockwindow row
+holds at all four crossings, the tt_rc_low case at 1.71 V included. The edges
+come from bisecting the skew in copies of the same lockflop decks, and the
+closest cases are the early edge of ff_hot sample 2 at 106 ps and, at the
+sign-off corners, the early edge at slow at 192 ps. The window's half-width
+still runs from 121 ps at ff_hot to 179 ps at slow, because res_high_po moves
+about 14 % with the resistor corner, so only 6 to 8 ps is left at each end for
+the spread of the lock point between samples. That is too little for every
+draw. On four samples of another draw (``--seed 7``) the same runs miss in 4
+of 16 sample runs, at 200 ps early at ss_cold and at 100 ps early at ff_hot
+and tt_rc_low, against 5 of 16 for the flop without the resistor. A window set
+by the reference period, not by res_high_po, is what would hold such draws.
+The earlier flop, which saw dn straight from the PFD, missed in five of its
+eight sample runs: at ss_cold sample 1 read 1 at 200 ps late, at ff_hot both
+samples read 0 at 100 ps early, and tt_rc_high and tt_rc_low missed in sample
+1 in the same way. The kvco_min row is open at every crossing as at the sign-
+off corners.
 
 Two earlier crossing runs missed rows that were then mended, and each case
 is now a row at the sign-off corner nearest it. The MIM fine unit missed

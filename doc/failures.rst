@@ -481,9 +481,9 @@ Lock window from the lock point misses at the crossings
    leave 5 ps of margin over the 42 cases measured, and a shift made of gate
    delays grows at slow, where the early edge already sits at 183 ps. The
    flop now takes dn through a 3.5 kOhm res_high_po into its six dn gates,
-   which holds dn back by 15 to 18 ps at the sign-off corners. The delay is
-   an RC of the same resistor type, so it grows at slow by about as much as
-   the window does there, and the slow early edge stays at 192 ps.
+   which holds dn back by about 15 ps at the sign-off corners. The delay is
+   an RC of the window's own resistor type, so it grows at slow by no more
+   than the window does, and the slow early edge moves from 183 to 192 ps.
 
 Crossing samples redrawn by the delay resistor
    The resistor added a device to the flop, so every mismatch sample now
