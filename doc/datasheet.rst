@@ -433,7 +433,8 @@ every sample must hold. The figures are from the CI run named above
      - 14.1 to 16.4
      - 12.9 to 15.4
      - 14.9 to 17.1
-   * - Lock window: in at 100 ps, out at 200 ps, either sign, skew stepped
+   * - Lock window: in at 100 ps, out at 200 ps, either sign, from the lock
+       point, skew stepped
      - every sample
      - not sampled
      - not sampled
@@ -441,13 +442,27 @@ every sample must hold. The figures are from the CI run named above
 The window limits follow from the pump's window: the two-thirds and one-third
 taps move 5 % with vdd, and the thresholds must stay 50 mV inside 0.45 and
 1.35 V. The hysteresis must be at least twice the 5 mV vctrl ripple at slow
-and at most a third of the 73 mV that one fine step moves vctrl. The lock
-window is sampled at typical alone. The earlier lock flop failed one sample
-of 20 at slow, because the PFD's own up-to-dn offset in that sample is 62 ps,
-more than any window between 100 and 200 ps can absorb. The present flop's
-own window varies with a sigma of about 6 ps at typical, against the PFD's
-13 ps, and its window over the 20 typical samples runs from 114 to 182 ps
-(scratch skew sweeps of the lockwindow samples, not a bench).
+and at most a third of the 73 mV that one fine step moves vctrl.
+
+The lock window is judged from the loop's own lock point. The lockflop and
+lockwindow benches load the PFD with the pump, its bias block and the wire
+loads of pll_top, hold vctrl at 0.9 V, and first find the ref-to-fb skew at
+which the pump's net charge per cycle is zero in that sample. Every skew is
+counted from there, so the PFD's own offset drops out, while the pump's offset
+at lock stays in, as it does in the loop. The lock point is -8.7 ps (fb early)
+at typical, -4.2 ps at slow, -16.8 ps at fast, -0.8 ps at slow and -40 C, and
+-17.1 ps at fast, 125 C and 1.71 V (lockflop, schematic, commit 4d6e38b). Over
+the 20 typical samples it runs from -29.7 to 17.5 ps, and every sample holds
+(lockwindow, typical, schematic). The window is sampled at typical alone.
+
+At the lock point the pump's switching puts dn ahead of up by up to 17 ps,
+most at fast, and the flop would read that offset as phase error. The flop
+therefore takes dn through a 3.5 kOhm res_high_po into its six dn gates,
+which holds dn back by about 15 ps and centres the window on the lock point
+to within 19 ps at every corner. Scratch bisection of the lockflop decks on
+the 20 typical samples puts the late edge 117 to 149 ps and the early edge
+130 to 190 ps from the lock point, with the window's half-width 129 to
+162 ps.
 
 Adding halfbuf to the buffer bench and its bias leg to the bias block changed
 the order of the devices in those decks, so each sample draws other
@@ -743,24 +758,43 @@ those of the CI run named above, and took 28.5 CPU-minutes.
      - held
      - held
      - held
-   * - Lock window, lockwindow: the same, skew stepped, two mismatch samples
-     - 200 ps late reads in, sample 1
+   * - Lock window, lockwindow: the same from each sample's lock point, skew
+       stepped, two mismatch samples
      - held
      - held
      - held
+     - held
+   * - Lock point, nominal (ps)
+     - -0.8
+     - -17.1
+     - -8.5
+     - -8.8
+   * - Late and early edge from the lock point, nominal and both samples
+       (ps, scratch bisection)
+     - 147 to 160, 162 to 186
+     - 129 to 136, 106 to 130
+     - 151 to 164, 166 to 176
+     - 120 to 136, 118 to 123
 
-Every lockflop row holds at all four crossings, the tt_rc_low case at 1.71 V
-included, which the earlier lock flop missed (in_window 0 at 100 ps,
-``make crossings`` on commit 1c10d4b). The redesigned window is 121 to
-181 ps over the corners, crossings and supplies, and 161 ps at ss_cold. One
-case misses and is listed in ``signoff/pending``: at ss_cold the first
-mismatch sample of the lockwindow bench keeps in_window high at 200 ps late,
-so that sample moves the window by 39 ps or more. The mismatch rows of the
-lock window are judged at typical, where every one of 20 samples holds, and
-at typical the largest such move (34 ps) comes mostly from the PFD's own
-up-to-dn offset, which no window between 100 and 200 ps can absorb at every
-corner. The kvco_min row is open at every crossing as at the sign-off
-corners.
+The lock-window rows come from a ``make crossings``-style run of lockflop and
+lockwindow alone on the flop that holds dn back through 3.5 kOhm (commit
+4d6e38b, schematic, two fixed-seed samples). Every lockflop and lockwindow row
+holds at all four crossings, the tt_rc_low case at 1.71 V included. The edges
+come from bisecting the skew in copies of the same lockflop decks, and the
+closest cases are the early edge of ff_hot sample 2 at 106 ps and, at the
+sign-off corners, the early edge at slow at 192 ps. The window's half-width
+still runs from 121 ps at ff_hot to 179 ps at slow, because res_high_po moves
+about 14 % with the resistor corner, so only 6 to 8 ps is left at each end for
+the spread of the lock point between samples. That is too little for every
+draw. On four samples of another draw (``--seed 7``) the same runs miss in 4
+of 16 sample runs, at 200 ps early at ss_cold and at 100 ps early at ff_hot
+and tt_rc_low, against 5 of 16 for the flop without the resistor. A window set
+by the reference period, not by res_high_po, is what would hold such draws.
+The earlier flop, which saw dn straight from the PFD, missed in five of its
+eight sample runs: at ss_cold sample 1 read 1 at 200 ps late, at ff_hot both
+samples read 0 at 100 ps early, and tt_rc_high and tt_rc_low missed in sample
+1 in the same way. The kvco_min row is open at every crossing as at the sign-
+off corners.
 
 Two earlier crossing runs missed rows that were then mended, and each case
 is now a row at the sign-off corner nearest it. The MIM fine unit missed
@@ -1002,8 +1036,10 @@ Open items
 (``kvco_min``) is 125.6 MHz/V at the slow corner's lowest band at 125 C
 against the architecture's 170 MHz/V; three attempts are recorded with the
 row, and the model judges the loop at the measured gain of every operating
-point, where bandwidth and margin hold. The lockwindow case at the slow cold
-crossing is described under Corner crossings.
+point, where bandwidth and margin hold. The three supply rows
+(``supply_pushing``, ``supply_step`` and ``supply_ripple_spur``) and the
+drawn oscillator (``vco_layout``) stand pending until the supply-immune
+oscillator and its layout are built.
 
 In the CI run named above three CPU lines of the architecture's budget sit
 over their share, the model with its nominal bench, logic and flow, and the

@@ -471,6 +471,66 @@ Lock window under mismatch at the slow cold crossing
    PFD's offset together exceed 100 to 200 ps, and the case is listed in
    ``signoff/pending``.
 
+Lock window judged from zero skew at the pins
+   The lockflop and lockwindow benches counted skew from ref and fb aligned
+   at the PFD's pins and loaded up and dn with two gates. That added the
+   PFD's own up-to-dn offset, which the loop removes, and left out the
+   pump's, which the loop keeps. Both benches now load the PFD with the
+   pump and its bias block, hold vctrl at 0.9 V, and count skew from each
+   sample's lock point, the skew of zero net pump charge per cycle.
+
+Lock point read off with coarse steps
+   Trial runs with 20 ps steps read the net charge 0.4 fC off, 2 ps of skew,
+   and 50 ps steps 7 ps off, because the switch edges put short current
+   spikes into the held vctrl. The trials run at 10 ps steps, within 0.1 ps
+   of 5 ps steps, and only the window runs keep 40 ps.
+
+Vector set up inside a block of the lockwindow deck
+   Signoff refused the deck once its ``compose`` line sat indented inside an
+   ``if`` block, reading it as an element that loads nothing. The judged
+   windows are now computed from the step's index.
+
+Lock window from the lock point misses at the crossings
+   Counted from the lock point, the flop sees the pump's up-to-dn offset at
+   zero net charge: dn leads up by 8.6 ps at typical, 17 ps at fast and ff_hot
+   and up to 28 ps in a mismatch sample. The window's half-width, the mean of
+   its late and early edges, runs from 117 ps at tt_rc_low to 184 ps at slow
+   and 125 C, because res_high_po moves 14 % with the resistor corner and 5 %
+   from 27 to 125 C, and every kit resistor moves the same way. Together they
+   put mismatch sample 1 at 201 ps late at ss_cold and under 100 ps early at
+   ff_hot and tt_rc_low (scratch bisection on the lockflop decks of those
+   runs). A fixed shift of the flop's centre by 16 ps towards dn first would
+   leave 5 ps of margin over the 42 cases measured, and a shift made of gate
+   delays grows at slow, where the early edge already sits at 183 ps. The
+   flop now takes dn through a 3.5 kOhm res_high_po into its six dn gates,
+   which holds dn back by about 15 ps at the sign-off corners. The delay is
+   an RC of the window's own resistor type, so it grows at slow by no more
+   than the window does, and the slow early edge moves from 183 to 192 ps.
+
+Crossing samples redrawn by the delay resistor
+   The resistor added a device to the flop, so every mismatch sample now
+   draws other values for the flop's own devices, while the PFD and pump,
+   placed earlier in the decks, keep theirs (the lock points moved by under
+   2 ps). Sample 1, whose window sat 25 to 35 ps late of nominal at every
+   crossing, now sits within 15 ps of nominal, so part of its offset was the
+   flop's own mismatch. The crossing figures under the new draw are not a
+   rerun of the old samples, and the bisected edges in the datasheet's
+   Corner crossings are the better guide to margin.
+
+Lock window under another draw of samples
+   With the same crossings run on four samples of another draw (``--seed
+   7``), the flop with dn held back missed in 4 of 16 sample runs, and the
+   flop without the resistor in 5 of 16 on the same PFD and pump draws. At
+   ss_cold two samples read 1 at 200 ps early, and at ff_hot and tt_rc_low
+   one sample each read 0 or 0.25 at 100 ps early. In that draw the lock
+   point spreads from -26 to 26 ps at ss_cold, and a centre that moves this
+   far cannot be held by a window whose nominal half-width runs from 121 to
+   179 ps over the corners. The resistor centres the window, but only a
+   window that follows the reference period rather than res_high_po leaves
+   room for that spread. Two of 20 typical samples of the same draw find no
+   lock point, because their pump puts about 180 fC a cycle into vctrl at
+   every skew tried.
+
 A DC sweep cannot show the comparators' hysteresis
    ngspice left the latched branch at the first point past the threshold, so
    up and down sweeps read the same. The window bench ramps vctrl slowly
