@@ -288,8 +288,8 @@ Benches named below are those of ``signoff/haytank.toml``, run by
        run. The model fault fails the own row ``nominal_bandwidth``, judged
        at typical alone on the model's own ``nominal`` bench
        (``python3 -m haytank.model nominal``), which runs only the block
-       runs at 27 C that the design point rests on, so the fault costs a
-       sixth of a model run. The divider search bisects, the vco bench runs in
+       runs at 27 C that the design point rests on, so the fault costs
+       about a twelfth of a model run. The divider search bisects, the vco bench runs in
        three ngspice processes a temperature, the pump, buffer, pump_dc,
        window and lockflop decks were shortened where their figures did not
        move, and the model's transients run on KLU with fewer kicks and gate

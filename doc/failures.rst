@@ -822,6 +822,21 @@ Half-rate output took CI past 10 loop runs
    half_en toggle runs only in the divider configuration, which simulates
    the same extracted chain as the divider bench of the IP.
 
+Eight kicks failed the linearity check
+   Eight full-charge kicks with a third-order fit, in place of twelve with a
+   fifth-order fit, would have shortened both oscillator transients of the
+   jitter estimate by about a fifth. At fast the half-charge kicks then moved
+   the phase by 0.405 of the full kick's shift against the 0.45 to 0.55
+   allowed, because three harmonics miss the shape of the impulse
+   sensitivity. The estimate keeps its 16 kicks.
+
+Operating-point guesses slowed the detector's noise decks
+   Nodesets on both flops of every detector copy, taken from the detector
+   transient at each copy's edge, spared the stage decks their gmin stepping
+   but made them three to five times dearer in ngspice. The decks now take at
+   most four copies each, since every analysis solves and sums every copy in
+   its deck, which halved the detector's decks at slow with the same noise.
+
 Area estimate
 -------------
 

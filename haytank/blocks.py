@@ -37,21 +37,24 @@ WORKERS = 2
 GUARD_HZ = 15e6
 MISSED_GUARD_HZ = 10e6
 
-# Fine-unit gate points: every other one of the vco bench's from 0.45 V, and
-# 1.4 V. The unit has not begun to move at 0 and 0.35 V, and it still moves
-# about a tenth of its step above 1.4 V, so that point stays. The frequency is
-# smooth in the gate voltage, and against all seven points from 0.45 to 1.4 V
-# the transition times moved by 0.3 % at typical.
-GATE_POINTS = (0.45, 0.65, 0.9, 1.4)
+# Fine-unit gate points: 0.45, 0.9 and 1.4 V of the vco bench's, and vdd. The
+# unit has not begun to move at 0 and 0.35 V, and it still moves about a tenth
+# of its step above 1.4 V, so that point stays. The frequency is smooth in the
+# gate voltage. Against all seven points from 0.45 to 1.4 V the transition
+# times moved by 0.3 % at typical, and leaving out 0.65 V as well moved them by
+# at most 1 % (3.4 % for the forced fall at fast).
+GATE_POINTS = (0.45, 0.9, 1.4)
 
-# Oscillator runs of the block measurements read a 2.1 ns window from 2.5 ns,
-# not the vco bench's 4.5 ns from 3 ns, which saves 40 % of their CPU time.
-# The window still holds the two 1 ns envelope spans that the checks need.
-# The swing is within 3 % of its final value at 2.5 ns and still growing, and
-# against a window from 3 ns the load on vctrl moved by 1.5 %, the gains by
-# under 0.4 % and the least phase margin by 0.2 degrees at typical.
+# Oscillator runs of the block measurements read a 1.05 ns window from 2.5 ns,
+# not the vco bench's 4.5 ns from 3 ns, and judge the envelope over 0.5 ns
+# spans. The swing is within 3 % of its final value at 2.5 ns and still
+# growing, and the load on vctrl is read while it grows, so the settling
+# stays: started at 2 ns the load read 5 % lower. Against a 2.1 ns window the
+# frequencies moved by at most 0.3 MHz, the load by at most 1 % and the least
+# phase margin by 0.13 degrees, for a fifth less CPU time.
 RUN_SETTLE = 2.5e-9
-RUN_STOP = 4.6e-9
+RUN_STOP = 3.55e-9
+RUN_SPAN = 0.5e-9
 
 # Pump sweeps. Each DC point of the pump takes about 0.1 s, so the steps are
 # coarse, and only the corner's own temperature is swept out to the rails for
@@ -188,13 +191,15 @@ def klu(deck):
 
 
 def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop=oscillator.STOP, run=None,
-                    settle=oscillator.SETTLE, solver=None):
+                    settle=oscillator.SETTLE, solver=None, span=oscillator.ENVELOPE_SPAN):
     """Run (name, coarse, fine, vctrl, gate) oscillator runs in one process; {name: oscillation figures}."""
     hold = any(gate is not None for *_, gate in runs)
     deck = oscillator.oscillator_deck(header, netlist, vdd, runs, hold=hold, temp=temp, settle=settle, stop=stop)
     (run or spice.run)(klu(deck) if solver == "klu" else deck, folder, name)
-    options = oscillator.window_options(stop - settle)
-    return {run[0]: oscillator.oscillation(oscillator.read_run(folder, run[0]), **options) for run in runs}
+    options = oscillator.window_options(stop - settle, span)
+    return {
+        run[0]: oscillator.oscillation(oscillator.read_run(folder, run[0]), span=span, **options) for run in runs
+    }
 
 
 def run_name(coarse, fine, vctrl):
@@ -528,7 +533,7 @@ class Bench:
     def run(self, temp, runs, stage):
         folder = self.folder / f"{stage}_{temp:g}"
         results = oscillator_runs(self.header, self.netlist, folder, self.vdd, temp, runs, stage, RUN_STOP,
-                                  run=self.runner, settle=RUN_SETTLE, solver="klu")
+                                  run=self.runner, settle=RUN_SETTLE, solver="klu", span=RUN_SPAN)
         for name, coarse, fine, vctrl, gate in runs:
             if gate is None:
                 self.tunings[temp].add(coarse, fine, vctrl, results[name])
@@ -542,7 +547,8 @@ class Bench:
             found[temp] = passives(self.header, self.netlist, self.folder / f"passives_{temp:g}", self.vdd, temp, sweep,
                                    run=self.runner, step=step)
         self.window = window(self.header, self.netlist, self.folder / "window", self.vdd, run=self.runner)
-        self.runner(klu(oscillator.slew_deck(self.header, self.netlist, self.vdd)), self.folder / "slew", "slew")
+        self.runner(oscillator.slew_deck(self.header, self.netlist, self.vdd), self.folder / "slew", "slew")
+        oscillator.join_slew(self.folder / "slew")
         return found
 
     def scan_runs(self):
@@ -636,15 +642,19 @@ class Bench:
                 raise ModelError(f"bands still missing after three rounds: {pending}")
 
     def measure_reference(self, temp):
-        """Only what the reference band's loop needs at temp: the scan, that band's runs and the pump and filter."""
+        """Only what the reference band's loop needs at temp: the scan, its fine-8 curve, the pump and filter."""
         sweep, step = (COMPLIANCE_SWEEP, SWEEP_STEP) if temp == self.corner_temp else (PUMP_SWEEP, PUMP_STEP)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             side = pool.submit(passives, self.header, self.netlist, self.folder / f"passives_{temp:g}", self.vdd, temp,
                                sweep, run=self.runner, step=step)
             self.scan_runs()
-            self.reference = min(self.scan, key=lambda coarse: abs(self.scan[coarse] - LOCK_HZ))
-            self.tunings[temp].bend_band = self.reference
-            self.reference_runs(temp, self.reference)
+            reference = min(self.scan, key=lambda coarse: abs(self.scan[coarse] - LOCK_HZ))
+            self.reference = reference
+            self.tunings[temp].bend_band = reference
+            measured = self.tunings[temp].points.get((reference, PRESET_FINE), {})
+            runs = [(run_name(reference, PRESET_FINE, vctrl), reference, PRESET_FINE, vctrl, None)
+                    for vctrl in CURVE_POINTS if round(vctrl, 6) not in measured]
+            self.run(temp, runs, "reference")
             self.passives = {temp: side.result()}
 
 

@@ -22,10 +22,14 @@ FINE = 8
 NOISE_TOP = 1e10
 WHITE_HZ = 1e9
 
-# oscillator transients, trap at 200 steps a cycle of 4 GHz
+# Oscillator transients, trap at 200 steps a cycle of 4 GHz. The kicks start
+# at 1 ns, while the swing still grows, and each shift is scaled by the swing
+# at its kick. Against a start at 2.5 ns the oscillator's jitter moved by 1 %
+# and the total by 0.1 % at fast and slow. The run then ends near 15 ns, so the
+# feedback chain's edges are read on the fb edge near 12 ns.
 STEP = 1.25e-12
 NOMINAL_PERIOD = 250e-12
-SETTLE = 2.5e-9
+SETTLE = 1e-9
 SPACING_CYCLES = 3
 FULL_PHASES = 12
 HALF_PHASES = 4
@@ -37,10 +41,17 @@ LINEARITY_TOLERANCE = 0.1
 BIAS_POINTS = 8
 CROSSING_SHARE = 0.01
 
-# detector transient for the reference-side edges and the PFD pulse
+# the feedback chain's edges are read after its TSPC stages have settled
+CHAIN_START = 10e-9
+
+# .noise decks of the edge stages
+STAGES_PER_DECK = 4
+
+# Detector transient for the reference-side edges and the PFD pulse, which are
+# read on the reference edge at 5 ns. The run stops half a period after it.
 DETECTOR_STEP = 5e-12
 DETECTOR_EDGE = 100e-12
-DETECTOR_CYCLES = 2
+DETECTOR_CYCLES = 1.5
 
 BUDGET_PS = {
     "oscillator": 0.5,
@@ -404,10 +415,26 @@ def code_sources(vdd, coarse, fine=FINE):
     return "\n".join(lines)
 
 
-def oscillator_circuit(header, netlist, vdd, coarse, vctrl, coil=True):
+# The TSPC stages and the detector flop reach the tank only back through
+# cml2cmos and both CML stages. Without them an unkicked run's tank crossings
+# moved by under 0.05 fs over 16 ns, against some 400 fs for a kick, and at DC
+# their dynamic nodes float, which sent every held operating point through gmin
+# stepping. They stay in the run whose edges the chain's noise is read from.
+LOGIC_CHAIN = """\
+Xdiv8 div4 div8 vdd_load 0 div_tspc
+Xdiv16 div8 fb vdd_load 0 div_tspc
+Xcount2 fb count2 vdd_load 0 div_tspc
+Xfb_flop fb vdd_load vdd_load 0 0 vdd_load vdd_load fb_q sky130_fd_sc_hd__dfrtp_1
+Cw_div8 div8 0 5f
+Cw_fb fb 0 15f
+Cw_count2 count2 0 3f"""
+
+
+def oscillator_circuit(header, netlist, vdd, coarse, vctrl, coil=True, chain=True):
     """Oscillator with its coil, bias block, the feedback divider and both output buffers as its loads, as in pll_top."""
     fines = " ".join(f"fine{index}" for index in range(16))
     coil_line = "Xcoil tank_p tank_n vdd 0 coil" if coil else "* the coil is left out, the tank nodes are held"
+    logic = LOGIC_CHAIN if chain else "* the TSPC stages and the detector flop on fb are left out"
     return f"""\
 .include "{header}"
 .include "{netlist}"
@@ -431,18 +458,12 @@ Xcml_bias ibias_cml nbias1 nbias2 vdd_load 0 cml_bias
 Xdivider1 tank_p tank_n divide2_p divide2_n nbias1 vdd_load 0 div_cml
 Xdivider2 divide2_p divide2_n divide4_p divide4_n nbias2 vdd_load 0 div_cml
 Xcml2cmos divide4_p divide4_n div4 vdd_load 0 cml2cmos
-Xdiv8 div4 div8 vdd_load 0 div_tspc
-Xdiv16 div8 fb vdd_load 0 div_tspc
-Xcount2 fb count2 vdd_load 0 div_tspc
-Xfb_flop fb vdd_load vdd_load 0 0 vdd_load vdd_load fb_q sky130_fd_sc_hd__dfrtp_1
 Cw_divide2_p divide2_p 0 8f
 Cw_divide2_n divide2_n 0 8f
 Cw_divide4_p divide4_p 0 10f
 Cw_divide4_n divide4_n 0 10f
 Cw_div4 div4 0 5f
-Cw_div8 div8 0 5f
-Cw_fb fb 0 15f
-Cw_count2 count2 0 3f
+{logic}
 
 * output buffer into the converter
 Xbuffer tank_p tank_n out_p out_n ibias_buffer vdd_load 0 outbuf
@@ -475,11 +496,11 @@ def kick_source(kicks):
 
 
 def transient_deck(header, netlist, vdd, coarse, vctrl, stop, saved, name, kicks=None):
-    """Oscillator started by a large kick, with the small kicks when given."""
+    """Oscillator started by a large kick, with the small kicks and without the logic chain when given kicks."""
     kick = kick_source(kicks) if kicks else "* no small kicks in this run"
     names = " ".join(saved)
     return f"""* oscillator transient: {name}
-{oscillator_circuit(header, netlist, vdd, coarse, vctrl)}
+{oscillator_circuit(header, netlist, vdd, coarse, vctrl, chain=not kicks)}
 * start-up kick
 Istart tank_n tank_p pulse(0 4m 0 20p 20p 100p 1)
 {kick}
@@ -527,7 +548,7 @@ def held_deck(header, netlist, vdd, coarse, vctrl, points, currents=None):
     noise = currents is not None
     inner = "I" if noise else "V"
     lines = [f"* oscillator held at {count} points of its cycle",
-             oscillator_circuit(header, netlist, vdd, coarse, vctrl, coil=False),
+             oscillator_circuit(header, netlist, vdd, coarse, vctrl, coil=False, chain=False),
              "* With the tank held, the divider latches sit balanced at DC, and at the slow corner",
              "* the operating point of the extracted stages fails gmin and source stepping and",
              "* falls back to a transient op that can run for many minutes. A 1 Tohm shunt on",
@@ -886,6 +907,23 @@ def copy_text(item, tag, point, vdd, vctrl):
     return "\n".join(lines), (names[outputs[0]], current)
 
 
+def stage_groups(stages, size=STAGES_PER_DECK):
+    """(first, last) index ranges of the stage decks: runs of stages on the same cell, at most size each.
+
+    A pump copy sends every analysis of its deck through gmin stepping, and a
+    single deck for all stages took 8 minutes. Every analysis also solves and
+    sums every copy in its deck, so the detector's seven copies go in two decks.
+    """
+    groups, first = [], 0
+    while first < len(stages):
+        last = first + 1
+        while last < len(stages) and stages[last].cell == stages[first].cell and last - first < size:
+            last += 1
+        groups.append((first, last))
+        first = last
+    return groups
+
+
 def stage_deck(header, netlist, vdd, vctrl, stages, points, first):
     """Each edge stage of one chain in its own copy; tags count on from first."""
     lines = [f"* edge stages from {stages[0].name}", f'.include "{header}"', f'.include "{netlist}"', f"Vdd vdd 0 {vdd}", ""]
@@ -1180,7 +1218,7 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
 
     # edge stages at their crossings
     # The UP pulse starts as up_on_b falls and the DN pulse as dn_on rises.
-    chains = [(feedback_stages(), reference, 10e-9, "rise"), (buffer_stages(), reference, SETTLE, "rise"),
+    chains = [(feedback_stages(), reference, CHAIN_START, "rise"), (buffer_stages(), reference, SETTLE, "rise"),
               (half_stages(), reference, SETTLE, "rise"), (reference_stages(), detector, 2e-9, "rise"),
               (detector_stages("up"), detector, 2e-9, "fall"), (detector_stages("dn"), detector, 2e-9, "rise")]
     stages, points = [], []
@@ -1212,16 +1250,9 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
                     raise MeasureError(f"point {index}: {node} settled at {found[name]:.3f} V, not {values[node][index]:.3f} V")
 
     jobs = [oscillator_noise, lambda: run(loop_deck(header, netlist, vdd, vctrl), runs / "blocks", "loop")]
-    # One deck for each run of stages on the same cell. A pump copy sends every analysis
-    # of its deck through gmin stepping, and a single deck for all stages took 8 minutes.
-    first = 0
-    while first < len(stages):
-        last = first + 1
-        while last < len(stages) and stages[last].cell == stages[first].cell:
-            last += 1
+    for first, last in stage_groups(stages):
         deck = stage_deck(header, netlist, vdd, vctrl, stages[first:last], points[first:last], first)
         jobs.append(lambda deck=deck, first=first: run(deck, runs / "blocks", f"stages{first}"))
-        first = last
     logs = in_parallel(*jobs)
     block_figures = {}
     for log in logs[2:]:

@@ -42,6 +42,14 @@ SLOPE = RAMP / (STOP - SETTLE)
 EVENTS = {"on": 1e-6, "off": 31e-6, "force": 61e-6, "forced_on": 62e-6, "forced_off": 64e-6}
 SLEW_STOP = 66e-6
 
+# The unit's gate slews for about 10 us on and off, which a 100 ns step
+# resolves. The forced transitions last 0.5 us, so they get a run of their
+# own at 20 ns, started from rest 1 us before force_mid rises.
+SLOW_STEP = 100e-9
+FORCED_STEP = 20e-9
+FORCED_START = EVENTS["force"] - 1e-6
+GATE = f"v(xdut.fine{FINE_UNIT}_gate)"
+
 SAVED = (
     "v(tank_p) v(tank_n) i(vdd_source) i(vramp) v(xdut.source_p) v(xdut.source_n) v(xdut.tail) v(xdut.tail_gate)"
 )
@@ -261,18 +269,18 @@ def window_options(window, span=ENVELOPE_SPAN):
     }
 
 
-def oscillation(table, slope=SLOPE, fall=ENVELOPE_FALL, least_edges=LEAST_EDGES):
+def oscillation(table, slope=SLOPE, fall=ENVELOPE_FALL, least_edges=LEAST_EDGES, span=ENVELOPE_SPAN):
     """Frequency, settled differential peak, supply current and vctrl capacitance of one run.
 
     slope is the vctrl ramp over the window, and fall the envelope fall that
-    the run may show across it.
+    the run may show across it between its first and last span.
     """
     time = table["time"]
     swing = table["v(tank_p)"] - table["v(tank_n)"]
     edges = measure.crossings(time, swing, 0.0, "rise")
     if edges.size < least_edges:
         raise MeasureError(f"only {edges.size} rising edges; the oscillator did not start")
-    first_swing, settled = settled_swing(time, swing, fall=fall)
+    first_swing, settled = settled_swing(time, swing, span=span, fall=fall)
     first, last = edges[0], edges[-1]
     return {
         "frequency": (edges.size - 1) / (last - first),
@@ -399,32 +407,62 @@ def transition_time(time, value):
     return ninety[-1] - ten[0]
 
 
-def slew_deck(header, netlist, vdd):
-    def steps(times):
-        points = ["0 0"]
-        level = 0.0
-        for moment in times:
-            points.append(f"{moment} {level}")
-            level = vdd - level
-            points.append(f"{moment + 100e-12} {level}")
-        return " ".join(points)
+def vector(values):
+    """Value of a vector parameter in an alter line."""
+    return "[ " + " ".join(f"{value:.10g}" for value in values) + " ]"
 
+
+def edges(times, vdd):
+    """PWL points of a pin that starts low and toggles at each time with a 100 ps edge."""
+    points, level = [0.0, 0.0], 0.0
+    for moment in times:
+        points += [moment, level]
+        level = vdd - level
+        points += [moment + 100e-12, level]
+    return points
+
+
+def slew_deck(header, netlist, vdd):
+    """Idle slew of the unit's gate: a slow run up to FORCED_START, then the forced steps from rest."""
     unit = f"fine{FINE_UNIT}"
-    fine_edges = [EVENTS["on"], EVENTS["off"], EVENTS["forced_on"], EVENTS["forced_off"]]
+    slow = " ".join(f"{value:.10g}" for value in edges([EVENTS["on"], EVENTS["off"]], vdd))
     lines = ["* vco fine-unit slew", circuit(header, netlist, vdd, driven=(unit, "force_mid"))]
     lines.append("* the tank is damped so the oscillator stays idle under large steps")
     lines.append("Rdamp tank_p tank_n 20")
     lines.append("* unit pin and force_mid driven through 1 kohm")
-    lines.append(f"Vunit unit_step 0 pwl({steps(fine_edges)})")
+    lines.append(f"Vunit unit_step 0 pwl({slow})")
     lines.append(f"Runit unit_step {unit}_drive 1k")
-    lines.append(f"Vforcestep force_step 0 pwl({steps([EVENTS['force']])})")
+    lines.append("Vforcestep force_step 0 dc 0")
     lines.append("Rforcestep force_step force_mid_drive 1k")
-    lines += [".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".options method=gear klu", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += codes(vdd, 4, 8)
-    lines.append(f"tran 10n {SLEW_STOP} 0 20n")
-    lines.append(f"wrdata slew.txt v(xdut.{unit}_gate) v({unit}) v(force_mid)")
+    lines.append(f"tran 10n {FORCED_START:.10g} 0 {SLOW_STEP:g}")
+    lines.append(f"wrdata slew_slow.txt {GATE} v({unit}) v(force_mid)")
+    lines.append("destroy all")
+
+    # the unit pin and force_mid are low and the gate has settled at FORCED_START, as at the operating point
+    forced = edges([EVENTS["forced_on"] - FORCED_START, EVENTS["forced_off"] - FORCED_START], vdd)
+    lines.append(f"alter @vunit[pwl] = {vector(forced)}")
+    lines.append(f"alter @vforcestep[pwl] = {vector(edges([EVENTS['force'] - FORCED_START], vdd))}")
+    lines.append(f"tran 10n {SLEW_STOP - FORCED_START:.10g} 0 {FORCED_STEP:g}")
+    lines.append(f"wrdata slew_forced.txt {GATE} v({unit}) v(force_mid)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def join_slew(folder):
+    """Write slew.txt: the slow run, then the forced run moved to start at FORCED_START."""
+    slow = measure.read_table(folder / "slew_slow.txt", ["time", GATE])
+    forced = measure.read_table(folder / "slew_forced.txt", ["time", GATE])
+    if abs(slow["time"][-1] - FORCED_START) > 1e-9:
+        raise MeasureError(f"the slow slew run ends at {slow['time'][-1]:.4g} s, not at {FORCED_START:.4g} s")
+    if abs(forced["time"][-1] - (SLEW_STOP - FORCED_START)) > 1e-9:
+        raise MeasureError(f"the forced slew run ends at {forced['time'][-1]:.4g} s")
+    later = forced["time"] > 0
+    time = np.concatenate([slow["time"], forced["time"][later] + FORCED_START])
+    gate = np.concatenate([slow[GATE], forced[GATE][later]])
+    rows = [f"time {GATE}"] + [f"{moment:.12e} {value:.12e}" for moment, value in zip(time, gate)]
+    (folder / "slew.txt").write_text("\n".join(rows) + "\n")
 
 
 def unit_transitions(folder, gates, curve, vdd):

@@ -373,7 +373,12 @@ class Plant:
         return self._filter(((current, length), (self.i_up - self.i_down, self.reset_delay)), period)
 
     def step(self):
-        """One reference cycle, from one ref edge at the PFD to the next."""
+        """One reference cycle, from one ref edge at the PFD to the next.
+
+        The pump pulses, the filter and the comparators are written out here
+        with the very operations of _pump, _filter and _comparators, because
+        the temperature ramps take millions of steps.
+        """
         period = self.period
         error = self.error
 
@@ -384,17 +389,35 @@ class Plant:
             mean = self.v_mid
         else:
             # UP or DN alone for the phase error, then both for the PFD's reset delay
-            if not self.pump_en:
-                mean = self._filter((), period)
-            elif error > 0.0:
-                mean = self._pump(self.i_up, error, period)
-            else:
-                mean = self._pump(-self.i_down, -error, period)
+            c1, c2, ct, tau = self.c1, self.c2, self.c_total, self.tau
+            vctrl, v_c1 = self.vctrl, self.v_c1
+            vm, d, area_vm, area_d = (c1 * v_c1 + c2 * vctrl) / ct, vctrl - v_c1, 0.0, 0.0
+            rest = period
+            if self.pump_en:
+                both = self.i_up - self.i_down
+                first = (self.i_up, error) if error > 0.0 else (-self.i_down, -error)
+                for current, length in (first, (both, self.reset_delay)):
+                    if length <= 0.0 or current == 0.0:
+                        continue
+                    d_final = current * tau / c2
+                    decay = math.exp(-length / tau)
+                    area_vm += vm * length + current * length * length / (2 * ct)
+                    area_d += d_final * length + (d - d_final) * tau * (1 - decay)
+                    vm, d = vm + current * length / ct, d_final + (d - d_final) * decay
+                    rest -= length
+            decay = math.exp(-rest / tau)
+            area_vm += vm * rest
+            area_d += d * tau * (1 - decay)
+            d *= decay
+            vctrl = vm + d * c1 / ct
+            self.v_c1 = vm - d * c2 / ct
+            mean = (area_vm + area_d * c1 / ct) / period
             v_min, v_max = self.v_min, self.v_max
-            if self.vctrl > v_max:
-                self.vctrl = v_max
-            elif self.vctrl < v_min:
-                self.vctrl = v_min
+            if vctrl > v_max:
+                vctrl = v_max
+            elif vctrl < v_min:
+                vctrl = v_min
+            self.vctrl = vctrl
             if mean < v_min:
                 mean = v_min
             elif mean > v_max:
@@ -411,7 +434,16 @@ class Plant:
             error += period
         self.error = error
 
-        self._comparators()
+        # comparators and lock flop
+        vctrl, half = self.vctrl, self.hysteresis
+        if self.above:
+            self.above = vctrl > self.window_high - half
+        else:
+            self.above = vctrl > self.window_high
+        if self.below:
+            self.below = vctrl < self.window_low + half
+        else:
+            self.below = vctrl < self.window_low
         self.in_window = abs(error) < self.lock_window
         self.time += period
         if self.trace is not None:

@@ -10,9 +10,9 @@ import numpy as np
 from haytank import measure, spice
 from haytank.measure import MeasureError
 from haytank.oscillator import (
-    EVENTS, FINE_UNIT, GATE_POINTS, KICK, SAVED, SETTLE, SLEW_STOP, START_CODES, START_KICK, START_STOP, STEP,
-    VCTRL_POINTS, WINDOW, circuit, codes, oscillation, oscillator_deck, preset, read_run, startup, stress,
-    unit_transitions, window_options,
+    FINE_UNIT, GATE, GATE_POINTS, KICK, SAVED, SETTLE, START_CODES, START_KICK, START_STOP, STEP, VCTRL_POINTS,
+    WINDOW, circuit, codes, join_slew, oscillation, oscillator_deck, preset, read_run, slew_deck, startup, stress,
+    unit_transitions, vector, window_options,
 )
 
 # Band and fine runs measure over 2.1 ns after settling, and window_options()
@@ -26,14 +26,6 @@ RUN_WINDOW = window_options(RUN_STOP - SETTLE)
 # At -40 C the plain Newton attempt at each operating point fails before gmin
 # stepping converges, so noopiter starts with gmin stepping.
 SOLVER = "klu noopiter"
-
-# The unit's gate slews for about 10 us on and off, which a 100 ns step
-# resolves. The forced transitions last 0.5 us, so they get a run of their
-# own at 20 ns, started from rest 1 us before force_mid rises.
-SLOW_STEP = 100e-9
-FORCED_STEP = 20e-9
-FORCED_START = EVENTS["force"] - 1e-6
-GATE = f"v(xdut.fine{FINE_UNIT}_gate)"
 
 # The unit's 10 and 90 % points lie between 0.35 and 0.65 V and above 1.1 V of
 # gate at every corner and both temperature ends, so the fine runs skip 0.75
@@ -53,11 +45,6 @@ def solver(deck):
     if deck.count(marker) != 1:
         raise MeasureError("deck has no single control block for the solver options")
     return deck.replace(marker, f"\n.options {SOLVER}" + marker)
-
-
-def vector(values):
-    """Value of a vector parameter in an alter line."""
-    return "[ " + " ".join(f"{value:.10g}" for value in values) + " ]"
 
 
 def run_oscillation(table):
@@ -199,59 +186,6 @@ def check_gate_gaps(gates, curve, skipped=SKIPPED_GATES):
         if any(low < gate < high for gate in skipped):
             raise MeasureError(f"the unit's {level:.0%} point lies between {low:g} and {high:g} V of gate, "
                                f"where the fine runs skip a gate point")
-
-
-def edges(times, vdd):
-    """PWL points of a pin that starts low and toggles at each time with a 100 ps edge."""
-    points, level = [0.0, 0.0], 0.0
-    for moment in times:
-        points += [moment, level]
-        level = vdd - level
-        points += [moment + 100e-12, level]
-    return points
-
-
-def slew_deck(header, netlist, vdd):
-    """Idle slew of the unit's gate: a slow run up to FORCED_START, then the forced steps from rest."""
-    unit = f"fine{FINE_UNIT}"
-    slow = " ".join(f"{value:.10g}" for value in edges([EVENTS["on"], EVENTS["off"]], vdd))
-    lines = ["* vco fine-unit slew", circuit(header, netlist, vdd, driven=(unit, "force_mid"))]
-    lines.append("* the tank is damped so the oscillator stays idle under large steps")
-    lines.append("Rdamp tank_p tank_n 20")
-    lines.append("* unit pin and force_mid driven through 1 kohm")
-    lines.append(f"Vunit unit_step 0 pwl({slow})")
-    lines.append(f"Runit unit_step {unit}_drive 1k")
-    lines.append("Vforcestep force_step 0 dc 0")
-    lines.append("Rforcestep force_step force_mid_drive 1k")
-    lines += [".options method=gear klu", ".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += codes(vdd, 4, 8)
-    lines.append(f"tran 10n {FORCED_START:.10g} 0 {SLOW_STEP:g}")
-    lines.append(f"wrdata slew_slow.txt {GATE} v({unit}) v(force_mid)")
-    lines.append("destroy all")
-
-    # the unit pin and force_mid are low and the gate has settled at FORCED_START, as at the operating point
-    forced = edges([EVENTS["forced_on"] - FORCED_START, EVENTS["forced_off"] - FORCED_START], vdd)
-    lines.append(f"alter @vunit[pwl] = {vector(forced)}")
-    lines.append(f"alter @vforcestep[pwl] = {vector(edges([EVENTS['force'] - FORCED_START], vdd))}")
-    lines.append(f"tran 10n {SLEW_STOP - FORCED_START:.10g} 0 {FORCED_STEP:g}")
-    lines.append(f"wrdata slew_forced.txt {GATE} v({unit}) v(force_mid)")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def join_slew(folder):
-    """Write slew.txt: the slow run, then the forced run moved to start at FORCED_START."""
-    slow = measure.read_table(folder / "slew_slow.txt", ["time", GATE])
-    forced = measure.read_table(folder / "slew_forced.txt", ["time", GATE])
-    if abs(slow["time"][-1] - FORCED_START) > 1e-9:
-        raise MeasureError(f"the slow slew run ends at {slow['time'][-1]:.4g} s, not at {FORCED_START:.4g} s")
-    if abs(forced["time"][-1] - (SLEW_STOP - FORCED_START)) > 1e-9:
-        raise MeasureError(f"the forced slew run ends at {forced['time'][-1]:.4g} s")
-    later = forced["time"] > 0
-    time = np.concatenate([slow["time"], forced["time"][later] + FORCED_START])
-    gate = np.concatenate([slow[GATE], forced[GATE][later]])
-    rows = [f"time {GATE}"] + [f"{moment:.12e} {value:.12e}" for moment, value in zip(time, gate)]
-    (folder / "slew.txt").write_text("\n".join(rows) + "\n")
 
 
 def least_swing(details):

@@ -143,8 +143,14 @@ def test_bench_sweeps_the_pump_finely_at_its_own_temperature_alone(monkeypatch, 
 
     monkeypatch.setattr(blocks, "passives", passives)
     monkeypatch.setattr(blocks, "window", lambda header, netlist, folder, vdd, run: {})
-    bench = blocks.Bench("h.spice", "n.spice", tmp_path, 1.8, 125.0, runner=lambda deck, folder, name: "")
+    joined = []
+    monkeypatch.setattr(blocks.oscillator, "join_slew", joined.append)
+    decks = {}
+    bench = blocks.Bench("h.spice", "n.spice", tmp_path, 1.8, 125.0,
+                         runner=lambda deck, folder, name: decks.setdefault(name, deck))
     bench.side_runs()
+    assert joined == [tmp_path / "slew"]
+    assert "wrdata slew_slow.txt" in decks["slew"] and "wrdata slew_forced.txt" in decks["slew"]
     assert sweeps == {-40: (blocks.PUMP_SWEEP, blocks.PUMP_STEP), 27: (blocks.PUMP_SWEEP, blocks.PUMP_STEP),
                       125.0: (blocks.COMPLIANCE_SWEEP, blocks.SWEEP_STEP)}
 
@@ -217,12 +223,12 @@ def test_block_runs_read_their_short_window(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.spice, "run", run)
     runs = [("c3_f8_v900", 3, 8, 0.9, None)]
     found = blocks.oscillator_runs("h.spice", "n.spice", tmp_path, 1.8, 27, runs, "scan", blocks.RUN_STOP,
-                                   settle=blocks.RUN_SETTLE, solver="klu")
-    assert "tran 5e-12 4.6e-09 2.5e-09 5e-12" in decks[0]
-    assert "pwl(0 -0.01 2.5e-09 -0.01 4.6e-09 0.01)" in decks[0]
+                                   settle=blocks.RUN_SETTLE, solver="klu", span=blocks.RUN_SPAN)
+    assert "tran 5e-12 3.55e-09 2.5e-09 5e-12" in decks[0]
+    assert "pwl(0 -0.01 2.5e-09 -0.01 3.55e-09 0.01)" in decks[0]
     assert decks[0].count(".options klu\n.control\n") == 1
     assert found["c3_f8_v900"]["frequency"] == pytest.approx(4.0e9, rel=1e-4)
-    assert found["c3_f8_v900"]["vctrl_cap"] == pytest.approx(2e-6 * 2.1e-9 / 0.02)
+    assert found["c3_f8_v900"]["vctrl_cap"] == pytest.approx(2e-6 * 1.05e-9 / 0.02)
 
     # the same short record read with the full window's checks has too few edges
     with pytest.raises(MeasureError, match="rising edges"):
@@ -240,14 +246,14 @@ def test_klu_needs_one_control_block():
 def test_bench_runs_stop_early(monkeypatch, tmp_path):
     calls = []
 
-    def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop, run, settle, solver):
-        calls.append((stop, settle, solver))
+    def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop, run, settle, solver, span):
+        calls.append((stop, settle, solver, span))
         return {run[0]: {"frequency": 4.0e9, "vctrl_cap": 0.6e-12} for run in runs}
 
     monkeypatch.setattr(blocks, "oscillator_runs", oscillator_runs)
     bench = blocks.Bench("h.spice", "n.spice", tmp_path, 1.8, 27)
     bench.run(27, [("c3_f8_v900", 3, 8, 0.9, None)], "scan")
-    assert calls == [(blocks.RUN_STOP, blocks.RUN_SETTLE, "klu")]
+    assert calls == [(blocks.RUN_STOP, blocks.RUN_SETTLE, "klu", blocks.RUN_SPAN)]
     assert bench.tunings[27].frequency(3, 8, 0.9) == 4.0e9
 
 

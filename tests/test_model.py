@@ -140,6 +140,25 @@ def test_nominal_point_holds_4_ghz_on_the_reference_band_at_fine_8():
         model.nominal_point(tuning, 1, pump)
 
 
+def test_nominal_bench_runs_the_scan_and_the_reference_band_at_fine_8_alone(monkeypatch, tmp_path):
+    runs = []
+
+    def oscillator_runs(header, netlist, folder, vdd, temp, batch, name, stop, run, settle, solver, span):
+        runs.append((name, temp, [item[1:4] for item in batch]))
+        return {item[0]: {"frequency": tank(1.2684e-12 + 71e-15 * item[1] - 0.158e-12 * (item[3] - 0.9)),
+                          "vctrl_cap": 0.6e-12} for item in batch}
+
+    pump = {**pump_sweep(130e-6, 130e-6), "r_ohm": R, "c1_f": C1, "c2_f": 0.4e-12}
+    monkeypatch.setattr(blocks, "oscillator_runs", oscillator_runs)
+    monkeypatch.setattr(blocks, "passives", lambda *arguments, **options: pump)
+    bench = blocks.Bench("h.spice", "n.spice", tmp_path, 1.8, 27.0)
+    bench.measure_reference(27.0)
+    assert runs[0] == ("scan", 27.0, [(coarse, 8, 0.9) for coarse in range(8)])
+    assert runs[1:] == [("reference", 27.0, [(bench.reference, 8, 0.45), (bench.reference, 8, 1.35)])]
+    point = model.nominal_point(bench.tunings[27.0], bench.reference, bench.passives[27.0])
+    assert point["frequency"] == pytest.approx(4.0e9, abs=1e3)
+
+
 CASE = "tests/cases/plant_provisional_typical.json"
 
 

@@ -151,7 +151,7 @@ def test_isf_reader_fails_on_missing_or_short_records(reference):
         noise.impulse_sensitivity({"time": reference["time"], "v(tank_p)": reference["v(tank_p)"]}, reference, kicks)
     with pytest.raises(MeasureError):
         noise.impulse_sensitivity(reference, kicked_record(reference, kicks), kicks[:10])
-    short = {name: values[: values.size // 2] for name, values in reference.items()}
+    short = {name: values[: values.size // 3] for name, values in reference.items()}
     with pytest.raises(MeasureError):
         noise.kick_schedule(short)
 
@@ -432,6 +432,34 @@ def test_oscillator_circuit_loads_the_first_stage_with_halfbuf():
     for deck in (noise.detector_deck("h.spice", "n.spice", 1.8, 0.8, 250e6), noise.loop_deck("h.spice", "n.spice", 1.8, 0.8)):
         assert "Xbias ibias_vco ibias_cml ibias_pump ibias_buf ibias_half vdd 0 bias" in deck
         assert "Xhalf_diode ibias_half ibias_half 0 0" in deck
+
+
+def test_only_the_reference_run_carries_the_logic_chain():
+    chain = ("Xdiv8 div4 div8", "Xdiv16 div8 fb", "Xcount2 fb count2", "Xfb_flop fb", "Cw_fb fb 0 15f")
+    reference = noise.transient_deck("h.spice", "n.spice", 1.8, 2, 0.8, 16e-9, ["v(fb)"], "reference")
+    kicked = noise.transient_deck("h.spice", "n.spice", 1.8, 2, 0.8, 16e-9, ["v(tank_p)"], "kicked",
+                                  [noise.Kick(3e-9, 10e-15)])
+    points = {"v(tank_p)": [1.8], "v(tank_n)": [1.8], "v(xdut.source_p)": [0.9], "v(xdut.source_n)": [0.9],
+              "v(xdut.tail)": [0.6]}
+    held = noise.held_deck("h.spice", "n.spice", 1.8, 2, 0.8, points)
+    noisy = noise.held_deck("h.spice", "n.spice", 1.8, 2, 0.8, points, {"sp": [1e-3], "sn": [1e-3], "tail": [2e-3]})
+    assert all(line in reference for line in chain)
+    for deck in (kicked, held, noisy):
+        assert not any(line in deck for line in chain)
+        assert "Xcml2cmos divide4_p divide4_n div4 vdd_load 0 cml2cmos" in deck
+        assert "Xdivider2 divide2_p divide2_n divide4_p divide4_n nbias2 vdd_load 0 div_cml" in deck
+    assert "Ikick tank_n tank_p pwl(" in kicked and "Ikick" not in reference
+
+
+def test_stage_decks_group_runs_of_one_cell_four_at_most():
+    stages = noise.feedback_stages() + noise.detector_stages("up")
+    groups = noise.stage_groups(stages)
+    assert [last - first for first, last in groups] == [4, 3, 2, 1, 4, 3]
+    assert groups[0][0] == 0 and groups[-1][1] == len(stages)
+    assert all(earlier[1] == later[0] for earlier, later in zip(groups[:-1], groups[1:]))
+    for first, last in groups:
+        assert len({item.cell for item in stages[first:last]}) == 1
+    assert stages[groups[3][0]].name == "up pump gate"
 
 
 def test_oscillator_parts_take_top_level_elements_as_tank_loads():

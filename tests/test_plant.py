@@ -64,6 +64,56 @@ def test_cycle_pump_matches_the_general_filter_both_ways():
         assert (second.vctrl, second.v_c1) == (first.vctrl, first.v_c1)
 
 
+def general_step(model):
+    """step() built from _filter, _pump and _comparators, which it writes out."""
+    period, error = model.period, model.error
+    if model.force_mid:
+        model.vctrl = model.v_mid
+        model.v_c1 = model.v_mid + (model.v_c1 - model.v_mid) * math.exp(-period / model.c1_tau)
+        mean = model.v_mid
+    else:
+        if not model.pump_en:
+            mean = model._filter((), period)
+        elif error > 0.0:
+            mean = model._pump(model.i_up, error, period)
+        else:
+            mean = model._pump(-model.i_down, -error, period)
+        model.vctrl = min(max(model.vctrl, model.v_min), model.v_max)
+        mean = min(max(mean, model.v_min), model.v_max)
+    if model.moving:
+        model._move_units(period)
+    error += plant.DIVIDE / model.tuning.frequency(model.coarse, model.units_on, mean) - period
+    while error >= period:
+        error -= period
+    while error <= -period:
+        error += period
+    model.error = error
+    model._comparators()
+    model.in_window = abs(error) < model.lock_window
+    model.time += period
+
+
+def test_step_is_the_general_filter_bit_for_bit():
+    fast, general = plant.Plant(CASE, temp=-40.0), plant.Plant(CASE, temp=-40.0)
+    for model in (fast, general):
+        model.error = 180e-12
+        model.vctrl = model.v_c1 = 0.62
+    schedule = [(4, 8, True, False, 40), (4, 8, False, True, 3000), (4, 7, False, True, 3000),
+                (3, 7, False, False, 50), (3, 9, False, True, 3000)]
+    states = set()
+    for coarse, fine, force_mid, pump_en, cycles in schedule:
+        for step in range(cycles):
+            for model in (fast, general):
+                model.set_temperature(-40.0 + 0.05 * step)
+                model.set_controls(coarse, plant.fine_mask(fine), force_mid, pump_en)
+            fast.step()
+            general_step(general)
+            assert (fast.vctrl, fast.v_c1, fast.error, fast.above, fast.below, fast.in_window) == (
+                general.vctrl, general.v_c1, general.error, general.above, general.below, general.in_window)
+            states.add((fast.above, fast.below, fast.in_window, fast.error > 0))
+    assert len(states) >= 4
+
+
 def test_pump_charge_and_sign():
     model = plant.Plant(CASE)
     charge_before = model.c1 * model.v_c1 + model.c2 * model.vctrl

@@ -132,13 +132,15 @@ Each target first builds `build/venv` with the Python packages of `requirements.
 | window | window_cmp | rising and falling thresholds of above and below and their hysteresis on a slow vctrl ramp, 20 fixed-seed mismatch samples a corner |
 | buffer | vco, coil, outbuf, div_cml, cml_bias, cml2cmos, halfbuf | duty cycle of both outputs and the half-rate output's swing, 20 fixed-seed mismatch samples a corner |
 | model | every block | bandwidth and phase margin at every operating point and at the typical corner's own operating point, jitter by source at both outputs, lock time at the worst target, temperature ramps from the targets that leave vctrl nearest each window edge (fine moves, losses and phase of each), and the plant it measured |
-| nominal | every block, from the model's block runs at 27 C alone | closed-loop bandwidth and phase margin at the typical corner's own operating point (the model fault's row) |
+| nominal | every block, from the band scan and the reference band's fine-8 curve at 27 C, with the pump and filter there | closed-loop bandwidth and phase margin at the typical corner's own operating point (the model fault's row) |
 | loop | every block, half_en high from the start | lock error over the last 20 reference cycles, the model's error on the same step, loop spur, supply power of both supplies and of halfbuf's own |
 | symmetry | div_cml, extracted (`divider.toml`) | wiring capacitance of master_p, master_n, out_p and out_n from the extracted netlist, and the mismatch of each pair |
 | logic | the RTL, in Icarus | failed checks of the self-checking bench around the plant, its number of checks, outputs unknown after reset |
 | flow | the RTL through the stock OpenROAD flow on sky130hd | worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, violations after detailed routing (with antenna nets), die and cell area, read from the flow's reports |
 
 The loop bench measures every band at vctrl 0.9 V and the band nearest 4.0 GHz across the window. A 25 ns probe with the pump off gives the open-loop frequency, fb timing and the reference buffer's delay, and vctrl is trimmed by the band's slope. The whole transistor deck then runs 105 reference cycles after the pump is enabled at 15 ns (trap, 5 ps steps, one ngspice thread), with fb 400 ps ahead of the reference at the PFD. The model's loop parameters are measured beside it and the model's discrete-time loop starts from the same error, vctrl and frequency. The reference starts two periods late, so the detector starts from a clean state.
+
+The model bench puts several oscillator block runs in each ngspice process. Each run is started by a 4 mA kick and read over 1.05 ns after 2.5 ns of settling (trap, 5 ps steps, KLU). The jitter estimate runs two oscillator transients at 1.25 ps steps, one unkicked with the whole feedback chain and one with 16 charge kicks from 1 ns, then the detector transient at 5 ps steps and the `.noise` decks of the held cycle and of every edge stage. The kicked run and the held cycle leave out the TSPC stages and the detector flop on fb, which reach the tank only back through both CML stages and move its crossings by under 0.05 fs. The temperature ramps run in one Icarus simulation after the calibration sweep.
 
 The logic bench closes the RTL around the plant of each corner in `tests/cases/plant_{typical,slow,fast}.json`. These were made by `python3 -m haytank.plant_cases runs` from the `plant.json` that the model bench wrote at each corner in `.ci/run` on commit 9d907b1 (schematic), as each file's `source` says. `tests/cases/plant_provisional_*.json` are fixed plants for the unit tests, made by `python3 -m haytank.plant_cases provisional` from figures typed into the generator.
 
