@@ -837,6 +837,16 @@ Operating-point guesses slowed the detector's noise decks
    most four copies each, since every analysis solves and sums every copy in
    its deck, which halved the detector's decks at slow with the same noise.
 
+Model bench still over its line
+   Shorter block windows, leaner noise decks and the other cuts of this round
+   took the three model runs and the nominal bench from 11.8 to 9.4
+   CPU-minutes when both versions ran side by side, about 12 reference units
+   against the 10 aimed at. About half of what is left is device evaluation in
+   the 66 block runs, whose window cannot open before 2.5 ns without moving
+   the vctrl load, a quarter is the two 1.25 ps oscillator transients of the
+   jitter estimate, and a fifth the temperature ramps, shared between the
+   plant in Python and the RTL in Icarus.
+
 Area estimate
 -------------
 
