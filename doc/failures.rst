@@ -953,6 +953,31 @@ Budget unit grew with the loop deck
    running, so a bench and the reference must be measured in the same
    period to be compared.
 
+Eight kicks failed the linearity check
+   Eight full-charge kicks with a third-order fit, in place of twelve with a
+   fifth-order fit, would have shortened both oscillator transients of the
+   jitter estimate by about a fifth. At fast the half-charge kicks then moved
+   the phase by 0.405 of the full kick's shift against the 0.45 to 0.55
+   allowed, because three harmonics miss the shape of the impulse
+   sensitivity. The estimate keeps its 16 kicks.
+
+Operating-point guesses slowed the detector's noise decks
+   Nodesets on both flops of every detector copy, taken from the detector
+   transient at each copy's edge, spared the stage decks their gmin stepping
+   but made them three to five times dearer in ngspice. The decks now take at
+   most four copies each, since every analysis solves and sums every copy in
+   its deck, which halved the detector's decks at slow with the same noise.
+
+Model bench still over its line
+   Shorter block windows, leaner noise decks and the other cuts of this round
+   took the three model runs and the nominal bench from 11.8 to 9.4
+   CPU-minutes when both versions ran side by side, about 12 reference units
+   against the 10 aimed at, and within the line of 12.5. About half of what is left is device evaluation in
+   the 66 block runs, whose window cannot open before 2.5 ns without moving
+   the vctrl load, a quarter is the two 1.25 ps oscillator transients of the
+   jitter estimate, and a fifth the temperature ramps, shared between the
+   plant in Python and the RTL in Icarus.
+
 Area estimate
 -------------
 
