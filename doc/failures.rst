@@ -978,6 +978,19 @@ Model bench still over its line
    jitter estimate, and a fifth the temperature ramps, shared between the
    plant in Python and the RTL in Icarus.
 
+Divider and loop set-up over their lines
+   A two-core sign-off of the merged half-rate output and lock window came to
+   about 72 reference units with every bench, over the 70 of the whole. The
+   retiming flop made the divider searches about a third dearer, and the
+   divider configuration searched 3.5 and 4.6 GHz although only its 4.1 GHz
+   sensitivity is judged there. It now searches 4.1 GHz alone (0.60 against
+   0.99 CPU-minutes at typical, the same figures). The loop's set-up ran every
+   coarse code at 0.9 V because the model's plant had to hold all eight, yet a
+   phase step never leaves its band. The set-up now bisects the codes, and a
+   phase-step plant may hold only the codes that the search ran, which took
+   the set-up from 0.76 to 1.04 CPU-minutes down to 0.69 to 0.78 with the same
+   band at every corner.
+
 Area estimate
 -------------
 

@@ -684,14 +684,14 @@ def compares_schematic(requested):
     return requested and os.environ.get("SIGNOFF_CORNER") == COMPARE_CORNER
 
 
-def main(with_oscillator=False, compare_schematic=False, toggle=False, step=False):
+def main(with_oscillator=False, compare_schematic=False, toggle=False, step=False, frequencies=FREQUENCIES_HZ):
     header, netlist, folder = spice.signoff_inputs()
     schematic = schematic_netlist(netlist, folder) if compares_schematic(compare_schematic) else None
 
     # Searches and the oscillator's swing, two ngspice runs at a time
     key = (SENSITIVITY_HZ, CURRENT_MV / 1000)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        searched = pool.submit(search, header, netlist, folder, FREQUENCIES_HZ, [key])
+        searched = pool.submit(search, header, netlist, folder, frequencies, [key])
         if schematic:
             schematic_searched = pool.submit(search, header, schematic, folder / "schematic", (SENSITIVITY_HZ,))
         swing = pool.submit(tank_swing, header, netlist, folder / "swing", step) if with_oscillator else None
@@ -714,13 +714,13 @@ def main(with_oscillator=False, compare_schematic=False, toggle=False, step=Fals
         for name, source in SUPPLIES.items()
     }
 
-    least, pins = least_amplitudes(results)
+    least, pins = least_amplitudes(results, frequencies)
     sensitivity = least[SENSITIVITY_HZ]
 
     print(f"sensitivity_mv = {sensitivity * 1000:.0f}")
     print(f"sensitivity_pin_mv = {pins[SENSITIVITY_HZ] * 1000:.0f}")
     print(f"self_osc_ghz = {self_frequency / 1e9:.3f}")
-    for frequency in BAND_EDGES_HZ:
+    for frequency in (edge for edge in BAND_EDGES_HZ if edge in frequencies):
         label = f"{frequency / 1e9:.1f}".replace(".", "p")
         print(f"least_{label}_ghz_mv = {least[frequency] * 1000:.0f}")
         print(f"divides_{label}_ghz = {int(least[frequency] <= 2 * sensitivity)}")
@@ -764,13 +764,18 @@ def entry(arguments):
                         help=f"at the {COMPARE_CORNER} corner, also run the bare schematic cells and print the change")
     parser.add_argument("--half-step", action="store_true",
                         help="with --with-oscillator, also print the oscillator's frequency step when half_en toggles")
+    parser.add_argument("--sensitivity-only", action="store_true",
+                        help=f"search at {SENSITIVITY_HZ / 1e9:g} GHz alone, without the band edges")
     parser.add_argument("--toggle", action="store_true",
                         help="also print the fb delay change when half_en toggles, halfbuf's input load and its off current")
     options = parser.parse_args(arguments)
     try:
         if options.half_step and not options.with_oscillator:
             parser.error("--half-step needs --with-oscillator")
-        return main(options.with_oscillator, options.compare_schematic, options.toggle, options.half_step)
+        if options.sensitivity_only and options.with_oscillator:
+            parser.error("--with-oscillator needs the band edges for its margin")
+        frequencies = (SENSITIVITY_HZ,) if options.sensitivity_only else FREQUENCIES_HZ
+        return main(options.with_oscillator, options.compare_schematic, options.toggle, options.half_step, frequencies)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1

@@ -106,7 +106,8 @@ def model_plant(parameters, bands, coarse, vctrl, frequency, corner, vdd, temp):
 
     The preset band is a line of the model's Kvco through the open-loop
     frequency that the transistor run shows ahead of enable, so both start at
-    the same frequency. The other codes are their mid-window points.
+    the same frequency. The other codes that the band search ran are their
+    mid-window points.
     """
     kvco = parameters["kvco_hz_v"]
     drawn = parameters["c2_f"] - parameters["vctrl_load_f"]
@@ -123,6 +124,7 @@ def model_plant(parameters, bands, coarse, vctrl, frequency, corner, vdd, temp):
         "reference_hz": REFERENCE_HZ,
         "divide": 16,
         "bands": {key: codes},
+        "phase_step_only": True,
         "fine_step_hz": {key: 0.0},
         "fine_transition_s": {"on": FINE_TRANSITION_S, "off": FINE_TRANSITION_S},
         "icp_a": parameters["icp_a"],

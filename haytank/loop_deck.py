@@ -131,14 +131,9 @@ def slope_at(bands, coarse, vctrl):
 
 
 def preset_band(header, netlist, folder, target_hz=TARGET_HZ):
-    """Every code at mid-window picks the band, which is then measured across the window, in one ngspice process.
-
-    Every code is run, not a bisection, because the model's plant for the
-    phase step must hold all eight.
-    """
-    return oscillator.preset_band_runs(
-        header, netlist, folder, target_hz, SIDE_POINTS, MIDDLE, fine=PRESET_FINE, every_code=True
-    )
+    """Bisection over the codes at mid-window picks the band, which is then measured across the window, in one
+    ngspice process."""
+    return oscillator.preset_band_runs(header, netlist, folder, target_hz, SIDE_POINTS, MIDDLE, fine=PRESET_FINE)
 
 
 # Edge timing

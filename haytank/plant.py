@@ -61,7 +61,10 @@ def load(source):
     if corner_key not in data["bands"]:
         raise PlantError(f"bands lack the corner temperature {corner_key}")
     corner_codes = {int(code) for code in data["bands"][corner_key]}
-    if corner_codes != set(range(CODES)):
+    # A phase-step plant never leaves its band, so it may hold only the codes that found it
+    if data.get("phase_step_only") and not corner_codes <= set(range(CODES)):
+        raise PlantError(f"bands at {corner_key} C hold codes {sorted(corner_codes)}, outside 0 to {CODES - 1}")
+    if not data.get("phase_step_only") and corner_codes != set(range(CODES)):
         raise PlantError(f"bands at {corner_key} C hold codes {sorted(corner_codes)}, not all {CODES}")
     if set(data["bands"]) != set(data["fine_step_hz"]):
         raise PlantError("bands and fine_step_hz are keyed by different temperatures")

@@ -321,3 +321,31 @@ def test_wide_drift_case_is_its_generator_output():
     provisional = plant.load(plant_cases.CASES / "plant_provisional_typical.json")
     assert made["bands"]["-40"]["0"][0][1] - provisional["bands"]["-40"]["0"][0][1] == pytest.approx(10e6)
     assert made["bands"]["125"]["0"][0][1] - provisional["bands"]["125"]["0"][0][1] == pytest.approx(-10e6)
+
+
+def only_codes(loaded, codes, temp="27"):
+    """The plant at one temperature, holding only the given codes there."""
+    loaded["bands"] = {temp: {code: points for code, points in loaded["bands"][temp].items() if code in codes}}
+    loaded["fine_step_hz"] = {temp: loaded["fine_step_hz"][temp]}
+    return loaded
+
+
+def test_phase_step_plant_may_hold_only_the_searched_codes():
+    whole = data()
+    partial = only_codes(data(), {"2", "3", "4"})
+    with pytest.raises(plant.PlantError, match="not all"):
+        plant.load(partial)
+    partial["phase_step_only"] = True
+    assert plant.load(partial) is partial
+    # the step reads only its own band, so it is the whole plant's step
+    errors = plant.phase_step(partial, 3, 8, 0.9533, 27, -400e-12, 200)
+    assert errors == pytest.approx(plant.phase_step(only_codes(whole, set(map(str, range(8)))), 3, 8, 0.9533,
+                                                    27, -400e-12, 200), abs=1e-15)
+
+
+def test_phase_step_plant_with_a_code_out_of_range_fails():
+    partial = only_codes(data(), {"3", "4"})
+    partial["bands"]["27"]["9"] = partial["bands"]["27"]["3"]
+    partial["phase_step_only"] = True
+    with pytest.raises(plant.PlantError, match="outside"):
+        plant.load(partial)

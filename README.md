@@ -124,7 +124,7 @@ Each target first builds `build/venv` with the Python packages of `requirements.
 | Bench | Cells | Prints |
 |---|---|---|
 | vco | vco, coil, with both CML dividers, both output buffers and the bias block as its loads | range, band overlap, Kvco, signed coarse and fine steps, fine-unit transition (quasi-static), vctrl load, settled swing, start-up from a 50 uA kick on the slowest band, device stress |
-| divider | div_cml and cml_bias (extracted), cml2cmos and halfbuf as their loads, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, least input at 3.5 and 4.6 GHz, margin to the least tank swing, halfbuf's current, and in `divider.toml` the fb delay change when half_en toggles, halfbuf's input load and its current with half_en low, and at slow the same sensitivity and self-oscillation of the bare schematic |
+| divider | div_cml and cml_bias (extracted), cml2cmos and halfbuf as their loads, and in `haytank.toml` the oscillator for its swing | sensitivity at 4.1 GHz, self-oscillation, halfbuf's current, and in `haytank.toml` the least input at 3.5 and 4.6 GHz, the margin to the least tank swing and the oscillator's step when half_en toggles, and in `divider.toml` (searched at 4.1 GHz alone) the fb delay change when half_en toggles, halfbuf's loads on div2 and on its clock with half_en high and low, its current with half_en low, and at slow the same sensitivity and self-oscillation of the bare schematic |
 | pump | refbuf, pfd, pump, loop_filter, bias, and the vco for its gain | up/down mismatch over vctrl 0.45 to 1.35 V, mismatch and dump error after vctrl crosses the window in 100 ns, compliance, Icp, Icp*R, PFD pulse, vctrl ripple, reference spur |
 | lockflop | bias, pfd, pump, lock_flop, vctrl held at 0.9 V | lock point (the ref-to-fb skew of zero net pump charge per cycle), then in_window at 0, 100 and 200 ps from it, both signs (DR-2), also at the slow corner at -40 C and the fast corner at 125 C and 1.71 V |
 | lockwindow | bias, pfd, pump, lock_flop, vctrl held at 0.9 V | each sample's own lock point, then in_window with the skew stepped 100 ps late, 200 ps late, 100 ps early and 200 ps early from it in one run, 20 fixed-seed mismatch samples at typical |
@@ -138,7 +138,7 @@ Each target first builds `build/venv` with the Python packages of `requirements.
 | logic | the RTL, in Icarus | failed checks of the self-checking bench around the plant, its number of checks, outputs unknown after reset |
 | flow | the RTL through the stock OpenROAD flow on sky130hd | worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, violations after detailed routing (with antenna nets), die and cell area, read from the flow's reports |
 
-The loop bench measures every band at vctrl 0.9 V and the band nearest 4.0 GHz across the window, in one ngspice process. A 25 ns probe with the pump off gives the open-loop frequency, fb timing and the reference buffer's delay, and vctrl is trimmed by the band's slope. The whole transistor deck then runs 105 reference cycles after the pump is enabled at 15 ns (trap, 5 ps steps, one ngspice thread), with fb 400 ps ahead of the reference at the PFD. The model's loop parameters are measured beside it and the model's discrete-time loop starts from the same error, vctrl and frequency. The reference starts two periods late, so the detector starts from a clean state.
+The loop bench finds the band nearest 4.0 GHz at vctrl 0.9 V by bisection over the coarse codes and measures it across the window, in one ngspice process. The model's phase step reads only that band, so its plant holds just the codes that the search ran. A 25 ns probe with the pump off gives the open-loop frequency, fb timing and the reference buffer's delay, and vctrl is trimmed by the band's slope. The whole transistor deck then runs 105 reference cycles after the pump is enabled at 15 ns (trap, 5 ps steps, one ngspice thread), with fb 400 ps ahead of the reference at the PFD. The model's loop parameters are measured beside it and the model's discrete-time loop starts from the same error, vctrl and frequency. The reference starts two periods late, so the detector starts from a clean state.
 
 The pump bench finds its oscillator band for the gain by bisection over the coarse codes, which takes three or four runs at 0.9 V because a higher code is always slower, with 2 ns of settling and a 2.1 ns window, and reads the up/down mismatch over the window from the compliance sweeps, whose 50 mV points include every window point. Its alignment and lock runs step at 20 ps and its move run at 40 ps.
 
