@@ -7,8 +7,12 @@
 * which kicked the shared pgate and stepped the oscillator by 1.3 MHz.
 Xen_n half_en_b half_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives only the switches
 Xen_p half_en_b half_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42  $ twice the nfet for a mid-supply trip
+* Each switch is a transmission gate. An nfet alone, with its source at the
+* diode's 0.8 V, was barely on when slow and cold, and left the leg in triode.
 XMswitch ibias half_en tail_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ under 0.2 V drop at 50 uA when slow and hot, keeps the bias output saturated
+XMswitch_p ibias half_en_b tail_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ passes the leg where the nfet's body effect leaves it weak
 XMdump ibias half_en_b dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the switch, so ibias sits where it does when enabled
+XMdump_p ibias half_en dump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as XMswitch_p
 XMdump_diode dump dump vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ copy of the tail diode
 XMclamp tail_gate half_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds every tail off
 
