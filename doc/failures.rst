@@ -632,6 +632,31 @@ Buffer bench dearer with the flop
    KLU, which gives the same figures to four digits for about 30 % less CPU
    than before the flop.
 
+Half-rate output starved when slow and cold
+   ``make crossings`` found the half-rate swing at 0.29 to 0.32 V at ss_cold
+   (ss devices, high passives, 1.71 V, -40 C), and the sign-off's own slow
+   run at -40 C read 0.27 V, where no row judged the swing. Two causes added
+   up. The nfet switch of the 50 uA leg had its source on the tail diode's
+   0.8 V, so with body effect it was barely on and the leg fell into triode,
+   and at outbuf's overdrive the flop's tails sat at 0.15 to 0.19 V behind
+   the followers' 0.9 V clock. Each switch is now a transmission gate, and
+   the tail diode is twice outbuf's unit with every tail twice as wide, so
+   the tails keep their current with 0.12 V across them. The swing is now
+   0.51 V at ss_cold and 0.66 V in the worst slow sample. A follower in its
+   own p-well with its body on its source was tried first, but the kit's
+   p-well to deep n-well diode stops ngspice's transient at its first step,
+   so its junction could not be simulated.
+
+Oscillator step on enable at ss_cold
+   The same crossing read a 0.85 MHz step when half_en rose. On enable the
+   leg's current charges every tail gate of halfbuf from 0 V, and the leg's
+   node fell from 1.6 V to 0.1 V for over 12 ns. The bias block's half-rate
+   output device coupled that through its gate-drain capacitance into the
+   shared pgate (3.8 mV), and the oscillator's tail current followed. With
+   the transmission gates the node rests near 0.8 V in both states, so it
+   moves half as far, and the step is 0.14 MHz at ss_cold and 0.05 to
+   0.07 MHz at the sign-off corners.
+
 Whole loop
 ----------
 
