@@ -635,7 +635,7 @@ Buffer bench dearer with the flop
 Half-rate output starved when slow and cold
    ``make crossings`` found the half-rate swing at 0.29 to 0.32 V at ss_cold
    (ss devices, high passives, 1.71 V, -40 C), and the sign-off's own slow
-   run at -40 C read 0.27 V, where no row judged the swing. Two causes added
+   run at -40 C read 0.29 V, where no row judged the swing. Two causes added
    up. The nfet switch of the 50 uA leg had its source on the tail diode's
    0.8 V, so with body effect it was barely on and the leg fell into triode,
    and at outbuf's overdrive the flop's tails sat at 0.15 to 0.19 V behind
