@@ -498,8 +498,12 @@ half_en turns every tail off through the shared mirror. The 50 uA bias leg
 is not opened but steered into a dummy diode, because an opened leg drove
 the bias block's output device into triode, kicked the shared pgate by
 9 mV and stepped the oscillator by 1.3 MHz for some 40 ns (about 14 ps at
-the PFD in lock). With the leg steered, the oscillator moves by at most
-0.07 MHz. The leg's 50 uA (0.09 mW) still flows with half_en low.
+the PFD in lock). Both switches of the leg are transmission gates, so the
+leg stays saturated when slow and cold and its node rests near 0.8 V in
+either state. The tail diode is twice outbuf's unit, so every tail runs at
+half outbuf's overdrive and keeps its current with 0.12 V across it behind
+the followers' clock at slow and -40 C. The leg's 50 uA (0.09 mW) still
+flows with half_en low.
 
 The flop samples div2, the feedback path's own signal, so out_half keeps
 one phase against the reference after every start. A divide-by-2 of its

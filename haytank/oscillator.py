@@ -419,8 +419,8 @@ def nearest_code(frequency_of, target_hz, codes=8):
     return min(sides, key=lambda code: (abs(measured[code] - target_hz), code)), measured
 
 
-def session_deck(header, netlist, vdd, settle=SETTLE, stop=STOP, solver=""):
-    """oscillator_deck()'s circuit, kick and options, for runs sent one by one through a spice.Session."""
+def pipe_deck(header, netlist, vdd, settle=SETTLE, stop=STOP, solver=""):
+    """oscillator_deck()'s circuit, kick and options, for runs sent one by one through a spice.Pipe."""
     lines = ["* vco runs", circuit(header, netlist, vdd, settle=settle, stop=stop)]
     lines.append("* start-up kick")
     lines.append(f"Ikick tank_n tank_p pulse(0 {KICK:g} 0 20p 20p 100p 1)")
@@ -447,9 +447,9 @@ def preset_band_runs(header, netlist, folder, target_hz, side_points, middle=0.9
     vdd = spice.corner()[1]
     table, details = {}, {}
 
-    def measure_run(session, coarse, index, vctrl):
+    def measure_run(pipe, coarse, index, vctrl):
         name = f"band_{coarse}_{index}"
-        session.send(run_commands(vdd, name, coarse, fine, vctrl, settle, stop))
+        pipe.send(run_commands(vdd, name, coarse, fine, vctrl, settle, stop))
         run = read_run(folder, name)
         result = oscillation(run, **options)
         result["stress"] = stress(run)
@@ -457,17 +457,17 @@ def preset_band_runs(header, netlist, folder, target_hz, side_points, middle=0.9
         details[(coarse, vctrl)] = result
         return result["frequency"]
 
-    deck = session_deck(header, netlist, vdd, settle, stop, solver)
-    with spice.Session(deck, folder, "vco_bands") as session:
-        session.send(["set wr_singlescale", "set wr_vecnames"])
+    deck = pipe_deck(header, netlist, vdd, settle, stop, solver)
+    with spice.Pipe(deck, folder, "vco_bands") as pipe:
+        pipe.send(["set wr_singlescale", "set wr_vecnames"])
         if every_code:
             for code in range(8):
-                measure_run(session, code, 0, middle)
+                measure_run(pipe, code, 0, middle)
             coarse, _ = nearest_code(lambda code: table[(code, middle)], target_hz)
         else:
-            coarse, _ = nearest_code(lambda code: measure_run(session, code, 0, middle), target_hz)
+            coarse, _ = nearest_code(lambda code: measure_run(pipe, code, 0, middle), target_hz)
         for index, vctrl in enumerate(side_points, start=1):
-            measure_run(session, coarse, index, vctrl)
+            measure_run(pipe, coarse, index, vctrl)
     return table, details
 
 

@@ -76,13 +76,13 @@ def run(deck, folder, name):
     return log
 
 
-class Session:
+class Pipe:
     """One ngspice process that loads a deck once and then takes commands a batch at a time.
 
     A bench can pick its next runs from the last ones' results without
     paying for the netlist and models again. The deck must hold no control
     block. Any ngspice error in a batch raises, and the whole log is written
-    to NAME.log when the session closes.
+    to NAME.log when the pipe closes.
     """
 
     def __init__(self, deck, folder, name):
@@ -90,7 +90,7 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         if re.search(r"(?im)^\s*\.control\b", deck):
-            raise SimulationError("a session deck takes its commands from the bench, not from a control block")
+            raise SimulationError("a pipe deck takes its commands from the bench, not from a control block")
         self.path = self.folder / f"{name}.sp"
         self.path.write_text(deck)
         self.log = []

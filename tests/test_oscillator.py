@@ -374,14 +374,14 @@ def test_nearest_code_fails_on_codes_out_of_order():
         oscillator.nearest_code(frequencies.get, 4.0e9)
 
 
-class FakeSession:
-    """Writes each band run that a spice.Session would make, at a frequency that falls 90 MHz a code."""
+class FakePipe:
+    """Writes each band run that a spice.Pipe would make, at a frequency that falls 90 MHz a code."""
 
     def __init__(self, deck, folder, name):
         self.deck, self.folder = deck, Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.sent = []
-        FakeSession.last = self
+        FakePipe.last = self
 
     def send(self, commands):
         self.sent.append(commands)
@@ -404,16 +404,16 @@ def test_preset_band_runs_measure_the_nearest_band_across_the_window(monkeypatch
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(oscillator.spice, "Session", FakeSession)
+    monkeypatch.setattr(oscillator.spice, "Pipe", FakePipe)
     sides = (0.45, 0.675, 1.125, 1.35)
     table, details = oscillator.preset_band_runs(
         "h.spice", "n.spice", tmp_path, 4.0e9, sides, 0.9, 2e-9, 4.1e-9, solver="klu"
     )
-    session = FakeSession.last
-    assert ".control" not in session.deck
-    assert ".options method=trap klu" in session.deck
-    assert "pwl(0 -0.01 2e-09 -0.01 4.1e-09 0.01)" in session.deck
-    assert "tran 5e-12 4.1e-09 2e-09 5e-12" in session.sent[1]
+    pipe = FakePipe.last
+    assert ".control" not in pipe.deck
+    assert ".options method=trap klu" in pipe.deck
+    assert "pwl(0 -0.01 2e-09 -0.01 4.1e-09 0.01)" in pipe.deck
+    assert "tran 5e-12 4.1e-09 2e-09 5e-12" in pipe.sent[1]
     middles = {code for code, vctrl in table if vctrl == 0.9}
     assert 3 in middles and len(middles) <= 4
     assert sorted(vctrl for code, vctrl in table if code == 3) == [0.45, 0.675, 0.9, 1.125, 1.35]
@@ -426,10 +426,10 @@ def test_preset_band_runs_every_code_when_asked(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(oscillator.spice, "Session", FakeSession)
+    monkeypatch.setattr(oscillator.spice, "Pipe", FakePipe)
     table, _ = oscillator.preset_band_runs(
         "h.spice", "n.spice", tmp_path, 4.0e9, (0.45, 1.35), 0.9, 2e-9, 4.1e-9, every_code=True
     )
     assert sorted(code for code, vctrl in table if vctrl == 0.9) == list(range(8))
     assert sorted(vctrl for code, vctrl in table if code == 3) == [0.45, 0.9, 1.35]
-    assert ".options method=trap\n" in FakeSession.last.deck
+    assert ".options method=trap\n" in FakePipe.last.deck

@@ -1,7 +1,7 @@
 import pytest
 
 from haytank import spice
-from haytank.spice import Session, SimulationError, corner, figures, run, signoff_inputs
+from haytank.spice import Pipe, SimulationError, corner, figures, run, signoff_inputs
 
 DIVIDER = """divider check
 vin in 0 1.8
@@ -210,23 +210,23 @@ def test_print_figures_refuses_non_finite():
             spice.print_figures({"gain_db": value})
 
 
-# Session
+# Pipe
 
-def test_session_takes_runs_in_turn(tmp_path):
+def test_pipe_takes_runs_in_turn(tmp_path):
     deck = "* divider\nv1 in 0 1.8\nr1 in out 1k\nr2 out 0 2k\n.end\n"
-    with Session(deck, tmp_path, "divider") as session:
-        first = session.send(["op", "let vo = v(out)", "print vo"])
-        second = session.send(["alter r2 1k", "op", "let vo = v(out)", "print vo"])
+    with Pipe(deck, tmp_path, "divider") as pipe:
+        first = pipe.send(["op", "let vo = v(out)", "print vo"])
+        second = pipe.send(["alter r2 1k", "op", "let vo = v(out)", "print vo"])
     assert figures(first)["vo"] == pytest.approx(1.2, rel=1e-9)
     assert figures(second)["vo"] == pytest.approx(0.9, rel=1e-9)
     assert "alter r2 1k" in (tmp_path / "divider.log").read_text()
 
 
-def test_session_fails_on_an_error_or_a_control_block(tmp_path):
+def test_pipe_fails_on_an_error_or_a_control_block(tmp_path):
     deck = "* divider\nv1 in 0 1.8\nr1 in out 1k\nr2 out 0 2k\n.end\n"
     with pytest.raises(SimulationError, match="failed"):
-        with Session(deck, tmp_path, "broken") as session:
-            session.send(["op", "let missing = v(nosuchnode)"])
+        with Pipe(deck, tmp_path, "broken") as pipe:
+            pipe.send(["op", "let missing = v(nosuchnode)"])
     assert (tmp_path / "broken.log").is_file()
     with pytest.raises(SimulationError, match="control block"):
-        Session(deck.replace(".end", ".control\nop\n.endc\n.end"), tmp_path, "control")
+        Pipe(deck.replace(".end", ".control\nop\n.endc\n.end"), tmp_path, "control")

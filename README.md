@@ -16,7 +16,7 @@ haytank-clock is an integer-N charge-pump PLL IP for SKY130 at 1.8 V. It multipl
     fb -> div_tspc -> div_tspc -- clk_count (62.5 MHz) ------------------------>+                   force_mid, pump_en, half_en, registers
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`, built from the PDK's transistors, `res_high_po` and `cap_mim_m3_1` (the PFD also uses `sky130_fd_sc_hd` flip-flops and gates). `cells/pll_top.spice` wires them together with estimated wire loads. The block ports follow the architecture's table with one addition: `vco` also takes `force_mid`, which bypasses the fine-gate slewing so that a preset code settles before the band search counts (SR-1 in `doc/design_review.rst`). `lock_flop` keeps its `ref` port unused: the first of UP and DN starts a resistor ramp, and a comparator clocked by the second edge compares it with a second, alike ramp that rests at 0.32 of vdd, so the window is a resistor and gate-oxide time constant alone. dn reaches the flop through 3.5 kOhm, which holds it back by about 15 ps against the lead of up to 17 ps that the pump gives dn at lock.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, built from the PDK's transistors, `res_high_po` and `cap_mim_m3_1` (the PFD also uses `sky130_fd_sc_hd` flip-flops and gates). `cells/pll_top.spice` wires them together with estimated wire loads. The block ports follow the architecture's table with one addition: `vco` also takes `force_mid`, which bypasses the fine-gate slewing so that a preset code settles before the band search counts (SR-1 in `doc/design_review.rst`). `lock_flop` keeps its `ref` port unused: the first of UP and DN starts a resistor ramp, and a comparator clocked by the second edge compares it with a second, alike ramp that rests at 0.32 of vdd, so the window is a resistor and gate-oxide time constant alone. dn reaches the flop through 3.5 kOhm, which holds it back by about 15 ps against the up to 17 ps by which dn leads up at the pump's lock point.
 
 The control logic is synthesisable SystemVerilog in `rtl/` with `pll_logic` as its top. It settles the preset codes, searches the coarse band by counting fb against the reference, closes the loop with one coarse correction if vctrl rails during acquire, and then tracks temperature with the fine bank. `doc/logic.rst` describes it with its ports, registers and states.
 
