@@ -689,9 +689,10 @@ and lockwindow on two fixed-seed mismatch samples, the fewest that ``signoff
 sim`` takes, because the rows of buffer, window and lockwindow are judged on
 samples alone. ``haytank/crossings.py`` collects the status that each run
 wrote in its own table into ``build/crossings/summary.md`` and judges nothing
-itself. The run below was made on the working tree that became commit
-887e9d4 (schematic with the extracted divider), whose cells and benches are
-those of the CI run named above, and took 28.5 CPU-minutes.
+itself. The run below was made on commit 59382e9 (schematic with the
+extracted divider), the commit of the CI run named in the README, and took
+21.2 CPU-minutes. Every row holds at every crossing except the open
+``kvco_min`` and the supply pushing row, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -722,35 +723,55 @@ those of the CI run named above, and took 28.5 CPU-minutes.
      - 126.3
      - 151.9
    * - Least swing, start-up swing (at least 0.4 V)
-     - 0.677, 0.679
+     - 0.677, 0.680
      - 0.899, 0.900
      - 0.682, 0.684
-     - 1.072, 1.073
+     - 1.073, 1.073
    * - Divider sensitivity (at most 200 mV), band margin (at least 2)
      - 20, 16.9
-     - 60, 10.0
-     - 20, 17.1
-     - 70, 11.9
+     - 50, 10.0
+     - 10, 17.1
+     - 60, 13.4
+   * - Oscillator step when half_en toggles (at most 0.4 MHz)
+     - 0.138
+     - 0.046
+     - 0.053
+     - 0.04
    * - Pump mismatch, static and after a move (at most 5 %)
      - 0.66, 1.11
      - 0.68, 0.46
-     - 0.34, 0.23
-     - 0.34, 0.61
+     - 0.34, 0.24
+     - 0.34, 0.59
    * - Pump mismatch, worst of two mismatch samples (at most 5 %)
-     - 3.13
-     - 2.97
-     - 3.16
-     - 2.86
+     - 2.44
+     - 1.10
+     - 1.67
+     - 1.53
    * - Reference spur (at most -45 dBc)
-     - -73.0
+     - -71.7
      - -69.7
-     - -82.1
-     - -76.8
+     - -80.4
+     - -75.3
    * - Duty cycle, two mismatch samples (48 to 52 %)
-     - 49.80 to 50.06
-     - 49.82 to 50.09
-     - 49.80 to 50.06
-     - 49.84 to 50.05
+     - 50.13 to 50.35
+     - 50.15 to 50.32
+     - 50.12 to 50.32
+     - 50.10 to 50.24
+   * - Half-rate duty cycle, two mismatch samples (48 to 52 %)
+     - 49.96 to 50.17
+     - 49.87 to 50.16
+     - 49.96 to 50.08
+     - 49.98 to 50.05
+   * - Half-rate swing, least sample and nominal (at least 0.4 V)
+     - 0.522, 0.507
+     - 0.682, 0.672
+     - 0.814, 0.807
+     - 0.811, 0.800
+   * - Retiming margin, least sample (at least 60 ps)
+     - 123.2
+     - 106.8
+     - 115.6
+     - 108.6
    * - Window thresholds, above and below asserting (V)
      - 1.146, 0.534
      - 1.145, 0.535
@@ -768,39 +789,33 @@ those of the CI run named above, and took 28.5 CPU-minutes.
      - held
      - held
      - held
-   * - Lock point, nominal (ps)
-     - -0.8
-     - -17.1
-     - -8.5
-     - -8.8
+   * - Lock point, nominal and both samples (ps)
+     - -0.8, -8.0, -12.3
+     - -17.1, -20.2, -27.5
+     - -8.5, -10.5, -17.1
+     - -8.8, -11.4, -18.4
    * - Late and early edge from the lock point, nominal and both samples
-       (ps, scratch bisection)
+       (ps, scratch bisection on commit 4d6e38b)
      - 147 to 160, 162 to 186
      - 129 to 136, 106 to 130
      - 151 to 164, 166 to 176
      - 120 to 136, 118 to 123
 
-The lock-window rows come from a ``make crossings``-style run of lockflop and
-lockwindow alone on the flop that holds dn back through 3.5 kOhm (commit
-4d6e38b, schematic, two fixed-seed samples). Every lockflop and lockwindow row
-holds at all four crossings, the tt_rc_low case at 1.71 V included. The edges
-come from bisecting the skew in copies of the same lockflop decks, and the
+The edges come from bisecting the skew in copies of the same lockflop decks
+on commit 4d6e38b, whose lock flop is the one in the run above, and the
 closest cases are the early edge of ff_hot sample 2 at 106 ps and, at the
 sign-off corners, the early edge at slow at 192 ps. The window's half-width
 still runs from 121 ps at ff_hot to 179 ps at slow, because res_high_po moves
 about 14 % with the resistor corner, so only 6 to 8 ps is left at each end for
 the spread of the lock point between samples. That is too little for every
-draw. On four samples of another draw (``--seed 7``) the same runs miss in 4
-of 16 sample runs, at 200 ps early at ss_cold and at 100 ps early at ff_hot
-and tt_rc_low, against 5 of 16 for the flop without the resistor. A window set
-by the reference period, not by res_high_po, is what would hold such draws.
-The earlier flop, which saw dn straight from the PFD, missed in five of its
-eight sample runs: at ss_cold sample 1 read 1 at 200 ps late, at ff_hot both
-samples read 0 at 100 ps early, and tt_rc_high and tt_rc_low missed in sample
-1 in the same way. The kvco_min row is open at every crossing as at the sign-
-off corners.
+draw. On four samples of another draw (``--seed 7``, commit 4d6e38b) the
+lockwindow runs miss in 4 of 16 sample runs, at 200 ps early at ss_cold and
+at 100 ps early at ff_hot and tt_rc_low, against 5 of 16 for the flop without
+the resistor. A window set by the reference period, not by res_high_po, is
+what would hold such draws. The earlier flop, which saw dn straight from the
+PFD, missed in five of its eight sample runs of the fixed seeds.
 
-Two earlier crossing runs missed rows that were then mended, and each case
+Three earlier crossing runs missed rows that were then mended, and each case
 is now a row at the sign-off corner nearest it. The MIM fine unit missed
 fine_step at every crossing (down to -13.48 MHz at tt_rc_low), which the MOS
 fine unit fixed. At ss_cold the pump's up/down mismatch read 11.0 %, because
@@ -808,7 +823,11 @@ its up-current floor did not follow the long-channel sinks; the floor is now
 half the replica sink (``pump_mismatch_cold``). The lock window rows at the
 slow corner at -40 C and the fast corner at 125 C and 1.71 V
 (``lockflop_out_200ps_cold``, ``lockflop_in_100ps_hot`` and their lead
-twins) came from the same runs.
+twins) came from the same runs. The first retimed half-rate output swung
+only 0.29 to 0.32 V at ss_cold and stepped the oscillator by 0.85 MHz when
+half_en rose there (commit 9633cd3), which the transmission-gate bias
+switches and the lower tail overdrive mended (see the design failures). The
+swing is now held at both temperature ends by ``half_swing_temperature``.
 
 Supply pushing
 --------------

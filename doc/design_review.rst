@@ -408,13 +408,15 @@ Benches named below are those of ``signoff/haytank.toml``, run by
        from a pair on the tank would add a 5 to 7 MHz step.
      - serious
      - halfbuf no longer opens its 50 uA bias leg, which had kicked the bias
-       block's shared gate, but steers it into a dummy diode. The retiming
-       flop is clocked from outbuf's always-biased second stage through two
-       coupled followers, never from the tank.
+       block's shared gate, but steers it into a dummy diode through
+       transmission gates, so the leg's node rests near 0.8 V either way. The
+       retiming flop is clocked from outbuf's always-biased second stage
+       through two coupled followers, never from the tank.
      - divider bench rows ``half_toggle_oscillator_step`` (at most 0.4 MHz,
        with the oscillator, the bias block and halfbuf) at every corner, and
        ``half_clock_load_on`` and ``half_clock_load_off`` (at most 10 fF a
-       side) in ``signoff/divider.toml``.
+       side) in ``signoff/divider.toml``; the step row at the four
+       crossings of ``make crossings`` (0.138 MHz at ss_cold).
    * - VR-5
      - The lock window benches counted skew from zero at the PFD's pins,
        which adds the PFD's own offset that the loop removes and leaves out
@@ -425,8 +427,11 @@ Benches named below are those of ``signoff/haytank.toml``, run by
        held vctrl, find each run's own point of zero net pump charge first,
        and count skew from it.
      - lockflop and lockwindow rows at every corner and in 20 typical
-       samples; ``make crossings`` with two samples a crossing (see the
-       datasheet's Corner crossings for what is still listed).
+       samples; ``make crossings`` with two samples a crossing, which holds at
+       all four. The lock flop also holds dn back through 3.5 kOhm, about
+       15 ps, against the pump's own lead of dn at lock. The datasheet's
+       Corner crossings gives the margins, and a draw of other seeds that
+       still misses.
    * - VR-6
      - The CPU budget in typical loop runs grows with the loop deck, so nine
        or ten loop runs could pass on a slow 2-core machine only past the
