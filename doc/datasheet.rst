@@ -16,7 +16,7 @@ loop. "Extracted" marks a figure of the divider configuration, which
 simulates the drawn cells alone. "Model" means the phase-domain model of
 ``haytank/model.py``, fed by block runs at the same corner and at -40, 27 and
 125 C. Unless a row says otherwise, figures come from ``.ci/run`` on a clean
-clone of commit 4275ea3 with an empty HOME, pinned to two cores. Rows marked
+clone of commit 59382e9 with an empty HOME, pinned to two cores. Rows marked
 open are listed in ``signoff/pending``.
 
 Pins
@@ -104,7 +104,7 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - vco bench, schematic
    * - Oscillator gain
      - 170 to 270 MHz/V (design target)
-     - 125.6 to 244.4 MHz/V, open
+     - 125.6 to 244.3 MHz/V, open
      - vco bench, schematic
    * - Coarse step, fine step
      - at most 105 MHz; 14 to 18 MHz
@@ -116,43 +116,41 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - ``make pushing``, schematic
    * - Closed-loop bandwidth
      - 3 to 8 MHz at every operating point
-     - 3.62 to 6.23 MHz over 281 points; 4.84 MHz at typical's own
+     - 3.62 to 6.21 MHz over 270 points; 4.88 MHz at typical's own
        operating point (own row, 3.9 to 7.0 MHz)
      - model
    * - Phase margin
      - at least 50 degrees
-     - 53.3 degrees (fast)
+     - 53.2 degrees (fast)
      - model
    * - Integrated jitter, 10 kHz to 100 MHz
      - at most 1.5 ps rms (stretch 1.1 ps)
-     - 0.494 ps rms (slow)
+     - 0.496 ps rms (slow)
      - model, estimate from .noise and impulse sensitivity
    * - Reference spur
      - at most -45 dBc
-     - -68.1 dBc (fast) from the pump bench, -68.0 dBc (slow) from the
+     - -69.8 dBc (fast) from the pump bench, -68.1 dBc (slow) from the
        loop's own vctrl
      - pump and loop benches with the measured Kvco, schematic
    * - Lock from cold start, band search included
      - at most 20 us
-     - 12.39 us (slow)
+     - 12.15 us (slow)
      - model with the RTL in Icarus
    * - Temperature ramps, -40 to 125 C and back in 2 ms each way
      - no loss of lock; at most 40 ps at a fine move
-     - no loss; 5.22 ps (typical), from the tracker's own moves
+     - no loss; 5.73 ps (fast), from the tracker's own moves
      - model with the RTL in Icarus
    * - Output duty cycle, untrimmed
      - 48 to 52 %
-     - 49.58 to 50.53 % over 60 mismatch samples
+     - 49.57 to 50.55 % over 60 mismatch samples
      - buffer bench, schematic
    * - Half-rate output duty cycle, untrimmed
      - 48 to 52 %
-     - 49.37 to 50.36 % over 60 mismatch samples, sigma at most 0.25 point
-     - buffer bench, schematic (signoff sim on the cells of commit 4ec98d3,
-       see Half-rate output)
+     - 49.44 to 50.83 % over 60 mismatch samples, sigma at most 0.34 point
+     - buffer bench, schematic (see Half-rate output)
    * - Half-rate output jitter, 10 kHz to 100 MHz
      - at most 1.5 ps rms
-     - 0.507 ps rms (slow; model bench on the retiming halfbuf, see
-       Half-rate output)
+     - 0.506 ps rms (slow)
      - model, estimate from .noise and impulse sensitivity
    * - Divider sensitivity at 4.1 GHz, halfbuf on the first stage
      - at most 200 mV
@@ -160,15 +158,15 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - divider bench, extracted
    * - Lock, transistor loop from preset codes with fb 400 ps ahead
      - at most 50 ps over the last 20 reference cycles
-     - 23.0 ps (fast), 9.8 ps at typical
+     - 23.4 ps (fast), 10.3 ps at typical
      - loop bench, schematic, 105 cycles
    * - Model against transistors on that step
      - at most 20 % of 400 ps
-     - 10.4 % (slow)
+     - 10.5 % (fast)
      - loop bench, model and schematic
    * - Supply power in lock, both outputs running
      - at most 36 mW at typical
-     - 31.1 mW at typical (23.6 slow, 40.9 fast)
+     - 32.1 mW at typical (24.3 slow, 42.2 fast)
      - loop bench, schematic
    * - The same less halfbuf's own supply (half_en low)
      - stretch 28 mW at typical
@@ -180,8 +178,8 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - flow bench, OpenROAD on sky130hd
    * - Area
      - none set
-     - about 0.154 mm2, of which 0.0073 mm2 drawn, 0.0328 mm2 routed and
-       the rest estimated (``make area`` on commit 4275ea3)
+     - about 0.156 mm2, of which 0.0073 mm2 drawn, 0.0328 mm2 routed and
+       the rest estimated (see Area)
      - ``make area``, GDS of the drawn cells and the routed logic
 
 Jitter budget
@@ -492,7 +490,8 @@ followers (0.2 mA a side) bring it down from outbuf's common mode, about
 saturated. Each follower's gate is coupled to outbuf through 35 fF of MIM
 and biased from vdd through 19 kOhm, which keeps outbuf's load to about
 7 fF a side with half_en high or low. The flop draws 0.9 mA at typical
-(master 0.3 mA, slave 0.6 mA) and the whole block about 3.4 mA.
+(master 0.3 mA, slave 0.6 mA), its followers 0.4 mA and the whole block
+3.7 mA.
 
 half_en turns every tail off through the shared mirror. The 50 uA bias leg
 is not opened but steered into a dummy diode, because an opened leg drove
@@ -510,10 +509,9 @@ one phase against the reference after every start. A divide-by-2 of its
 own on the tank would start in either of two phases, and the clock alone
 cannot tell the two apart.
 
-Figures are schematic runs (with the extracted divider where the bench
-holds it) of ``signoff sim`` at each corner on the cells of commit 4ec98d3,
-and the jitter is the model bench on commit c129d66, unless a row names
-another source.
+Figures come from the clean-clone CI run of commit 59382e9 named in the
+README (schematic, with the extracted divider where the bench holds it),
+unless a row names another source.
 
 .. list-table::
    :header-rows: 1
@@ -524,74 +522,79 @@ another source.
      - Fast
      - Source
    * - Duty cycle, 20 mismatch samples (48 to 52 %)
-     - 49.70 to 50.18
-     - 49.37 to 50.36
-     - 49.78 to 50.14
+     - 49.65 to 50.25
+     - 49.44 to 50.83
+     - 49.71 to 50.16
      - buffer bench
    * - Sigma of the duty cycle over the samples (at most 0.6 point)
-     - 0.13
-     - 0.25
+     - 0.14
+     - 0.34
      - 0.10
      - buffer bench
    * - Retiming margin, least sample (at least 60 ps)
-     - 105.9
      - 109.1
-     - 102.6
+     - 112.1
+     - 105.3
      - buffer bench
    * - Retiming margin, nominal, at -40 and 125 C (at least 60 ps)
-     - 112.3, 109.6
-     - 127.5, 115.1
-     - 106.9, 106.2
+     - 114.2, 112.1
+     - 125.4, 117.3
+     - 109.0, 108.2
      - buffer bench
    * - Differential peak swing, least sample (at least 0.4 V)
-     - 0.675
-     - 0.557
-     - 0.764
+     - 0.755
+     - 0.661
+     - 0.833
+     - buffer bench
+   * - Differential peak swing, nominal, at -40 and 125 C (at least 0.4 V)
+     - 0.802, 0.786
+     - 0.507, 0.694
+     - 0.895, 0.837
      - buffer bench
    * - Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps)
-     - not run
-     - 0.507
-     - not run
+     - 0.374
+     - 0.506
+     - 0.340
      - model, estimate
    * - Load added to div2 a side, differential drive at 2 GHz
-     - 3.0 fF
-     - 3.7 fF
-     - 2.2 fF
+     - 2.7 fF
+     - 3.6 fF
+     - 2.0 fF
      - divider bench of ``signoff/divider.toml``, halfbuf alone
    * - Clock load on outbuf a side at 4 GHz, half_en high (at most 10 fF)
-     - 6.56
-     - 7.30
-     - 6.06
+     - 6.70
+     - 7.47
+     - 6.15
      - divider bench of ``signoff/divider.toml``, halfbuf alone
    * - The same with half_en low (at most 10 fF)
-     - 7.32
-     - 7.71
-     - 7.10
+     - 7.35
+     - 7.79
+     - 7.13
      - divider bench of ``signoff/divider.toml``, halfbuf alone
    * - Oscillator step when half_en toggles (at most 0.4 MHz)
-     - 0.046
-     - 0.070
-     - 0.061
+     - 0.050
+     - 0.047
+     - 0.068
      - divider bench of ``haytank.toml``, with the oscillator
    * - fb delay change when half_en toggles (at most 5 ps)
-     - 0.47
-     - 0.34
-     - 0.34
+     - 0.51
+     - 0.32
+     - 0.38
      - divider bench of ``signoff/divider.toml``, extracted
    * - Supply current, half_en high
-     - 3.39 mA
-     - 2.56 mA
-     - 4.38 mA
-     - divider bench
+     - 3.72 mA
+     - 2.94 mA
+     - 4.70 mA
+     - divider bench of ``signoff/divider.toml``
    * - Supply current on vdd_half, half_en low
-     - 0.09 nA
-     - 5.97 nA
-     - 0.06 nA
-     - divider bench, halfbuf alone
+     - 0.12 nA
+     - 9.97 nA
+     - 0.07 nA
+     - divider bench of ``signoff/divider.toml``, halfbuf alone
    * - Power in the locked loop, half_en high
-     - 6.36 mW
-     -
-     -
+     - 6.42 mW
+     - 4.83 mW
+     - 8.48 mW
      - loop bench
 
 The retiming margin is the time from each rising edge of the flop's clock,
@@ -603,7 +606,10 @@ half_en falls and after it rises, against a run with half_en held high.
 halfbuf's clock in the divider benches is a stand-in for outbuf's second
 stage (its common mode, swing, 229 Ohm and 40 ps delay), because the whole
 outbuf made each search round a third dearer. The flop's current follows the
-bias tree, so at the fast corner it is about 1.16 mA.
+bias tree, so at the fast corner it is about 1.14 mA, over the 1 mA that the
+architecture gives the flop, and with its followers the retiming adds
+1.3 mA at typical against that 1 mA. The power row still holds with 4 mW to
+spare at typical.
 
 The first halfbuf, a two-stage buffer on div2, spread from 47.36 to 55.36 %
 over the same samples, because div2 alone spreads with a sigma of 0.59
@@ -965,7 +971,8 @@ that reproduce both drawn cells. Resistors share the transistors' factor, so
 the estimate is likely high for blocks with long resistors (the vco's bias
 and grounding resistors hold 4161 um2 of the 6073 um2 of resistor in the
 table of ``make area``). The coil is outside the IP and is not counted. The
-figures are from ``make area`` on commit 4275ea3, and the control logic's
+figures are from ``make area`` on commit 4275ea3, halfbuf's and lock_flop's
+from ``make area`` on the cells of commit 59382e9, and the control logic's
 die from the flow bench of the CI run named above.
 
 .. list-table::
@@ -981,8 +988,8 @@ die from the flow bench of the CI run named above.
      - 11127
      - estimated
    * - halfbuf
-     - 5951
-     - estimated, retiming halfbuf (``make area`` on commit 4ec98d3)
+     - 8117
+     - estimated
    * - loop_filter
      - 10138
      - estimated
@@ -999,7 +1006,7 @@ die from the flow bench of the CI run named above.
      - 1820
      - estimated
    * - lock_flop
-     - 1084
+     - 1104
      - estimated
    * - pfd
      - 755
@@ -1020,7 +1027,7 @@ die from the flow bench of the CI run named above.
      - 32786 (181.1 by 181.1 um die)
      - routed, OpenROAD flow
    * - IP
-     - 154200
+     - 156386
      - sum
 
 Control logic
@@ -1064,7 +1071,7 @@ point, where bandwidth and margin hold. The three supply rows
 drawn oscillator (``vco_layout``) stand pending until the supply-immune
 oscillator and its layout are built.
 
-In the CI run named above three CPU lines of the architecture's budget sit
-over their share, the model with its nominal bench, logic and flow, and the
-unit tests with their set-up (see the README's run times); the whole run came
-to 9.66 typical loop runs against 10.
+The CI run named above came to 80.3 units of the reference deck against the
+budget of 70, with the loop (28.1 against 24), the vco bench (11.7 against
+9) and the divider in both configurations (8.4 against 6.5) furthest over
+(see the README's run times). That budget is not met.

@@ -1012,9 +1012,24 @@ Divider and loop set-up over their lines
    0.99 CPU-minutes at typical, the same figures). The loop's set-up ran every
    coarse code at 0.9 V because the model's plant had to hold all eight, yet a
    phase step never leaves its band. The set-up now bisects the codes, and a
-   phase-step plant may hold only the codes that the search ran, which took
-   the set-up from 0.76 to 1.04 CPU-minutes down to 0.69 to 0.78 with the same
-   band at every corner.
+   phase-step plant may hold only the codes that the search ran. The set-up
+   read 0.69 to 0.78 CPU-minutes in runs beside other work, against 0.76 to
+   1.04 before, with the same band at every corner, and 0.86 to 0.88 in the
+   clean-clone CI run.
+
+CI over its 70 units
+   The clean-clone CI run of commit 59382e9 came to 80.3 reference units,
+   with the loop at 28.1 against 24 and the vco bench at 11.7 against 9. A
+   vco band run is about 1040 steps of 5 ps at about 3.1 Newton iterations a
+   step, and 70 % of its time is device evaluation. Shorter settling with a
+   larger kick was tried, but the vctrl current still needs about 3 ns, and
+   merging the fine runs into one run failed because the unit's diffusion
+   nodes take about 27 ns to settle after each gate step. Looser reltol,
+   vntol and abstol saved under 2 % of the iterations. The loop's main
+   transient is 105 reference cycles at the 5 ps step, and its last 20
+   cycles are the lock error row, so neither was shortened. The budget stays
+   unmet, and the table that ``.ci/run`` prints marks every line over its
+   share.
 
 Area estimate
 -------------

@@ -20,80 +20,85 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, built from th
 
 The control logic is synthesisable SystemVerilog in `rtl/` with `pll_logic` as its top. It settles the preset codes, searches the coarse band by counting fb against the reference, closes the loop with one coarse correction if vctrl rails during acquire, and then tracks temperature with the fine bank. `doc/logic.rst` describes it with its ports, registers and states.
 
-The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C through `haytank/blocks.py`, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The control logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (`flow/config.mk`, `flow/constraints.sdc`), and the flow bench reads its slack and routing from the flow's reports. Benches share code only through measurement modules (`blocks.py` for the block runs and the plant, `loop_deck.py` for the whole transistor deck, `oscillator.py`, `measure.py` and `spice.py`), and no bench module imports another. The half-rate output (`cells/halfbuf.spice`) is a two-stage CML buffer on the first divider stage's outputs, so its 2.0 GHz edges keep one phase against the reference after every start. It has its own supply pin (`vdd_half`) and is switched by `half_en`, which comes from the ctrl bit `half_enable` of the logic (reset 0). `signoff/pending` lists every row that is still open.
+The phase-domain model (`haytank/model.py`) measures the blocks at the corner and at -40, 27 and 125 C through `haytank/blocks.py`, writes its plant, and computes bandwidth and phase margin at every operating point. Its jitter comes from `haytank/noise.py` (impulse sensitivity and `.noise` by source), and its cold start and temperature ramps run the RTL in Icarus through cocotb around the discrete-time plant of `haytank/plant.py` (`haytank/closed_loop.py`). The two CML divider stages (`div_cml`) and their bias (`cml_bias`) are drawn by one gdstk script, `layout/divider.py`, and every bench simulates their extracted netlist. The control logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (`flow/config.mk`, `flow/constraints.sdc`), and the flow bench reads its slack and routing from the flow's reports. Benches share code only through measurement modules (`blocks.py` for the block runs and the plant, `loop_deck.py` for the whole transistor deck, `oscillator.py`, `measure.py` and `spice.py`), and no bench module imports another. The half-rate output (`cells/halfbuf.spice`) retimes the first divider stage's outputs with a CML master-slave flop clocked at 4.0 GHz from outbuf's always-biased second stage (`outbuf` gains the ports `tap_p` and `tap_n`, and `halfbuf` the ports `clk_p` and `clk_n`), and drives the converter from a 2.4 mA CML stage. Both edges of out_half thus follow rising edges of the 4 GHz clock one period apart, and since the flop samples the feedback path's own div2, the 2.0 GHz edges keep one phase against the reference after every start. It has its own supply pin (`vdd_half`) and is switched by `half_en`, which comes from the ctrl bit `half_enable` of the logic (reset 0). `signoff/pending` lists every row that is still open.
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit 4275ea3 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), except where a line names another run. That run exited 0: `signoff/divider.toml` ended SIGNOFF PASS and `signoff/haytank.toml` SIGNOFF OPEN, with every failing item on the pending list. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
+Figures come from `.ci/run` on a clean clone of commit 59382e9 with an empty HOME and `../shared` beside it, pinned to two cores (`taskset -c 0,1 bash .ci/run`), except where a line names another run. The commits after it change only documents and the three plots, which were redrawn from that run. It exited 0 in 37.8 minutes: `signoff/divider.toml` ended SIGNOFF PASS and `signoff/haytank.toml` SIGNOFF OPEN, with every failing item on the pending list. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
 
 | Row (limit) | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Range, lowest frequency reached (at most 3.9 GHz) | 3.611 | 3.451 | 3.770 | vco, schematic, extracted divider |
+| Range, lowest frequency reached (at most 3.9 GHz) | 3.610 | 3.451 | 3.770 | vco, schematic, extracted divider |
 | Range, highest frequency reached (at least 4.1 GHz) | 4.298 | 4.167 | 4.436 | vco, schematic, extracted divider |
 | Adjacent band overlap (at least 30 %) | 51.1 | 46.6 | 56.0 | vco, schematic, extracted divider |
-| Closed-loop bandwidth over every operating point (3 to 8 MHz) | 3.86 to 5.93 | 3.98 to 6.23 | 3.62 to 5.65 | model, blocks with extracted divider |
-| Phase margin, least over every operating point (at least 50 deg) | 54.6 | 54.6 | 53.3 | model, blocks with extracted divider |
-| Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps; stretch 1.1) | 0.365 | 0.494 | 0.335 | model, estimate, extracted divider |
-| Lock from cold start at the worst target (at most 20 us) | 11.87 | 12.39 | 12.04 | model with the RTL |
+| Closed-loop bandwidth over every operating point (3 to 8 MHz) | 3.86 to 5.91 | 3.94 to 6.21 | 3.62 to 5.61 | model, blocks with extracted divider |
+| Phase margin, least over every operating point (at least 50 deg) | 54.6 | 54.5 | 53.2 | model, blocks with extracted divider |
+| Integrated jitter, 10 kHz to 100 MHz (at most 1.5 ps; stretch 1.1) | 0.365 | 0.496 | 0.335 | model, estimate, extracted divider |
+| Lock from cold start at the worst target (at most 20 us) | 11.87 | 12.15 | 12.07 | model with the RTL |
 | Losses of lock over the temperature ramps (0) | 0 | 0 | 0 | model with the RTL, four ramps a corner |
-| Phase excursion at a fine-bank move during the ramps (at most 40 ps) | 5.22 | 2.96 | 5.07 | model with the RTL, moves made by the tracker |
-| Reference spur, pump bench (at most -45 dBc) | -79.0 | -74.3 | -68.1 | pump, schematic, with the measured Kvco (extracted divider) |
-| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.70 to 50.37 | 49.58 to 50.53 | 49.77 to 50.27 | buffer, schematic, extracted divider |
-| Half-rate output duty cycle, 20 mismatch samples (48 to 52 %), retimed halfbuf of 4ec98d3 | 49.70 to 50.18 | 49.37 to 50.36 | 49.78 to 50.14 | buffer, schematic, extracted divider |
-| Integrated jitter at the half-rate output, 10 kHz to 100 MHz (at most 1.5 ps), retimed halfbuf of c129d66 at slow only | | 0.507 | | model, estimate, extracted divider |
-| Divider sensitivity at 4.1 GHz with halfbuf on the first stage (at most 200 mV) | 30 | 40 | 60 | divider, extracted (both configurations) |
-| Divider self-oscillation, first stage (stretch, GHz) | 2.332 | 1.819 | 2.927 | divider, extracted |
-| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 9.8 | 7.0 | 23.0 | loop, schematic, extracted divider |
-| Model against transistors on the 400 ps step (at most 20 %) | 6.9 | 10.4 | 10.3 | loop, model and schematic, extracted divider |
-| Supply power in lock, both outputs running (at most 36 mW at typical); 32.0 at typical with the retimed halfbuf of 4ec98d3 | 31.1 | 23.6 | 40.9 | loop, schematic, extracted divider |
+| Phase excursion at a fine-bank move during the ramps (at most 40 ps) | 5.26 | 2.98 | 5.73 | model with the RTL, moves made by the tracker |
+| Reference spur, pump bench (at most -45 dBc) | -77.5 | -75.0 | -69.8 | pump, schematic, with the measured Kvco (extracted divider) |
+| Output duty cycle, 20 mismatch samples (48 to 52 %) | 49.69 to 50.39 | 49.57 to 50.55 | 49.76 to 50.28 | buffer, schematic, extracted divider |
+| Half-rate output duty cycle, 20 mismatch samples (48 to 52 %) | 49.65 to 50.25 | 49.44 to 50.83 | 49.71 to 50.16 | buffer, schematic, extracted divider |
+| Integrated jitter at the half-rate output, 10 kHz to 100 MHz (at most 1.5 ps) | 0.374 | 0.506 | 0.340 | model, estimate, extracted divider |
+| Divider sensitivity at 4.1 GHz with halfbuf on the first stage (at most 200 mV) | 30 | 30 | 60 | divider, extracted (both configurations) |
+| Divider self-oscillation, first stage (stretch, GHz) | 2.376 | 1.851 | 2.982 | divider, extracted |
+| Lock error, transistor loop, last 20 reference cycles (at most 50 ps) | 10.3 | 7.7 | 23.4 | loop, schematic, extracted divider |
+| Model against transistors on the 400 ps step (at most 20 %) | 7.1 | 10.5 | 10.5 | loop, model and schematic, extracted divider |
+| Supply power in lock, both outputs running (at most 36 mW at typical) | 32.1 | 24.3 | 42.2 | loop, schematic, extracted divider |
 | The same less halfbuf's own supply (stretch, at most 28 mW at typical) | 25.6 | 19.5 | 33.7 | loop, schematic, extracted divider |
 | Logic bench failures, of 276 checks (0) | 0 | | | logic, RTL in Icarus |
 | Outputs unknown after reset (0) | 0 | | | logic, RTL in Icarus |
 | Worst setup and hold slack at slow and fast, 5 % derate (at least 0 ns) | 2.570 and 0.103 | | | flow, OpenROAD on sky130hd |
 | Violations after detailed routing (0) | 0 | | | flow, OpenROAD on sky130hd |
 
-The bandwidth rows judge 102, 70 and 109 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C. The temperature ramps start from the targets that leave vctrl nearest each window edge after calibration at -40 and at 125 C. At typical and slow the tracker moved the fine code on two of the four ramps (two units from -40 C at the lower edge, one from 125 C at the upper edge), and at fast on the first of them, so the phase row is the tracker's own moves, not a forced one. The power rows are judged on the whole loop at typical, with half_en high from the start at every corner. The stretch row takes the same run's power less halfbuf's own supply, since halfbuf's tails and its bias leg are off with half_en low (at most 4.0 nA into vdd_half, at slow, `halfbuf_off_na` of the divider bench).
+The bandwidth rows judge 97, 69 and 104 operating points at typical, slow and fast: fine codes 0, 8 and 16 of every band, at the ends of the vctrl span that holds 3.9 to 4.1 GHz and at 0.9 V where it lies inside, at -40, 27 and 125 C. The temperature ramps start from the targets that leave vctrl nearest each window edge after calibration at -40 and at 125 C. At every corner the tracker moved the fine code on two of the four ramps (two units from -40 C at the lower edge, one from 125 C at the upper edge), so the phase row is the tracker's own moves, not a forced one. The power rows are judged on the whole loop at typical, with half_en high from the start at every corner. The stretch row takes the same run's power less halfbuf's own supply, since halfbuf's tails are off with half_en low and its bias leg is steered into a dummy diode (at most 10.0 nA into vdd_half, at slow, `halfbuf_off_na` of the divider bench).
 
 The project's own rows guard the findings of the design review, the crossings and the mismatch runs. They hold at every corner except where noted.
 
 | Own row (limit) | Worst figure | Run |
 |---|---|---|
-| Closed-loop bandwidth at the typical corner's own operating point (3.9 to 7.0 MHz, typical) | 4.84 MHz (4.97 at slow, 4.49 at fast) | model |
+| Closed-loop bandwidth at the typical corner's own operating point (3.9 to 7.0 MHz, typical) | 4.88 MHz (4.99 at slow, 4.50 at fast) | nominal, model |
 | Least settled swing over bands and window (at least 0.4 V) | 0.577 V (slow, 125 C) | vco |
 | Slowest band at 0.45 V grown from a 50 uA kick (at least 0.4 V) | 0.580 V (slow, 125 C) | vco |
 | Fine-unit transition on and off, quasi-static (at least 2 us) | 5.39 us (fast) | vco |
 | Fine-unit transition with force_mid high (at most 1 us) | 0.72 us (slow, 125 C) | vco |
 | Fine step, signed (-18 to -14 MHz) | -16.64 and -15.70 MHz | vco |
 | Coarse step, signed (-105 to -30 MHz) | -98.6 and -62.8 MHz | vco |
-| Kvco over bands and window (170 to 270 MHz/V) | 125.6 (slow, 125 C), open, and 244.4 (slow, -40 C) | vco |
+| Kvco over bands and window (170 to 270 MHz/V) | 125.6 (slow, 125 C), open, and 244.3 (slow, -40 C) | vco |
 | Pair and tail stress (at most 1.98 V) | 1.52 V (fast) | vco |
 | Pump up/down mismatch over vctrl 0.45 to 1.35 V (at most 5 %) | 0.53 % (fast) | pump |
 | The same, 20 fixed-seed mismatch samples a corner (at most 5 %) | 4.27 % (fast) | pump_dc |
 | The same at the slow corner at -40 C (at most 5 %) | 0.66 % | pump_dc |
-| Pump mismatch 200 ns after vctrl crosses the window in 100 ns (at most 5 %) | 1.04 % (fast) | pump |
+| Pump mismatch 200 ns after vctrl crosses the window in 100 ns (at most 5 %) | 0.99 % (fast) | pump |
 | Dump to vctrl between pulses after the same move (at most 50 mV) | 26.6 mV (fast) | pump |
 | PFD pulse with aligned inputs (at most 0.8 ns) | 0.44 ns (slow) | pump |
 | Window thresholds under 20 mismatch samples, above 1.1 to 1.3 V and below 0.5 to 0.7 V | above 1.127 to 1.278 V, below 0.538 to 0.660 V | window |
 | Window hysteresis under 20 mismatch samples (10 to 25 mV) | 12.89 to 17.06 mV | window |
-| Reference spur from the loop's own vctrl (at most -45 dBc) | -68.0 dBc (slow) | loop |
+| Reference spur from the loop's own vctrl (at most -45 dBc) | -68.1 dBc (slow) | loop |
 | Least tank swing over the largest divider input needed (at least 2) | 7.21 (slow) | divider, extracted divider |
-| Differential peak swing at the half-rate output into 150 fF and 40 fF of wire, 20 mismatch samples a corner (at least 0.4 V) | 0.490 V (slow) | buffer |
-| Change of the divider chain's delay when half_en toggles (at most 5 ps) | 1.17 ps (fast) | divider, extracted (`divider.toml`) |
-| in_window at 0 and 100 ps of skew, either sign (1) | 1, also at fast 125 C 1.71 V | lockflop |
-| in_window at 200 ps of skew, either sign (0) | 0, also at slow -40 C | lockflop |
-| in_window stepped 100, 200, -100, -200 ps, 20 mismatch samples at typical | 1, 0, 1, 0 in every sample | lockwindow |
+| Differential peak swing at the half-rate output into 150 fF and 40 fF of wire, 20 mismatch samples a corner (at least 0.4 V) | 0.661 V (slow) | buffer |
+| The same, nominal, at -40 and 125 C (at least 0.4 V) | 0.507 V (slow, -40 C) | buffer |
+| Sigma of the half-rate duty over the 20 samples (at most 0.6 point) | 0.34 (slow) | buffer |
+| Retiming margin, flop clock edge to the nearer div2 crossing, every sample and both temperature ends (at least 60 ps) | 105.3 ps (fast) | buffer |
+| Oscillator step when half_en toggles, operating band, with the bias block and halfbuf (at most 0.4 MHz) | 0.068 MHz (fast) | divider, with the oscillator |
+| halfbuf's clock load on outbuf a side, half_en high and low (at most 10 fF) | 7.47 and 7.79 fF (slow) | divider, `divider.toml` |
+| Change of the divider chain's delay when half_en toggles (at most 5 ps) | 0.51 ps (typical) | divider, extracted (`divider.toml`) |
+| in_window at 0 and 100 ps from the lock point, either sign (1) | 1, also at fast 125 C 1.71 V | lockflop |
+| in_window at 200 ps from the lock point, either sign (0) | 0, also at slow -40 C | lockflop |
+| in_window stepped 100, 200, -100, -200 ps from each sample's lock point, 20 mismatch samples at typical | 1, 0, 1, 0 in every sample (lock points -29.7 to 17.5 ps) | lockwindow |
 | Checks made by the logic bench (at least 200) | 276 | logic |
 | Latch output capacitance, master_p against master_n and out_p against out_n (at most 2 %) | 0.27 % | symmetry, extracted |
 
 Four planted faults are run by `signoff run` in copies of the project: `tests/faults/fault_circuit_model.patch` draws the filter resistor at a quarter of its length and fails `nominal_bandwidth`, the model's closed-loop bandwidth at the typical corner's own operating point (band, fine code 8 and vctrl that hold 4.0 GHz at 27 C, held to 3.9 to 7.0 MHz) on the model's `nominal` bench, which runs only the block runs at 27 C that point rests on, `tests/faults/fault_circuit.patch` puts the above comparator's reference on the lower ladder tap and fails `window_above_rising`, `tests/faults/fault_logic.patch` swaps the tracker's direction and fails `logic_bench`, and `tests/faults/fault_layout.patch` detours out_p in the layout script, whose copy is drawn again, and fails `latch_cap_mismatch_pct`.
 
-The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The half-rate output's duty cycle misses 48 to 52 % at the typical and slow corners: div2's edge is only about 4 V/ns, div2 itself spreads with a sigma of 0.59 points, and an input pair within the 12 fF that halfbuf may add to div2 adds about 0.7 more. Three attempts are recorded in `doc/attempts/` and the rows stay in `signoff/pending` (see the datasheet's Half-rate output). Every lockflop and lockwindow row holds at all four crossings of `make crossings` on its fixed-seed samples, counted from each sample's lock point, although another draw of samples still misses in 4 of 16 runs. The pump puts dn up to 17 ps ahead of up at lock, so lock_flop sees dn through a small resistor that centres its window on the lock point (see the datasheet's Corner crossings). The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
+The Kvco row is a design target of the plan that the oscillator misses: Kvco grows roughly as the cube of frequency across eight binary bands, and three attempts are recorded with the row. The first half-rate output, a plain buffer on div2, missed 48 to 52 % because div2's edge is only about 4 V/ns, and its three attempts stay recorded in `doc/attempts/`. The retiming flop meets the duty in every sample (see the datasheet's Half-rate output). Every lockflop and lockwindow row holds at all four crossings of `make crossings` on its fixed-seed samples, counted from each sample's lock point, although another draw of samples still misses in 4 of 16 runs. The pump puts dn up to 17 ps ahead of up at lock, so lock_flop sees dn through a small resistor that centres its window on the lock point (see the datasheet's Corner crossings). The model judges the loop at the measured gain of every operating point, and every bandwidth and margin holds there. `doc/design_review.rst` lists each review finding with the run that covers it, `doc/failures.rst` the design failures met on the way, and `doc/datasheet.rst` the figures by block, with the jitter budget by source, the lock and drift behaviour, the range in closed loop, the crossings, supply pushing, power by block and area.
 
 ![Tuning curves](doc/tuning_curves.png)
 ![Lock transient](doc/lock_transient.png)
 ![Phase noise by source](doc/phase_noise.png)
 
-`doc/tuning_curves.png` is drawn by `haytank/plots.py` from the vco bench's band runs at the typical corner (`make vco`), `doc/lock_transient.png` from the loop bench's phase-error records of the transistors and the model at the typical corner (`make lock`), and `doc/phase_noise.png` by `haytank/noise.py` from the model bench's noise estimate at the typical corner (`make model`). All three were drawn from the typical runs of the clean-clone CI run of commit 4275ea3, and the phase-noise plot shows the half-rate output's total beside the main one's.
+`doc/tuning_curves.png` is drawn by `haytank/plots.py` from the vco bench's band runs at the typical corner (`make vco`), `doc/lock_transient.png` from the loop bench's phase-error records of the transistors and the model at the typical corner (`make lock`), and `doc/phase_noise.png` by `haytank/noise.py` from the model bench's noise estimate at the typical corner (`make model`). All three were drawn from the typical runs of the clean-clone CI run of commit 59382e9, and the phase-noise plot shows the half-rate output's total beside the main one's.
 
 ## Set-up and commands
 
@@ -154,33 +159,29 @@ The logic bench closes the RTL around the plant of each corner in `tests/cases/p
 
 `doc/divider_layout.png` is drawn by `layout/plot.py` from the GDS (`make layout-plot`). The areas are signoff's `div_cml.area_um2` and `cml_bias.area_um2`.
 
-The control logic is placed and routed by the stock OpenROAD flow (`flow/run.sh`) into a 180.8 by 180.8 um block of 1656 cells; `doc/logic.rst` gives its constraints and floorplan. `doc/logic_layout.png` is drawn by `flow/plot.py` from the flow's GDS (`make logic-layout`). The rest of the IP is not drawn, and `make area` estimates it from the schematics' devices (about 0.149 mm2 with the drawn and routed parts, in the datasheet).
+The control logic is placed and routed by the stock OpenROAD flow (`flow/run.sh`) into a 181.1 by 181.1 um block of 1617 cells; `doc/logic.rst` gives its constraints and floorplan. `doc/logic_layout.png` is drawn by `flow/plot.py` from the flow's GDS (`make logic-layout`). The rest of the IP is not drawn, and `make area` estimates it from the schematics' devices (about 0.156 mm2 with the drawn and routed parts, in the datasheet).
 
 ![Logic layout](doc/logic_layout.png)
 
 ## Run times
 
-A CI machine may have two cores and cuts a run at 120 minutes, and the same runs cost up to 2.7 times more CPU on one machine than on another, so every bench is budgeted as a multiple of the typical loop run's own CPU time in the same run. The whole of `.ci/run` must stay within 10 of them. The figures below come from the clean-clone run named above, of commit 4275ea3, pinned to two cores with an empty HOME: it took 28.7 minutes of wall time and 55.9 CPU-minutes (user plus sys), and its typical loop run took 5.78 CPU-minutes, so the whole came to 9.66 typical loop runs. Each command bench prints `cpu_min` for its run, and each plain deck prints `cpu_s`, the CPU time of its own ngspice process (`haytank/process_cpu.py`); the rows below add them up over every corner and sample.
+A CI machine may have two cores and cuts a run at 120 minutes, and the same runs cost up to 2.7 times more CPU on one machine than on another, so every bench is budgeted in units of a fixed reference deck, `tests/cases/cpu_reference.sp` (a ring of 31 kit inverters run for 700 ns, never changed). `.ci/run` runs it alone before and after sign-off (`haytank/reference_cpu.py`) and then prints the table below (`haytank/cpu_table.py`), every line as a multiple of the mean of the two runs. Each command bench prints `cpu_min` for its run and each plain deck `cpu_s`, the CPU time of its own ngspice process (`haytank/process_cpu.py`), and the table adds them up over every corner and sample. The faults line is what `signoff run signoff/haytank.toml` cost beyond its benches, and the last line but one is what `.ci/run` cost beyond both configurations.
 
-| Item | CPU-minutes | Typical loop runs | Budget |
+The figures come from the clean-clone run named above, of commit 59382e9, pinned to two cores with an empty HOME. It took 37.8 minutes of wall time and 71.5 CPU-minutes (user plus sys), and the reference deck read 54.54 s before and 52.37 s after sign-off, 53.5 s on average.
+
+| Item | CPU-minutes | Reference units | Budget |
 |---|---|---|---|
-| loop, three corners (typical, slow, fast) | 17.85 (5.78, 5.57, 6.49) | 3.09 | 3.2 |
-| model, three corners (3.53, 3.29, 3.91), and its nominal bench at typical (0.49) | 11.22 | 1.94 | 1.6 |
-| vco, three corners at -40 and 125 C | 7.68 | 1.33 | 1.5 |
-| pump, three corners | 3.93 | 0.68 | 0.7 |
-| divider in `haytank.toml`, three corners, and all of `signoff/divider.toml` (its bench with the half_en toggle, the drawn checks, the symmetry row and the layout fault) | 3.03 and 2.49 | 0.96 | 1.0 |
-| buffer (60 runs), pump_dc (61), window (60), lockflop (5), lockwindow (20) | 1.40, 0.69, 0.54, 0.89, 0.76 | 0.74 | 0.8 |
-| logic with its reset test, and flow | 0.11 and 2.93 | 0.53 | 0.5 |
-| faults in `haytank.toml` (model nominal bench at typical, logic, window at three corners) and the sign-off command's own work | 1.65 | 0.28 | 0.6 |
-| unit tests, RTL lint and synthesis, venv and GDS | 0.69 | 0.12 | 0.1 |
-| whole of `.ci/run` | 55.9 | 9.66 | 10.0 |
+| loop, three corners (typical 8.70, slow 7.40, fast 8.90) | 25.00 | 28.06 | 24 |
+| model, three corners (10.84), and its nominal bench at typical (0.38) | 11.22 | 12.60 | 12.5 |
+| vco, three corners at -40 and 125 C | 10.44 | 11.72 | 9 |
+| pump, three corners | 3.53 | 3.96 | 4.5 |
+| divider in `haytank.toml` (5.44), and all of `signoff/divider.toml` (2.03: its bench, the drawn checks, the symmetry row and the layout fault) | 7.47 | 8.39 | 6.5 |
+| buffer (66 runs, 1.89), pump_dc (61, 0.90), window (60, 0.56), lockflop (5, 0.74), lockwindow (20, 1.39) | 5.49 | 6.16 | 5.5 |
+| logic with its reset test (0.11), and flow (3.84) | 3.95 | 4.44 | 3.5 |
+| faults in `haytank.toml` (model nominal bench at typical, logic, window at three corners) and the sign-off command's own work | 1.76 | 1.98 | 1.5 |
+| unit tests, RTL lint and synthesis, venv, GDS and the two reference runs (1.78 of it) | 2.67 | 2.99 | 0.5 |
+| whole of `.ci/run` | 71.54 | 80.30 | 70 |
 
-The faults line is what `signoff run signoff/haytank.toml` cost beyond the benches' own figures, and the last line but one is what `.ci/run` cost beyond both configurations. Three lines sit over their budget: the model with its nominal bench (1.94 against 1.6), logic and flow (0.53 against 0.5) and the unit tests with their set-up (0.12 against 0.1). The faults line sits well under its 0.6, because the model fault now runs the model's nominal bench (0.5 CPU-minutes) instead of the whole model bench (3.5), so the model and faults lines together come to 2.22 against 2.2. The sum holds with 0.34 loop runs to spare. Scaled by arithmetic alone, the 28.7 minutes of this two-core run would become about 78 minutes on a machine 2.7 times slower, inside the 120-minute cut; that slower machine was not available here.
+The whole of CI comes to 80.3 units against its budget of 70, so that budget is not met, and seven lines sit over their own share. The reference runs alone are 2.0 units by construction, which the architecture's line of 0.5 does not allow for. The loop is the largest line and the furthest over. Its three corners cost 28.1 units against 24, because its deck is set by the 5 ps step over 105 reference cycles, the retiming flop made it about 4 % dearer, and this machine ran the loop slower against the reference than the runs the budget was drawn from (23.2 to 24.7 units). The cuts made for the budget keep every row's corners, temperatures and samples. The model and nominal benches went from about 14.8 to 11.8 units (shorter block windows, leaner noise decks, a faster plant step), the pump bench from about 5.8 to 4.2 (band bisection in one ngspice process, no window sweeps, 20 ps steps in its alignment and lock runs), the divider configuration searches 4.1 GHz alone (0.60 against 0.99 CPU-minutes at typical), and the loop's set-up bisects the coarse codes. The vco bench and the loop were examined and not cut, because what is left of them is device evaluation at the architecture's step limits (see the design failures). The wall time, 37.8 minutes, is inside the 90 minutes asked for, and scaled by arithmetic alone it would be about 102 minutes on a machine 2.7 times slower, inside the 120-minute cut. That slower machine was not available here.
 
-A later clean-clone run of commit d245bb3, which adds to 4275ea3 only documents and the three plots, with the same command, also exited 0 with the same verdicts and the same figure for every row, in 29.6 minutes of wall time and 57.8 CPU-minutes. Its typical loop run took 6.17 CPU-minutes and the whole came to 9.37 typical loop runs: loop 3.01, model with its nominal bench 1.84, vco 1.32, pump 0.66, divider 0.91, the mismatch decks 0.72, logic and flow 0.52, faults and the sign-off command's own work 0.28, unit tests and set-up 0.11.
-
-A last clean-clone run, of commit 15287f2 (README only beyond d245bb3), with the hook's exact command, also exited 0 with the same verdicts and the same figure for every row, in 36.1 minutes of wall time and 70.8 CPU-minutes. Its typical loop run took 8.57 CPU-minutes and the whole came to 8.26 typical loop runs, with every line within its budget: loop 2.90, model with its nominal bench 1.60, vco 1.08, pump 0.53, divider 0.75, the mismatch decks 0.62, logic and flow 0.45, faults and the sign-off command's own work 0.24, unit tests and set-up 0.09. The three runs of the final code on one machine thus came to 9.66, 9.37 and 8.26 typical loop runs, which shows how far the typical loop run's own cost moves the multiples.
-
-halfbuf made the typical loop run dearer (about 12 %, estimated from a typical loop run before and after on one machine), and on this machine every other bench weighed more against the loop than in the earlier runs on other machines (8.88, 8.88 and 9.58 typical loop runs for commits 0762a60, 0b09803 and b99b598, with the model at 1.60, 1.59 and 2.14). The first two clean-clone runs with the half-rate output, of commits 6894dde and a8b79a6 on this machine, came to 10.04 and 10.02 typical loop runs (the first with a `make power` run on the other cores), over the limit; the design failures note what was changed. Both gave the same figures as the run of 4275ea3 for every row that all three judge.
-
-Outside CI, `make crossings` took 28.5 CPU-minutes (6.3 minutes of wall time with the four crossings side by side). Earlier records, from before the budget was set in loop runs: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
+Outside CI, `make crossings` on commit 59382e9 took 21.2 CPU-minutes (8.5 minutes of wall time with the four crossings side by side and three model runs beside them). Earlier records, from before the budget was set in reference units: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
