@@ -182,6 +182,6 @@ The figures come from the clean-clone run named above, of commit 59382e9, pinned
 | unit tests, RTL lint and synthesis, venv, GDS and the two reference runs (1.78 of it) | 2.67 | 2.99 | 0.5 |
 | whole of `.ci/run` | 71.54 | 80.30 | 70 |
 
-The whole of CI comes to 80.3 units against its budget of 70, so that budget is not met, and seven lines sit over their own share. The reference runs alone are 2.0 units by construction, which the architecture's line of 0.5 does not allow for. The loop is the largest line and the furthest over. Its three corners cost 28.1 units against 24, because its deck is set by the 5 ps step over 105 reference cycles, the retiming flop made it about 4 % dearer, and this machine ran the loop slower against the reference than the runs the budget was drawn from (23.2 to 24.7 units). The cuts made for the budget keep every row's corners, temperatures and samples. The model and nominal benches went from about 14.8 to 11.8 units (shorter block windows, leaner noise decks, a faster plant step), the pump bench from about 5.8 to 4.2 (band bisection in one ngspice process, no window sweeps, 20 ps steps in its alignment and lock runs), the divider configuration searches 4.1 GHz alone (0.60 against 0.99 CPU-minutes at typical), and the loop's set-up bisects the coarse codes. The vco bench and the loop were examined and not cut, because what is left of them is device evaluation at the architecture's step limits (see the design failures). The wall time, 37.8 minutes, is inside the 90 minutes asked for, and scaled by arithmetic alone it would be about 102 minutes on a machine 2.7 times slower, inside the 120-minute cut. That slower machine was not available here.
+The whole of CI comes to 80.3 units against its budget of 70, so that budget is not met, and seven lines sit over their own share. The reference runs alone are 2.0 units by construction, which the architecture's line of 0.5 does not allow for. The loop is the largest line and the furthest over. Its three corners cost 28.1 units against 24, because its deck is set by the 5 ps step over 105 reference cycles, the retiming flop made it about 4 % dearer, and this machine ran the loop slower against the reference than the runs the budget was drawn from (23.2 to 24.7 units). The deck was sized on this machine at about an eighth of a typical loop run of a5cf45c (7.8 and 8.2 CPU-minutes against 61 s for the deck, all with other simulations running), while in this CI run, where the deck ran alone and the benches two at a time, the typical loop run came to 9.76 units. The cuts made for the budget keep every row's corners, temperatures and samples. The model and nominal benches went from about 14.8 to 11.8 units (shorter block windows, leaner noise decks, a faster plant step), the pump bench from about 5.8 to 4.2 (band bisection in one ngspice process, no window sweeps, 20 ps steps in its alignment and lock runs), the divider configuration searches 4.1 GHz alone (0.60 against 0.99 CPU-minutes at typical), and the loop's set-up bisects the coarse codes. The vco bench and the loop were examined and not cut, because what is left of them is device evaluation at the architecture's step limits (see the design failures). The wall time, 37.8 minutes, is inside the 90 minutes asked for, and scaled by arithmetic alone it would be about 102 minutes on a machine 2.7 times slower, inside the 120-minute cut. That slower machine was not available here.
 
 Outside CI, `make crossings` on commit 59382e9 took 21.2 CPU-minutes (8.5 minutes of wall time with the four crossings side by side and three model runs beside them). Earlier records, from before the budget was set in reference units: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
