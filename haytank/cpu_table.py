@@ -1,4 +1,4 @@
-"""CPU of a whole CI run by budget line, in units of the reference deck run in the same CI run."""
+"""CPU of a whole CI run by budget line, in units of the reference deck run on every core in the same CI run."""
 
 import argparse
 import re
@@ -23,7 +23,8 @@ WHOLE_BUDGET = 70.0
 
 COMMAND_CPU = re.compile(r"^cpu_min = (\S+)\s*$", re.M)
 DECK_CPU = re.compile(r"^cpu_s = (\S+)\s*$", re.M)
-REFERENCE = re.compile(r"^reference_cpu_s = (\S+)\s*$", re.M)
+CORES = re.compile(r"^cores = (\S+)\s*$", re.M)
+COPY = re.compile(r"^copy (\d+) (?:reference_cpu_s = (\S+)|failed: (.*))\s*$", re.M)
 CONFIG_TIME = re.compile(r"^\S+: (\S+) s wall, (\S+) s user, (\S+) s sys\s*$", re.M)
 SHELL_TIMES = re.compile(r"^(\d+)m([\d.]+)s (\d+)m([\d.]+)s\s*$", re.M)
 
@@ -49,17 +50,52 @@ def read(path):
         raise TableError(f"{path} cannot be read: {error}") from error
 
 
-def reference_seconds(logs):
-    """Mean CPU seconds of the reference runs before and after sign-off."""
-    values = []
-    for name in ("reference_before.txt", "reference_after.txt"):
-        found = REFERENCE.findall(read(Path(logs) / name))
-        if len(found) != 1:
-            raise TableError(f"{name} holds {len(found)} reference lines, not one")
-        values.append(number(found[0], name))
-    if min(values) <= 0:
-        raise TableError("a reference run took no CPU time")
-    return sum(values) / len(values)
+class Reference:
+    """The copies of the reference deck run before and after sign-off."""
+
+    def __init__(self, logs):
+        self.cores = []
+        self.copies = []
+        for name in ("reference_before.txt", "reference_after.txt"):
+            text = read(Path(logs) / name)
+            found = CORES.findall(text)
+            if len(found) != 1:
+                raise TableError(f"{name} holds {len(found)} core lines, not one")
+            cores = number(found[0], f"{name} core count")
+            if cores < 1 or cores != int(cores):
+                raise TableError(f"{name} gives {found[0]} cores")
+            cores = int(cores)
+            lines = COPY.findall(text)
+            listed = [line for line in text.splitlines() if line.startswith("copy ")]
+            if len(lines) != len(listed):
+                raise TableError(f"{name} holds a copy line that cannot be read")
+            if sorted(int(index) for index, _, _ in lines) != list(range(1, cores + 1)):
+                raise TableError(f"{name} holds {len(lines)} copies for {cores} cores")
+            for index, seconds, failure in lines:
+                if failure:
+                    raise TableError(f"{name}: copy {index} failed: {failure}")
+                value = number(seconds, f"{name} copy {index}")
+                if value <= 0:
+                    raise TableError(f"{name}: copy {index} took no CPU time")
+                self.copies.append(value)
+            self.cores.append(cores)
+        if self.cores[0] != self.cores[1]:
+            raise TableError(f"the runs before and after sign-off used {self.cores[0]} and {self.cores[1]} cores")
+
+    @property
+    def unit(self):
+        """Mean CPU seconds of every copy."""
+        return sum(self.copies) / len(self.copies)
+
+    @property
+    def spread(self):
+        """Largest less smallest copy, as a fraction of the unit."""
+        return (max(self.copies) - min(self.copies)) / self.unit
+
+    @property
+    def total(self):
+        """CPU seconds of every copy, which CI spent on the unit alone."""
+        return sum(self.copies)
 
 
 def run_seconds(log):
@@ -102,10 +138,14 @@ def shell_seconds(logs):
 
 
 def table(build):
-    """Rows of (line, CPU seconds, reference units, budget) and the reference seconds."""
+    """Rows of (line, CPU seconds, reference units, budget) and the reference runs.
+
+    The reference runs are a row of their own with no budget and stand
+    outside the whole, which is what the rest of .ci/run cost.
+    """
     logs = Path(build) / "logs"
     signoff = Path(build) / "signoff"
-    reference = reference_seconds(logs)
+    reference = Reference(logs)
     rows = []
     benches_in = {"haytank": 0.0}
     configs = {name: config_seconds(logs, name) for name in ("haytank", "divider")}
@@ -124,15 +164,38 @@ def table(build):
     if faults < 0:
         raise TableError("the haytank benches printed more CPU than the whole configuration took")
     rows.append(("faults and the sign-off command's own work", faults, FAULTS_BUDGET))
-    whole = shell_seconds(logs)
+    whole = shell_seconds(logs) - reference.total
     rest = whole - sum(configs.values())
     if rest < 0:
-        raise TableError("the configurations took more CPU than the whole of CI")
-    rows.append(("unit tests, reference runs and set-up", rest, REST_BUDGET))
-    rows.append(("whole of .ci/run", whole, WHOLE_BUDGET))
-    return [(name, seconds, seconds / reference, budget) for name, seconds, budget in rows], reference
+        raise TableError("the configurations and the reference runs took more CPU than the whole of CI")
+    rows.append(("unit tests and set-up", rest, REST_BUDGET))
+    rows.append(("whole of .ci/run, less the reference runs", whole, WHOLE_BUDGET))
+    rows.append(("reference runs, apart from the whole", reference.total, None))
+    unit = reference.unit
+    return [(name, seconds, seconds / unit, budget) for name, seconds, budget in rows], reference
 
 
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("build", type=Path, help="the build folder of the CI run")
+    args = parser.parse_args(argv)
+    try:
+        rows, reference = table(args.build)
+    except TableError as error:
+        print(f"cpu_table: {error}", file=sys.stderr)
+        return 1
+    print(f"CPU by budget line, in units of the reference deck run on {reference.cores[0]} cores at once "
+          f"before and after sign-off")
+    print(f"unit {reference.unit:.1f} s, the mean of {len(reference.copies)} copies from "
+          f"{min(reference.copies):.1f} to {max(reference.copies):.1f} s (spread {100 * reference.spread:.1f} %)")
+    print(f"{'line':<48} {'CPU min':>8} {'units':>7} {'budget':>7}")
+    for name, seconds, units, budget in rows:
+        if budget is None:
+            print(f"{name:<48} {seconds / 60:8.2f} {units:7.2f} {'':>7}")
+            continue
+        mark = "  over" if units > budget else ""
+        print(f"{name:<48} {seconds / 60:8.2f} {units:7.2f} {budget:7.1f}{mark}")
+    return 0
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", type=Path, help="the build folder of the CI run")

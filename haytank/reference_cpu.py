@@ -1,9 +1,8 @@
-"""CPU time of the fixed reference deck, the unit of the run-time budget."""
+"""CPU time of the fixed reference deck, run once on every core at once: the unit of the run-time budget."""
 
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -63,42 +62,93 @@ def period(log):
     return value
 
 
-def run(pdk_root, deck=DECK, ngspice="ngspice"):
-    """(CPU seconds, period) of one ngspice run of the deck, one thread."""
+def start(pdk_root, folder, deck=DECK, ngspice="ngspice"):
+    """One ngspice run of the deck in folder, one thread, not waited for."""
     if shutil.which(ngspice) is None:
         raise ReferenceError(f"{ngspice} is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "models.spice").write_text(models(pdk_root))
+    shutil.copy(deck, folder / "cpu_reference.sp")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    with open(folder / "run.log", "w") as log:
+        return subprocess.Popen([ngspice, "-b", "cpu_reference.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+
+
+def finish(process, folder):
+    """(CPU seconds, period) of a started run, from the usage of its own process.
+
+    The Popen object is held until its child is reaped here, since the
+    subprocess module reaps the children of dropped objects by itself.
+    """
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = (Path(folder) / "run.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise ReferenceError(f"ngspice exited {process.returncode}: {log.strip()[-300:]}")
+    return usage.ru_utime + usage.ru_stime, period(log)
+
+
+def copies(pdk_root, count, deck=DECK, ngspice="ngspice"):
+    """(CPU seconds, period) or the error of each of count runs started together."""
+    results = [None] * count
     with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        (folder / "models.spice").write_text(models(pdk_root))
-        shutil.copy(deck, folder / "cpu_reference.sp")
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run([ngspice, "-b", "cpu_reference.sp"], cwd=folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        raise ReferenceError(f"ngspice exited {result.returncode}: {result.stderr.strip()[-300:]}")
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return seconds, period(result.stdout)
+        runs = []
+        for index in range(count):
+            place = Path(folder) / f"copy{index + 1}"
+            try:
+                runs.append((index, start(pdk_root, place, deck, ngspice), place))
+            except (ReferenceError, OSError) as error:
+                results[index] = ReferenceError(str(error))
+        for index, process, place in runs:
+            try:
+                results[index] = finish(process, place)
+            except (ReferenceError, OSError) as error:
+                results[index] = ReferenceError(str(error))
+    return results
+
+
+def cores():
+    """Cores this process may run on, which is what a pinned CI run uses."""
+    return len(os.sched_getaffinity(0))
+
+
+def report(results):
+    """Lines of the reference file: the core count and one line a copy."""
+    lines = [f"cores = {len(results)}"]
+    for number, result in enumerate(results, 1):
+        if isinstance(result, Exception):
+            lines.append(f"copy {number} failed: {result}")
+        else:
+            lines.append(f"copy {number} reference_cpu_s = {result[0]:.2f}")
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--output", type=Path, help="also write the figure to this file")
+    parser.add_argument("--output", type=Path, help="also write the figures to this file")
+    parser.add_argument("--copies", type=int, default=None, help="runs at once (default: one a core this process may use)")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
-    try:
-        if not pdk_root:
-            raise ReferenceError("PDK_ROOT is not set")
-        seconds, ring = run(pdk_root)
-    except ReferenceError as error:
-        print(f"reference_cpu: {error}", file=sys.stderr)
-        return 1
-    line = f"reference_cpu_s = {seconds:.2f}"
-    print(f"{line} (ring period {ring * 1e9:.3f} ns)")
+    count = args.copies or cores()
+    if not pdk_root:
+        results = [ReferenceError("PDK_ROOT is not set")] * count
+    else:
+        try:
+            models(pdk_root)
+            results = copies(pdk_root, count)
+        except ReferenceError as error:
+            results = [error] * count
+    text = report(results)
+    print(text, end="")
     if args.output:
         args.output.parent.mkdir(parents=True, exist_ok=True)
-        args.output.write_text(line + "\n")
-    return 0
+        args.output.write_text(text)
+    failed = [result for result in results if isinstance(result, Exception)]
+    for error in failed:
+        print(f"reference_cpu: {error}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
