@@ -60,18 +60,21 @@ Xsync_p sync in_window vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12
 set num_threads=1
 
 * lock point
-* The net pump charge into vctrl over the first cycle from the DC state is
-* within 0.05 fC of the settled cycles' charge, so each trial is one 2.5 ns
-* run. Its step is held at 10 ps, since at 20 ps the charge read 2 ps of
-* skew off. The first trial aims at the lock point with the nominal 130 uA.
+* Each trial runs two cycles and integrates the net pump charge into vctrl
+* over the second, from 2.5 to 6.5 ns. The first cycle's edges reset the
+* detector whatever its DC state, since a mismatch sample's DC solution may
+* hold the up flop set, and that cycle then carries about 185 fC against
+* about 1 fC once the flop clears. The step is held at 10 ps, since at 20 ps
+* the charge read 2 ps of skew off. The first trial aims at the lock point
+* with the nominal 130 uA.
 * The charge moves faster than that with skew (about 180 uA at typical), so
 * the trial overshoots a little and the lock point is interpolated between
 * the two. A gain under 65 uA, no sign change within three steps or a lock
 * point over 100 ps from zero skew gives no figures. Each run opens a new
 * plot, so values carried between runs are kept as variables.
 set previous_skew = 0
-tran 1p 2.5n 0 10p
-meas tran charge integ i(Vctrl) from=0 to=2.5n
+tran 1p 6.5n 0 10p
+meas tran charge integ i(Vctrl) from=2.5n to=6.5n
 set previous_charge = $&charge
 let step = -charge / 130e-6 * 1e12
 if abs(step) < 5
@@ -88,8 +91,8 @@ while $tries < 3
   set trial = $&trial
   alterparam lock = $trial
   reset
-  tran 1p 2.5n 0 10p
-  meas tran charge integ i(Vctrl) from=0 to=2.5n
+  tran 1p 6.5n 0 10p
+  meas tran charge integ i(Vctrl) from=2.5n to=6.5n
   let gain = (charge - $previous_charge) / (($trial - $previous_skew) * 1e-12)
   if charge * $previous_charge <= 0
     if gain > 65e-6

@@ -183,10 +183,12 @@ def test_window_inverted_output_prints_no_figure(tmp_path):
 
 # lockflop and lockwindow
 
-# The stand-in pump's charge over the first cycle is gain times the skew of
+# The stand-in pump's charge over the second cycle is gain times the skew of
 # fb's rising edge behind ref's, less a charge that puts its zero at
-# lock_point (ps) and is delivered before the first edge. The falling edges
-# lie outside the trials' 2.5 ns.
+# lock_point (ps) and is delivered between the cycles' edges, with sloped
+# sides so that the integral falls on breakpoints. The falling edges lie
+# outside its skew term. first_fc is a charge in the first cycle
+# alone, as a detector that starts with up set delivers.
 LOCK_PUMP = """Vsupply vdd 0 {{vdd}}
 Vlock vdd_lock 0 {{vdd}}
 Rlock vdd_lock 0 50k
@@ -194,7 +196,9 @@ Rlock vdd_lock 0 50k
 {ref}
 {fb}
 Vctrl vctrl 0 0.9
-Bpump 0 vctrl I = (time < 2.4n) * {gain} * (v(ref_source) - v(fb_source)) / {vdd} - (time > 0.2n) * (time < 0.5n) * {gain} * {lock_point}p / 0.3n
+Bpump 0 vctrl I = (time > 4.5n) * (time < 6.4n) * {gain} * (v(ref_source) - v(fb_source)) / {vdd}
+Ioffset vctrl 0 pwl(0 0 3.6n 0 3.7n {{{gain} * {lock_point}p / 0.2n}} 3.8n {{{gain} * {lock_point}p / 0.2n}} 3.9n 0)
+Ifirst 0 vctrl pwl(0 0 1.2n 0 1.3n {{{first_fc}f / 0.2n}} 1.4n {{{first_fc}f / 0.2n}} 1.5n 0)
 """
 
 LOCKFLOP = """lockflop control on a stand-in pump and verdict
@@ -218,23 +222,26 @@ JUDGED = [9e-9, 17e-9, 25e-9, 33e-9]
 NAMES = ["in_window_100ps", "in_window_200ps", "in_window_lead_100ps", "in_window_lead_200ps"]
 
 
-def lock_pump(name, gain, lock_point):
+def lock_pump(name, gain, lock_point, first_fc=0):
     params = "\n".join(line for line in (BENCHES / name).read_text().splitlines() if line.startswith(".param"))
     return LOCK_PUMP.format(
         vdd=VDD, params=params, ref=statement(name, "Vref"), fb=statement(name, "Vfb"), gain=gain, lock_point=lock_point,
+        first_fc=first_fc,
     )
 
 
-def lockflop_figures(tmp_path, gain="180u", lock_point=37):
+def lockflop_figures(tmp_path, gain="180u", lock_point=37, first_fc=0):
     deck = LOCKFLOP.format(
-        vdd=VDD, pump=lock_pump("lockflop.sp", gain, lock_point), lock_point=lock_point, control=control("lockflop.sp"),
+        vdd=VDD, pump=lock_pump("lockflop.sp", gain, lock_point, first_fc), lock_point=lock_point,
+        control=control("lockflop.sp"),
     )
     return figures(run(deck, tmp_path, "lockflop"))
 
 
-def lockwindow_figures(tmp_path, verdict, gain="180u", lock_point=-23):
+def lockwindow_figures(tmp_path, verdict, gain="180u", lock_point=-23, first_fc=0):
     deck = LOCKWINDOW.format(
-        vdd=VDD, pump=lock_pump("lockwindow.sp", gain, lock_point), verdict=verdict, control=control("lockwindow.sp"),
+        vdd=VDD, pump=lock_pump("lockwindow.sp", gain, lock_point, first_fc), verdict=verdict,
+        control=control("lockwindow.sp"),
     )
     return figures(run(deck, tmp_path, "lockwindow"))
 
@@ -257,6 +264,16 @@ def test_lockflop_counts_skew_from_the_lock_point(tmp_path, gain, lock_point):
     found = lockflop_figures(tmp_path, gain, lock_point)
     assert found["lock_point_ps"] == pytest.approx(lock_point, abs=0.2)
     assert [found[name] for name in FLOP_NAMES] == [1, 1, 0, 1, 0]
+
+
+@pytest.mark.parametrize("first_fc", [185, -185], ids=["up set at DC", "dn set at DC"])
+def test_lock_point_ignores_the_first_cycle(tmp_path, first_fc):
+    # 185 fC in the first cycle is a thousand skew-ps of charge, so a search
+    # that read that cycle would find no lock point or a wrong one
+    assert lockflop_figures(tmp_path / "flop", lock_point=37, first_fc=first_fc)["lock_point_ps"] == pytest.approx(
+        37, abs=0.2)
+    found = lockwindow_figures(tmp_path / "window", str(VDD), lock_point=-23, first_fc=first_fc)
+    assert found["lock_point_ps"] == pytest.approx(-23, abs=0.2)
 
 
 @pytest.mark.parametrize(
