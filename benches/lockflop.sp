@@ -44,21 +44,34 @@ Xsync_p sync in_window vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12
 set num_threads=1
 
 * lock point
-* Each trial runs two cycles and integrates the net pump charge into vctrl
-* over the second, from 2.5 to 6.5 ns. The first cycle's edges reset the
-* detector whatever its DC state, since a mismatch sample's DC solution may
-* hold the up flop set, and that cycle then carries about 185 fC against
-* about 1 fC once the flop clears. The step is held at 10 ps, since at 20 ps
-* the charge read 2 ps of skew off. The first trial aims at the lock point
-* with the nominal 130 uA.
+* Each trial integrates the net pump charge into vctrl over one cycle that
+* starts from a reset detector. From a reset DC state that is the first
+* cycle, whose charge is within 0.05 fC of the settled cycles'. A mismatch
+* sample's DC solution may hold up or dn set, and its first cycle then
+* carries about 185 fC against about 1 fC once the flop clears, so there
+* each trial runs a second cycle after the first edges have reset the
+* detector and integrates over that one. The step is held at 10 ps, since
+* at 20 ps the charge read 2 ps of skew off. The first trial aims at the
+* lock point with the nominal 130 uA.
 * The charge moves faster than that with skew (about 180 uA at typical), so
 * the trial overshoots a little and the lock point is interpolated between
 * the two. A gain under 65 uA, no sign change within three steps or a lock
 * point over 100 ps from zero skew gives no figures. Each run opens a new
 * plot, so values carried between runs are kept as variables.
+tran 1p 20p 0 10p
+let detector_set = v(up)[0] gt v(vdd)[0] / 2 or v(dn)[0] gt v(vdd)[0] / 2
+set trial_from = 0
+set trial_to = 2.5n
+if detector_set
+  set trial_from = 2.5n
+  set trial_to = 6.5n
+end
+echo detector_set_at_dc = $&detector_set
+
 set previous_skew = 0
-tran 1p 6.5n 0 10p
-meas tran charge integ i(Vctrl) from=2.5n to=6.5n
+reset
+tran 1p $trial_to 0 10p
+meas tran charge integ i(Vctrl) from=$trial_from to=$trial_to
 set previous_charge = $&charge
 let step = -charge / 130e-6 * 1e12
 if abs(step) < 5
@@ -75,8 +88,8 @@ while $tries < 3
   set trial = $&trial
   alterparam lock = $trial
   reset
-  tran 1p 6.5n 0 10p
-  meas tran charge integ i(Vctrl) from=2.5n to=6.5n
+  tran 1p $trial_to 0 10p
+  meas tran charge integ i(Vctrl) from=$trial_from to=$trial_to
   let gain = (charge - $previous_charge) / (($trial - $previous_skew) * 1e-12)
   if charge * $previous_charge <= 0
     if gain > 65e-6

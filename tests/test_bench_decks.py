@@ -183,12 +183,13 @@ def test_window_inverted_output_prints_no_figure(tmp_path):
 
 # lockflop and lockwindow
 
-# The stand-in pump's charge over the second cycle is gain times the skew of
-# fb's rising edge behind ref's, less a charge that puts its zero at
-# lock_point (ps) and is delivered between the cycles' edges, with sloped
+# The stand-in pump's charge over each of the first two cycles is gain times
+# the skew of fb's rising edge behind ref's, less a charge that puts its zero
+# at lock_point (ps) and is delivered between the cycles' edges, with sloped
 # sides so that the integral falls on breakpoints. The falling edges lie
-# outside its skew term. first_fc is a charge in the first cycle
-# alone, as a detector that starts with up set delivers.
+# outside its skew term. first_fc is a charge in the first cycle alone, as a
+# detector that starts with up (or, negative, dn) set delivers, and that
+# detector's output is set at DC until its first cycle's edges.
 LOCK_PUMP = """Vsupply vdd 0 {{vdd}}
 Vlock vdd_lock 0 {{vdd}}
 Rlock vdd_lock 0 50k
@@ -196,9 +197,12 @@ Rlock vdd_lock 0 50k
 {ref}
 {fb}
 Vctrl vctrl 0 0.9
-Bpump 0 vctrl I = (time > 4.5n) * (time < 6.4n) * {gain} * (v(ref_source) - v(fb_source)) / {vdd}
-Ioffset vctrl 0 pwl(0 0 3.6n 0 3.7n {{{gain} * {lock_point}p / 0.2n}} 3.8n {{{gain} * {lock_point}p / 0.2n}} 3.9n 0)
+Bpump 0 vctrl I = ((time < 2.4n) + (time > 4.5n) * (time < 6.4n)) * {gain} * (v(ref_source) - v(fb_source)) / {vdd}
+Ioffset vctrl 0 pwl(0 0 0.2n 0 0.3n {{{gain} * {lock_point}p / 0.2n}} 0.4n {{{gain} * {lock_point}p / 0.2n}} 0.5n 0
++ 3.6n 0 3.7n {{{gain} * {lock_point}p / 0.2n}} 3.8n {{{gain} * {lock_point}p / 0.2n}} 3.9n 0)
 Ifirst 0 vctrl pwl(0 0 1.2n 0 1.3n {{{first_fc}f / 0.2n}} 1.4n {{{first_fc}f / 0.2n}} 1.5n 0)
+Vup up 0 pwl(0 {up_start} 1.3n {up_start} 1.4n 0)
+Vdn dn 0 pwl(0 {dn_start} 1.3n {dn_start} 1.4n 0)
 """
 
 LOCKFLOP = """lockflop control on a stand-in pump and verdict
@@ -226,7 +230,7 @@ def lock_pump(name, gain, lock_point, first_fc=0):
     params = "\n".join(line for line in (BENCHES / name).read_text().splitlines() if line.startswith(".param"))
     return LOCK_PUMP.format(
         vdd=VDD, params=params, ref=statement(name, "Vref"), fb=statement(name, "Vfb"), gain=gain, lock_point=lock_point,
-        first_fc=first_fc,
+        first_fc=first_fc, up_start=VDD if first_fc > 0 else 0, dn_start=VDD if first_fc < 0 else 0,
     )
 
 
