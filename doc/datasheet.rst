@@ -453,6 +453,18 @@ at typical, -4.2 ps at slow, -16.8 ps at fast, -0.8 ps at slow and -40 C, and
 the 20 typical samples it runs from -29.7 to 17.5 ps, and every sample holds
 (lockwindow, typical, schematic). The window is sampled at typical alone.
 
+Each trial of the lock-point search integrates the pump's charge over a cycle
+that starts from a reset detector. The deck reads the detector at its
+operating point, and from a reset detector the first cycle serves. Where the
+DC solution holds up or dn set, each trial runs a second cycle and integrates
+over that one, because the first cycle's edges reset the detector. Under
+another draw of samples (``--seed 7``, typical, schematic, commit 71f8197)
+samples 6 and 19 start with the up flop set, and their first cycle carries
+about 185 fC against about 1 fC once the flop clears, which left the bench
+without figures for them before. They now lock at -8.9 and -12.8 ps, the draw's
+lock points run from -48.4 to 27.7 ps, and every lockwindow row holds in all
+20 samples.
+
 At the lock point the pump's switching puts dn ahead of up by up to 17 ps,
 most at fast, and the flop would read that offset as phase error. The flop
 therefore takes dn through a 3.5 kOhm res_high_po into its six dn gates,

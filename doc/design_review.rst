@@ -12,7 +12,10 @@ was read against the specification and the sign-off command's documentation
 clean-clone CI run (TR-1 to TR-6), and the plan of the half-rate output was
 read before it is built (HR-1 to HR-3). The built half-rate output, the lock
 window, the supply behaviour and the CI budget were then read with the
-transistor loop's supply and toggle runs (VR-1 to VR-7). Every finding is
+transistor loop's supply and toggle runs (VR-1 to VR-7), and the retimed
+half-rate output, the lock window from the lock point and the CPU unit were
+read with a clean-clone run, another draw of mismatch samples and the plan
+for the loop margin (VR-8 to VR-13). Every finding is
 listed here with the run that covers it. Where
 the part that would cover it is not built yet, the row says so and the part
 stands in ``signoff/pending``.
@@ -450,3 +453,64 @@ Benches named below are those of ``signoff/haytank.toml``, run by
      - Later work doubles the pump current with half the filter resistor and
        twice C1 before stepping the current with the band.
      - not built yet: later model rows.
+   * - VR-8
+     - Under another draw of samples (``--seed 7``, typical) the lockwindow
+       bench printed no figures for samples 6 and 19. Their DC solution held
+       the PFD's up flop set, so the first 2.5 ns, over which each trial of
+       the lock-point search integrated the pump's charge, carried about
+       185 fC against about 1 fC a cycle once the flop cleared.
+     - moderate
+     - The search reads the detector's state at the operating point. From a
+       reset detector each trial integrates over the first cycle as before,
+       and where up or dn is set there each trial runs a second cycle and
+       integrates over that one, after the first edges have reset the
+       detector.
+     - ``tests/test_lock_point.py`` (the real detector and pump started with
+       up set by ``.ic`` find the clean start's lock point within 1 ps) and
+       the stand-in tests of both decks in ``tests/test_bench_decks.py``;
+       ``signoff sim signoff/haytank.toml lockwindow --corner typical --seed
+       7``, which prints figures for every sample and meets every row.
+   * - VR-9
+     - The reference deck was read alone while every bench runs beside
+       others, so every bench looked dearer by a load factor that changes
+       with the machine and its core count.
+     - moderate
+     - ``.ci/run`` runs the deck on every core that the run may use at once,
+       before and after sign-off, one ngspice thread each. The unit is the
+       mean of every copy, the table prints the core count and the spread of
+       the copies, and the reference runs stand on their own line outside
+       the whole.
+     - the CPU table that ``.ci/run`` prints (``haytank/cpu_table.py``, with
+       its tests on made-up logs, one with a failed copy), and the README's
+       run-time table from a clean clone pinned to two cores.
+   * - VR-10
+     - Twice C1 was sized with the drawn 0.46 pF counted twice in C2. At the
+       fast corner's low-gain points the zero sets the margin, and the
+       loop's own delays cost about 0.9 degrees a nanosecond, leaving under
+       58 degrees.
+     - serious
+     - C1 grows 2.4 times, and the model's loop gain holds the measured
+       tank-to-fb and PFD-to-pump delays.
+     - not built yet: the locked row ``phase_margin_tight`` stands in
+       ``signoff/pending``.
+   * - VR-11
+     - A retimer of fb clocked from the second CML stage would not remove
+       cml2cmos's noise, most of the divider line at slow, because a CML
+       retimer hands div4's slow edge to another converter.
+     - serious
+     - The retimer is dropped. The divider line must fall at its source.
+     - not built yet: later work on the feedback path's jitter.
+   * - VR-12
+     - A 0.35 ps row at out_half cannot hold while out sits near 0.34 ps,
+       because halfbuf adds about 104 fs after the loop.
+     - moderate
+     - No tighter half-rate row until out leaves room for halfbuf.
+     - not built yet: later work.
+   * - VR-13
+     - The lock flop's half-width follows res_high_po while the lock point
+       spreads by about 26 ps under mismatch, so another draw of samples
+       misses in 4 of 16 crossing runs.
+     - moderate
+     - A window set by a fraction of the reference period.
+     - not built yet: later work. The miss is recorded in the datasheet's
+       Corner crossings.

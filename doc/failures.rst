@@ -527,9 +527,26 @@ Lock window under another draw of samples
    far cannot be held by a window whose nominal half-width runs from 121 to
    179 ps over the corners. The resistor centres the window, but only a
    window that follows the reference period rather than res_high_po leaves
-   room for that spread. Two of 20 typical samples of the same draw find no
-   lock point, because their pump puts about 180 fC a cycle into vctrl at
-   every skew tried.
+   room for that spread. Two of 20 typical samples of the same draw found no
+   lock point (see the next entry).
+
+Lock point from a stuck detector
+   Under the ``--seed 7`` draw, samples 6 and 19 of the typical lockwindow
+   runs printed no figures. Their DC solution held the PFD's up flop set, so
+   the first 2.5 ns, over which each trial of the lock-point search
+   integrated the pump's charge, carried about 185 fC against about 1 fC a
+   cycle once the flop cleared, and no trial changed sign. An earlier note
+   put this down to the pump, which was wrong. Each trial now integrates
+   over a cycle that starts from a reset detector: the deck reads the
+   detector at its operating point, and where up or dn is set there every
+   trial runs a second cycle and integrates over that one. Running the
+   second cycle in every sample was tried first and made the lockwindow
+   bench about 40 % dearer. A pulse on ref and fb together at 20 ps, to
+   reset the detector before the first cycle, was also tried and moved the
+   nominal lock point from -8.6 to -16.9 ps, since the pump had not settled
+   by 1 ns. ``tests/test_lock_point.py`` starts the real detector with up
+   set by ``.ic`` and finds the clean start's lock point within 1 ps (-8.49
+   against -8.64 ps at typical).
 
 A DC sweep cannot show the comparators' hysteresis
    ngspice left the latched branch at the first point past the threshold, so
