@@ -10,7 +10,7 @@ import numpy as np
 from haytank import measure, spice
 from haytank.measure import MeasureError
 from haytank.oscillator import (
-    FINE_UNIT, GATE, GATE_POINTS, KICK, SAVED, SETTLE, START_CODES, START_KICK, START_STOP, STEP, VCTRL_POINTS,
+    FINE_UNIT, GATE, GATE_POINTS, KICK, SAVED, SETTLE, START_CODES, START_KICK, STEP, VCTRL_POINTS,
     WINDOW, circuit, codes, join_slew, oscillation, oscillator_deck, preset, read_run, slew_deck, startup, stress,
     unit_transitions, vector, window_options,
 )
@@ -33,6 +33,11 @@ SOLVER = "klu noopiter"
 # that falls where they were fails the bench instead.
 FINE_GATES = (0.35, 0.45, 0.55, 0.65, 1.1, 1.4)
 SKIPPED_GATES = tuple(gate for gate in GATE_POINTS if gate not in FINE_GATES and gate > 0)
+
+# The slowest start, the slow corner at 125 C, grows to within 0.1 % of its
+# 16 ns swing by 11 ns, so the start-up run stops at 12 ns. Its last two
+# nanoseconds must still agree within 1 %, or the run fails.
+START_RUN_STOP = 12e-9
 
 # supply pushing at the operating point
 PRESET_FINE = 8
@@ -76,11 +81,11 @@ def band_deck(header, netlist, vdd, start_up=True):
     # start-up: vctrl held at the bottom of the window, small kick
     if start_up:
         coarse, fine = START_CODES
-        lines.append(f"alter @vramp[pwl] = {vector([0, 0, START_STOP, 0])}")
+        lines.append(f"alter @vramp[pwl] = {vector([0, 0, START_RUN_STOP, 0])}")
         lines.append(f"alter @ikick[pulse] = {vector([0, START_KICK, 0, 20e-12, 20e-12, 100e-12, 1])}")
         lines += codes(vdd, coarse, fine)
         lines.append(f"alter vctrl dc = {WINDOW[0]}")
-        lines.append(f"tran {STEP} {START_STOP} 0 {STEP}")
+        lines.append(f"tran {STEP} {START_RUN_STOP} 0 {STEP}")
         lines.append(f"wrdata startup.txt {SAVED}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

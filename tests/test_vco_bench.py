@@ -157,10 +157,10 @@ def test_band_deck_runs_every_band_then_the_gentle_start_up():
     assert deck.count(".control") == 1 and ".options method=trap klu noopiter" in lines
 
     # the start-up run comes last, with vctrl held and a kick of at most 50 uA
-    start = lines.index(f"tran {oscillator.STEP} 1.6e-08 0 {oscillator.STEP}")
+    start = lines.index(f"tran {oscillator.STEP} 1.2e-08 0 {oscillator.STEP}")
     assert start > max(index for index, line in enumerate(lines) if line == band_run)
     assert lines[start + 1].startswith("wrdata startup.txt")
-    assert "alter @vramp[pwl] = [ 0 0 1.6e-08 0 ]" in lines[:start]
+    assert "alter @vramp[pwl] = [ 0 0 1.2e-08 0 ]" in lines[:start]
     kick = next(line for line in lines if line.startswith("alter @ikick[pulse]"))
     assert float(kick.split()[4]) <= 50e-6
     assert "alter vctrl dc = 0.45" in lines[start - 3:start]
