@@ -37,7 +37,7 @@ layout-plot: gds
 
 # Control logic through the stock OpenROAD flow on sky130hd, then doc/logic_layout.png from its GDS
 logic-layout: $(VENV)/installed
-	$(PYTHON) -m haytank.flow_bench
+	$(PYTHON) -m haytank.flow_bench --gds
 	$(PYTHON_EXE) flow/plot.py build/flow/results/sky130hd/pll_logic/base/6_final.gds doc/logic_layout.png
 
 # Block areas, the drawn divider from its GDS and the rest estimated from their devices

@@ -34,5 +34,10 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 # Pin access once, in the detailed router
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route_first.tcl
 
+# The router's own arguments, with one access point a pin in place of three.
+# Pin access then took 39 CPU-seconds in place of 106, and each routing pass
+# about half as long, with four passes to no violation in place of five.
+export DETAILED_ROUTE_ARGS = -min_access_points 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+
 # Slack of each corner, after extraction
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl

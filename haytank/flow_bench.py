@@ -1,5 +1,6 @@
 """Control logic through the stock OpenROAD flow on sky130hd: slack at both corners and routing violations."""
 
+import argparse
 import json
 import math
 import resource
@@ -142,11 +143,11 @@ def read_block(metrics, where):
 
 # Flow
 
-def run_flow():
-    """Runs flow/run.sh; returns its CPU and wall minutes."""
+def run_flow(gds=False):
+    """Runs flow/run.sh, through the GDS if asked; returns its CPU and wall minutes."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    result = subprocess.run(["sh", str(RUN_SCRIPT)], cwd=ROOT)
+    result = subprocess.run(["sh", str(RUN_SCRIPT), *(["gds"] if gds else [])], cwd=ROOT)
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -158,9 +159,12 @@ def run_flow():
     return cpu / 60, wall / 60
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", action="store_true", help="stream the final GDS too, for the layout picture")
+    args = parser.parse_args(argv)
     try:
-        cpu_min, wall_min = run_flow()
+        cpu_min, wall_min = run_flow(args.gds)
         slacks = read_corner_slacks(REPORTS / "6_corners.rpt")
         worst = worst_slacks(slacks)
         final = read_metrics(LOGS / "6_report.json")
