@@ -108,7 +108,7 @@ def test_cold_start_that_never_locks_reports_the_run(folder):
 
 
 def test_drift_within_reach_keeps_lock(folder):
-    result = closed_loop.drift(CASE, folder, -40, ramp_s=400e-6)
+    result = closed_loop.drift(CASE, folder, -40, ramp_s=200e-6)
     assert result["losses"] == 0
     assert result["held_at_checks"] == [True, True, True]
     assert sum(result["fine_moves"]) >= 1
@@ -158,7 +158,7 @@ def test_drift_past_a_window_edge_moves_the_fine_code_and_keeps_lock(folder):
     runs = closed_loop.target_sweep(WIDE, folder, -40)["runs"]
     upper = closed_loop.edge_targets(runs, window)["upper"]
     assert 0.05 < window[1] - upper["vctrl"] < 0.15
-    result = closed_loop.drift(WIDE, folder, -40, upper["target_hz"], ramp_s=300e-6)
+    result = closed_loop.drift(WIDE, folder, -40, upper["target_hz"], ramp_s=200e-6)
     outward, _ = result["fine_moves"]
     assert 6 <= outward <= 8
     assert result["losses"] == 0
@@ -172,7 +172,8 @@ def test_drift_beyond_the_fine_bank_loses_lock(folder, tmp_path):
         for points in data["bands"][temp].values():
             for point in points:
                 point[1] += shift
-    result = closed_loop.drift(write_plant(tmp_path / "plant.json", data), folder, -40, ramp_s=400e-6)
+    # The same ramp as the plant within reach, which follows it without a loss
+    result = closed_loop.drift(write_plant(tmp_path / "plant.json", data), folder, -40, ramp_s=200e-6)
     assert result["losses"] >= 1
 
 
