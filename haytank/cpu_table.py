@@ -196,22 +196,6 @@ def main(argv=None):
         mark = "  over" if units > budget else ""
         print(f"{name:<48} {seconds / 60:8.2f} {units:7.2f} {budget:7.1f}{mark}")
     return 0
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("build", type=Path, help="the build folder of the CI run")
-    args = parser.parse_args(argv)
-    try:
-        rows, reference = table(args.build)
-    except TableError as error:
-        print(f"cpu_table: {error}", file=sys.stderr)
-        return 1
-    print(f"CPU by budget line, reference deck {reference:.1f} s (mean of the runs before and after sign-off)")
-    print(f"{'line':<48} {'CPU min':>8} {'units':>7} {'budget':>7}")
-    for name, seconds, units, budget in rows:
-        mark = "  over" if units > budget else ""
-        print(f"{name:<48} {seconds / 60:8.2f} {units:7.2f} {budget:7.1f}{mark}")
-    return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

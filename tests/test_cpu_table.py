@@ -172,6 +172,17 @@ def test_main_reports_a_missing_folder(tmp_path, capsys):
 
 # reference deck runner
 
+def test_main_prints_the_unit_and_every_line(tmp_path, capsys):
+    assert cpu_table.main([str(ci_tree(tmp_path))]) == 0
+    out = capsys.readouterr().out
+    assert "run on 2 cores at once" in out
+    assert "unit 60.0 s, the mean of 4 copies from 50.0 to 70.0 s" in out
+    loop = next(line for line in out.splitlines() if line.startswith("loop "))
+    assert loop.split()[1:4] == ["24.00", "24.00", "24.0"]
+    reference = next(line for line in out.splitlines() if line.startswith("reference runs"))
+    assert reference.split()[-1] == "4.00"
+
+
 def test_period_from_a_whole_log():
     log = "Note: no compatibility mode\nperiod              =  7.303196e-09 targ=  3.65e-08 trig=  2.92e-08\n"
     assert reference_cpu.period(log) == pytest.approx(7.303196e-9)
@@ -224,7 +235,9 @@ def fake_ngspice(path, body):
 
 def test_copies_run_at_once_and_read_their_own_cpu(tmp_path):
     # copy N counts N times as far, so a copy that read another's time, or
-    # the sum of all, would be off by a factor of 1.5 at least
+    # the sum of all, would break the order 1 : 2 : 3. The bounds are wide,
+    # since CPU time a count moves with what else the machine runs (a ratio
+    # of 2.8 for copy 2 was seen on eight busy cores).
     spin = ("index=$(basename \"$PWD\" | tr -dc 0-9); count=0; limit=$((index * 150000)); "
             "while [ $count -lt $limit ]; do count=$((count + 1)); done\n")
     ngspice = fake_ngspice(tmp_path / "ngspice", spin + "echo 'period = 7.303e-09'\n")
@@ -233,8 +246,10 @@ def test_copies_run_at_once_and_read_their_own_cpu(tmp_path):
     seconds = [result[0] for result in results]
     assert all(result[1] == pytest.approx(7.303e-9) for result in results)
     assert seconds[0] > 0.02
-    assert 1.6 < seconds[1] / seconds[0] < 2.4
-    assert 2.4 < seconds[2] / seconds[0] < 3.6
+    assert seconds[0] < seconds[1] < seconds[2]
+    assert 1.3 < seconds[1] / seconds[0] < 3.5
+    assert 2.0 < seconds[2] / seconds[0] < 5.0
+    assert 1.2 < seconds[2] / seconds[1] < 2.2
 
 
 def test_a_failing_copy_is_an_error_not_a_figure(tmp_path):
