@@ -728,7 +728,8 @@ def loop_parameters(header, netlist, folder, coarse, vctrl, fine=PRESET_FINE):
     """Icp, R, C1, total C2 and Kvco of one operating point at the corner's own temperature.
 
     Three oscillator runs 50 mV apart about vctrl give the local gain and the
-    oscillator's load, and the passives run gives the pump and the filter.
+    oscillator's load, read over the model's own block window, and the
+    passives run gives the pump and the filter.
     """
     _, vdd, temp = spice.corner()
     folder = Path(folder)
@@ -736,7 +737,8 @@ def loop_parameters(header, netlist, folder, coarse, vctrl, fine=PRESET_FINE):
     runs = [(run_name(coarse, fine, voltage), coarse, fine, voltage, None) for voltage in voltages]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         oscillator_job = pool.submit(
-            oscillator_runs, header, netlist, folder / "operating_point", vdd, temp, runs, "point"
+            oscillator_runs, header, netlist, folder / "operating_point", vdd, temp, runs, "point", RUN_STOP,
+            settle=RUN_SETTLE, solver="klu", span=RUN_SPAN,
         )
         pump = passives(header, netlist, folder / "passives", vdd, temp)
         results = oscillator_job.result()

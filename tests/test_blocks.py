@@ -187,8 +187,9 @@ def test_loop_parameters_add_the_load_to_c2_and_take_the_local_gain(monkeypatch,
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
 
-    def oscillator_runs(header, netlist, folder, vdd, temp, runs, name):
+    def oscillator_runs(header, netlist, folder, vdd, temp, runs, name, stop, settle, solver, span):
         assert temp == 27.0
+        assert (settle, stop, solver, span) == (blocks.RUN_SETTLE, blocks.RUN_STOP, "klu", blocks.RUN_SPAN)
         return {run[0]: {"frequency": 4.0e9 + 200e6 * (run[3] - 0.9) + 50e6 * (run[3] - 0.9) ** 2,
                          "vctrl_cap": 0.6e-12} for run in runs}
 

@@ -248,5 +248,18 @@ def test_sparse_solver_only_when_asked():
     top = {"name": "pll_top", "coarse": 3}
     default = loop_deck.deck("h.spice", "n.spice", top, 1.8, 1.0, 3, 9e-9, 400.0, 15.0)
     sparse = loop_deck.deck("h.spice", "n.spice", {**top, "solver": "sparse"}, 1.8, 1.0, 3, 9e-9, 400.0, 15.0)
-    assert ".options method=trap reltol=1e-3 klu\n" in default
-    assert ".options method=trap reltol=1e-3\n" in sparse
+    assert ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 klu\n" in default
+    assert ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5\n" in sparse
+
+
+def test_preset_band_reads_the_short_window_on_klu(monkeypatch, tmp_path):
+    seen = {}
+
+    def preset_band_runs(header, netlist, folder, target, sides, middle, settle, stop, solver, fine):
+        seen.update(settle=settle, stop=stop, solver=solver, sides=sides, middle=middle, fine=fine)
+        return {}, {}
+
+    monkeypatch.setattr(loop_deck.oscillator, "preset_band_runs", preset_band_runs)
+    loop_deck.preset_band("h.spice", "n.spice", tmp_path)
+    assert seen == {"settle": 2e-9, "stop": pytest.approx(4.1e-9), "solver": "klu",
+                    "sides": (0.45, 0.675, 1.125, 1.35), "middle": 0.9, "fine": 8}
