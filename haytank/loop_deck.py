@@ -35,11 +35,6 @@ SIDE_POINTS = tuple(voltage for voltage in oscillator.VCTRL_POINTS if voltage !=
 BAND_SETTLE = 2e-9
 BAND_STOP = BAND_SETTLE + 2.1e-9
 
-# Newton tolerances of the whole deck. Against the defaults they save about
-# 6 % of the iterations and move fb's edges by under a picosecond, the same
-# as any other change of tolerance does.
-TOLERANCES = "abstol=1e-10 vntol=1e-5"
-
 # probe run with the pump off, and the open-loop frequency ahead of enable
 PROBE_TAIL_NS = 5.0
 FREQUENCY_SPAN_NS = 10.0
@@ -113,7 +108,7 @@ def deck(header, netlist, top, vdd, vctrl, coarse, ref_delay, stop_ns, enable_ns
     lines += [
         "",
         f".ic v(xtop.vctrl)={vctrl:.5f} v({FILTER_ZERO_NODE})={vctrl:.5f}" + theta,
-        f".options method=trap reltol=1e-3 {TOLERANCES}" + ("" if top.get("solver") == "sparse" else " klu"),
+        ".options method=trap reltol=1e-3" + ("" if top.get("solver") == "sparse" else " klu"),
         f".save {SAVED}",
         f".tran 1p {stop_ns:.3f}n 0 5p",
         ".control",

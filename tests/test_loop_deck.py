@@ -248,8 +248,8 @@ def test_sparse_solver_only_when_asked():
     top = {"name": "pll_top", "coarse": 3}
     default = loop_deck.deck("h.spice", "n.spice", top, 1.8, 1.0, 3, 9e-9, 400.0, 15.0)
     sparse = loop_deck.deck("h.spice", "n.spice", {**top, "solver": "sparse"}, 1.8, 1.0, 3, 9e-9, 400.0, 15.0)
-    assert ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 klu\n" in default
-    assert ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5\n" in sparse
+    assert ".options method=trap reltol=1e-3 klu\n" in default
+    assert ".options method=trap reltol=1e-3\n" in sparse
 
 
 def test_preset_band_reads_the_short_window_on_klu(monkeypatch, tmp_path):
