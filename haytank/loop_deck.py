@@ -29,6 +29,12 @@ SAVED = f"v(xtop.ref) v(xtop.fb) v(xtop.vctrl) i(vdd) {HALF_SUPPLY} v(tank_p) v(
 MIDDLE = 0.9
 SIDE_POINTS = tuple(voltage for voltage in oscillator.VCTRL_POINTS if voltage != MIDDLE)
 
+# The band runs read a 2.1 ns window from 2 ns on KLU, as the pump bench's
+# Kvco does. The probe trims vctrl from its own frequency, so the band sets
+# only the code, the start of the trim and the slope.
+BAND_SETTLE = 2e-9
+BAND_STOP = BAND_SETTLE + 2.1e-9
+
 # probe run with the pump off, and the open-loop frequency ahead of enable
 PROBE_TAIL_NS = 5.0
 FREQUENCY_SPAN_NS = 10.0
@@ -133,7 +139,9 @@ def slope_at(bands, coarse, vctrl):
 def preset_band(header, netlist, folder, target_hz=TARGET_HZ):
     """Bisection over the codes at mid-window picks the band, which is then measured across the window, in one
     ngspice process."""
-    return oscillator.preset_band_runs(header, netlist, folder, target_hz, SIDE_POINTS, MIDDLE, fine=PRESET_FINE)
+    return oscillator.preset_band_runs(
+        header, netlist, folder, target_hz, SIDE_POINTS, MIDDLE, BAND_SETTLE, BAND_STOP, solver="klu", fine=PRESET_FINE
+    )
 
 
 # Edge timing
