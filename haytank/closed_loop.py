@@ -527,7 +527,13 @@ class Harness:
             # run the plant ahead while the logic's inputs stand
             ahead = 1
             limit = min(end - start, MAX_CHUNK)
-            while ahead < limit:
+            kept = None
+            if self.override is None:
+                kept = plant.run_ahead(limit, bits, base_half, COUNT_TOLERANCE, self.temperature)
+            if kept is not None:
+                states += kept
+                ahead = len(kept)
+            while kept is None and ahead < limit:
                 states.append(plant.snapshot())
                 next_bits = self._cycle(start + ahead)
                 if next_bits != bits or abs(plant.count_half_period() - base_half) > COUNT_TOLERANCE * base_half:

@@ -452,6 +452,145 @@ class Plant:
         if self.trace is not None:
             self.trace.append(error)
 
+    def run_ahead(self, limit, bits, base_half, tolerance, temperature=None):
+        """Cycles of four steps while the comparator bits and clk_count's period stand.
+
+        This is the harness's look-ahead with step() written out over local
+        variables, in the very operations of step(), since the temperature
+        ramps spend most of their Python time here. It starts after one cycle
+        already run and stops at limit cycles, or before the first cycle whose
+        bits differ from bits or whose clk_count half period moves more than
+        tolerance of base_half. It returns the snapshots after each cycle kept,
+        and leaves the plant at the last. While a fine unit moves it returns
+        None and leaves the plant alone.
+        """
+        if self.moving:
+            return None
+        period, tuning, trace = self.period, self.tuning, self.trace
+        c1, c2, ct, tau = self.c1, self.c2, self.c_total, self.tau
+        i_up, i_down, reset_delay = self.i_up, self.i_down, self.reset_delay
+        both = i_up - i_down
+        v_min, v_max, v_mid = self.v_min, self.v_max, self.v_mid
+        window_low, window_high, half = self.window_low, self.window_high, self.hysteresis
+        lock_window, force_mid, pump_en = self.lock_window, self.force_mid, self.pump_en
+        mid_decay = math.exp(-period / self.c1_tau)
+
+        # terms of step() that are fixed while the controls stand, each the same subexpression there
+        up_final, down_final = i_up * tau / c2, -i_down * tau / c2
+        both_on = not (reset_delay <= 0.0 or both == 0.0)
+        both_final = both * tau / c2
+        both_decay = math.exp(-reset_delay / tau)
+        both_rest = 1 - both_decay
+        both_area = both * reset_delay * reset_delay / (2 * ct)
+        both_charge = both_final * reset_delay
+        both_step = both * reset_delay / ct
+        coarse, units_on = self.coarse, self.units_on
+        targets, progress, moving = list(self.targets), list(self.progress), set()
+        vctrl, v_c1, error = self.vctrl, self.v_c1, self.error
+        above, below, in_window, now = self.above, self.below, self.in_window, self.time
+        exp = math.exp
+        last_index = tuning.last_index
+        states = []
+        stopped = False
+        ahead = 1
+        while ahead < limit:
+            states.append((coarse, targets, progress, moving, units_on, force_mid, pump_en, vctrl, v_c1, error,
+                           above, below, in_window, now, tuning.temp, None if trace is None else len(trace)))
+            if temperature is not None:
+                tuning.set_temperature(temperature(now))
+            low, high = tuning.lower_table[coarse], tuning.upper_table[coarse]
+            weight = tuning.weight
+            shift = (units_on - PRESET_FINE) * tuning.fine_step
+            offset = tuning.offset
+            for _ in range(4):
+                # pump and filter
+                if force_mid:
+                    vctrl = v_mid
+                    v_c1 = v_mid + (v_c1 - v_mid) * mid_decay
+                    mean = v_mid
+                else:
+                    vm, d, area_vm, area_d = (c1 * v_c1 + c2 * vctrl) / ct, vctrl - v_c1, 0.0, 0.0
+                    rest = period
+                    if pump_en:
+                        if error > 0.0:
+                            current, length, d_final = i_up, error, up_final
+                        else:
+                            current, length, d_final = -i_down, -error, down_final
+                        if length > 0.0 and current != 0.0:
+                            decay = exp(-length / tau)
+                            area_vm += vm * length + current * length * length / (2 * ct)
+                            area_d += d_final * length + (d - d_final) * tau * (1 - decay)
+                            vm, d = vm + current * length / ct, d_final + (d - d_final) * decay
+                            rest -= length
+                        if both_on:
+                            area_vm += vm * reset_delay + both_area
+                            area_d += both_charge + (d - both_final) * tau * both_rest
+                            vm, d = vm + both_step, both_final + (d - both_final) * both_decay
+                            rest -= reset_delay
+                    decay = exp(-rest / tau)
+                    area_vm += vm * rest
+                    area_d += d * tau * (1 - decay)
+                    d *= decay
+                    vctrl = vm + d * c1 / ct
+                    v_c1 = vm - d * c2 / ct
+                    mean = (area_vm + area_d * c1 / ct) / period
+                    if vctrl > v_max:
+                        vctrl = v_max
+                    elif vctrl < v_min:
+                        vctrl = v_min
+                    if mean < v_min:
+                        mean = v_min
+                    elif mean > v_max:
+                        mean = v_max
+
+                # oscillator and detector, as Tuning.frequency
+                position = mean / GRID_STEP
+                index = min(max(int(position), 0), last_index)
+                fraction = position - index
+                f_low = low[index] + fraction * (low[index + 1] - low[index])
+                f_high = high[index] + fraction * (high[index + 1] - high[index])
+                frequency = f_low + weight * (f_high - f_low) + shift + offset
+                error += DIVIDE / frequency - period
+                while error >= period:
+                    error -= period
+                while error <= -period:
+                    error += period
+
+                # comparators and lock flop
+                if above:
+                    above = vctrl > window_high - half
+                else:
+                    above = vctrl > window_high
+                if below:
+                    below = vctrl < window_low + half
+                else:
+                    below = vctrl < window_low
+                in_window = abs(error) < lock_window
+                now += period
+                if trace is not None:
+                    trace.append(error)
+
+            # clk_count's half period, as count_half_period()
+            position = vctrl / GRID_STEP
+            index = min(max(int(position), 0), last_index)
+            fraction = position - index
+            f_low = low[index] + fraction * (low[index + 1] - low[index])
+            f_high = high[index] + fraction * (high[index + 1] - high[index])
+            count_half = 2 * DIVIDE / (f_low + weight * (f_high - f_low) + shift + offset)
+            if ((above << 2) | (below << 1) | in_window) != bits or abs(count_half - base_half) > tolerance * base_half:
+                stopped = True
+                break
+            ahead += 1
+
+        self.vctrl, self.v_c1, self.error = vctrl, v_c1, error
+        self.above, self.below, self.in_window, self.time = above, below, in_window, now
+        if stopped:
+            self.restore(states[-1])
+        else:
+            states.append((coarse, targets, progress, moving, units_on, force_mid, pump_en, vctrl, v_c1, error,
+                           above, below, in_window, now, tuning.temp, None if trace is None else len(trace)))
+        return states
+
     def coast(self, duration):
         """Reference stopped: fb edges latch DN on, so the pump pulls vctrl down while pump_en is high."""
         current = -self.i_down if (self.pump_en and not self.force_mid) else 0.0

@@ -349,3 +349,61 @@ def test_phase_step_plant_with_a_code_out_of_range_fails():
     partial["phase_step_only"] = True
     with pytest.raises(plant.PlantError, match="outside"):
         plant.load(partial)
+
+
+def stepped_ahead(model, limit, bits, base_half, tolerance, temperature):
+    """The harness's look-ahead through snapshot() and step(), as it ran before run_ahead()."""
+    states = []
+    ahead = 1
+    while ahead < limit:
+        states.append(model.snapshot())
+        model.set_temperature(temperature(model.time))
+        for _ in range(4):
+            model.step()
+        new_bits = (model.above << 2) | (model.below << 1) | model.in_window
+        if new_bits != bits or abs(model.count_half_period() - base_half) > tolerance * base_half:
+            model.restore(states[-1])
+            return states
+        ahead += 1
+    return states + [model.snapshot()]
+
+
+@pytest.mark.parametrize("force_mid, reset_delay", [(False, 440e-12), (False, 0.0), (True, 440e-12)])
+def test_run_ahead_is_the_stepped_look_ahead_bit_for_bit(force_mid, reset_delay):
+    from array import array
+
+    source = data(pfd_reset_s=reset_delay)
+    fast, general = plant.Plant(source, temp=-40.0), plant.Plant(source, temp=-40.0)
+    for model in (fast, general):
+        model.set_controls(3, plant.fine_mask(8), force_mid, True)
+        model.settle_units(plant.fine_mask(8))
+        model.vctrl = model.v_c1 = 0.75
+        for _ in range(3000):
+            model.step()
+        model.trace = array("d")
+
+    # fast enough to cross the upper window edge within the run
+    def ramp(now):
+        return -40.0 + 1e6 * (now - 12e-6)
+
+    lengths = []
+    for _ in range(40):
+        bits = (fast.above << 2) | (fast.below << 1) | fast.in_window
+        base_half = fast.count_half_period()
+        kept = fast.run_ahead(300, bits, base_half, 2e-5, ramp)
+        assert kept == stepped_ahead(general, 300, bits, base_half, 2e-5, ramp)
+        assert fast.snapshot() == general.snapshot() and list(fast.trace) == list(general.trace)
+        lengths.append(len(kept))
+        for model in (fast, general):
+            model.step()
+    assert min(lengths) < 300
+    if not force_mid:
+        assert lengths.count(300) > 20 and fast.above
+
+
+def test_run_ahead_leaves_moving_units_to_the_stepped_path():
+    model = closed(plant.Plant(CASE))
+    model.set_controls(4, plant.fine_mask(9), False, True)
+    before = model.snapshot()
+    assert model.run_ahead(300, 0, model.count_half_period(), 2e-5) is None
+    assert model.snapshot() == before
