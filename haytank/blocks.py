@@ -642,19 +642,44 @@ class Bench:
                 raise ModelError(f"bands still missing after three rounds: {pending}")
 
     def measure_reference(self, temp):
-        """Only what the reference band's loop needs at temp: the scan, its fine-8 curve, the pump and filter."""
+        """Only what the reference band's loop needs at temp: the band nearest 4.0 GHz, its fine-8 curve, the pump and filter.
+
+        The band is found by bisection at the window middle and the corner's
+        temperature, as the loop's set-up finds it, in one ngspice process that
+        also takes the band's curve when temp is the corner's. Each run there
+        is the one that run() makes.
+        """
         sweep, step = (COMPLIANCE_SWEEP, SWEEP_STEP) if temp == self.corner_temp else (PUMP_SWEEP, PUMP_STEP)
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        folder = self.folder / f"reference_{self.corner_temp:g}"
+        options = oscillator.window_options(RUN_STOP - RUN_SETTLE, RUN_SPAN)
+        deck = "\n".join([
+            "* vco runs", oscillator.circuit(self.header, self.netlist, self.vdd, settle=RUN_SETTLE, stop=RUN_STOP),
+            *oscillator.temperature(self.corner_temp),
+            "* start-up kick", f"Ikick tank_n tank_p pulse(0 {oscillator.KICK:g} 0 20p 20p 100p 1)",
+            ".options method=trap klu", f".save {oscillator.SAVED}", ".end", "",
+        ])
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool, spice.Pipe(deck, folder, "reference") as pipe:
             side = pool.submit(passives, self.header, self.netlist, self.folder / f"passives_{temp:g}", self.vdd, temp,
                                sweep, run=self.runner, step=step)
-            self.scan_runs()
-            reference = min(self.scan, key=lambda coarse: abs(self.scan[coarse] - LOCK_HZ))
-            self.reference = reference
-            self.tunings[temp].bend_band = reference
-            measured = self.tunings[temp].points.get((reference, PRESET_FINE), {})
-            runs = [(run_name(reference, PRESET_FINE, vctrl), reference, PRESET_FINE, vctrl, None)
-                    for vctrl in CURVE_POINTS if round(vctrl, 6) not in measured]
-            self.run(temp, runs, "reference")
+            pipe.send(["set wr_singlescale", "set wr_vecnames"])
+
+            def band_run(coarse, vctrl=MIDDLE):
+                name = run_name(coarse, PRESET_FINE, vctrl)
+                pipe.send(oscillator.run_commands(self.vdd, name, coarse, PRESET_FINE, vctrl, RUN_SETTLE, RUN_STOP))
+                result = oscillator.oscillation(oscillator.read_run(folder, name), span=RUN_SPAN, **options)
+                self.tunings[self.corner_temp].add(coarse, PRESET_FINE, vctrl, result)
+                return result["frequency"]
+
+            self.reference, self.scan = oscillator.nearest_code(band_run, LOCK_HZ, CODES)
+            self.tunings[temp].bend_band = self.reference
+            measured = self.tunings[temp].points.get((self.reference, PRESET_FINE), {})
+            voltages = [vctrl for vctrl in CURVE_POINTS if round(vctrl, 6) not in measured]
+            if temp == self.corner_temp:
+                for vctrl in voltages:
+                    band_run(self.reference, vctrl)
+            else:
+                self.run(temp, [(run_name(self.reference, PRESET_FINE, vctrl), self.reference, PRESET_FINE, vctrl, None)
+                                for vctrl in voltages], "reference")
             self.passives = {temp: side.result()}
 
 

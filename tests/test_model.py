@@ -140,23 +140,87 @@ def test_nominal_point_holds_4_ghz_on_the_reference_band_at_fine_8():
         model.nominal_point(tuning, 1, pump)
 
 
-def test_nominal_bench_runs_the_scan_and_the_reference_band_at_fine_8_alone(monkeypatch, tmp_path):
+class FakePipe:
+    """Takes oscillator runs as ngspice would, and keeps each run's coarse code and vctrl by its name."""
+
     runs = []
+    decks = []
+
+    def __init__(self, deck, folder, name):
+        self.decks.append(deck)
+        self.coarse, self.vctrl = 0, None
+
+    def send(self, commands):
+        for command in commands:
+            words = command.split()
+            if command.startswith("alter vcoarse") and float(words[-1]) > 0:
+                self.coarse |= 1 << int(words[1][len("vcoarse"):])
+            elif command.startswith("alter vctrl"):
+                self.vctrl = float(words[-1])
+            elif command.startswith("wrdata"):
+                self.runs.append((words[1][:-len(".txt")], self.coarse, self.vctrl))
+            elif command == "destroy all":
+                self.coarse = 0
+        return ""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        return False
+
+
+def fake_oscillation(table, **options):
+    coarse, vctrl = table
+    return {"frequency": tank(1.2684e-12 + 71e-15 * coarse - 0.158e-12 * (vctrl - 0.9)), "vctrl_cap": 0.6e-12}
+
+
+def nominal_bench(monkeypatch, tmp_path, corner_temp=27.0, oscillation=fake_oscillation):
+    FakePipe.runs, FakePipe.decks = [], []
+    separate = []
 
     def oscillator_runs(header, netlist, folder, vdd, temp, batch, name, stop, run, settle, solver, span):
-        runs.append((name, temp, [item[1:4] for item in batch]))
-        return {item[0]: {"frequency": tank(1.2684e-12 + 71e-15 * item[1] - 0.158e-12 * (item[3] - 0.9)),
-                          "vctrl_cap": 0.6e-12} for item in batch}
+        separate.append((name, temp, [item[1:4] for item in batch]))
+        return {item[0]: oscillation(item[1:4:2]) for item in batch}
 
     pump = {**pump_sweep(130e-6, 130e-6), "r_ohm": R, "c1_f": C1, "c2_f": 0.4e-12}
+    monkeypatch.setattr(blocks.spice, "Pipe", FakePipe)
+    monkeypatch.setattr(blocks.oscillator, "read_run", lambda folder, name: next(
+        (coarse, vctrl) for run, coarse, vctrl in FakePipe.runs if run == name))
+    monkeypatch.setattr(blocks.oscillator, "oscillation", oscillation)
     monkeypatch.setattr(blocks, "oscillator_runs", oscillator_runs)
     monkeypatch.setattr(blocks, "passives", lambda *arguments, **options: pump)
-    bench = blocks.Bench("h.spice", "n.spice", tmp_path, 1.8, 27.0)
+    bench = blocks.Bench("h.spice", "n.spice", tmp_path, 1.8, corner_temp)
     bench.measure_reference(27.0)
-    assert runs[0] == ("scan", 27.0, [(coarse, 8, 0.9) for coarse in range(8)])
-    assert runs[1:] == [("reference", 27.0, [(bench.reference, 8, 0.45), (bench.reference, 8, 1.35)])]
+    return bench, separate
+
+
+def test_nominal_bench_bisects_the_bands_and_runs_the_reference_band_at_fine_8_alone(monkeypatch, tmp_path):
+    bench, separate = nominal_bench(monkeypatch, tmp_path)
+    middles = {coarse: fake_oscillation((coarse, 0.9))["frequency"] for coarse in range(8)}
+    nearest = min(middles, key=lambda coarse: abs(middles[coarse] - 4.0e9))
+    assert bench.reference == nearest == 4
+    codes = [coarse for _, coarse, vctrl in FakePipe.runs if vctrl == 0.9]
+    assert 3 <= len(codes) <= 4 and nearest in codes and len(set(codes)) == len(codes)
+    assert FakePipe.runs[len(codes):] == [("c4_f8_v450", 4, 0.45), ("c4_f8_v1350", 4, 1.35)]
+    assert separate == [] and ".temp 27" in FakePipe.decks[0] and ".options method=trap klu" in FakePipe.decks[0]
     point = model.nominal_point(bench.tunings[27.0], bench.reference, bench.passives[27.0])
     assert point["frequency"] == pytest.approx(4.0e9, abs=1e3)
+
+
+def test_nominal_bench_away_from_27_c_takes_the_curve_in_its_own_runs(monkeypatch, tmp_path):
+    bench, separate = nominal_bench(monkeypatch, tmp_path, corner_temp=125.0)
+    assert ".temp 125" in FakePipe.decks[0] and all(vctrl == 0.9 for _, _, vctrl in FakePipe.runs)
+    assert separate == [("reference", 27.0, [(4, 8, 0.45), (4, 8, 0.9), (4, 8, 1.35)])]
+
+
+def test_nominal_bench_fails_on_bands_out_of_order(monkeypatch, tmp_path):
+    def swapped(table, **options):
+        coarse, vctrl = table
+        return fake_oscillation((7 - coarse if coarse in (3, 4) else coarse, vctrl))
+
+    with pytest.raises(MeasureError):
+        nominal_bench(monkeypatch, tmp_path, oscillation=swapped)
 
 
 CASE = "tests/cases/plant_provisional_typical.json"
