@@ -25,8 +25,9 @@ WHITE_HZ = 1e9
 # Oscillator transients, trap at 200 steps a cycle of 4 GHz. The kicks start
 # at 1 ns, while the swing still grows, and each shift is scaled by the swing
 # at its kick. Against a start at 2.5 ns the oscillator's jitter moved by 1 %
-# and the total by 0.1 % at fast and slow. The run then ends near 15 ns, so the
-# feedback chain's edges are read on the fb edge near 12 ns.
+# and the total by 0.1 % at fast and slow. The unkicked run ends a cycle past
+# the kicked one's tail, near 14 ns, so the feedback chain's edges are read on
+# the fb edge near 12 ns.
 STEP = 1.25e-12
 NOMINAL_PERIOD = 250e-12
 SETTLE = 1e-9
@@ -187,6 +188,11 @@ def differential_edges(table):
             measure.crossings(table["time"], difference, 0.0, "fall"))
 
 
+def kick_cycles(count):
+    """Rising crossings after SETTLE that count kicks and the kicked run's tail take, the last kick's cycle included."""
+    return (count - 1) * SPACING_CYCLES + TAIL_CYCLES + 3
+
+
 def kick_schedule(reference):
     """Kick times placed on the reference run's own cycles, so every phase is hit as planned.
 
@@ -197,7 +203,7 @@ def kick_schedule(reference):
     rises, _ = differential_edges(reference)
     rises = rises[rises >= SETTLE]
     count = FULL_PHASES + HALF_PHASES
-    if rises.size < count * SPACING_CYCLES + TAIL_CYCLES + 1:
+    if rises.size < kick_cycles(count):
         raise MeasureError(f"reference run holds {rises.size} cycles after {SETTLE:g} s, too few for the kicks")
     full = iter((index * 5) % FULL_PHASES for index in range(FULL_PHASES))
     half = iter((index * 3) % HALF_PHASES for index in range(HALF_PHASES))
@@ -1208,7 +1214,7 @@ def jitter(header, netlist, folder, loop, coarse, vctrl, vdd):
     grid = frequency_grid()
 
     # unkicked run, then the kicked one on its cycles beside the detector run
-    stop = SETTLE + ((FULL_PHASES + HALF_PHASES) * SPACING_CYCLES + TAIL_CYCLES + 2) * NOMINAL_PERIOD * 1.05
+    stop = SETTLE + (kick_cycles(FULL_PHASES + HALF_PHASES) + 1) * NOMINAL_PERIOD * 1.02
     run(transient_deck(header, netlist, vdd, coarse, vctrl, stop, OSCILLATOR_SAVED + CHAIN_SAVED, "reference"),
               runs / "reference", "reference")
     reference = measure.read_table(runs / "reference" / "reference.txt")

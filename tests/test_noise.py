@@ -156,6 +156,17 @@ def test_isf_reader_fails_on_missing_or_short_records(reference):
         noise.kick_schedule(short)
 
 
+def test_unkicked_run_covers_the_kicks_and_the_kicked_tail():
+    cycles = noise.kick_cycles(noise.FULL_PHASES + noise.HALF_PHASES)
+    ends = noise.SETTLE + (cycles + np.array([-1.5, 0.5])) * PERIOD
+    too_short, enough = (record([], stop) for stop in ends)
+    with pytest.raises(MeasureError, match="too few"):
+        noise.kick_schedule(too_short)
+    kicks = noise.kick_schedule(enough)
+    rises, _ = noise.differential_edges(enough)
+    assert kicks[-1].time + (noise.TAIL_CYCLES + 1) * PERIOD < rises[-1]
+
+
 # Linear time-variant combination and edges
 
 def test_white_noise_through_constant_and_sinusoidal_isf():
