@@ -26,14 +26,17 @@ BAND_EDGES_HZ = (3.5e9, 4.6e9)
 FREQUENCIES_HZ = (SENSITIVITY_HZ,) + BAND_EDGES_HZ
 CURRENT_MV = 800
 
-# Amplitudes on one grid, searched by bisection at every frequency at once.
-# The search takes the verdict to rise with amplitude, as a static CML
-# divider's does above its sensitivity curve, so an amplitude that fails
-# above one that divides goes unseen. The top of the grid runs only when
-# every amplitude tried below it has failed.
+# Amplitudes on one grid. The search takes the verdict to rise with
+# amplitude, as a static CML divider's does above its sensitivity curve, so
+# an amplitude that fails above one that divides goes unseen. Every least
+# input so far lies at 10 to 80 mV, so each search starts at START_MV and
+# steps away from it by 1, 2, 4 and more grid points until the verdict turns,
+# then bisects what is left. The top of the grid runs only when every
+# amplitude tried below it has failed.
 GRID_MV = tuple(range(10, 201, 10)) + (250, 300, 400, 600, 800, 1000)
-# bisection rounds over the grid and one for the top
-ROUNDS = math.ceil(math.log2(len(GRID_MV))) + 1
+START_MV = 50
+# enough for a search that steps out to either end of the grid and then bisects
+ROUNDS = 2 * math.ceil(math.log2(len(GRID_MV)))
 
 # swing that the search can present: every code at both window ends, preset fine code
 SWING_VCTRL = oscillator.WINDOW
@@ -186,40 +189,34 @@ def circuit():
                           clock_ohms=CLOCK_OHMS, clock_delay_ps=CLOCK_DELAY * 1e12)
 
 
-def deck(header, netlist, points, names, free_running=True):
-    lines = [
-        "divider bench",
-        f".include {header}",
-        f".include {netlist}",
-        circuit(),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+def sweep_deck(header, netlist):
+    """The circuit alone, for runs sent one batch at a time through a spice.Pipe."""
+    return "\n".join(["divider bench", f".include {header}", f".include {netlist}", circuit(), ".end", ""])
+
+
+def free_running_commands():
+    return [
+        "alterparam amplitude=0",
+        "alterparam kick=0.3",
+        "reset",
+        "tran 5p 14n 0 5p",
+        "wrdata selfosc v(first_p) v(first_n)",
+        "destroy all",
+        "alterparam kick=0",
     ]
-    if free_running:
-        lines += [
-            "",
-            "* free-running first stage",
-            "alterparam amplitude=0",
-            "alterparam kick=0.3",
-            "reset",
-            "tran 5p 14n 0 5p",
-            "wrdata selfosc v(first_p) v(first_n)",
-            "alterparam kick=0",
-        ]
-    lines += ["", "* amplitude sweeps"]
+
+
+def point_commands(name, frequency, amplitude):
+    step = min(5e-12, 1 / (50 * frequency))
     supplies = " ".join(f"i({source})" for source in SUPPLIES.values())
-    for name, (frequency, amplitude) in zip(names, points):
-        step = min(5e-12, 1 / (50 * frequency))
-        lines += [
-            f"alterparam frequency={frequency:g}",
-            f"alterparam amplitude={amplitude:g}",
-            "reset",
-            f"tran {step:.4g} {stop_time(frequency):.4g} 0 {step:.4g}",
-            f"wrdata {name} {VECTORS} {supplies}",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return [
+        f"alterparam frequency={frequency:g}",
+        f"alterparam amplitude={amplitude:g}",
+        "reset",
+        f"tran {step:.4g} {stop_time(frequency):.4g} 0 {step:.4g}",
+        f"wrdata {name} {VECTORS} {supplies}",
+        "destroy all",
+    ]
 
 
 def locked(time, value, frequency, start):
@@ -273,65 +270,85 @@ def sweep_point(folder, name, frequency):
     return verdict, pin, table
 
 
-def sweep(header, netlist, folder, points, label, free_running=False):
-    """Run the points in one ngspice process; {(frequency, amplitude): (verdict, pin, table)}."""
-    names = [f"{label}{index}" for index in range(len(points))]
-    spice.run(deck(header, netlist, points, names, free_running), folder, f"divider_{label}")
-    return {point: sweep_point(folder, name, point[0]) for name, point in zip(names, points)}
+def next_trial(low, high, step, start):
+    """Grid index to run next for one frequency, or None once its least amplitude is known.
 
-
-def next_trials(brackets, results):
-    """{frequency: grid index} to run next, the middle of each open bracket or a top not yet run."""
-    top = len(GRID_MV) - 1
-    trials = {}
-    for frequency, (low, high) in brackets.items():
-        if high - low > 1:
-            trials[frequency] = (low + high) // 2
-        elif high == top and (frequency, GRID_MV[top] / 1000) not in results:
-            trials[frequency] = top
-    return trials
-
-
-def bisect(run, frequencies, extra=(), rounds=ROUNDS):
-    """Bisect GRID_MV for the least dividing amplitude at each frequency; {(frequency, amplitude): result}.
-
-    run(points, label, first) runs the points in one ngspice process and
-    returns {point: (verdict, pin, table)}, and first is set in the opening
-    round only, which also runs the extra points.
+    low is the highest index that failed and high the lowest that divided,
+    -1 and len(GRID_MV) while none has. Until both are known the trial steps
+    step grid points away from the last one.
     """
     top = len(GRID_MV) - 1
-    brackets = {frequency: (-1, top) for frequency in frequencies}
+    if low < 0 and high > top:
+        return start
+    if high > top:
+        return min(top, low + step)
+    if low < 0:
+        return None if high == 0 else max(0, high - step)
+    return (low + high) // 2 if high - low > 1 else None
+
+
+def search_grid(run, frequencies, extra=(), start=START_MV, rounds=ROUNDS):
+    """Least dividing amplitude on GRID_MV at each frequency; {(frequency, amplitude): result}.
+
+    run(points, label) runs the points in the open ngspice process and
+    returns {point: (verdict, pin, table)}. The opening round also runs the
+    extra points, which the search itself does not read.
+    """
+    top = len(GRID_MV) - 1
+    first = GRID_MV.index(start)
+    brackets = {frequency: (-1, top + 1) for frequency in frequencies}
+    steps = dict.fromkeys(frequencies, 1)
     results = {}
     pending = list(extra)
     for index in range(rounds):
-        trials = next_trials(brackets, results)
+        trials = {}
+        for frequency, (low, high) in brackets.items():
+            trial = next_trial(low, high, steps[frequency], first)
+            if trial is not None:
+                trials[frequency] = trial
         if not trials:
             break
-        pending += [(frequency, GRID_MV[middle] / 1000) for frequency, middle in trials.items()]
+        pending += [(frequency, GRID_MV[trial] / 1000) for frequency, trial in trials.items()]
         points = [point for point in dict.fromkeys(pending) if point not in results]
-        results.update(run(points, f"round{index}", index == 0))
+        results.update(run(points, f"round{index}"))
         if any(point not in results for point in points):
             raise measure.MeasureError(f"round {index} left a point without a verdict")
         pending = []
-        for frequency, middle in trials.items():
+        for frequency, trial in trials.items():
             low, high = brackets[frequency]
-            if results[(frequency, GRID_MV[middle] / 1000)][0]:
-                brackets[frequency] = (low, middle)
-            elif middle == top:
+            opened = low >= 0 or high <= top
+            if results[(frequency, GRID_MV[trial] / 1000)][0]:
+                high = trial
+            elif trial == top:
                 raise measure.MeasureError(f"no division at {GRID_MV[top]} mV and {frequency / 1e9:g} GHz")
             else:
-                brackets[frequency] = (middle, high)
-    if next_trials(brackets, results):
+                low = trial
+            if opened and (low < 0 or high > top):
+                steps[frequency] *= 2
+            brackets[frequency] = (low, high)
+    if any(next_trial(low, high, steps[frequency], first) is not None for frequency, (low, high) in brackets.items()):
         raise measure.MeasureError(f"search still open after {rounds} rounds")
     return results
 
 
-def search(header, netlist, folder, frequencies=FREQUENCIES_HZ, extra=()):
-    """Bisection at the frequencies, with the free-running run in its first round."""
-    def run(points, label, first):
-        return sweep(header, netlist, folder, points, label, free_running=first)
+def sweeps(header, netlist, folder, frequencies, extra=(), start=START_MV, free_running=True, toggle=False):
+    """Search results at the frequencies, the free-running run first where asked and the toggle runs last,
+    all in one ngspice process that loads the netlist once."""
+    folder = Path(folder)
+    with spice.Pipe(sweep_deck(header, netlist), folder, "divider_sweeps") as pipe:
+        pipe.send(["set wr_singlescale", "set wr_vecnames"])
+        if free_running:
+            pipe.send(free_running_commands())
 
-    return bisect(run, frequencies, extra)
+        def run(points, label):
+            names = [f"{label}_{index}" for index in range(len(points))]
+            pipe.send([line for name, point in zip(names, points) for line in point_commands(name, *point)])
+            return {point: sweep_point(folder, name, point[0]) for name, point in zip(names, points)}
+
+        results = search_grid(run, frequencies, extra, start)
+        if toggle:
+            pipe.send(toggle_commands())
+    return results
 
 
 def self_oscillation(folder):
@@ -339,6 +356,18 @@ def self_oscillation(folder):
     return measure.frequency(
         selfosc["time"], selfosc["v(first_p)"] - selfosc["v(first_n)"], 0.0, start=SETTLE, least_cycles=8
     )
+
+
+def supply_currents(results, key):
+    """{figure name: mean current in mA} of each block's supply after the settle, from the run at key."""
+    if key not in results:
+        raise measure.MeasureError(f"no sweep point at {key[1] * 1000:g} mV for the supply currents")
+    table = results[key][2]
+    time = table["time"]
+    return {
+        name: -1e3 * measure.mean_over(time, table[f"i({source})"], SETTLE, time[-1])
+        for name, source in SUPPLIES.items()
+    }
 
 
 def least_amplitudes(results, frequencies=FREQUENCIES_HZ):
@@ -360,28 +389,18 @@ def toggle_stop():
     return TOGGLE_SETTLE + (TOGGLE_EDGES + 1) * TOGGLE_RATIO / TOGGLE_HZ
 
 
-def toggle_deck(header, netlist):
-    lines = [
-        "divider bench, half_en high and low",
-        f".include {header}",
-        f".include {netlist}",
-        circuit(),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"alterparam frequency={TOGGLE_HZ:g}",
-        f"alterparam amplitude={TOGGLE_MV / 1000:g}",
-    ]
+def toggle_commands():
+    """Runs with half_en high and low at the lock frequency, half_en left high after them."""
+    lines = [f"alterparam frequency={TOGGLE_HZ:g}", f"alterparam amplitude={TOGGLE_MV / 1000:g}"]
     for name, enable in TOGGLE_RUNS.items():
         lines += [
-            "",
             f"alterparam half_enable={enable}",
             "reset",
             f"tran {TOGGLE_STEP:.4g} {toggle_stop():.4g} 0 {TOGGLE_STEP:.4g}",
             f"wrdata {name} {TOGGLE_VECTORS}",
+            "destroy all",
         ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines + ["alterparam half_enable=1"]
 
 
 def clock_drive():
@@ -526,10 +545,9 @@ def clock_loads(log, frequency=CLOCK_LOAD_HZ):
 
 
 def fb_toggle(header, netlist, folder):
-    """fb delay change in s when half_en toggles, halfbuf's input capacitance a side in F, its current in A with
-    half_en low, and its clock loads from clock_loads()."""
+    """fb delay change in s from the toggle runs in folder, halfbuf's input capacitance a side in F, its current
+    in A with half_en low, and its clock loads from clock_loads()."""
     _, vdd, _ = spice.corner()
-    spice.run(toggle_deck(header, netlist), folder, "divider_toggle")
     enabled, period, common = toggle_delays(folder, "enabled", vdd / 2)
     disabled, _, _ = toggle_delays(folder, "disabled", vdd / 2)
     change = delay_change(enabled, disabled, period)
@@ -684,42 +702,37 @@ def compares_schematic(requested):
     return requested and os.environ.get("SIGNOFF_CORNER") == COMPARE_CORNER
 
 
-def main(with_oscillator=False, compare_schematic=False, toggle=False, step=False, frequencies=FREQUENCIES_HZ):
+def main(with_oscillator=False, compare_schematic=False, toggle=False, step=False, frequencies=FREQUENCIES_HZ,
+         with_self_oscillation=True, with_currents=True):
     header, netlist, folder = spice.signoff_inputs()
     schematic = schematic_netlist(netlist, folder) if compares_schematic(compare_schematic) else None
+    free_running = with_self_oscillation or schematic is not None
 
-    # Searches and the oscillator's swing, two ngspice runs at a time
+    # The sweeps here and the oscillator beside them
     key = (SENSITIVITY_HZ, CURRENT_MV / 1000)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        searched = pool.submit(search, header, netlist, folder, frequencies, [key])
-        if schematic:
-            schematic_searched = pool.submit(search, header, schematic, folder / "schematic", (SENSITIVITY_HZ,))
+    with ThreadPoolExecutor(max_workers=1) as pool:
         swing = pool.submit(tank_swing, header, netlist, folder / "swing", step) if with_oscillator else None
-        toggled = pool.submit(fb_toggle, header, netlist, folder / "toggle") if toggle else None
-        results = searched.result()
-        swing, stepped = swing.result() if swing else (None, None)
+        results = sweeps(header, netlist, folder, frequencies, [key] if with_currents else [], free_running=free_running,
+                         toggle=toggle)
+        toggled = fb_toggle(header, netlist, folder) if toggle else None
         if schematic:
-            schematic_least, _ = least_amplitudes(schematic_searched.result(), (SENSITIVITY_HZ,))
+            # The bare schematic's search starts from the extracted least input, which it usually shares
+            start = round(least_amplitudes(results, (SENSITIVITY_HZ,))[0][SENSITIVITY_HZ] * 1000)
+            schematic_results = sweeps(header, schematic, folder / "schematic", (SENSITIVITY_HZ,), start=start)
+            schematic_least, _ = least_amplitudes(schematic_results, (SENSITIVITY_HZ,))
             schematic_frequency = self_oscillation(folder / "schematic")
-        toggled = toggled.result() if toggled else None
+        swing, stepped = swing.result() if swing else (None, None)
 
-    self_frequency = self_oscillation(folder)
-
-    if key not in results:
-        raise measure.MeasureError(f"no sweep point at {CURRENT_MV} mV for the supply currents")
-    table = results[key][2]
-    time = table["time"]
-    currents = {
-        name: -1e3 * measure.mean_over(time, table[f"i({source})"], SETTLE, time[-1])
-        for name, source in SUPPLIES.items()
-    }
+    self_frequency = self_oscillation(folder) if free_running else None
+    supplies = supply_currents(results, key) if with_currents else {}
 
     least, pins = least_amplitudes(results, frequencies)
     sensitivity = least[SENSITIVITY_HZ]
 
     print(f"sensitivity_mv = {sensitivity * 1000:.0f}")
     print(f"sensitivity_pin_mv = {pins[SENSITIVITY_HZ] * 1000:.0f}")
-    print(f"self_osc_ghz = {self_frequency / 1e9:.3f}")
+    if self_frequency:
+        print(f"self_osc_ghz = {self_frequency / 1e9:.3f}")
     for frequency in (edge for edge in BAND_EDGES_HZ if edge in frequencies):
         label = f"{frequency / 1e9:.1f}".replace(".", "p")
         print(f"least_{label}_ghz_mv = {least[frequency] * 1000:.0f}")
@@ -750,7 +763,7 @@ def main(with_oscillator=False, compare_schematic=False, toggle=False, step=Fals
         print(f"halfbuf_off_na = {half_off * 1e9:.3f}")
         print(f"clock_load_on_ff = {clock['on'] * 1e15:.2f}")
         print(f"clock_load_off_ff = {clock['off'] * 1e15:.2f}")
-    for name, value in currents.items():
+    for name, value in supplies.items():
         print(f"{name} = {value:.3f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
@@ -768,6 +781,10 @@ def entry(arguments):
                         help=f"search at {SENSITIVITY_HZ / 1e9:g} GHz alone, without the band edges")
     parser.add_argument("--toggle", action="store_true",
                         help="also print the fb delay change when half_en toggles, halfbuf's input load and its off current")
+    parser.add_argument("--without-self-oscillation", action="store_true",
+                        help="leave out the free-running run, except where the bare schematic is compared")
+    parser.add_argument("--without-currents", action="store_true",
+                        help=f"leave out the {CURRENT_MV} mV run and the supply currents read from it")
     options = parser.parse_args(arguments)
     try:
         if options.half_step and not options.with_oscillator:
@@ -775,7 +792,8 @@ def entry(arguments):
         if options.sensitivity_only and options.with_oscillator:
             parser.error("--with-oscillator needs the band edges for its margin")
         frequencies = (SENSITIVITY_HZ,) if options.sensitivity_only else FREQUENCIES_HZ
-        return main(options.with_oscillator, options.compare_schematic, options.toggle, options.half_step, frequencies)
+        return main(options.with_oscillator, options.compare_schematic, options.toggle, options.half_step, frequencies,
+                    not options.without_self_oscillation, not options.without_currents)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1

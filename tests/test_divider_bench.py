@@ -4,10 +4,11 @@ import numpy as np
 import pytest
 
 from haytank.divider_bench import (
-    GRID_MV, ROUNDS, SETTLE, STEP_STOP, STEP_TOGGLES, TOGGLE_EDGES, TOGGLE_SETTLE, TOGGLE_VECTORS, band_margin, bisect,
-    chain_delays, clock_loads, compares_schematic, delay_change, divides, frequency_step, input_capacitance,
-    least_amplitude, least_amplitudes, least_swing, load_deck, off_current, replace_subcircuits, schematic_netlist,
-    step_deck, step_run, toggle_delays, window_frequencies,
+    GRID_MV, ROUNDS, SETTLE, START_MV, STEP_STOP, STEP_TOGGLES, TOGGLE_EDGES, TOGGLE_SETTLE, TOGGLE_VECTORS,
+    band_margin, chain_delays, clock_loads, compares_schematic, delay_change, divides, frequency_step,
+    free_running_commands, input_capacitance, least_amplitude, least_amplitudes, least_swing, load_deck, off_current,
+    point_commands, replace_subcircuits, schematic_netlist, search_grid, step_deck, step_run, stop_time,
+    supply_currents, sweep_deck, toggle_commands, toggle_delays, window_frequencies,
 )
 from haytank.measure import MeasureError
 
@@ -70,58 +71,127 @@ class Divider:
         self.thresholds = thresholds
         self.rounds = []
 
-    def __call__(self, points, label, first):
-        self.rounds.append((label, first, list(points)))
+    def __call__(self, points, label):
+        self.rounds.append((label, list(points)))
         return {(frequency, amplitude): (amplitude >= self.thresholds[frequency] - 1e-9, amplitude, None)
                 for frequency, amplitude in points}
 
+    def trials(self, frequency):
+        return [point for _, points in self.rounds for point in points if point[0] == frequency]
 
-def test_bisection_finds_each_threshold_on_the_grid():
+
+def test_search_finds_each_threshold_on_the_grid():
     thresholds = {4.1e9: 0.04, 3.5e9: 0.17, 4.6e9: 0.6}
     divider = Divider(thresholds)
-    results = bisect(divider, list(thresholds), extra=[(4.1e9, 0.8)])
+    results = search_grid(divider, list(thresholds), extra=[(4.1e9, 0.8)])
     least, pins = least_amplitudes(results, list(thresholds))
     assert least == pytest.approx(thresholds)
     assert pins == pytest.approx(thresholds)
-    assert (4.1e9, 0.8) in results
 
-    # every frequency in one process a round, the free-running run in the first
+    # every frequency in one batch a round, the extra point in the first
+    assert (4.1e9, 0.8) in divider.rounds[0][1]
     assert len(divider.rounds) <= ROUNDS
-    assert [first for _, first, _ in divider.rounds] == [True] + [False] * (len(divider.rounds) - 1)
-    assert len({label for label, _, _ in divider.rounds}) == len(divider.rounds)
+    assert len({label for label, _ in divider.rounds}) == len(divider.rounds)
     for frequency in thresholds:
-        trials = [point for _, _, points in divider.rounds for point in points if point[0] == frequency]
-        assert len(trials) == len(set(trials)) <= ROUNDS - 1 + (frequency == 4.1e9)
-        assert (frequency, GRID_MV[-1] / 1000) not in trials
+        trials = [point for point in divider.trials(frequency) if point != (4.1e9, 0.8)]
+        assert len(trials) == len(set(trials))
+        assert trials[0] == (frequency, START_MV / 1000)
+        if (frequency, GRID_MV[-1] / 1000) in trials:
+            top = trials.index((frequency, GRID_MV[-1] / 1000))
+            assert all(amplitude < thresholds[frequency] for _, amplitude in trials[:top])
 
 
-def test_bisection_swapped_thresholds_and_grid_ends():
-    thresholds = {4.1e9: 0.6, 3.5e9: 0.04, 4.6e9: 0.17}
-    least, _ = least_amplitudes(bisect(Divider(thresholds), list(thresholds)), list(thresholds))
-    assert least == pytest.approx(thresholds)
+def test_search_reaches_every_grid_point_and_steps_near_the_start():
+    for threshold in GRID_MV:
+        divider = Divider({4.1e9: threshold / 1000})
+        least, _ = least_amplitudes(search_grid(divider, [4.1e9]), [4.1e9])
+        assert least[4.1e9] == pytest.approx(threshold / 1000)
+        assert len(divider.rounds) <= ROUNDS
+
+    # a threshold at the start, or one step either side, takes two or four runs
+    start = GRID_MV.index(START_MV)
+    for offset, runs in ((0, 2), (1, 2), (-1, 4), (2, 4), (-2, 4)):
+        divider = Divider({4.1e9: GRID_MV[start + offset] / 1000})
+        search_grid(divider, [4.1e9])
+        assert len(divider.trials(4.1e9)) == runs
+
+
+def test_search_from_another_start():
+    divider = Divider({4.1e9: 0.03})
+    least, _ = least_amplitudes(search_grid(divider, [4.1e9], start=30), [4.1e9])
+    assert least[4.1e9] == pytest.approx(0.03)
+    assert divider.trials(4.1e9) == [(4.1e9, 0.03), (4.1e9, 0.02)]
+    with pytest.raises(ValueError):
+        search_grid(Divider({4.1e9: 0.03}), [4.1e9], start=35)
+
+
+def test_search_grid_ends():
     # the top runs in a last round once everything under it has failed
     ends = {4.1e9: GRID_MV[0] / 1000, 3.5e9: GRID_MV[-1] / 1000}
     divider = Divider(ends)
-    least, _ = least_amplitudes(bisect(divider, list(ends)), list(ends))
+    least, _ = least_amplitudes(search_grid(divider, list(ends)), list(ends))
     assert least == pytest.approx(ends)
-    assert len(divider.rounds) == ROUNDS
-    assert divider.rounds[-1][2] == [(3.5e9, GRID_MV[-1] / 1000)]
+    top = divider.trials(3.5e9).index((3.5e9, GRID_MV[-1] / 1000))
+    assert all(amplitude < ends[3.5e9] for _, amplitude in divider.trials(3.5e9)[:top])
+    assert divider.trials(4.1e9)[-1] == (4.1e9, GRID_MV[0] / 1000)
 
 
-def test_bisection_fails_when_the_top_does_not_divide():
+def test_search_fails_when_the_top_does_not_divide():
     with pytest.raises(MeasureError, match="no division"):
-        bisect(Divider({4.1e9: 0.04, 3.5e9: 2.0}), [4.1e9, 3.5e9])
+        search_grid(Divider({4.1e9: 0.04, 3.5e9: 2.0}), [4.1e9, 3.5e9])
 
 
-def test_bisection_fails_when_its_rounds_run_out_or_a_point_is_lost():
+def test_search_fails_when_its_rounds_run_out_or_a_point_is_lost():
     with pytest.raises(MeasureError, match="open"):
-        bisect(Divider({4.1e9: 0.07}), [4.1e9], rounds=ROUNDS - 3)
+        search_grid(Divider({4.1e9: 0.2}), [4.1e9], rounds=3)
 
-    def losing(points, label, first):
-        return dict(list(Divider({4.1e9: 0.07})(points, label, first).items())[:-1])
+    def losing(points, label):
+        return dict(list(Divider({4.1e9: 0.07})(points, label).items())[:-1])
 
     with pytest.raises(MeasureError, match="without a verdict"):
-        bisect(losing, [4.1e9])
+        search_grid(losing, [4.1e9])
+
+
+def test_sweep_commands():
+    deck = sweep_deck("header.spice", "cells.spice")
+    assert ".control" not in deck
+    assert deck.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+
+    # 50 points an input period, never over 5 ps, to ten output cycles after the settle
+    for frequency, step in ((3.5e9, "5e-12"), (4.6e9, "4.348e-12")):
+        commands = point_commands("round0_1", frequency, 0.05)
+        assert f"alterparam amplitude=0.05" in commands
+        assert f"tran {step} {stop_time(frequency):.4g} 0 {step}" in commands
+        assert commands[-2].startswith("wrdata round0_1 ")
+        assert commands[-1] == "destroy all"
+    assert stop_time(4e9) == pytest.approx(SETTLE + 10e-9)
+
+    free = free_running_commands()
+    assert free[:2] == ["alterparam amplitude=0", "alterparam kick=0.3"]
+    assert free[-1] == "alterparam kick=0"
+
+    toggle = toggle_commands()
+    writes = [line.split()[1] for line in toggle if line.startswith("wrdata")]
+    assert writes == ["enabled", "disabled"]
+    enables = [line for line in toggle if line.startswith("alterparam half_enable")]
+    assert enables == ["alterparam half_enable=1", "alterparam half_enable=0", "alterparam half_enable=1"]
+
+
+def test_supply_currents_after_the_settle():
+    time = np.linspace(0, 2 * SETTLE, 201)
+    table = {"time": time}
+    for index, source in enumerate(("vfirst", "vsecond", "vbias", "vconverter", "vhalf")):
+        # a start-up surge before the settle that the mean must leave out
+        table[f"i({source})"] = np.where(time < SETTLE, -0.05, -1e-3 * (index + 1))
+    key = (4.1e9, 0.8)
+    currents = supply_currents({key: (True, 0.8, table)}, key)
+    assert currents == pytest.approx({"first_stage_ma": 1.0, "second_stage_ma": 2.0, "bias_ma": 3.0,
+                                      "converter_ma": 4.0, "halfbuf_ma": 5.0}, rel=0.02)
+    with pytest.raises(MeasureError, match="800 mV"):
+        supply_currents({(4.1e9, 0.05): (True, 0.05, table)}, key)
+    del table["i(vhalf)"]
+    with pytest.raises(KeyError):
+        supply_currents({key: (True, 0.8, table)}, key)
 
 
 def test_least_swing_in_both_orders():
