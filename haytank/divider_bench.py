@@ -614,16 +614,59 @@ def band_margin(swing, least):
     return swing / max(least.values())
 
 
+def held_enable(vdd):
+    """PWL points of half_en's source held high over the step runs."""
+    return [0, vdd, STEP_STOP, vdd]
+
+
+def pwl_values(points):
+    return " ".join(f"{value:.10g}" for value in points)
+
+
+def oscillator_deck(header, netlist, vdd):
+    """The oscillator with its loads for the swing and step runs, sent through a spice.Pipe.
+
+    vctrl ramps over the swing runs' window, and half_en's source is a PWL
+    held high, so that the step runs can hold vctrl still and toggle half_en.
+    """
+    lines = ["* oscillator swing and step when half_en toggles",
+             oscillator.circuit(header, netlist, vdd, settle=oscillator.SETTLE, stop=SWING_STOP,
+                                half_enable=f"pwl({pwl_values(held_enable(vdd))})"),
+             "* start-up kick",
+             f"Ikick tank_n tank_p pulse(0 {oscillator.KICK:g} 0 20p 20p 100p 1)",
+             ".options method=trap klu",
+             f".save {oscillator.SAVED}",
+             ".end", ""]
+    return "\n".join(lines)
+
+
+def swing_runs(pipe, folder, vdd):
+    """Frequency table and each run's figures over every code at the window ends, measured as
+    oscillator.window_band_runs() measures them."""
+    options = oscillator.window_options(SWING_STOP - oscillator.SETTLE)
+    table, details = {}, {}
+    for coarse in range(8):
+        for index, vctrl in enumerate(SWING_VCTRL):
+            name = f"band_{coarse}_{index}"
+            pipe.send(oscillator.run_commands(vdd, name, coarse, SWING_FINE, vctrl, oscillator.SETTLE, SWING_STOP))
+            details[(coarse, vctrl)] = oscillator.oscillation(oscillator.read_run(folder, name), **options)
+            table[(coarse, vctrl)] = details[(coarse, vctrl)]["frequency"]
+    return table, details
+
+
 def tank_swing(header, netlist, folder, step=False):
-    """Least settled swing with its (coarse, vctrl), and with step the oscillator's step from half_step()."""
-    table, details = oscillator.window_band_runs(
-        header, netlist, folder, SWING_VCTRL, oscillator.SETTLE, SWING_STOP, fine=SWING_FINE
-    )
-    swing = least_swing(details, 8 * len(SWING_VCTRL))
-    if not step:
-        return swing, None
-    coarse, vctrl = oscillator.preset(table)
-    return swing, half_step(header, netlist, folder / "step", coarse, vctrl)
+    """Least settled swing with its (coarse, vctrl), and with step the oscillator's step from half_step(),
+    all in one ngspice process."""
+    vdd = spice.corner()[1]
+    with spice.Pipe(oscillator_deck(header, netlist, vdd), folder, "oscillator") as pipe:
+        pipe.send(["set wr_singlescale", "set wr_vecnames"])
+        table, details = swing_runs(pipe, folder, vdd)
+        swing = least_swing(details, 8 * len(SWING_VCTRL))
+        if not step:
+            return swing, None
+        coarse, vctrl = oscillator.preset(table)
+        pipe.send(step_commands(vdd, coarse, vctrl))
+    return swing, half_step(folder, coarse, vctrl)
 
 
 # Oscillator step when half_en toggles
@@ -634,26 +677,16 @@ def step_points(vdd, toggles=STEP_TOGGLES, edge=STEP_EDGE):
     return [0, vdd, fall, vdd, fall + edge, 0, rise, 0, rise + edge, vdd]
 
 
-def step_deck(header, netlist, vdd, coarse, vctrl):
-    """The oscillator at one band and vctrl, a run with half_en held high and one that toggles it."""
-    held = [0, vdd, STEP_STOP, vdd]
-    enable = "pwl(" + " ".join(f"{value:.10g}" for value in held) + ")"
-    lines = ["* oscillator step when half_en toggles",
-             oscillator.circuit(header, netlist, vdd, ramp=False, half_enable=enable),
-             "* start-up kick",
-             f"Ikick tank_n tank_p pulse(0 {oscillator.KICK:g} 0 20p 20p 100p 1)",
-             ".options method=trap klu",
-             ".save v(tank_p) v(tank_n)",
-             ".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += oscillator.codes(vdd, coarse, SWING_FINE)
-    lines.append(f"alter vctrl dc = {vctrl:.6g}")
-    for name, points in (("steady", held), ("toggled", step_points(vdd))):
-        lines.append("alter @vhalf_en[pwl] = [ " + " ".join(f"{value:.10g}" for value in points) + " ]")
+def step_commands(vdd, coarse, vctrl):
+    """At one band and vctrl held still, a run with half_en held high and one that toggles it."""
+    lines = oscillator.codes(vdd, coarse, SWING_FINE)
+    lines += [f"alter vctrl dc = {vctrl:.6g}", f"alter @vramp[pwl] = [ {pwl_values([0, 0, STEP_STOP, 0])} ]"]
+    for name, points in (("steady", held_enable(vdd)), ("toggled", step_points(vdd))):
+        lines.append(f"alter @vhalf_en[pwl] = [ {pwl_values(points)} ]")
         lines.append(f"tran {oscillator.STEP:g} {STEP_STOP:g} 0 {oscillator.STEP:g}")
         lines.append(f"wrdata step_{name}.txt v(tank_p) v(tank_n)")
         lines.append("destroy all")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def window_frequencies(time, swing, start, stop, span=STEP_SPAN, least_edges=STEP_LEAST_EDGES):
@@ -689,10 +722,9 @@ def step_run(folder, name):
     return table["time"], table["v(tank_p)"] - table["v(tank_n)"]
 
 
-def half_step(header, netlist, folder, coarse, vctrl):
-    """Oscillator step in Hz when half_en toggles at (coarse, vctrl), with the steady run's frequency and the point."""
-    vdd = spice.corner()[1]
-    spice.run(step_deck(header, netlist, vdd, coarse, vctrl), folder, "half_step")
+def half_step(folder, coarse, vctrl):
+    """Oscillator step in Hz when half_en toggles at (coarse, vctrl) from the step runs in folder, with the steady
+    run's frequency and the point."""
     steady, toggled = step_run(folder, "steady"), step_run(folder, "toggled")
     frequency = window_frequencies(*steady, STEP_TOGGLES[0], STEP_STOP).mean()
     return {"step": frequency_step(steady, toggled), "frequency": float(frequency), "coarse": coarse, "vctrl": vctrl}

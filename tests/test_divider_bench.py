@@ -7,8 +7,8 @@ from haytank.divider_bench import (
     GRID_MV, ROUNDS, SETTLE, START_MV, STEP_STOP, STEP_TOGGLES, TOGGLE_EDGES, TOGGLE_SETTLE, TOGGLE_VECTORS,
     band_margin, chain_delays, clock_loads, compares_schematic, delay_change, divides, frequency_step,
     free_running_commands, input_capacitance, least_amplitude, least_amplitudes, least_swing, load_deck, off_current,
-    point_commands, replace_subcircuits, schematic_netlist, search_grid, step_deck, step_run, stop_time,
-    supply_currents, sweep_deck, toggle_commands, toggle_delays, window_frequencies,
+    oscillator_deck, point_commands, replace_subcircuits, schematic_netlist, search_grid, step_commands, step_run,
+    stop_time, supply_currents, sweep_deck, toggle_commands, toggle_delays, window_frequencies,
 )
 from haytank.measure import MeasureError
 
@@ -532,13 +532,23 @@ def test_step_run_files(tmp_path):
         step_run(tmp_path, "short")
 
 
-def test_step_deck_holds_half_en_then_toggles_it():
-    deck = step_deck("h.spice", "n.spice", 1.8, 3, 0.8)
+def test_oscillator_deck_holds_half_en_high():
+    deck = oscillator_deck("h.spice", "n.spice", 1.8)
     lines = deck.splitlines()
-    assert any(line.startswith("Vhalf_en half_en_set 0 pwl(0 1.8 ") for line in lines)
+    assert ".control" not in deck
+    assert f"Vhalf_en half_en_set 0 pwl(0 1.8 {STEP_STOP:.10g} 1.8)" in lines
+    assert any(line.startswith("Vramp vctrl vctrl_base pwl(") for line in lines)
+    assert ".options method=trap klu" in lines
+
+
+def test_step_commands_hold_vctrl_and_half_en_then_toggle_it():
+    lines = step_commands(1.8, 3, 0.8)
     alters = [line for line in lines if line.startswith("alter @vhalf_en[pwl]")]
     assert alters[0] == f"alter @vhalf_en[pwl] = [ 0 1.8 {STEP_STOP:.10g} 1.8 ]"
     assert alters[1] == "alter @vhalf_en[pwl] = [ 0 1.8 4e-09 1.8 4.1e-09 0 1.6e-08 0 1.61e-08 1.8 ]"
+    assert f"alter @vramp[pwl] = [ 0 0 {STEP_STOP:.10g} 0 ]" in lines
     assert "alter vctrl dc = 0.8" in lines and "alter vcoarse0 dc = 1.8" in lines and "alter vcoarse2 dc = 0" in lines
+    assert lines.index("alter vctrl dc = 0.8") < lines.index(alters[0])
     assert [line for line in lines if line.startswith("wrdata")] == ["wrdata step_steady.txt v(tank_p) v(tank_n)",
                                                                     "wrdata step_toggled.txt v(tank_p) v(tank_n)"]
+    assert [line for line in lines if line.startswith("tran")] == [f"tran 5e-12 {STEP_STOP:g} 0 5e-12"] * 2
