@@ -234,11 +234,13 @@ def fake_ngspice(path, body):
 
 
 def test_copies_run_at_once_and_read_their_own_cpu(tmp_path):
-    # copy N counts N times as far, so a copy that read another's time, or
-    # the sum of all, would break the order 1 : 2 : 3. The bounds are wide,
-    # since CPU time a count moves with what else the machine runs (a ratio
-    # of 2.8 for copy 2 was seen on eight busy cores).
-    spin = ("index=$(basename \"$PWD\" | tr -dc 0-9); count=0; limit=$((index * 150000)); "
+    # copy N counts 4 ** (N - 1) times as far, so a copy that read another's
+    # time, or the sum of all, would break the order 1 : 4 : 16. The bounds
+    # are wide, since the CPU time of a count moves with what else the
+    # machine runs: a copy beside another on the same core's second thread
+    # runs about half as fast, and ratios from 1.3 to 2.8 were seen here with
+    # 1 : 2 : 3.
+    spin = ("index=$(basename \"$PWD\" | tr -dc 0-9); count=0; limit=$((40000 << (2 * (index - 1)))); "
             "while [ $count -lt $limit ]; do count=$((count + 1)); done\n")
     ngspice = fake_ngspice(tmp_path / "ngspice", spin + "echo 'period = 7.303e-09'\n")
     results = reference_cpu.copies(fake_kit(tmp_path / "kit"), 3, ngspice=ngspice)
@@ -246,10 +248,8 @@ def test_copies_run_at_once_and_read_their_own_cpu(tmp_path):
     seconds = [result[0] for result in results]
     assert all(result[1] == pytest.approx(7.303e-9) for result in results)
     assert seconds[0] > 0.02
-    assert seconds[0] < seconds[1] < seconds[2]
-    assert 1.3 < seconds[1] / seconds[0] < 3.5
-    assert 2.0 < seconds[2] / seconds[0] < 5.0
-    assert 1.2 < seconds[2] / seconds[1] < 2.2
+    assert 1.8 < seconds[1] / seconds[0] < 9.0
+    assert 1.8 < seconds[2] / seconds[1] < 9.0
 
 
 def test_a_failing_copy_is_an_error_not_a_figure(tmp_path):
