@@ -16,7 +16,7 @@ loop. "Extracted" marks a figure of the divider configuration, which
 simulates the drawn cells alone. "Model" means the phase-domain model of
 ``haytank/model.py``, fed by block runs at the same corner and at -40, 27 and
 125 C. Unless a row says otherwise, figures come from ``.ci/run`` on a clean
-clone of commit 59382e9 with an empty HOME, pinned to two cores. Rows marked
+clone of commit ffd0060 with an empty HOME, pinned to two cores. Rows marked
 open are listed in ``signoff/pending``.
 
 Pins
@@ -162,7 +162,7 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - loop bench, schematic, 105 cycles
    * - Model against transistors on that step
      - at most 20 % of 400 ps
-     - 10.5 % (fast)
+     - 10.8 % (slow)
      - loop bench, model and schematic
    * - Supply power in lock, both outputs running
      - at most 36 mW at typical
@@ -174,7 +174,7 @@ the oscillator rows also taken at -40 and 125 C at each corner.
      - loop bench, schematic
    * - Control logic slack and routing
      - no negative slack at slow and fast with 5 % derate; no violation
-     - setup 2.570 ns, hold 0.103 ns, 0 violations
+     - setup 2.471 ns, hold 0.107 ns, 0 violations
      - flow bench, OpenROAD on sky130hd
    * - Area
      - none set
@@ -521,7 +521,7 @@ one phase against the reference after every start. A divide-by-2 of its
 own on the tank would start in either of two phases, and the clock alone
 cannot tell the two apart.
 
-Figures come from the clean-clone CI run of commit 59382e9 named in the
+Figures come from the clean-clone CI run of commit ffd0060 named in the
 README (schematic, with the extracted divider where the bench holds it),
 unless a row names another source.
 
@@ -1057,10 +1057,10 @@ on sky130hd with ``flow/run.sh``, at the slow and fast Liberty corners with a
      - Value
    * - Worst setup slack, slow and fast
      - at least 0 ns
-     - 2.570 ns (slow), 5.071 ns (fast)
+     - 2.471 ns (slow), 5.065 ns (fast)
    * - Worst hold slack, slow and fast
      - at least 0 ns
-     - 0.281 ns (slow), 0.103 ns (fast)
+     - 0.293 ns (slow), 0.107 ns (fast)
    * - Violations after detailed routing, antenna nets included
      - 0
      - 0, with no antenna net

@@ -481,7 +481,8 @@ Benches named below are those of ``signoff/haytank.toml``, run by
        the copies, and the reference runs stand on their own line outside
        the whole.
      - the CPU table that ``.ci/run`` prints (``haytank/cpu_table.py``, with
-       its tests on made-up logs, one with a failed copy), and the README's
+       its tests on made-up logs, one with a failed copy and one that prints
+       the whole table), and the README's
        run-time table from a clean clone pinned to two cores.
    * - VR-10
      - Twice C1 was sized with the drawn 0.46 pF counted twice in C2. At the

@@ -1048,6 +1048,85 @@ CI over its 70 units
    unmet, and the table that ``.ci/run`` prints marks every line over its
    share.
 
+Unit read alone against benches read in pairs
+   The reference deck ran alone before and after sign-off, while the two
+   configurations ran side by side on the two cores. Here the deck read
+   64.8 s alone on one core and 71.3 and 73.5 s as two copies on two cores
+   at once, so every line of the table was read against a unit about 12 %
+   smaller than the load its benches ran under. ``.ci/run`` now runs one
+   copy on every core it may use, at once, and the unit is the mean of
+   every copy before and after sign-off. The reference runs are printed
+   apart from the whole, which they are not part of.
+
+A second main in the CPU table
+   The edit that gave the table its new unit added a new ``main()`` above
+   the old one and left the old one in place, which Python takes as the
+   later definition. The old one formats the reference as a number and
+   would have raised a TypeError at the end of CI, after every bench had
+   run. Only the failing path of ``main()`` had a test. The old function is
+   gone, and a test now prints the table of a known build folder and reads
+   the unit, its copies and a line back.
+
+Copy order read from a shared core
+   The test of the reference runner made copy N count N times as far and
+   held the ratios to 1.6 to 2.4 and 2.4 to 3.6. On this machine the ratio
+   of the second copy to the first read from 1.3 to 2.8 between runs,
+   quiet or busy, since two copies on the two threads of one core run at
+   about half speed while they overlap. The copies now count 1 : 4 : 16, and
+   the test holds each step to 1.8 to 9, which the order of copies read
+   from one another, or from their sum, cannot meet.
+
+Looser Newton tolerances on the loop deck
+   A change that set abstol to 1e-10 and vntol to 1e-5 on the whole loop
+   deck was said, in its own comment, to save about 6 % of the iterations
+   with fb's edges moved by under a picosecond. It was not taken: the lock
+   error and the model's agreement are read on that deck, and only the
+   loop's set-up windows went in (below).
+
+Cuts for the 70 units, second round
+   The loop, model and divider cuts were each run at every corner beside the
+   unchanged code, six benches at a time on eight cores, and every printed
+   figure compared; the vco and flow cuts were judged on their own benches
+   against the figures before them.
+
+   * The loop's set-up reads its band runs over 2.1 ns after 2 ns on KLU,
+     as the pump bench does, and its operating-point runs over the model's
+     block window. The set-up went from 0.60, 0.59 and 0.72 to 0.47, 0.47
+     and 0.56 CPU-minutes at typical, slow and fast. The lock error moved
+     by at most 0.02 ps, the model's error by at most 0.3 points (10.48 to
+     10.79 % at slow) and the measured C2 by 1 to 2 %, and the band and
+     the verdict of every row stayed.
+   * The model's plant runs ahead over local variables while no fine unit
+     moves, and the nominal bench finds its band by bisection in one ngspice
+     process: the three model runs went from 9.91 to 9.41 CPU-minutes and
+     the nominal bench from 0.99 to 0.53, with every printed figure the
+     same.
+   * The divider searches step out from 50 mV and share one ngspice process
+     a netlist, and the divider configuration leaves the 800 mV run and its
+     supply currents, and the free-running run except at slow, to the divider
+     bench of the IP, which prints them for the same extracted cells. The
+     IP's divider bench went from 4.95 to 4.20 CPU-minutes over the three
+     corners and the divider configuration's bench from 1.77 to 1.20, with
+     every figure that both print the same.
+   * The vco bench's start-up run stops at 12 ns, where the slowest start
+     has settled (about 1.5 % of the bench), and the least start-up swing
+     moved from 0.580 to 0.579 V at slow 125 C.
+   * The flow routes with one access point a pin, which took pin access from
+     106 to 39 CPU-seconds, and stops at its final report without streaming
+     GDS. The flow bench went from 6.0 to 4.0 CPU-minutes in runs beside
+     other work, with 0 violations and the same area. The routing changed,
+     and with it the slacks: setup from 2.570 to 2.471 ns at slow and from
+     5.071 to 5.065 ns at fast, hold from 0.281 to 0.293 ns at slow and
+     from 0.103 to 0.107 ns at fast (the clean-clone CI run of commit
+     ffd0060 against that of 59382e9).
+
+   The clean-clone CI run of commit ffd0060, the first against the unit read
+   under load, came to 72.7 units against 70, with the loop at 24.4 against
+   24, the vco bench at 12.0 against 9 and the model with its nominal bench
+   at 13.5 against 12.5. With the first round and the vco and loop runs
+   examined before it, this is the third recorded attempt, and the README's
+   run-time table gives the figure as unmet.
+
 Area estimate
 -------------
 

@@ -452,19 +452,22 @@ Adders are left to ABC rather than the kit's full-adder cells: the ripple
 chain of fa_2 cells on the window count left 0.7 ns of setup slack at the
 slow corner. The core is filled to 35 % with two free sites between cells,
 which cut the router's first-pass violations by half, and pin access is
-searched once, in the detailed router (``flow/global_route_first.tcl``).
+searched once, in the detailed router (``flow/global_route_first.tcl``), for
+one access point a pin in place of three (``DETAILED_ROUTE_ARGS`` in
+``flow/config.mk``). The flow bench stops the flow at its final report, and
+only ``make logic-layout`` streams the GDS, for the picture.
 ``flow/corner_report.tcl`` writes the worst slack of each corner after
 extraction, which the flow bench reads with the flow's own metrics.
 
-.. list-table:: Routed block (flow bench, ``signoff sim signoff/haytank.toml flow``)
+.. list-table:: Routed block (flow bench in the clean-clone CI run of commit ffd0060)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Worst setup slack, slow and fast
-     - 2.570 ns (slow), 5.071 ns (fast)
+     - 2.471 ns (slow), 5.065 ns (fast)
    * - Worst hold slack, slow and fast
-     - 0.281 ns (slow), 0.103 ns (fast)
+     - 0.293 ns (slow), 0.107 ns (fast)
    * - Violations after detailed routing, antenna nets
      - 0, 0
    * - Die, core
