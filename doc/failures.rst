@@ -1125,7 +1125,11 @@ Cuts for the 70 units, second round
    24, the vco bench at 12.0 against 9 and the model with its nominal bench
    at 13.5 against 12.5. With the first round and the vco and loop runs
    examined before it, this is the third recorded attempt, and the README's
-   run-time table gives the figure as unmet.
+   run-time table gives the figure as unmet. A second run of the same code
+   (commit da62b3c, documents only beyond it) read 61.8 units, but its
+   reference copies moved from 43.9 s before sign-off to 55.9 s after, a
+   spread of 27.7 %, so that figure rests on a unit that changed under it
+   and is not taken as the budget met.
 
 Area estimate
 -------------

@@ -186,4 +186,6 @@ The figures come from the clean-clone run named above, of commit ffd0060, pinned
 
 The whole of CI comes to 72.7 units against its budget of 70, so that budget is not met: this is the best figure after three recorded attempts (the design failures under CPU budget of CI: the first round of cuts, the vco and loop runs examined and not cut, and the second round). Six lines sit over their own share. The loop is the largest line, at 24.4 units against 24: its deck is set by the 5 ps step over 105 reference cycles, whose last 20 cycles are the lock error row. The vco bench is the furthest over, at 12.0 against 9, because its 40 band runs at each corner and temperature are device evaluation at the architecture's step limit, and the shorter runs tried there did not hold its figures (see the design failures). The second round took the loop's set-up to about 0.8 of its CPU, the model to 0.95, its nominal bench to 0.54, the IP's divider bench to 0.85 and the divider configuration's bench to 0.68, with every row's figure kept, and the flow to about two thirds. The run of 59382e9 came to 80.3 units against a unit read alone; on this machine two copies of the deck at once read 10 to 13 % more than one alone (71.3 and 73.5 s against 64.8 s), so the two tables are not alike, and this one is the first against a unit read under load. The cuts keep every row's corners, temperatures and samples. The wall time, 29.9 minutes, is inside the 90 minutes asked for, and scaled by arithmetic alone it would be about 81 minutes on a machine 2.7 times slower, inside the 120-minute cut. That slower machine was not available here.
 
+The same kind of run of commit da62b3c, which changes only documents, plots and two reasons in `signoff/pending` beyond ffd0060, also exited 0, in 28.0 minutes, with the same verdicts and faults. Its table came to 61.8 units, but its reference copies read 43.99 and 43.77 s before sign-off and 57.58 and 54.14 s after (a unit of 49.9 s, spread 27.7 %), while its benches took 51.4 CPU-minutes against 55.0 in the run above. The machine's speed moved during that run, so its figure is not taken as the budget met: against the copies before sign-off alone it would be 70.2 units, and against those after alone 55.2. The figure of record stays the 72.7 units above.
+
 Outside CI, `make crossings` on commit 59382e9 took 21.2 CPU-minutes (8.5 minutes of wall time with the four crossings side by side and three model runs beside them). Earlier records, from before the budget was set in reference units: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
