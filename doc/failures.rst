@@ -1124,12 +1124,14 @@ Cuts for the 70 units, second round
    under load, came to 72.7 units against 70, with the loop at 24.4 against
    24, the vco bench at 12.0 against 9 and the model with its nominal bench
    at 13.5 against 12.5. With the first round and the vco and loop runs
-   examined before it, this is the third recorded attempt, and the README's
-   run-time table gives the figure as unmet. A second run of the same code
+   examined before it, this is the third recorded attempt. A second run of the same code
    (commit da62b3c, documents only beyond it) read 61.8 units, but its
    reference copies moved from 43.9 s before sign-off to 55.9 s after, a
    spread of 27.7 %, so that figure rests on a unit that changed under it
-   and is not taken as the budget met.
+   and is not taken as the budget met. A third run, of commit 307b21d
+   (documents only beyond da62b3c), read 69.1 units on a steady unit
+   (spread 3.2 %): within the 70, by less than the same code moved between
+   the runs of ffd0060 and 307b21d.
 
 Area estimate
 -------------
