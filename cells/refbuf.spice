@@ -7,7 +7,8 @@ XCin ref_in in_ac sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XRbias stage1 in_ac vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * self-biased first stage
-* long channel keeps the crossbar current low for a sine input
+* long channel keeps the crossbar current low at the self-biased trip point,
+* where the stage rests until the reference's first edge
 Xin_n stage1 in_ac vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * trip point near vdd/2
 Xin_p stage1 in_ac vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78

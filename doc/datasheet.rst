@@ -30,7 +30,11 @@ Pins
      - Function
    * - ref_in
      - input
-     - 250 MHz reference, AC-coupled inside refbuf
+     - 250 MHz reference, specified as a 0 to vdd square from 50 Ohm with
+       100 ps edges, the drive of every bench that feeds refbuf; AC-coupled
+       inside refbuf. A small sine is not enough: 0.3 V peak-to-peak from
+       50 Ohm leaves refbuf's output stuck high at slow and -40 C (scratch
+       run of refbuf loading a flop's clock, schematic, commit eb96c04)
    * - out_p, out_n
      - output
      - 4.0 GHz CML clock to the converter (150 fF a side plus wire)
@@ -64,7 +68,12 @@ Pins
      - vctrl above 2/3 vdd or below 1/3 vdd, 15 mV hysteresis
    * - in_window
      - output
-     - high while the phase error at the PFD is under about 150 ps
+     - high while the phase error at the PFD, counted from the lock point,
+       lies inside the lock window: at typical 117 to 149 ps late and 130 to
+       190 ps early over 20 mismatch samples (see Mismatch). The window is
+       sampled at typical alone; at slow and fast the lockflop bench runs
+       nominal devices and places each edge only somewhere between 100 and
+       200 ps from the lock point
    * - clk_logic, clk_count
      - output
      - ref / 4 and fb / 4, 62.5 MHz, for the control logic
