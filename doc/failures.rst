@@ -1132,6 +1132,9 @@ Cuts for the 70 units, second round
    (documents only beyond da62b3c), read 69.1 units on a steady unit
    (spread 3.2 %): within the 70, by less than the same code moved between
    the runs of ffd0060 and 307b21d.
+   Two clean-clone runs of commit b0ba280 (documents and one comment beyond
+   307b21d) read 68.8 units (spread 6.7 %) and 67.1 units on a unit that
+   moved by 21.4 %, which would read 72.9 on its copies after sign-off alone.
 
 Area estimate
 -------------

@@ -24,7 +24,7 @@ The phase-domain model (`haytank/model.py`) measures the blocks at the corner an
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of commit ffd0060 with an empty HOME and `../shared` beside it, pinned to two cores (`taskset -c 0,1 bash .ci/run`), except where a line names another run. The commits after it change only documents and plots: the lock transient and the phase noise were redrawn from that run, and the logic layout by `make logic-layout` on the same commit, whose flow gave the same slacks. It exited 0 in 29.9 minutes: `signoff/divider.toml` ended SIGNOFF PASS and `signoff/haytank.toml` SIGNOFF OPEN, with every failing item on the pending list. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
+Figures come from `.ci/run` on a clean clone of commit ffd0060 with an empty HOME and `../shared` beside it, pinned to two cores (`taskset -c 0,1 bash .ci/run`), except where a line names another run. The commits after it change only documents, plots and one comment in `cells/refbuf.spice`, and the clean-clone run of b0ba280 gave the same figures in the ten rows compared under Run times: the lock transient and the phase noise were redrawn from that run, and the logic layout by `make logic-layout` on the same commit, whose flow gave the same slacks. It exited 0 in 29.9 minutes: `signoff/divider.toml` ended SIGNOFF PASS and `signoff/haytank.toml` SIGNOFF OPEN, with every failing item on the pending list. "Schematic" is the netlists of `cells/` with estimated wire loads, and every run marked "extracted divider" holds the two CML stages and their bias as the netlist extracted from their layout (capacitance only). "Extracted" is a run of the drawn cells alone in `signoff/divider.toml`. Model figures are computed by the phase-domain model from block runs at that corner. Random jitter is an estimate from simulated sensitivities and device noise, with the reference taken as noiseless. The vco rows hold at -40 and 125 C at each corner and the table gives the worse of the two.
 
 | Row (limit) | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
@@ -168,22 +168,22 @@ The control logic is placed and routed by the stock OpenROAD flow (`flow/run.sh`
 
 A CI machine may have two cores and cuts a run at 120 minutes, and the same runs cost up to 2.7 times more CPU on one machine than on another, so every bench is budgeted in units of a fixed reference deck, `tests/cases/cpu_reference.sp` (a ring of 31 kit inverters run for 700 ns, never changed). `.ci/run` runs one copy of it on every core the run may use, all at once, before and after sign-off (`haytank/reference_cpu.py`, one ngspice thread a copy), so that the unit carries the same load as the benches, which run beside each other on every core. The unit is the mean CPU of every copy. `haytank/cpu_table.py` then prints the table below, with the core count, the unit and the range and spread of the copies; it fails if a copy failed or a report is missing or garbled. Each command bench prints `cpu_min` for its run and each plain deck `cpu_s`, the CPU time of its own ngspice process (`haytank/process_cpu.py`), and the table adds them up over every corner and sample. The faults line is what `signoff run signoff/haytank.toml` cost beyond its benches, and the unit-test line is what `.ci/run` cost beyond both configurations and the reference runs. The reference runs are shown on their own line and are not part of the whole.
 
-The table comes from the same kind of run of commit 307b21d, which beyond ffd0060 changes only documents, plots and two reasons in `signoff/pending`: a clean clone pinned to two cores with an empty HOME, `taskset -c 0,1 bash .ci/run`. It exited 0 in 27.9 minutes of wall time and 54.2 CPU-minutes (user plus sys), with the same verdicts as the run of ffd0060, every fault caught, and the same figure in each of the ten rows compared (phase margin, jitter at both outputs, lock error, model agreement, power, Kvco, start-up swing, the nominal window threshold and the divider's band margin). The reference deck ran as two copies at once, and read 44.36 and 44.34 s before and 43.89 and 45.30 s after sign-off: a unit of 44.5 s, with the copies 3.2 % apart.
+The table comes from a clean clone of commit b0ba280, which beyond ffd0060 changes only documents, plots, two reasons in `signoff/pending` and one comment in `cells/refbuf.spice`, with `../shared` copied beside it: `env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. It exited 0 in 29.7 minutes of wall time and 57.7 CPU-minutes (user plus sys), with `signoff/divider.toml` at SIGNOFF PASS, `signoff/haytank.toml` at SIGNOFF OPEN with every failing item pending, every fault caught, and the same figure as the run of ffd0060 in each of the ten rows compared (phase margin, jitter at both outputs, lock error, model agreement, power, Kvco, start-up swing, the nominal window threshold and the divider's band margin). The reference deck ran as two copies at once, and read 54.84 and 50.37 s before and 44.41 and 45.35 s after sign-off: a unit of 48.7 s, with the copies 21.4 % apart.
 
 | Item | CPU-minutes | Reference units | Budget |
 |---|---|---|---|
-| loop, three corners (typical 5.88, slow 5.39, fast 6.18) | 17.45 | 23.54 | 24 |
-| model, three corners (8.21), and its nominal bench at typical (0.15) | 8.36 | 11.28 | 12.5 |
-| vco, three corners at -40 and 125 C | 8.68 | 11.72 | 9 |
-| pump, three corners | 3.19 | 4.30 | 4.5 |
-| divider in `haytank.toml` (4.15), and all of `signoff/divider.toml` (1.18: its bench, the drawn checks, the symmetry row and the layout fault) | 5.33 | 7.20 | 6.5 |
-| buffer (66 runs, 1.92), pump_dc (61, 0.65), window (61, 0.53), lockflop (5, 0.45), lockwindow (20, 1.24) | 4.78 | 6.46 | 5.5 |
-| logic with its reset test (0.11), and flow (1.89) | 2.00 | 2.70 | 3.5 |
-| faults in `haytank.toml` (model nominal bench at typical, logic, nominal window threshold at typical) and the sign-off command's own work | 0.66 | 0.89 | 1.5 |
-| unit tests, RTL lint and synthesis, venv and GDS | 0.79 | 1.06 | 0.5 |
-| whole of `.ci/run`, less the reference runs | 51.25 | 69.14 | 70 |
-| reference runs, four copies, apart from the whole | 2.96 | 4.00 | |
+| loop, three corners (typical 6.12, slow 5.70, fast 6.24) | 18.06 | 22.24 | 24 |
+| model, three corners (9.21), and its nominal bench at typical (0.18) | 9.39 | 11.55 | 12.5 |
+| vco, three corners at -40 and 125 C | 9.61 | 11.83 | 9 |
+| pump, three corners | 3.28 | 4.04 | 4.5 |
+| divider in `haytank.toml` (4.30), and all of `signoff/divider.toml` (1.40: its bench, the drawn checks, the symmetry row and the layout fault) | 5.70 | 7.02 | 6.5 |
+| buffer (66 runs, 1.81), pump_dc (61, 0.69), window (61, 0.53), lockflop (5, 0.47), lockwindow (20, 1.27) | 4.78 | 5.88 | 5.5 |
+| logic with its reset test (0.10), and flow (1.83) | 1.94 | 2.38 | 3.5 |
+| faults in `haytank.toml` (model nominal bench at typical, logic, nominal window threshold at typical) and the sign-off command's own work | 0.72 | 0.88 | 1.5 |
+| unit tests, RTL lint and synthesis, venv and GDS | 1.02 | 1.26 | 0.5 |
+| whole of `.ci/run`, less the reference runs | 54.50 | 67.09 | 70 |
+| reference runs, four copies, apart from the whole | 3.25 | 4.00 | |
 
-In this run the whole of CI comes to 69.1 units, within its budget of 70, but by only 1.2 %, which is less than the same code moves from run to run here. The run of ffd0060 came to 72.7 units (unit 45.4 s, spread 3.7 %), with the loop at 24.4, the vco bench at 12.0 and the model with its nominal bench at 13.5, and that of da62b3c to 61.8 units on a unit that moved by 27.7 % during the run (43.99 and 43.77 s before sign-off, 57.58 and 54.14 s after), which is not taken as a reading. So the budget is met in the run of record, with no margin against a slower draw of the same machine. Four lines sit over their own share in this run. The vco bench is the furthest over, at 11.7 against 9, because its 40 band runs at each corner and temperature are device evaluation at the architecture's step limit, and the shorter runs tried there did not hold its figures (see the design failures). The loop is the largest line, set by the 5 ps step over 105 reference cycles, whose last 20 cycles are the lock error row. The last round of cuts took the loop's set-up to about 0.8 of its CPU, the model to 0.95, its nominal bench to 0.54, the IP's divider bench to 0.85 and the divider configuration's bench to 0.68, with every row's figure kept, and the flow to about two thirds. The run of 59382e9 came to 80.3 units against a unit read alone; on this machine two copies of the deck at once read 10 to 13 % more than one alone (71.3 and 73.5 s against 64.8 s), so the two tables are not alike. The cuts keep every row's corners, temperatures and samples. The wall time, 27.9 minutes, is inside the 90 minutes asked for, and scaled by arithmetic alone it would be about 75 minutes on a machine 2.7 times slower, inside the 120-minute cut. That slower machine was not available here.
+In this run the whole of CI comes to 67.1 units, within its budget of 70, but the unit moved by 21.4 % during the run: read on the copies after sign-off alone, the whole would be 72.9 units, and on those before alone 62.2. A second clean-clone run of the same commit, pinned to two cores with an empty HOME and the environment cut to PATH and the kit's variables, read 68.8 units on a steadier unit (49.2 s, copies 47.5 to 50.8 s, spread 6.7 %), with loop 24.2, model and nominal 12.3 and vco 10.7. The run of 307b21d read 69.1 units (spread 3.2 %), that of ffd0060 72.7 (spread 3.7 %), and that of da62b3c 61.8 on a unit that moved by 27.7 %, which is not taken as a reading. So the budget is met in the steady runs of record, with no margin against a slower draw of the same machine. Four lines sit over their own share in this run. The vco bench is the furthest over, at 11.8 against 9, because its 40 band runs at each corner and temperature are device evaluation at the architecture's step limit, and the shorter runs tried there did not hold its figures (see the design failures). The loop is the largest line, set by the 5 ps step over 105 reference cycles, whose last 20 cycles are the lock error row. The last round of cuts took the loop's set-up to about 0.8 of its CPU, the model to 0.95, its nominal bench to 0.54, the IP's divider bench to 0.85 and the divider configuration's bench to 0.68, with every row's figure kept, and the flow to about two thirds. The run of 59382e9 came to 80.3 units against a unit read alone; on this machine two copies of the deck at once read 10 to 13 % more than one alone (71.3 and 73.5 s against 64.8 s), so the two tables are not alike. The cuts keep every row's corners, temperatures and samples. The wall time, 29.7 minutes, is inside the 90 minutes asked for, and scaled by arithmetic alone it would be about 80 minutes on a machine 2.7 times slower, inside the 120-minute cut. That slower machine was not available here.
 
 Outside CI, `make crossings` on commit 59382e9 took 21.2 CPU-minutes (8.5 minutes of wall time with the four crossings side by side and three model runs beside them). Earlier records, from before the budget was set in reference units: `make range-loop` 32.6 to 39.0 CPU-minutes a run, `make power` 10.1 to 11.9 a corner, `make pushing` 4.4 to 4.9 a corner, `make settle` 18.3 and `make behavioural` 9.2.
